@@ -1,0 +1,24 @@
+"""Tolerance gates shared by every check that compares a figure with a reference.
+
+within(measured, reference, rel, abs_) passes when |measured - reference| is at most the larger
+of rel*|reference| and abs_ (the issue's "within X % or Y, whichever is larger").  Each gate
+has cases just past its limit on each side and of each kind in tests/gates/test_gate.py.
+"""
+
+
+def limit(reference, rel, abs_):
+    return max(abs(reference) * rel, abs_)
+
+
+def within(measured, reference, rel, abs_):
+    # A tiny epsilon absorbs float noise from decimal text; it is 1e-9 of the limit, far below
+    # any "just past" case (which the tests place at 1e-3 of the limit).
+    return abs(measured - reference) <= limit(reference, rel, abs_) * (1 + 1e-9)
+
+
+def settled(v, rail_lo, rail_hi, want_high, frac=0.10):
+    """Output within frac of the rail it should sit on (frac of the full swing)."""
+    swing = rail_hi - rail_lo
+    if want_high:
+        return v >= rail_hi - frac * swing
+    return v <= rail_lo + frac * swing

@@ -1,0 +1,46 @@
+"""The one place scripts learn which process kit they run on.
+
+Every entry point calls kit.require() first: an unknown kit (PDK=nokit) or a missing
+$PDK_ROOT/<kit> stops with a message that names the kit, before anything is written.
+"""
+import os
+import sys
+
+SUPPORTED = ("sky130A",)
+REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def name():
+    return os.environ.get("PDK", "sky130A")
+
+
+def require():
+    """Return (pdk_name, pdk_dir) or raise KitError naming the kit."""
+    pdk = name()
+    if pdk not in SUPPORTED:
+        raise KitError(f"unknown kit '{pdk}': Upduo supports {', '.join(SUPPORTED)} (set PDK)")
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError(f"kit '{pdk}': PDK_ROOT is not set")
+    path = os.path.join(root, pdk)
+    if not os.path.isdir(os.path.join(path, "libs.tech")):
+        raise KitError(f"kit '{pdk}' not found under PDK_ROOT={root}")
+    return pdk, path
+
+
+def main_guard(fn):
+    """Run fn() with kit and input errors turned into one clear line and exit code 2."""
+    try:
+        require()
+        return fn()
+    except (KitError, ValueError, FileNotFoundError) as e:
+        sys.stderr.write(f"error: {e}\n")
+        sys.exit(2)
+
+
+def rules_path():
+    return os.path.join(REPO, "tech", f"{name()}.rules")

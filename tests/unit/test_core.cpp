@@ -1,0 +1,193 @@
+// Unit tests of the C++ core: each case names what it proves.  Ends with "N passed, N failed".
+#include "cells/arrange.hpp"
+#include "cells/draw.hpp"
+#include "cells/registry.hpp"
+#include "geom/gds_writer.hpp"
+#include "geom/mag_writer.hpp"
+#include "tech/kit.hpp"
+
+#include <cmath>
+#include <cstdint>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <iterator>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace upd;
+
+namespace {
+
+std::string g_root, g_tmp;
+int g_pass = 0, g_fail = 0;
+
+void run(const std::string& name, const std::function<void()>& f) {
+  try {
+    f();
+    ++g_pass;
+    std::cout << "PASS " << name << "\n";
+  } catch (const std::exception& e) {
+    ++g_fail;
+    std::cout << "FAIL " << name << ": " << e.what() << "\n";
+  }
+}
+void expect(bool ok, const std::string& what) {
+  if (!ok) throw std::runtime_error(what);
+}
+// f must throw an error whose message contains every needle.
+void expect_throw(const std::function<void()>& f, const std::vector<std::string>& needles) {
+  try {
+    f();
+  } catch (const std::exception& e) {
+    std::string m = e.what();
+    for (const std::string& n : needles)
+      if (m.find(n) == std::string::npos) throw std::runtime_error("message '" + m + "' lacks '" + n + "'");
+    return;
+  }
+  throw std::runtime_error("no error raised");
+}
+std::string slurp(const std::string& p) {
+  std::ifstream in(p, std::ios::binary);
+  return std::string(std::istreambuf_iterator<char>(in), {});
+}
+std::string write_tmp(const std::string& name, const std::string& text) {
+  std::string p = g_tmp + "/" + name;
+  std::ofstream(p) << text;
+  return p;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc != 3) {
+    std::cerr << "usage: test_core REPO_ROOT TMP_DIR\n";
+    return 2;
+  }
+  g_root = argv[1];
+  g_tmp = argv[2];
+  const Rules rules = Rules::load(g_root + "/tech/sky130A.rules");
+  const Template tpl = Template::load(g_root + "/spec/template.spec", rules);
+  const Ctx ctx{rules, tpl};
+
+  run("gds_two_builds_identical_bytes", [&] {
+    for (const CellEntry& e : all_cells()) {
+      Library a, b;
+      a.add(e.build(ctx));
+      b.add(e.build(ctx));
+      write_gds(a, e.name, g_tmp + "/a.gds");
+      write_gds(b, e.name, g_tmp + "/b.gds");
+      expect(slurp(g_tmp + "/a.gds") == slurp(g_tmp + "/b.gds"), e.name + ": GDS bytes differ");
+      write_mag(a.cells().back(), a, g_tmp + "/a.mag");
+      write_mag(b.cells().back(), b, g_tmp + "/b.mag");
+      expect(slurp(g_tmp + "/a.mag") == slurp(g_tmp + "/b.mag"), e.name + ": .mag bytes differ");
+    }
+  });
+  run("gds_units_decode_to_exactly_1e-3_and_1e-9", [&] {
+    Library lib;
+    lib.add(Cell("empty", rules));
+    write_gds(lib, "t", g_tmp + "/u.gds");
+    std::string s = slurp(g_tmp + "/u.gds");
+    const std::string head("\x00\x14\x03\x05", 4);
+    std::size_t at = s.find(head);
+    expect(at != std::string::npos, "no UNITS record");
+    auto real8 = [&](std::size_t p) {
+      const unsigned char* b = reinterpret_cast<const unsigned char*>(s.data() + p);
+      std::uint64_t mant = 0;
+      for (int i = 1; i < 8; ++i) mant = (mant << 8) | b[i];
+      double v = std::ldexp(static_cast<double>(mant), 4 * ((b[0] & 0x7f) - 64) - 56);
+      return (b[0] & 0x80) ? -v : v;
+    };
+    expect(real8(at + 4) == 1e-3, "user unit is not 1e-3");
+    expect(real8(at + 12) == 1e-9, "database unit is not 1e-9");
+  });
+  run("gds_has_no_clock_time", [&] {
+    Library lib;
+    lib.add(find_cell("upd_inv_1").build(ctx));
+    write_gds(lib, "t", g_tmp + "/d.gds");
+    std::string s = slurp(g_tmp + "/d.gds");
+    // BGNLIB: length 28, type 0x0102, then year 2000 (0x07d0), month 1, day 1.
+    expect(s.substr(6, 10) == std::string("\x00\x1c\x01\x02\x07\xd0\x00\x01\x00\x01", 10), "BGNLIB date not fixed");
+  });
+  run("rules_malformed_row_names_file_and_line", [&] {
+    std::string p = write_tmp("bad.rules", "rule grid 0.005\nrule li.3 zero\n");
+    expect_throw([&] { Rules::load(p); }, {"bad.rules:2", "malformed rule row", "li.3 zero"});
+  });
+  run("rules_unknown_record_is_refused", [&] {
+    std::string p = write_tmp("rec.rules", "rule grid 0.005\nlayre li1 67 20\n");
+    expect_throw([&] { Rules::load(p); }, {"rec.rules:2", "unknown record 'layre'"});
+  });
+  run("rules_duplicate_is_refused", [&] {
+    std::string p = write_tmp("dup.rules", "rule grid 0.005\nlayer li1 67 20\nlayer li1 67 20\n");
+    expect_throw([&] { Rules::load(p); }, {"dup.rules:3", "li1"});
+  });
+  run("rules_missing_file_is_named", [&] {
+    expect_throw([&] { Rules::load(g_tmp + "/none.rules"); }, {"none.rules"});
+  });
+  run("unknown_layer_is_named", [&] {
+    Cell c("t", rules);
+    expect_throw([&] { c.add("met9", rect(0, 0, 100, 100)); }, {"unknown layer 'met9'"});
+  });
+  run("unknown_rule_is_named", [&] { expect_throw([&] { rules.nm("li.99"); }, {"unknown rule 'li.99'"}); });
+  run("offgrid_shape_is_refused", [&] {
+    Cell c("t", rules);
+    expect_throw([&] { c.add("li1", rect(0, 0, 101, 100)); }, {"cell t", "grid"});
+  });
+  run("unknown_cell_is_named", [&] { expect_throw([&] { find_cell("upd_nand9"); }, {"unknown cell 'upd_nand9'"}); });
+  run("nokit_is_named", [&] {
+    setenv("PDK", "nokit", 1);
+    expect_throw([&] { require_kit(); }, {"unknown kit 'nokit'"});
+    setenv("PDK", "sky130A", 1);
+    expect(require_kit() == "sky130A", "sky130A refused");
+  });
+  run("template_offgrid_and_unknown_key_are_refused", [&] {
+    std::string base = slurp(g_root + "/spec/template.spec");
+    std::string p1 = write_tmp("t1.spec", base + "rail_width_extra 0.48\n");
+    expect_throw([&] { Template::load(p1, rules); }, {"unknown key 'rail_width_extra'"});
+    std::string off = base;
+    off.replace(off.find("site_width        0.46"), 21, "site_width        0.462");
+    std::string p2 = write_tmp("t2.spec", off);
+    expect_throw([&] { Template::load(p2, rules); }, {"t2.spec", "site_width", "grid"});
+  });
+  run("mag_refuses_diffusion_without_implant", [&] {
+    Cell c("bare", rules);
+    c.add("diff", rect(0, 0, 500, 500));
+    Library lib;
+    lib.add(c);
+    expect_throw([&] { write_mag(lib.cells().back(), lib, g_tmp + "/bare.mag"); }, {"cell bare", "diffusion"});
+  });
+  run("contact_row_centres_and_fits", [&] {
+    auto r = contact_row(0, 600, 170, 170, 40, "t");
+    expect(r.size() == 2, "two contacts in 0.60 um");
+    expect(r.front() >= 40 && r.back() + 170 <= 560, "enclosure kept");
+    expect_throw([&] { contact_row(0, 200, 170, 170, 40, "tiny"); }, {"tiny", "no room"});
+  });
+  run("cells_have_template_size_and_pins_on_tracks", [&] {
+    for (const CellEntry& e : all_cells()) {
+      Cell c = e.build(ctx);
+      expect(yh(c.boundary()) == tpl.height, e.name + ": height");
+      expect(xh(c.boundary()) % tpl.site == 0, e.name + ": width not whole sites");
+      for (const Pin& p : c.pins())
+        if (p.use == PinUse::Signal)
+          for (const Point& q : p.labels)
+            expect((q.x() - tpl.track_offset_x) % tpl.track_pitch_x == 0 &&
+                       (q.y() - tpl.track_offset_y) % tpl.track_pitch_y == 0,
+                   e.name + ": pin " + p.name + " label off the track grid");
+    }
+  });
+  run("array_flips_odd_rows_and_shares_rails", [&] {
+    Arrangement a = make_array(ctx, "arr", {"upd_inv_1"}, 2);
+    const Cell& top = a.lib.cells().back();
+    bool flipped = false;
+    for (const Instance& i : top.instances())
+      if (i.mirror_x) flipped = flipped || i.at.y() == 2 * tpl.height;
+    expect(flipped, "row 1 is not flipped onto the shared VPWR rail");
+    expect(yh(top.boundary()) == 2 * tpl.height, "two rows high");
+    expect_throw([&] { make_array(ctx, "arr", {"upd_inv_1"}, 1); }, {"two rows"});
+  });
+  std::cout << g_pass << " passed, " << g_fail << " failed\n";
+  return g_fail ? 1 : 0;
+}

@@ -1,0 +1,14 @@
+# C++ core unit tests and the generator's command-line contract.
+add_executable(test_core ${CMAKE_CURRENT_LIST_DIR}/test_core.cpp $<TARGET_OBJECTS:upduo_cells>)
+target_link_libraries(test_core PRIVATE upduo_core)
+set(UNIT_TMP ${PROJECT_BINARY_DIR}/run/unit)
+file(MAKE_DIRECTORY ${UNIT_TMP})
+add_test(NAME unit.core COMMAND test_core ${UPDUO_ROOT} ${UNIT_TMP})
+
+set(GEN $<TARGET_FILE:upduo-gen>)
+set(CLI ${CMAKE_CURRENT_LIST_DIR}/cli.sh)
+foreach(case two_runs_identical_gds unknown_cell nokit malformed_rules unknown_option)
+  add_test(NAME unit.cli.${case} COMMAND bash ${CLI} ${case} ${GEN} ${UPDUO_ROOT} ${UNIT_TMP}/cli_${case})
+endforeach()
+set_tests_properties(unit.core unit.cli.two_runs_identical_gds unit.cli.unknown_cell unit.cli.nokit
+  unit.cli.malformed_rules unit.cli.unknown_option PROPERTIES LABELS stage1)

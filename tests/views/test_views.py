@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""View and gate tests, one case per call: test_views.py CASE RUN_DIR.  Case names say what they prove."""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, os.path.join(REPO, "scripts"))
+PY = sys.executable
+GEN = os.path.join(REPO, "build", "cmake", "upduo-gen")
+CELLS = [l.split()[0] for l in open(os.path.join(REPO, "spec", "cells.tsv")) if l.split() and not l.startswith("#")]
+KIT_HD = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
+
+
+def sh(args, env=None, cwd=REPO):
+    e = dict(os.environ)
+    e.update(env or {})
+    p = subprocess.run(args, cwd=cwd, env=e, capture_output=True, text=True)
+    return p.returncode, p.stdout + p.stderr
+
+
+def need(ok, what):
+    if not ok:
+        raise AssertionError(what)
+
+
+def lef_matches_layout(run):
+    rc, out = sh([PY, "scripts/lef_views.py", "check"] + CELLS)
+    need(rc == 0, out)
+
+
+def lef_pin_moved_off_shape_is_caught(run):
+    lef = open(os.path.join(REPO, "views", "lef", "upduo.lef")).read()
+    # move the first li1 RECT of pin A of the first logic cell 0.46 um to the right
+    m = re.search(r"PIN A\n(.*?\n)*?\s+RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", lef)
+    need(m is not None, "no pin A rect in the LEF")
+    x0, y0, x1, y1 = (float(v) for v in m.groups()[1:])
+    moved = f"RECT {x0 + 0.46:.3f} {y0:.3f} {x1 + 0.46:.3f} {y1:.3f} ;"
+    bad = lef[:m.start(2) - 5] + moved + lef[m.end():]
+    path = os.path.join(run, "damaged.lef")
+    open(path, "w").write(bad)
+    rc, out = sh([PY, "scripts/lef_views.py", "check", "--lef", path] + CELLS)
+    need(rc == 1 and "pin A" in out and "off the layout's pin shape" in out, f"moved pin not caught:\n{out}")
+
+
+def cells_list_matches_generators(run):
+    rc, out = sh([GEN, "--list"])
+    need(rc == 0, out)
+    gen = sorted(l.split()[0] for l in out.splitlines() if l.strip())
+    need(gen == sorted(CELLS), f"spec/cells.tsv {sorted(CELLS)} != generators {gen}")
+
+
+def not_kit_cells_differ(run):
+    args = [f"build/gds/{c}.gds:{c}" for c in CELLS]
+    rc, out = sh([PY, "scripts/not_kit.py"] + args)
+    need(rc == 0 and re.search(r"differs from all [1-9]\d* kit cells", out), out)
+
+
+def not_kit_catches_renamed_kit_cell(run):
+    import klayout.db as db
+    src = db.Layout()
+    src.read(KIT_HD)
+    out = db.Layout()
+    out.dbu = src.dbu
+    c = out.create_cell("upd_inv_1")
+    c.copy_tree(src.cell("sky130_fd_sc_hd__inv_1"))
+    path = os.path.join(run, "renamed.gds")
+    out.write(path)
+    rc, txt = sh([PY, "scripts/not_kit.py", f"{path}:upd_inv_1"])
+    need(rc == 1 and "equals kit cell" in txt and "sky130_fd_sc_hd__inv_1" in txt, txt)
+
+
+def mag_matches_gds(run):
+    rc, out = sh(["bash", "tests/views/mag_roundtrip.sh", run] + CELLS)
+    need(rc == 0, out)
+
+
+def nokit_stops_every_script(run):
+    for args in (["scripts/lef_views.py", "check"] + CELLS, ["scripts/not_kit.py", "build/gds/upd_inv_1.gds:upd_inv_1"],
+                 ["scripts/verilog_views.py", "check"]):
+        rc, out = sh([PY] + args, env={"PDK": "nokit"})
+        need(rc == 2 and "nokit" in out, f"{args[0]} with PDK=nokit: rc {rc}: {out}")
+    rc, out = sh(["make", "-n", "cells"], env={"PDK": "nokit"})
+    need(rc != 0 and "unknown kit 'nokit'" in out, f"make with PDK=nokit: {out}")
+    rc, out = sh(["bash", "flow/signoff/extract.sh", "build/gds/upd_inv_1.gds", "upd_inv_1", "lvs",
+                  os.path.join(run, "x.spice"), run], env={"PDK": "nokit"})
+    need(rc == 2 and "nokit" in out, f"extract.sh with PDK=nokit: {out}")
+
+
+def unknown_cell_is_named(run):
+    rc, out = sh([PY, "scripts/lef_views.py", "check", "upd_nand9"])
+    need(rc == 2 and "upd_nand9" in out, out)
+
+
+def release_refuses_with_unmet_rows(run):
+    # a copy of the repository's Makefile inputs is not needed: point make at a scratch unmet list
+    tree = os.path.join(run, "tree")
+    shutil.rmtree(tree, ignore_errors=True)
+    os.makedirs(os.path.join(tree, "spec"))
+    shutil.copy(os.path.join(REPO, "Makefile"), tree)
+    shutil.copy(os.path.join(REPO, "spec", "cells.tsv"), os.path.join(tree, "spec"))
+    with open(os.path.join(tree, "spec", "unmet.tsv"), "w") as f:
+        f.write("figure\tlimit\tmeasured\twhere\nFO4 fall tt\t< 60 ps\t63 ps\tbuild/report/fo4.tsv\n")
+    rc, out = sh(["make", "release"], cwd=tree)
+    need(rc != 0 and "release refused" in out and "FO4 fall tt" in out, out)
+
+
+CASES = {f.__name__: f for f in (lef_matches_layout, lef_pin_moved_off_shape_is_caught, cells_list_matches_generators,
+                                 not_kit_cells_differ, not_kit_catches_renamed_kit_cell, mag_matches_gds,
+                                 nokit_stops_every_script, unknown_cell_is_named, release_refuses_with_unmet_rows)}
+
+if __name__ == "__main__":
+    case, run = sys.argv[1], sys.argv[2]
+    shutil.rmtree(run, ignore_errors=True)
+    os.makedirs(run)
+    try:
+        CASES[case](run)
+    except AssertionError as e:
+        print(f"FAIL {case}: {e}\n0 passed, 1 failed")
+        sys.exit(1)
+    print(f"PASS {case}\n1 passed, 0 failed")

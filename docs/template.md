@@ -1,0 +1,50 @@
+# The Upduo 12-track template (sky130A)
+
+The numbers live in `spec/template.spec`; the rule values in `tech/sky130A.rules` (checked
+against the kit by `tests/rules/check_rules.py`). This page says where each number comes from.
+Every generator reads both files; no number below is restated in code.
+
+## Frame
+
+| key | value | why |
+|---|---|---|
+| height | 4.08 um | 12 horizontal tracks of 0.34 um |
+| site_width | 0.46 um | SITE `upduo_site` 0.46 x 4.08, CLASS CORE, SYMMETRY Y; cells are whole sites |
+| track_pitch_y / offset | 0.34 / 0.17 | met1 horizontal tracks; li1 pin rows at y = 0.17 + 0.34 j |
+| track_pitch_x / offset | 0.46 / 0.23 | li1 / met2 vertical tracks; li1 pin columns at x = 0.23 + 0.46 k |
+| rail_width | 0.48 um | met1 VGND centred on y = 0, VPWR on y = 4.08; a flipped row shares the rail. The rails cover the met1 tracks at 0.17 and 3.91, leaving 10 free met1 tracks |
+| li_rail_width | 0.17 um | li1 rail under each met1 rail (li.1), tied by one mcon per site at x = 0.23 + 0.46 k (ct.1; met1 encloses each mcon by 0.145 / 0.155, m1.4, m1.5) |
+
+Every cell carries `areaid.standardc` (81/4) and `prBoundary` (235/4) over [0, W] x [0, 4.08].
+
+Signal pins are li1 shapes that hold a 0.17 x 0.17 um landing centred on at least one track
+crossing (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j); the pin's text sits on that crossing. The LEF
+check (`scripts/lef_views.py check`) proves it for every pin.
+
+## Wells and implants
+
+| key | value | rule it comes from |
+|---|---|---|
+| nwell_y | 2.04 um | n-well lower edge. The p side spans 2.04..4.08 and the n side 0..2.04: n diffusion stays difftap.9 = 0.34 below the edge (top <= 1.70), p diffusion difftap.8 = 0.18 above it (bottom >= 2.22) |
+| (n-well top) | 4.08 um | the cell edge; in a flipped row the two wells meet and merge over the shared VPWR rail |
+| nwell_ext_x | 0.18 um | the n-well reaches 0.18 past the left and right edges (difftap.10): the tap cell's n-tap, 0.145 um in from its edges, is enclosed by 0.18 even at a row end; abutting wells overlap and merge |
+| implant_y | 2.04 um | logic cells: nsdm over [0, W] x [0, 2.04], psdm over [0, W] x [2.04, 4.08]; they butt at the n-well edge. Diffusions keep nsd.5a / psd.5a = 0.125 inside them |
+| tap_implant_gap | 0.38 um | the tap cell's psdm ends at 2.04 - 0.38 = 1.66 and its nsdm starts at 2.04 + 0.38 = 2.42, so where a tap abuts a logic cell the same-type implants of the two meet corner to corner no closer than psd.2 / nsd.2 = 0.38 |
+
+## Edge keep-outs (so any two cells abut, also mirrored)
+
+Each layer stays half its spacing rule from an edge it may meet a neighbour's shape across:
+diff/tap 0.135 from left/right (difftap.3 = 0.27); poly 0.105 from every edge (poly.2 = 0.21),
+which with the endcap poly.8 = 0.13 bounds diffusion to 0.235 .. 3.845 um; npc 0.135 (npc.2);
+li1 other than the rails 0.085 from left/right (li.3) and 0.17 clear of the li1 rails; licon 0.085.
+
+## Taps
+
+`upd_tap_1` is one site: a p-tap on track row 1 (y = 0.51) under psdm, an n-tap on track row 10
+(y = 3.57) under nsdm in the n-well, one licon each (licon.7: 0.125 um of tap past the licon along
+y, the tap 0.42 um tall to meet the tap area rule nsd.10b / psd.10b = 0.07011 um2), li1 straps into
+the rails. Logic cells carry no taps; `nwell.4` (every n-well holds a metal-connected n-tap) and the
+latch-up rules LU.2 / LU.3 (every n / p diffusion within 15 um of a p / n tap) are met in the row.
+
+Tap pitch: see the section "Tap pitch" below (the tapcell distance and the worst diffusion-to-tap
+distance it gives).
