@@ -31,18 +31,45 @@ def lef_matches_layout(run):
     need(rc == 0, out)
 
 
-def lef_pin_moved_off_shape_is_caught(run):
-    lef = open(os.path.join(REPO, "views", "lef", "upduo.lef")).read()
-    # move the first li1 RECT of pin A of the first logic cell 0.46 um to the right
-    m = re.search(r"PIN A\n(.*?\n)*?\s+RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", lef)
+def _pin_a_rect(lef):
+    m = re.search(r"PIN A\n(?:.*\n)*?\s+RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", lef)
     need(m is not None, "no pin A rect in the LEF")
-    x0, y0, x1, y1 = (float(v) for v in m.groups()[1:])
-    moved = f"RECT {x0 + 0.46:.3f} {y0:.3f} {x1 + 0.46:.3f} {y1:.3f} ;"
-    bad = lef[:m.start(2) - 5] + moved + lef[m.end():]
-    path = os.path.join(run, "damaged.lef")
-    open(path, "w").write(bad)
-    rc, out = sh([PY, "scripts/lef_views.py", "check", "--lef", path] + CELLS)
+    return m, [float(v) for v in m.groups()]
+
+
+def _check_lef_with_pin_a(run, name, edit):
+    """Write the committed LEF with pin A's first rect replaced by edit(rect); run the check."""
+    lef = open(os.path.join(REPO, "views", "lef", "upduo.lef")).read()
+    m, r = _pin_a_rect(lef)
+    new = edit(r)
+    text = lef[:m.start(1)] + " ".join(f"{v:.3f}" for v in new) + lef[m.end(4):]
+    path = os.path.join(run, name)
+    open(path, "w").write(text)
+    return sh([PY, "scripts/lef_views.py", "check", "--lef", path] + CELLS)
+
+
+def lef_pin_moved_off_shape_is_caught(run):
+    rc, out = _check_lef_with_pin_a(run, "moved.lef", lambda r: [r[0] + 0.46, r[1], r[2] + 0.46, r[3]])
     need(rc == 1 and "pin A" in out and "off the layout's pin shape" in out, f"moved pin not caught:\n{out}")
+
+
+def lef_pin_one_grid_past_shape_is_caught(run):
+    # just past the limit: the rect reaches 0.005 um beyond the layout's pin shape (right edge)
+    rc, out = _check_lef_with_pin_a(run, "past.lef", lambda r: [r[0], r[1], r[2] + 0.005, r[3]])
+    need(rc == 1 and "off the layout's pin shape" in out, f"0.005 um overhang not caught:\n{out}")
+
+
+def lef_pin_landing_one_grid_short_is_caught(run):
+    # just past the landing limit: left edge 0.005 um in, so no 0.17 um landing on x = 0.23 remains
+    rc, out = _check_lef_with_pin_a(run, "short.lef", lambda r: [r[0] + 0.005, r[1], r[2], r[3]])
+    need(rc == 1 and "no li1 landing" in out, f"short landing not caught:\n{out}")
+
+
+def lef_pin_shrunk_inside_shape_passes_shape_check(run):
+    # just inside: the rect shrunk by 0.005 at the top stays on the shape and keeps its landing
+    rc, out = _check_lef_with_pin_a(run, "inside.lef", lambda r: [r[0], r[1], r[2], r[3] - 0.005])
+    need("off the layout's pin shape" not in out and "no li1 landing" not in out, out)
+    need(rc == 1 and "differs from the regenerated LEF" in out, f"edited LEF should still differ from a fresh one:\n{out}")
 
 
 def cells_list_matches_generators(run):
@@ -107,7 +134,9 @@ def release_refuses_with_unmet_rows(run):
     need(rc != 0 and "release refused" in out and "FO4 fall tt" in out, out)
 
 
-CASES = {f.__name__: f for f in (lef_matches_layout, lef_pin_moved_off_shape_is_caught, cells_list_matches_generators,
+CASES = {f.__name__: f for f in (lef_matches_layout, lef_pin_moved_off_shape_is_caught, lef_pin_one_grid_past_shape_is_caught,
+                                 lef_pin_landing_one_grid_short_is_caught, lef_pin_shrunk_inside_shape_passes_shape_check,
+                                 cells_list_matches_generators,
                                  not_kit_cells_differ, not_kit_catches_renamed_kit_cell, mag_matches_gds,
                                  nokit_stops_every_script, unknown_cell_is_named, release_refuses_with_unmet_rows)}
 
