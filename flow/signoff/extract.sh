@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Usage: extract.sh GDS TOP MODE OUT_SPICE RUN_DIR
+#   MODE lvs: devices and connectivity; MODE rc: R+C netlist for simulation;
+#   MODE dc: devices and connectivity with touching ports kept apart by 0-ohm resistors
+#   (for DC continuity checks of probe labels; see extract.tcl).
+# Runs Magic in RUN_DIR (created, must be the caller's own); fails if Magic fails or writes nothing.
+set -euo pipefail
+[ $# -eq 5 ] || { echo "usage: extract.sh GDS TOP lvs|rc|dc OUT_SPICE RUN_DIR" >&2; exit 2; }
+here=$(cd "$(dirname "$0")" && pwd)
+source "$here/common.sh"
+case "$3" in lvs|rc|dc) ;; *) echo "extract.sh: unknown mode '$3' (lvs, rc or dc)" >&2; exit 2;; esac
+require_kit extract.sh
+gds=$(need_file extract.sh "$1" GDS); top=$2; mode=$3; out=$(realpath -m "$4"); run=$5
+rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+mkdir -p "$run" "$(dirname "$out")"
+rm -f "$out"
+# Magic extracts pin shapes as conductor: refuse a layout whose pins are off the drawn layer.
+"${PYTHON_EXE:-python3}" "$here/pin_cover.py" "$gds" "$top" || {
+    echo "extract.sh: $top has pin shapes off their drawn layer (Magic would extract them as metal)" >&2; exit 1; }
+( cd "$run" && UPD_GDS="$gds" UPD_TOP="$top" UPD_MODE="$mode" UPD_OUT="$out" \
+    magic -dnull -noconsole -rcfile "$rc" "$here/extract.tcl" </dev/null >extract_$mode.log 2>&1 ) || {
+    echo "extract.sh: magic failed for $top ($mode): $(grep -h '^extract.tcl:' "$run/extract_$mode.log" | head -1) (see $run/extract_$mode.log)" >&2; exit 1; }
+[ -s "$out" ] || { echo "extract.sh: magic wrote no netlist for $top ($mode); see $run/extract_$mode.log" >&2; exit 1; }
+grep -q "^\.subckt $top\b\|^\.subckt $top " "$out" || { echo "extract.sh: no subckt '$top' in $out" >&2; exit 1; }

@@ -1,0 +1,59 @@
+# Magic extraction of one top cell from GDS.  Run by extract.sh in a folder of its own
+# (Magic writes .ext files into the working directory).
+# Environment: UPD_GDS (input GDS, may hold several cells), UPD_TOP (top cell),
+#              UPD_MODE (lvs | rc | dc), UPD_OUT (output SPICE path).
+set gds  $::env(UPD_GDS)
+set top  $::env(UPD_TOP)
+set mode $::env(UPD_MODE)
+set out  $::env(UPD_OUT)
+
+if {[catch {
+    drc off
+    gds readonly true
+    gds read $gds
+    # `load` of an unknown name makes a new empty cell: refuse it.
+    if {[lsearch -exact [cellname list allcells] $top] < 0} {
+        error "no cell '$top' in $gds"
+    }
+    load $top -dereference
+    select top cell
+    if {$mode eq "lvs"} {
+        extract do local
+        extract all
+        ext2spice lvs
+        ext2spice -o $out
+    } elseif {$mode eq "rc"} {
+        extract do local
+        extract do capacitance
+        extract do coupling
+        extract do resistance
+        extract do adjust
+        extract all
+        ext2sim labels on
+        ext2sim
+        extresist tolerance 10
+        extresist all
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice rthresh 0
+        ext2spice extresist on
+        ext2spice -o $out
+    } elseif {$mode eq "dc"} {
+        # Connectivity for DC continuity checks: ports that touch one net are kept, joined by
+        # explicit 0-ohm resistors (ext2spice short resistor), so a probe label on a well or
+        # the substrate stays a node of its own.  No resistance extraction: Magic 8.3.629
+        # segfaults in `extract do resistance` on a cell whose well/substrate port is shorted
+        # to a rail port.
+        extract do local
+        extract all
+        ext2spice lvs
+        ext2spice short resistor
+        ext2spice -o $out
+    } else {
+        error "unknown extraction mode '$mode' (lvs, rc or dc)"
+    }
+} msg]} {
+    puts stderr "extract.tcl: $msg"
+    exit 3
+}
+exit 0

@@ -1,0 +1,57 @@
+# Sign-off reports (included by the top Makefile).  Each report is a target of its inputs, its
+# script and the kit deck it runs; a failing check still leaves its report (the recipe records
+# the failure there), and `make signoff` decides pass/fail from the reports' contents.
+#   build/signoff/<top>/drc_magic.rpt  drc_mr.rpt  drc_lydrc.rpt  lvs.rpt
+#   build/signoff/<top>/function_tt_025C_1v80.rpt  function_ss_100C_1v60.rpt
+# <top>: row_<cell> for every cell of spec/cells.tsv, and array.  Work folders: build/run/signoff/make/.
+
+SO          := flow/signoff
+SO_RUN      := $(B)/run/signoff/make
+SO_TOPS     := $(CELLS:%=row_%) array
+SO_KIT      := $(PDK_ROOT)/$(PDK)/libs.tech
+SO_MAGICRC  := $(SO_KIT)/magic/$(PDK).magicrc
+SO_EXTRACT  := $(SO)/extract.sh $(SO)/extract.tcl $(SO)/pin_cover.py $(SO)/common.sh $(SO_MAGICRC) $(RULES)
+SO_CORNERS  := tt_025C_1v80 ss_100C_1v60
+SO_REPORTS  := $(foreach t,$(SO_TOPS),$(addprefix $(B)/signoff/$(t)/,drc_magic.rpt drc_mr.rpt drc_lydrc.rpt \
+                 lvs.rpt $(SO_CORNERS:%=function_%.rpt)))
+
+.PHONY: signoff
+signoff: $(SO_REPORTS)
+	@$(PYTHON) $(SO)/verdict.py $(SO_REPORTS)
+
+# The generator writes <top>.place with <top>.gds.  Neither it nor the wrapper schematic is a
+# disposable intermediate.
+$(B)/gds/%.place: $(B)/gds/%.gds ;
+.PRECIOUS: $(B)/gds/%.place $(B)/signoff/%/schematic.spice
+
+$(B)/signoff/%/drc_magic.rpt: $(B)/gds/%.gds $(SO)/drc_magic.sh $(SO)/drc_magic.tcl $(SO)/common.sh $(SO_MAGICRC)
+	@mkdir -p $(@D)
+	$(SO)/drc_magic.sh $< $* $@ $(SO_RUN)/$*/drc_magic || true
+
+$(B)/signoff/%/drc_mr.rpt: $(B)/gds/%.gds $(SO)/drc_klayout.sh $(SO)/lyrdb_summary.py $(SO_KIT)/klayout/drc/sky130A_mr.drc
+	@mkdir -p $(@D)
+	$(SO)/drc_klayout.sh $< $* mr $@ $(SO_RUN)/$*/drc_mr || true
+
+$(B)/signoff/%/drc_lydrc.rpt: $(B)/gds/%.gds $(SO)/drc_klayout.sh $(SO)/lyrdb_summary.py $(SO_KIT)/klayout/drc/sky130A.lydrc
+	@mkdir -p $(@D)
+	$(SO)/drc_klayout.sh $< $* lydrc $@ $(SO_RUN)/$*/drc_lydrc || true
+
+$(B)/signoff/%/schematic.spice: $(B)/gds/%.place views/cdl/upduo.cdl $(SO)/place.py
+	@mkdir -p $(@D)
+	$(PYTHON) $(SO)/place.py spice $< views/cdl/upduo.cdl $@
+
+$(B)/signoff/%/lvs.rpt: $(B)/gds/%.gds $(B)/signoff/%/schematic.spice $(SO)/lvs.sh $(SO)/lvs_check.py $(SO_EXTRACT) \
+                        $(SO_KIT)/netgen/$(PDK)_setup.tcl
+	$(SO)/lvs.sh $< $* $(B)/signoff/$*/schematic.spice $@ $(SO_RUN)/$*/lvs || true
+
+SO_FUNCTION_DEPS = $(B)/gds/%.gds $(B)/gds/%.place views/cdl/upduo.cdl views/verilog/upduo.v $(SO)/function.py \
+                   $(SO)/place.py $(SO)/lvs_check.py scripts/upduo/gate.py $(SO_EXTRACT) \
+                   $(SO_KIT)/combined/sky130.lib.spice
+
+$(B)/signoff/%/function_tt_025C_1v80.rpt: $(SO_FUNCTION_DEPS)
+	@mkdir -p $(@D)
+	$(PYTHON) $(SO)/function.py $* tt_025C_1v80 --gds $< --report $@ --run $(SO_RUN)/$*/function_tt || true
+
+$(B)/signoff/%/function_ss_100C_1v60.rpt: $(SO_FUNCTION_DEPS)
+	@mkdir -p $(@D)
+	$(PYTHON) $(SO)/function.py $* ss_100C_1v60 --gds $< --report $@ --run $(SO_RUN)/$*/function_ss || true

@@ -1,0 +1,210 @@
+"""Damaged copies of a generated GDS, for tests that prove the sign-off checks catch them.
+
+Usage: damage.py KIND IN_GDS TOP OUT_GDS
+  spacing   two facing li1 shapes (the closest pair at or above li.3 whose facing edges overlap
+            by at least li.1) brought to li.3 - 0.005 um by extending one of them
+  contact   the only licon of a gate's poly removed (the poly then floats; the input is cut)
+  drain     the li1 joining an n-diffusion contact and a p-diffusion contact (an inverter's
+            output node) cut across, away from any li1 label (li1.pin shapes cut alike)
+  welltie   every licon on an n-tap removed (the n-well is tied to nothing)
+TOP is flattened in the copy first; shapes are found from the layers (tech/<kit>.rules), never
+from coordinates.  Prints one line saying what was changed; exit 2 when no such shape exists.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, REPO)
+from scripts.upduo import kit  # noqa: E402
+from scripts.upduo.tables import read_rules  # noqa: E402
+
+
+class Damage:
+    def __init__(self, gds, top):
+        self.layers, self.rules = read_rules(kit.rules_path())
+        self.ly = db.Layout()
+        self.ly.read(gds)
+        self.top = self.ly.cell(top)
+        if self.top is None:
+            raise ValueError(f"no cell '{top}' in {gds}")
+        self.top.flatten(-1, True)
+        self.dbu = self.ly.dbu
+
+    def idx(self, name):
+        return self.ly.layer(*self.layers[name])
+
+    def region(self, name):
+        return db.Region(self.top.shapes(self.idx(name))).merged()
+
+    def um(self, v):
+        return round(v / self.dbu)
+
+    def label_points(self, name):
+        return [db.Point(s.text.x, s.text.y) for s in self.top.shapes(self.idx(name)).each() if s.is_text()]
+
+    # -- a: spacing ---------------------------------------------------------------------------
+    def spacing(self, layer="li1", rule="li.3", width_rule="li.1"):
+        r = self.region(layer)
+        rule_d, width = self.um(self.rules[rule]), self.um(self.rules[width_rule])
+        target = rule_d - self.um(0.005)
+        best = None
+        for ep in r.isolated_check(rule_d + self.um(1.0), False, db.Metrics.Projection).each():
+            e1, e2 = ep.first, ep.second
+            if e1.dx() == 0 and e2.dx() == 0:            # vertical edges, gap along x
+                lo = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y))
+                hi = min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
+                gap = abs(e2.p1.x - e1.p1.x)
+            elif e1.dy() == 0 and e2.dy() == 0:          # horizontal edges, gap along y
+                lo = max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x))
+                hi = min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
+                gap = abs(e2.p1.y - e1.p1.y)
+            else:
+                continue
+            if gap < rule_d or hi - lo < width:
+                continue
+            key = (gap, -(hi - lo), e1.p1.x, e1.p1.y)
+            if best is None or key < best[0]:
+                best = (key, e1, e2, lo, hi, gap)
+        if best is None:
+            raise LookupError(f"no {layer} pair at or above {rule} with facing edges of {width_rule}")
+        _, e1, e2, lo, hi, gap = best
+        grow = gap - target
+        if e1.dx() == 0:
+            x1, x2 = e1.p1.x, e2.p1.x
+            step = grow if x2 > x1 else -grow
+            box = db.Box(min(x1, x1 + step), lo, max(x1, x1 + step), hi)
+        else:
+            y1, y2 = e1.p1.y, e2.p1.y
+            step = grow if y2 > y1 else -grow
+            box = db.Box(lo, min(y1, y1 + step), hi, max(y1, y1 + step))
+        self.top.shapes(self.idx(layer)).insert(box)
+        after = self.region(layer).isolated_check(rule_d, False, db.Metrics.Projection)
+        if not any(ep.distance() == target for ep in after.each()):
+            raise LookupError(f"extension {box} did not leave a {target * self.dbu:.3f} um gap")
+        return (f"{layer}: gap {gap * self.dbu:.3f} um at ({box.center().x * self.dbu:.3f}, "
+                f"{box.center().y * self.dbu:.3f}) narrowed to {target * self.dbu:.3f} um "
+                f"({rule} {self.rules[rule]} - 0.005) by {box}")
+
+    # -- b: the only contact of a gate --------------------------------------------------------
+    def contact(self):
+        poly, diff, tap = self.region("poly"), self.region("diff"), self.region("tap")
+        licon_shapes = self.top.shapes(self.idx("licon1"))
+        licons = db.Region(licon_shapes)
+        poly_licons = licons.interacting(poly).not_interacting(diff).not_interacting(tap)
+        cands = []
+        for p in poly.each():
+            pr = db.Region(p)
+            if (pr & diff).is_empty():
+                continue                               # not a gate poly
+            mine = poly_licons.interacting(pr)
+            if mine.count() == 1:
+                c = next(iter(mine.each()))
+                cands.append((c.bbox().left, c.bbox().bottom, c))
+        if not cands:
+            raise LookupError("no gate poly with exactly one licon")
+        cands.sort(key=lambda t: (t[0], t[1]))
+        victim = cands[0][2]
+        gone = 0
+        for s in list(licon_shapes.each()):
+            if db.Region(s.polygon).interacting(db.Region(victim)).count():
+                licon_shapes.erase(s)
+                gone += 1
+        return (f"licon1: removed the only poly contact of a gate at "
+                f"({victim.bbox().center().x * self.dbu:.3f}, {victim.bbox().center().y * self.dbu:.3f}) "
+                f"({gone} shape)")
+
+    # -- c: the output node between n and p drains --------------------------------------------
+    def drain(self):
+        li, diff, nwell = self.region("li1"), self.region("diff"), self.region("nwell")
+        licons = db.Region(self.top.shapes(self.idx("licon1")))
+        ndiff, pdiff = diff - nwell, diff & nwell
+        n_con, p_con = licons.interacting(ndiff), licons.interacting(pdiff)
+        labels = self.label_points("li1.label")
+        h = self.um(self.rules["li.3"])
+        margin = self.um(0.01)
+        for P in sorted(li.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+            pr = db.Region(P)
+            n_in, p_in = n_con.inside(pr), p_con.inside(pr)
+            if n_in.is_empty() or p_in.is_empty():
+                continue
+            nb, pb = n_in.bbox(), p_in.bbox()
+            if nb.top <= pb.bottom or pb.top <= nb.bottom:      # separated in y: cut across y
+                lo, hi = (nb.top, pb.bottom) if nb.top <= pb.bottom else (pb.top, nb.bottom)
+                axis = "y"
+            elif nb.right <= pb.left or pb.right <= nb.left:
+                lo, hi = (nb.right, pb.left) if nb.right <= pb.left else (pb.right, nb.left)
+                axis = "x"
+            else:
+                continue
+            if hi - lo < h + 2 * margin:
+                continue
+            bb = P.bbox()
+            mid = (lo + hi - h) // 2
+            starts = sorted(range(lo + margin, hi - h - margin + 1, self.um(0.005)), key=lambda s: abs(s - mid))
+            for s in starts:
+                band = db.Box(bb.left - 1, s, bb.right + 1, s + h) if axis == "y" else \
+                    db.Box(s, bb.bottom - 1, s + h, bb.top + 1)
+                grown = band.enlarged(margin, margin)
+                if any(grown.contains(p) for p in labels):
+                    continue
+                cut = pr & db.Region(band)
+                rest = li - cut
+                # Magic reads li1.pin (67/16) as li1 too: the pin annotation is cut with it.
+                for name in ("li1", "li1.pin"):
+                    shapes = self.top.shapes(self.idx(name))
+                    kept = db.Region(shapes) - cut
+                    shapes.clear()
+                    shapes.insert(kept)
+                joined = [q for q in rest.each()
+                          if not n_con.inside(db.Region(q)).is_empty() and not p_con.inside(db.Region(q)).is_empty()]
+                if joined:
+                    raise LookupError(f"cut {band} left the drains joined")
+                return (f"li1: cut {h * self.dbu:.3f} um across the n/p drain connection at "
+                        f"{axis} = {s * self.dbu:.3f}..{(s + h) * self.dbu:.3f} um "
+                        f"(li1 from {bb})")
+        raise LookupError("no li1 shape joining n- and p-diffusion contacts with room for a cut")
+
+    # -- d: the n-well ties ---------------------------------------------------------------------
+    def welltie(self):
+        """Every licon on a tap inside the n-well removed: the n-well is then tied to nothing."""
+        tap, nwell = self.region("tap"), self.region("nwell")
+        ntap = tap & nwell
+        shapes = self.top.shapes(self.idx("licon1"))
+        gone = 0
+        for s in list(shapes.each()):
+            if not (db.Region(s.polygon) & ntap).is_empty():
+                shapes.erase(s)
+                gone += 1
+        if not gone:
+            raise LookupError("no licon on an n-tap")
+        return f"licon1: removed all {gone} n-tap contacts"
+
+    def write(self, out):
+        os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+        self.ly.write(out)
+
+
+KINDS = ("spacing", "contact", "drain", "welltie")
+
+
+def main(argv):
+    if len(argv) != 5 or argv[1] not in KINDS:
+        sys.stderr.write(f"usage: damage.py {'|'.join(KINDS)} IN_GDS TOP OUT_GDS\n")
+        return 2
+    kind, gds, top, out = argv[1:]
+    try:
+        kit.require()
+        d = Damage(gds, top)
+        what = getattr(d, kind)()
+    except (kit.KitError, ValueError, LookupError, OSError, RuntimeError) as e:
+        sys.stderr.write(f"damage.py: {kind} on {top}: {e}\n")
+        return 2
+    d.write(out)
+    print(f"damage.py: {kind} on {top}: {what}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,322 @@
+"""Sign-off tests: each check on a generated top, damaged copies that must be caught, bad input.
+
+Usage: test_signoff.py check KIND TOP RUN_DIR      KIND: drc_magic drc_klayout_mr drc_klayout_lydrc
+                                                         lvs function_tt function_ss
+       test_signoff.py CASE TOP RUN_DIR            a damaged-copy case on TOP (see CASES)
+       test_signoff.py CASE - RUN_DIR              a case that needs no generated top
+Needs `make cells` (build/gds/<top>.gds and .place).  RUN_DIR is emptied first.  A damaged
+case passes only when the check fails FOR the damage (its report names it), not for any other
+reason.  Prints PASS/FAIL and the report on failure.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+REPO = os.path.abspath(os.path.join(HERE, "..", ".."))
+PY = sys.executable
+SO = os.path.join(REPO, "flow", "signoff")
+GDS = os.path.join(REPO, "build", "gds")
+CDL = os.path.join(REPO, "views", "cdl", "upduo.cdl")
+CASES_DIR = os.path.join(REPO, "tests", "cases", "signoff")
+
+
+def sh(cmd, env=None):
+    e = dict(os.environ)
+    e.update(env or {})
+    p = subprocess.run(cmd, cwd=REPO, env=e, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True, stdin=subprocess.DEVNULL)
+    return p.returncode, p.stdout
+
+
+def need(cond, msg):
+    if not cond:
+        raise AssertionError(msg)
+
+
+def read(path):
+    need(os.path.isfile(path), f"no report {path}")
+    with open(path) as f:
+        return f.read()
+
+
+def top_gds(top):
+    g = os.path.join(GDS, f"{top}.gds")
+    need(os.path.isfile(g), f"no {os.path.relpath(g, REPO)} (run make cells)")
+    return g
+
+
+def schematic(top, run, gds_dir=GDS):
+    """The CDL itself for a cell; the CDL plus the arrangement wrapper for a .place top."""
+    pl = os.path.join(gds_dir, f"{top}.place")
+    if not os.path.isfile(pl):
+        return CDL
+    out = os.path.join(run, "schematic_in.spice")
+    rc, o = sh([PY, os.path.join(SO, "place.py"), "spice", pl, CDL, out])
+    need(rc == 0, f"place.py spice {pl}: {o}")
+    return out
+
+
+# ----------------------------------------------------------------------------- the checks
+def run_check(kind, top, run, gds=None, place=None):
+    """Run one check; return (rc, output, report path)."""
+    gds = gds or top_gds(top)
+    if kind == "drc_magic":
+        rpt = os.path.join(run, "drc_magic.rpt")
+        rc, out = sh([os.path.join(SO, "drc_magic.sh"), gds, top, rpt, os.path.join(run, "drc_magic")])
+    elif kind in ("drc_klayout_mr", "drc_klayout_lydrc"):
+        deck = kind.rsplit("_", 1)[1]
+        rpt = os.path.join(run, f"drc_{deck}.rpt")
+        rc, out = sh([os.path.join(SO, "drc_klayout.sh"), gds, top, deck, rpt, os.path.join(run, f"drc_{deck}")])
+    elif kind == "lvs":
+        rpt = os.path.join(run, "lvs.rpt")
+        sch = schematic(top, run, os.path.dirname(place) if place else GDS)
+        rc, out = sh([os.path.join(SO, "lvs.sh"), gds, top, sch, rpt, os.path.join(run, "lvs")])
+    elif kind in ("function_tt", "function_ss"):
+        corner = kind.split("_")[1]
+        rpt = os.path.join(run, f"{kind}.rpt")
+        cmd = [PY, os.path.join(SO, "function.py"), top, corner, "--gds", gds, "--report", rpt,
+               "--run", os.path.join(run, kind)]
+        if place:
+            cmd += ["--place", place]
+        rc, out = sh(cmd)
+    else:
+        raise SystemExit(f"unknown check '{kind}'")
+    return rc, out, rpt
+
+
+def check(kind, top, run):
+    rc, out, rpt = run_check(kind, top, run)
+    need(rc == 0, f"{kind} on {top} failed (rc {rc}):\n{out}\n{read(rpt) if os.path.isfile(rpt) else '(no report)'}")
+    text = read(rpt)
+    need(re.search(r"^(total: 0|result: PASS)$", text, re.M), f"{kind} on {top}: report does not pass:\n{text}")
+    print(text)
+
+
+# ----------------------------------------------------------------------------- damaged copies
+def damaged(kind, top, run):
+    """Build the damaged copy of TOP in RUN; return its path (place file is the original)."""
+    out = os.path.join(run, f"{top}_{kind}.gds")
+    rc, o = sh([PY, os.path.join(HERE, "damage.py"), kind, top_gds(top), top, out])
+    need(rc == 0, f"damage.py {kind}: {o}")
+    print(o.strip())
+    return out
+
+
+def place_of(top):
+    p = os.path.join(GDS, f"{top}.place")
+    return p if os.path.isfile(p) else None
+
+
+def expect_drc_rule(kind, top, run, rule_re):
+    gds = damaged("spacing", top, run)
+    rc, out, rpt = run_check(kind, top, run, gds=gds)
+    text = read(rpt)
+    need(rc == 1, f"{kind} passed a damaged copy (rc {rc}):\n{out}\n{text}")
+    need(re.search(rule_re, text, re.M), f"{kind} failed, but its report does not name the rule:\n{text}")
+    print(text)
+
+
+def li_spacing_caught_by_magic(top, run):
+    expect_drc_rule("drc_magic", top, run, r"^\s*[1-9]\d*\s+.*\(li\.3\)")
+
+
+def li_spacing_caught_by_klayout_mr(top, run):
+    expect_drc_rule("drc_klayout_mr", top, run, r"^li\.3: [1-9]")
+
+
+def li_spacing_caught_by_klayout_lydrc(top, run):
+    expect_drc_rule("drc_klayout_lydrc", top, run, r"^li\.3: [1-9]")
+
+
+def expect_lvs_mismatch(gds, top, run, sch=None):
+    rpt = os.path.join(run, "lvs.rpt")
+    rc, out = sh([os.path.join(SO, "lvs.sh"), gds, top, sch or schematic(top, run), rpt, os.path.join(run, "lvs")])
+    text = read(rpt)
+    need(rc == 1 and text.rstrip().endswith("result: FAIL"), f"LVS passed a damaged copy:\n{out}\n{text}")
+    need(re.search(r"^final: ", text, re.M), f"LVS failed before netgen compared:\n{text}")
+    print(text)
+    return text
+
+
+def gate_contact_removed_fails_lvs(top, run):
+    text = expect_lvs_mismatch(damaged("contact", top, run), top, run)
+    need("final: Circuits match uniquely." not in text or "pin" in text, text)
+
+
+def drain_cut_fails_lvs(top, run):
+    text = expect_lvs_mismatch(damaged("drain", top, run), top, run)
+    need("final: Circuits match uniquely." not in text, text)
+
+
+def drain_cut_fails_function_tt(top, run):
+    rc, out, rpt = run_check("function_tt", top, run, gds=damaged("drain", top, run), place=place_of(top))
+    text = read(rpt)
+    need(rc == 1, f"function passed a damaged copy:\n{out}\n{text}")
+    need(re.search(r"^step \d+: .*FAIL", text, re.M), f"function failed, but not on an output value:\n{text}")
+    print(text)
+
+
+def ntap_contacts_removed_fail_function_tt(top, run):
+    rc, out, rpt = run_check("function_tt", top, run, gds=damaged("welltie", top, run), place=place_of(top))
+    text = read(rpt)
+    need(rc == 1, f"function passed a copy without n-tap contacts:\n{out}\n{text}")
+    need(re.search(r"^VPB.*FAIL$", text, re.M), f"function failed, but not on the n-well tie:\n{text}")
+    print(text)
+
+
+def wrong_width_in_schematic_fails_lvs(top, run):
+    """A subcell device 0.05 um wider in the schematic: netgen (hierarchical) still prints
+    'Circuits match uniquely.' and only flags the property error in the subcell."""
+    src = schematic(top, run)
+    with open(src) as f:
+        text = f.read()
+    m = re.search(r"^(X\S+ .*\bw=)([0-9.]+)", text, re.M | re.I)
+    need(m, f"no device with w= in {src}")
+    bad = text[:m.start(2)] + f"{float(m.group(2)) + 0.05:.2f}" + text[m.end(2):]
+    sch = os.path.join(run, "schematic_wrong_w.spice")
+    with open(sch, "w") as f:
+        f.write(bad)
+    print(f"schematic: {m.group(0)} -> w={float(m.group(2)) + 0.05:.2f}")
+    text = expect_lvs_mismatch(top_gds(top), top, run, sch)
+    need(re.search(r"^property errors: [1-9]", text, re.M), text)
+
+
+def swapped_pin_labels_fail_lvs(top, run):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(top_gds(top))
+    cell = ly.cell(top)
+    texts = [s for li in ly.layer_indexes() if ly.get_info(li).datatype == 5
+             for s in cell.shapes(li).each() if s.is_text()]
+    names = sorted({s.text_string for s in texts if s.text_string not in ("VPWR", "VGND")})
+    need(len(names) >= 2, f"{top} has fewer than two signal labels")
+    a, b = names[0], names[1]
+    for s in texts:
+        if s.text_string in (a, b):
+            s.text_string = b if s.text_string == a else a
+    out = os.path.join(run, f"{top}_swapped.gds")
+    ly.write(out)
+    print(f"labels {a} and {b} exchanged")
+    text = expect_lvs_mismatch(out, top, run)
+    need("pin" in text, text)
+
+
+# ----------------------------------------------------------------------------- no generated top
+SCRIPTS_NOKIT = [
+    ["flow/signoff/drc_magic.sh", "x.gds", "t", "{run}/r", "{run}"],
+    ["flow/signoff/drc_klayout.sh", "x.gds", "t", "mr", "{run}/r", "{run}"],
+    ["flow/signoff/lvs.sh", "x.gds", "t", "views/cdl/upduo.cdl", "{run}/r", "{run}"],
+    ["flow/signoff/extract.sh", "x.gds", "t", "lvs", "{run}/x.spice", "{run}"],
+    [PY, "flow/signoff/function.py", "upd_inv_1", "tt", "--run", "{run}"],
+    [PY, "flow/signoff/pin_cover.py", "x.gds", "t"],
+    [PY, "tests/signoff/damage.py", "spacing", "x.gds", "t", "{run}/x.gds"],
+]
+
+
+def nokit_stops_every_signoff_script(_top, run):
+    for cmd in SCRIPTS_NOKIT:
+        cmd = [c.format(run=run) for c in cmd]
+        rc, out = sh(cmd, env={"PDK": "nokit"})
+        need(rc == 2 and "nokit" in out, f"{' '.join(cmd)} with PDK=nokit: rc {rc}: {out}")
+    print(f"{len(SCRIPTS_NOKIT)} entry points stop naming 'nokit'")
+
+
+def unknown_top_is_named(_top, run):
+    g = top_gds("row_upd_inv_1")
+    for cmd in ([os.path.join(SO, "drc_magic.sh"), g, "upd_nosuch", f"{run}/m.rpt", f"{run}/m"],
+                [os.path.join(SO, "drc_klayout.sh"), g, "upd_nosuch", "mr", f"{run}/k.rpt", f"{run}/k"],
+                [os.path.join(SO, "drc_klayout.sh"), g, "upd_nosuch", "lydrc", f"{run}/l.rpt", f"{run}/l"],
+                [os.path.join(SO, "lvs.sh"), g, "upd_nosuch", CDL, f"{run}/v.rpt", f"{run}/v"],
+                [os.path.join(SO, "extract.sh"), g, "upd_nosuch", "lvs", f"{run}/x.spice", f"{run}/x"],
+                [PY, os.path.join(SO, "function.py"), "upd_nosuch", "tt", "--run", f"{run}/f"]):
+        rc, out = sh(cmd)
+        need(rc != 0 and "upd_nosuch" in out, f"{' '.join(cmd[:2])}: rc {rc}: {out}")
+    for cmd in ([os.path.join(SO, "drc_klayout.sh"), g, "row_upd_inv_1", "fast", f"{run}/k.rpt", f"{run}/k"],
+                [PY, os.path.join(SO, "function.py"), "row_upd_inv_1", "ff", "--run", f"{run}/f"]):
+        rc, out = sh(cmd)
+        need(rc == 2 and ("fast" in out or "ff" in out), f"{' '.join(cmd[:2])}: rc {rc}: {out}")
+    print("unknown tops, decks and corners are named")
+
+
+BAD_PLACE = {
+    "bad_conn_unknown_instance.place": ":17: conn names unknown instance 'x9'",
+    "bad_pin_connected_twice.place": ":17: pin x1.A connected twice",
+    "bad_unknown_orientation.place": ":4: unknown orientation 'R90'",
+    "bad_unconnected_pin.place": "unconnected pins ['VNB']",
+    "bad_unknown_cell.place": "unknown cell 'upd_nand9_1'",
+    "bad_port_on_no_pin.place": "port 'Z' is on no instance pin",
+    "bad_no_top.place": "no 'top' record",
+}
+
+
+def bad_placement_is_named(_top, run):
+    for name, msg in BAD_PLACE.items():
+        rc, out = sh([PY, os.path.join(SO, "place.py"), "spice", os.path.join(CASES_DIR, name), CDL,
+                      os.path.join(run, "x.spice")])
+        need(rc == 2 and name in out and msg in out, f"{name}: rc {rc}: {out}")
+    print(f"{len(BAD_PLACE)} malformed placements named with their line")
+
+
+def wrappers_match_golden(_top, run):
+    pl = os.path.join(CASES_DIR, "two_rows.place")
+    for kind, golden, cut in (("spice", "two_rows.wrapper.spice.golden", "* Arrangement"),
+                              ("verilog", "two_rows.v.golden", "")):
+        out = os.path.join(run, f"two_rows.{kind}")
+        rc, o = sh([PY, os.path.join(SO, "place.py"), kind, pl, CDL, out])
+        need(rc == 0, o)
+        got = read(out)
+        got = got[got.index(cut):] if cut else got
+        want = read(os.path.join(CASES_DIR, golden))
+        need(got == want, f"{kind} wrapper differs from {golden}:\n{got}")
+    print("SPICE and Verilog wrappers match their golden text")
+
+
+def lyrdb_items_are_counted(_top, run):
+    s = os.path.join(SO, "lyrdb_summary.py")
+    rpt = os.path.join(run, "two.rpt")
+    rc, out = sh([PY, s, os.path.join(CASES_DIR, "two_items.lyrdb"), "row_case", "mr", rpt])
+    text = read(rpt)
+    need(rc == 1 and "li.3: 1\nm1.2: 1\n" in text and text.rstrip().endswith("total: 2"), f"rc {rc}\n{text}")
+    rc, out = sh([PY, s, os.path.join(CASES_DIR, "no_items.lyrdb"), "row_case", "mr", rpt])
+    need(rc == 0 and read(rpt).rstrip().endswith("total: 0"), f"rc {rc}: {out}")
+    rc, out = sh([PY, s, os.path.join(CASES_DIR, "no_items.lyrdb"), "other_top", "mr", rpt])
+    need(rc == 1 and "other_top" in out, f"wrong top passed: rc {rc}: {out}")
+    rc, out = sh([PY, s, os.path.join(run, "missing.lyrdb"), "row_case", "mr", rpt])
+    need(rc == 1 and "missing.lyrdb" in out, f"missing database passed: rc {rc}: {out}")
+    print("items counted; empty passes; wrong top and missing database fail")
+
+
+CASES = {f.__name__: f for f in (
+    li_spacing_caught_by_magic, li_spacing_caught_by_klayout_mr, li_spacing_caught_by_klayout_lydrc,
+    gate_contact_removed_fails_lvs, drain_cut_fails_lvs, drain_cut_fails_function_tt,
+    ntap_contacts_removed_fail_function_tt, wrong_width_in_schematic_fails_lvs,
+    swapped_pin_labels_fail_lvs, nokit_stops_every_signoff_script, unknown_top_is_named,
+    bad_placement_is_named, wrappers_match_golden, lyrdb_items_are_counted)}
+
+
+def main(argv):
+    if len(argv) == 5 and argv[1] == "check":
+        name, fn, args = f"{argv[2]} {argv[3]}", check, (argv[2], argv[3], argv[4])
+        run = argv[4]
+    elif len(argv) == 4 and argv[1] in CASES:
+        name, fn, args = f"{argv[1]} {argv[2]}", CASES[argv[1]], (argv[2], argv[3])
+        run = argv[3]
+    else:
+        sys.stderr.write(__doc__)
+        return 2
+    shutil.rmtree(run, ignore_errors=True)
+    os.makedirs(run)
+    try:
+        fn(*args)
+    except AssertionError as e:
+        print(f"FAIL {name}: {e}")
+        return 1
+    print(f"PASS {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

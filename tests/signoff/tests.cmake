@@ -1,0 +1,71 @@
+# Sign-off: every check on each cell's row (tap | cell | tap) and on the abutment array, damaged
+# copies that must be caught, bad input, and the function test's tolerance gates.
+# Needs `make cells` (build/gds/<top>.gds and <top>.place); `make check` runs it before ctest.
+# Cells, kinds and CI stages come from spec/cells.tsv; a row's tests carry its cell's stage.
+# Each test works in build/run/signoff/ctest/<test name>/ (emptied first) so parallel jobs
+# never share a folder.  The lydrc deck runs threads(4): its tests claim 2 processors.
+
+set(SIGNOFF_PY ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_signoff.py)
+set(SIGNOFF_RUN ${UPDUO_ROOT}/build/run/signoff/ctest)
+set(SIGNOFF_CHECKS drc_magic drc_klayout_mr drc_klayout_lydrc lvs function_tt function_ss)
+
+function(signoff_test name stage)
+  add_test(NAME signoff.${name} COMMAND ${ARGN} WORKING_DIRECTORY ${UPDUO_ROOT})
+  set(procs 1)
+  if(name MATCHES "lydrc")
+    set(procs 2)
+  endif()
+  set_tests_properties(signoff.${name} PROPERTIES LABELS stage${stage} PROCESSORS ${procs})
+endfunction()
+
+function(signoff_checks top stage)
+  foreach(check ${SIGNOFF_CHECKS})
+    signoff_test(${top}.${check} ${stage} ${SIGNOFF_PY} check ${check} ${top} ${SIGNOFF_RUN}/${top}.${check})
+  endforeach()
+endfunction()
+
+# cell rows, from spec/cells.tsv: "<cell> <kind> <stage> <function>" (re-read when it changes)
+set_property(DIRECTORY APPEND PROPERTY CMAKE_CONFIGURE_DEPENDS ${UPDUO_ROOT}/spec/cells.tsv)
+file(STRINGS ${UPDUO_ROOT}/spec/cells.tsv _rows REGEX "^[A-Za-z_]")
+foreach(_row ${_rows})
+  string(REGEX REPLACE "[ \t]+" ";" _f "${_row}")
+  list(GET _f 0 _cell)
+  list(GET _f 1 _kind)
+  list(GET _f 2 _stage)
+  set(_top row_${_cell})
+  signoff_checks(${_top} ${_stage})
+  if(_kind STREQUAL "tap")
+    set(_cases ntap_contacts_removed_fail_function_tt)
+  else()
+    set(_cases li_spacing_caught_by_magic li_spacing_caught_by_klayout_mr li_spacing_caught_by_klayout_lydrc
+               gate_contact_removed_fails_lvs drain_cut_fails_lvs drain_cut_fails_function_tt
+               wrong_width_in_schematic_fails_lvs swapped_pin_labels_fail_lvs)
+  endif()
+  foreach(_case ${_cases})
+    signoff_test(${_top}.damaged.${_case} ${_stage} ${SIGNOFF_PY} ${_case} ${_top} ${SIGNOFF_RUN}/${_top}.${_case})
+  endforeach()
+endforeach()
+
+# the abutment array (two or more rows, the second flipped sharing a rail)
+signoff_checks(array 1)
+
+# no generated top needed (unknown_top_is_named reads row_upd_inv_1 only as a valid GDS)
+foreach(_case nokit_stops_every_signoff_script unknown_top_is_named bad_placement_is_named
+        wrappers_match_golden lyrdb_items_are_counted)
+  signoff_test(${_case} 1 ${SIGNOFF_PY} ${_case} - ${SIGNOFF_RUN}/${_case})
+endforeach()
+
+# function-test gates: just inside / just past each limit (unittest ids)
+foreach(_id Settle.test_high_just_inside_passes Settle.test_high_just_past_fails
+        Settle.test_low_just_inside_passes Settle.test_low_just_past_fails
+        Ties.test_well_just_inside_below_passes Ties.test_well_just_past_below_fails
+        Ties.test_well_just_inside_above_passes Ties.test_well_just_past_above_fails
+        Ties.test_substrate_just_inside_above_passes Ties.test_substrate_just_past_above_fails
+        Ties.test_substrate_just_inside_below_passes Ties.test_substrate_just_past_below_fails
+        Ties.test_leak_just_inside_above_passes Ties.test_leak_just_past_above_fails
+        Ties.test_leak_just_inside_below_passes Ties.test_leak_just_past_below_fails)
+  string(REGEX REPLACE "^[A-Za-z]+\\.test_" "" _n ${_id})
+  string(REGEX REPLACE "\\..*" "" _c ${_id})
+  string(TOLOWER ${_c} _c)
+  signoff_test(gate.${_c}_${_n} 1 ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_function_gates.py ${_id})
+endforeach()

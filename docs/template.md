@@ -27,7 +27,7 @@ check (`scripts/lef_views.py check`) proves it for every pin.
 |---|---|---|
 | nwell_y | 2.04 um | n-well lower edge. The p side spans 2.04..4.08 and the n side 0..2.04: n diffusion stays difftap.9 = 0.34 below the edge (top <= 1.70), p diffusion difftap.8 = 0.18 above it (bottom >= 2.22) |
 | (n-well top) | 4.08 um | the cell edge; in a flipped row the two wells meet and merge over the shared VPWR rail |
-| nwell_ext_x | 0.18 um | the n-well reaches 0.18 past the left and right edges (difftap.10): the tap cell's n-tap, 0.145 um in from its edges, is enclosed by 0.18 even at a row end; abutting wells overlap and merge |
+| nwell_ext_x | 0.19 um | the n-well reaches 0.19 past the left and right edges: the tap cell's n-tap, 0.145 um in from its edges, keeps difftap.10 = 0.18 of well even at a row end, and the one-site tap's well is 0.46 + 2 x 0.19 = 0.84 = nwell.1 wide on its own; abutting wells overlap and merge |
 | implant_y | 2.04 um | logic cells: nsdm over [0, W] x [0, 2.04], psdm over [0, W] x [2.04, 4.08]; they butt at the n-well edge. Diffusions keep nsd.5a / psd.5a = 0.125 inside them |
 | tap_implant_gap | 0.38 um | the tap cell's psdm ends at 2.04 - 0.38 = 1.66 and its nsdm starts at 2.04 + 0.38 = 2.42, so where a tap abuts a logic cell the same-type implants of the two meet corner to corner no closer than psd.2 / nsd.2 = 0.38 |
 

@@ -1,0 +1,100 @@
+# Sign-off machinery (flow/signoff)
+
+Every script takes a top cell name and a GDS holding it with all its subcells, writes a short
+text report, and decides pass/fail **from the report's contents** (the tools' exit codes lie; a
+missing report is a failure). Reports: DRC ends `total: N`; LVS and function end
+`result: PASS|FAIL`. Each script works in the RUN_DIR it is given (one per job). With
+`PDK` other than sky130A every entry point stops with a one-line error naming the kit.
+
+| script | usage | pass when |
+|---|---|---|
+| `drc_magic.sh` | `GDS TOP REPORT RUN_DIR` | Magic `drc(full)`: `select top cell`, `drc catchup`, `drc listall why`; report lists `<count> <rule message> first at (...)`, then `total: 0` |
+| `drc_klayout.sh` | `GDS TOP mr\|lydrc REPORT RUN_DIR` | `mr`: sky130A_mr.drc with `feol=1 beol=1 offgrid=1 thr=1`; `lydrc`: run-time copy of sky130A.lydrc in RUN_DIR with only the `FEOL` line set true (checked: exactly one line differs; the deck runs threads(4)). The .lyrdb is summarised by `lyrdb_summary.py` (`<category>: <count>`, `categories: N`, `total: 0`; klayout.rdb count must equal the raw `<item>` count; database top cell must be TOP) |
+| `lvs.sh` | `GDS TOP SCHEMATIC REPORT RUN_DIR` | `extract.sh ... lvs`, schematic copied to `schematic.spice`, `netgen -batch lvs ... sky130A_setup.tcl netgen.txt -json`; `lvs_check.py`: final `Circuits match uniquely.`, no property error of any form, top pins paired by name on both sides and equal to both netlists' `.subckt TOP` ports |
+| `function.py` | `NAME CORNER [--gds --place --cdl --verilog --report --run]` | see below |
+| `extract.sh` | `GDS TOP lvs\|rc\|dc OUT RUN_DIR` | Magic extraction; `dc` keeps touching ports apart with 0-ohm resistors (`ext2spice short resistor`) for the tap DC test |
+| `place.py` | `spice PLACE CDL OUT` / `verilog PLACE CDL OUT` | arrangement wrappers (below) |
+| `pin_cover.py` | `GDS TOP` | every `<layer>.pin` of the rule table lies on `<layer>` (run by extract.sh) |
+| `verdict.py` | `REPORT...` | every report exists and passes (used by `make signoff`) |
+
+CORNER: `tt_025C_1v80` (combined/sky130.lib.spice section tt, 25 C, 1.80 V) or `ss_100C_1v60`
+(ss, 100 C, 1.60 V); `tt`/`ss` are accepted as short names.
+
+## Arrangement description: `build/gds/<top>.place`
+
+Written by the generator beside `<top>.gds` (this is the generator's format; place.py reads it):
+
+    # comment
+    top  <name> <width_nm> <height_nm>
+    inst <name> <cell> <x_nm> <y_nm> <orient>   lower-left corner of the placed boundary,
+                                                DEF orientation N S FN FS E W FE FW
+    conn <inst> <pin> <net>                     every pin of every instance, exactly once
+    port <net>                                  a top-level pin, in order
+
+The top cell must carry, for each `port`, a text label (li1 67/5 or met1 68/5) over a pin shape
+(67/16, 68/16) that lies on the drawn layer: Magic names nets and ports from these labels, and
+netgen matches top-level pins by name. Checks (error naming file and line): one `top`, unique
+instance names, known orientation, `conn` on a placed instance, no pin connected twice, every
+schematic pin of every instance connected (`views/cdl/upduo.cdl`), every `port` on some pin.
+
+`place.py spice` writes the CDL text followed by `.SUBCKT <top> <ports>` with one X line per
+instance in the cell's schematic port order (LVS schematic). `place.py verilog` writes a module
+`<top>` whose inputs/outputs are the ports on logic-cell I/O pins (`*.PININFO`), instancing each
+logic cell by pin name (the function test's Verilog side). Golden texts:
+`tests/cases/signoff/two_rows.*.golden`.
+
+## LVS of rows and arrays
+
+Nothing in the netgen setup is changed. Magic drops device-free cells (the taps) from the layout
+netlist; netgen flattens the unmatched empty `upd_tap_1` of the schematic ("Flattening unmatched
+subcell"), which removes nothing to compare. The taps' work is still checked: the inverter's
+VPB/VNB ports reach VPWR/VGND only through the tap's n-well and substrate ties, and the wrapper
+connects `VPB=VPWR`, `VNB=VGND`; the substrate takes the name of VGND (no VSUBS) for the same
+reason. A top with no device on either side (a row of taps) is not compared by netgen ("has no
+elements ... Not checked"): it passes only when both netlists are confirmed device-free by
+lvs_check.py and netgen's pin table for the top is equivalent; its ties are proved by the DC
+test below.
+
+## Function test (function.py)
+
+- Logic tops: vectors generated once to `RUN_DIR/vectors.txt` (each logic instance walks all
+  input states in Gray order and back; instance k starts k states later, so neighbours differ);
+  expected outputs from Icarus Verilog running `views/verilog/upduo.v` (plus the place.py module
+  for an arrangement) on that file with `$readmemb`; the SPICE deck is built from the same file
+  over the Magic R+C netlist (`extract.sh ... rc`), 2 ns steps, 50 ps edges, 5 fF on each
+  output; each output sampled 0.1 ns before the end of each step must be within 10 % of the
+  swing of its expected rail (`scripts/upduo/gate.py settled`).
+- Device-free tops (taps): DC test. Probe labels VPB on each merged n-well and VNB on the
+  substrate are added to a flattened run-time copy; `extract.sh ... dc`; VPWR at the corner
+  voltage, VGND 0, each probe pulled to the opposite rail through 1 MOhm; pass when every probe
+  is within 1 mV of its rail and I(VPWR) equals the pull currents within 1 nA.
+  Gate tests: `tests/signoff/test_function_gates.py`.
+
+## make
+
+`flow/signoff/signoff.mk` (included by the top Makefile) makes
+`build/signoff/<top>/{drc_magic,drc_mr,drc_lydrc,lvs,function_tt_025C_1v80,function_ss_100C_1v60}.rpt`
+for `row_<cell>` of every cell in spec/cells.tsv and for `array`; each report depends on its GDS
+(+ .place, CDL, Verilog), its scripts and the kit deck. A failing check keeps its report;
+`make signoff` prints PASS/FAIL per report and fails unless all pass.
+
+## Traps found here (in addition to the shared toolchain notes)
+
+1. netgen, hierarchical: a subcell's wrong W prints `Netlists match uniquely with property
+   errors.` and `The following cells had property errors:`, while the final line still says
+   `Circuits match uniquely.` and `Property errors were found.` never appears. lvs_check.py
+   fails on any of these and on a JSON `properties` entry (test `wrong_width_in_schematic_fails_lvs`).
+2. Magic reads pin purposes (67/16, 68/16) as conductor: a pin shape across a cut li1 kept the
+   node joined in extraction. extract.sh now refuses pin shapes off their drawn layer.
+3. Magic 8.3.629 segfaults in `extract do resistance` (and in `extresist`) on a cell in which
+   a port label on the n-well (64/5 + 64/16) or substrate (64/59 + 122/16) is shorted to a rail
+   port — i.e. a tap cell carrying VPB/VNB pins. Keep such pins off upd_tap_1 (its schematic has
+   only VPWR VGND); the inverter's VPB/VNB pins are fine (the short is made in the parent).
+4. `ext2spice short resistor` keeps only one of two shorted top ports when the short runs
+   through a subcell (row of taps: VPWR dropped); the DC test flattens its probe copy.
+5. ngspice turns Magic's 0-ohm resistors into 1e-12 ohm, which drowns the supply-current
+   reading (read 0 A for 3.6 uA); the DC bench simulates those shorts as 1 mohm.
+6. Magic `load` of an unknown name creates an empty cell (0 DRC errors, empty netlist); the
+   Tcl scripts refuse a TOP not in the GDS.
+7. sky130A.lydrc reads the GDS's own top cell and runs threads(4); drc_klayout.sh requires TOP
+   to be the only top cell for it, and its ctest entries claim 2 processors.
