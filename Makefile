@@ -74,7 +74,7 @@ views/verilog/upduo.v: scripts/verilog_views.py $(LIBS) spec/cells.tsv
 views: views/lef/upduo.lef views/verilog/upduo.v $(LIBS)
 
 # Areas add their own targets (characterization, sign-off, block).
-include $(sort $(wildcard flow/*/*.mk))
+include $(wildcard flow/signoff/signoff.mk flow/char/char.mk flow/block/block.mk)
 
 # ---- report -----------------------------------------------------------------------------------
 report: deps cells views $(B)/report/library.txt
