@@ -1,0 +1,134 @@
+# Upduo spine block: OpenROAD-flow-scripts with our platform, then the block's checks.
+#
+#   make -f flow/block/block.mk block        # everything below; PASS/FAIL per report
+#   make -f flow/block/block.mk block-flow   # platform + flow: 6_final.{gds,v,def,odb,sdc}
+#   one check (runs verdict.py on its report): block-checks block-sdc block-sta
+#                                              block-drc-magic block-drc-mr block-drc-lydrc block-lvs
+#
+# Included by the top Makefile (which then makes the cell GDS on demand).  Environment: PDK_ROOT
+# (PDK=sky130A), FLOW_HOME, PYTHON_EXE.  Inputs: views/lef/upduo.lef,
+# views/lib/upduo__{tt_025C_1v80,ss_100C_1v60}.lib, views/cdl/upduo.cdl, build/gds/upd_*.gds;
+# UPDUO_VIEWS and UPDUO_GDS_DIR may point elsewhere (stand-ins in a run folder).
+# Outputs: build/block/results/upduo/upd_block/base/6_final.* (the flow's) and build/block/signoff/
+# (reports).  As in flow/signoff: every report is written, failing or not, and ends with
+# "result: PASS|FAIL" or "total: N"; flow/signoff/verdict.py decides from the contents.
+
+UPDUO_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
+BLOCK_DIR := $(UPDUO_ROOT)/flow/block
+BLOCK_WORK ?= $(UPDUO_ROOT)/build/block
+BLOCK_PLATFORM ?= $(UPDUO_ROOT)/build/platform/upduo
+BLOCK_RESULTS = $(BLOCK_WORK)/results/upduo/upd_block/base
+BLOCK_SIGNOFF = $(BLOCK_WORK)/signoff
+UPDUO_VIEWS ?= $(UPDUO_ROOT)/views
+UPDUO_GDS_DIR ?= $(UPDUO_ROOT)/build/gds
+UPDUO_SIGNOFF ?= $(UPDUO_ROOT)/flow/signoff
+PYTHON_EXE ?= python3
+NUM_CORES ?= $(shell nproc)
+# Detailed-route seed (ORFS passes it as -or_seed); the other steps are deterministic.
+OR_SEED ?= 42
+
+BLOCK_PLATFORM_SRC = $(wildcard $(addprefix $(UPDUO_ROOT)/flow/platform/upduo/,*.mk *.tcl *.py *.in)) \
+	$(UPDUO_ROOT)/spec/template.spec
+BLOCK_CELL_INPUTS = $(UPDUO_VIEWS)/lef/upduo.lef $(UPDUO_VIEWS)/lib/upduo__tt_025C_1v80.lib \
+	$(UPDUO_VIEWS)/lib/upduo__ss_100C_1v60.lib $(UPDUO_GDS_DIR)/upd_inv_1.gds $(UPDUO_GDS_DIR)/upd_tap_1.gds
+# From the top Makefile (it defines GEN and the rule for build/gds/<cell>.gds): make the cells first.
+BLOCK_MADE_INPUTS := $(if $(GEN),$(B)/gds/upd_inv_1.gds $(B)/gds/upd_tap_1.gds)
+BLOCK_FLOW_INPUTS = $(BLOCK_MADE_INPUTS) $(BLOCK_PLATFORM)/.assembled $(BLOCK_CELL_INPUTS) \
+	$(wildcard $(UPDUO_GDS_DIR)/upd_*.gds) $(BLOCK_DIR)/config.mk $(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/constraint.sdc
+BLOCK_ORFS = cd $(BLOCK_WORK) && env TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(BLOCK_DIR)/config.mk PLATFORM_DIR=$(BLOCK_PLATFORM) WORK_HOME=$(BLOCK_WORK) \
+	UPDUO_ROOT=$(UPDUO_ROOT) UPDUO_VIEWS=$(UPDUO_VIEWS) UPDUO_GDS_DIR=$(UPDUO_GDS_DIR) \
+	NUM_CORES=$(NUM_CORES) OR_SEED=$(OR_SEED) PYTHON_EXE=$(PYTHON_EXE)
+BLOCK_VERDICT = $(PYTHON_EXE) $(UPDUO_SIGNOFF)/verdict.py
+BLOCK_REPORTS = $(addprefix $(BLOCK_SIGNOFF)/,flow_checks.rpt sdc_check.rpt sta_check.rpt \
+	drc_magic.rpt drc_mr.rpt drc_lydrc.rpt lvs.rpt)
+
+.PHONY: block block-kit block-platform block-flow block-checks block-sdc block-sta \
+	block-drc-magic block-drc-mr block-drc-lydrc block-lvs block-clean
+
+block: $(BLOCK_REPORTS)
+	@$(BLOCK_VERDICT) $(BLOCK_REPORTS)
+
+block-kit:
+	@[ "$${PDK:-sky130A}" = sky130A ] || { echo "block.mk: unknown kit '$$PDK' (Upduo supports sky130A)" >&2; exit 2; }
+	@[ -d "$(PDK_ROOT)/sky130A/libs.tech" ] || { echo "block.mk: kit 'sky130A' not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 2; }
+	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "block.mk: no OpenROAD-flow-scripts at FLOW_HOME=$(FLOW_HOME)" >&2; exit 2; }
+	@for f in $(BLOCK_CELL_INPUTS) $(UPDUO_VIEWS)/cdl/upduo.cdl; do \
+	  [ -f $$f ] || { echo "block.mk: missing input $$f" >&2; exit 2; }; done
+
+$(BLOCK_PLATFORM)/.assembled: $(BLOCK_PLATFORM_SRC) | block-kit
+	rm -rf $(BLOCK_PLATFORM)
+	$(PYTHON_EXE) $(UPDUO_ROOT)/flow/platform/upduo/assemble.py $(BLOCK_PLATFORM)
+	touch $@
+
+block-platform: $(BLOCK_PLATFORM)/.assembled
+
+# The whole flow, from the netlist as given to the merged GDS, from a clean work folder
+# whenever any input changed (ORFS does not track its config or the platform scripts).
+$(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.sdc &: $(BLOCK_FLOW_INPUTS) | block-kit
+	rm -rf $(BLOCK_WORK)/results $(BLOCK_WORK)/logs $(BLOCK_WORK)/reports $(BLOCK_WORK)/objects $(BLOCK_SIGNOFF)
+	mkdir -p $(BLOCK_WORK)
+	$(BLOCK_ORFS) finish
+	@for f in 6_final.gds 6_final.v 6_final.sdc 6_final.odb; do \
+	  [ -s $(BLOCK_RESULTS)/$$f ] || { echo "block.mk: the flow wrote no $$f" >&2; exit 1; }; done
+
+block-flow: $(BLOCK_RESULTS)/6_final.gds
+
+# The flow's own reports: no error, placement/route DRC/antenna clean, core filled, netlist kept.
+$(BLOCK_SIGNOFF)/flow_checks.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/check_flow.py $(BLOCK_DIR)/upd_block.v
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $(BLOCK_DIR)/check_flow.py $(BLOCK_WORK) $(BLOCK_DIR)/upd_block.v $@ || true
+
+# Constraints and corners of the input and of the flow's final SDC against spec/block.spec.
+$(BLOCK_SIGNOFF)/sdc_check.rpt: $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_DIR)/constraint.sdc $(UPDUO_ROOT)/spec/block.spec \
+		$(UPDUO_ROOT)/tests/block/check_sdc.py $(UPDUO_ROOT)/flow/platform/upduo/config.mk $(BLOCK_DIR)/config.mk
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $(UPDUO_ROOT)/tests/block/check_sdc.py --sdc $(BLOCK_DIR)/constraint.sdc \
+	  --sdc $(BLOCK_RESULTS)/6_final.sdc > $@ || true
+
+# STA of each corner with its RC set, in the flow's environment (ORFS `run`), then its verdict.
+$(BLOCK_SIGNOFF)/sta_check.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/sta.tcl $(BLOCK_DIR)/check_sta.py \
+		$(UPDUO_ROOT)/spec/block.spec
+	rm -rf $(BLOCK_SIGNOFF)/sta
+	mkdir -p $(BLOCK_SIGNOFF)/sta
+	$(BLOCK_ORFS) run RUN_SCRIPT=$(BLOCK_DIR)/sta.tcl RUN_LOG_NAME_STEM=7_sta \
+	  UPDUO_STA_DIR=$(BLOCK_SIGNOFF)/sta > $(BLOCK_SIGNOFF)/sta/sta.log 2>&1 || true
+	$(PYTHON_EXE) $(BLOCK_DIR)/check_sta.py $(BLOCK_SIGNOFF)/sta > $@ || true
+
+# Sign-off views of the routed block: GDS with pins also on drawing, SPICE of 6_final.v.
+$(BLOCK_SIGNOFF)/upd_block.gds: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/signoff_gds.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $(BLOCK_DIR)/signoff_gds.py $< $@
+
+$(BLOCK_SIGNOFF)/upd_block.spice: $(BLOCK_RESULTS)/6_final.v $(UPDUO_VIEWS)/cdl/upduo.cdl $(BLOCK_DIR)/v2spice.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $(BLOCK_DIR)/v2spice.py $< $(UPDUO_VIEWS)/cdl/upduo.cdl $@
+
+# DRC and LVS with the shared wrappers (flow/signoff/README.md).
+$(BLOCK_SIGNOFF)/drc_magic.rpt: $(BLOCK_SIGNOFF)/upd_block.gds $(UPDUO_SIGNOFF)/drc_magic.sh $(UPDUO_SIGNOFF)/drc_magic.tcl
+	$(UPDUO_SIGNOFF)/drc_magic.sh $< upd_block $@ $(BLOCK_SIGNOFF)/run/drc_magic || true
+
+$(BLOCK_SIGNOFF)/drc_%.rpt: $(BLOCK_SIGNOFF)/upd_block.gds $(UPDUO_SIGNOFF)/drc_klayout.sh $(UPDUO_SIGNOFF)/lyrdb_summary.py
+	$(UPDUO_SIGNOFF)/drc_klayout.sh $< upd_block $* $@ $(BLOCK_SIGNOFF)/run/drc_$* || true
+
+$(BLOCK_SIGNOFF)/lvs.rpt: $(BLOCK_SIGNOFF)/upd_block.gds $(BLOCK_SIGNOFF)/upd_block.spice $(UPDUO_SIGNOFF)/lvs.sh \
+		$(UPDUO_SIGNOFF)/lvs_check.py $(UPDUO_SIGNOFF)/extract.sh $(UPDUO_SIGNOFF)/extract.tcl
+	$(UPDUO_SIGNOFF)/lvs.sh $< upd_block $(BLOCK_SIGNOFF)/upd_block.spice $@ $(BLOCK_SIGNOFF)/run/lvs || true
+
+block-checks: $(BLOCK_SIGNOFF)/flow_checks.rpt
+	@$(BLOCK_VERDICT) $<
+block-sdc: $(BLOCK_SIGNOFF)/sdc_check.rpt
+	@$(BLOCK_VERDICT) $<
+block-sta: $(BLOCK_SIGNOFF)/sta_check.rpt
+	@$(BLOCK_VERDICT) $<
+block-drc-magic: $(BLOCK_SIGNOFF)/drc_magic.rpt
+	@$(BLOCK_VERDICT) $<
+block-drc-mr: $(BLOCK_SIGNOFF)/drc_mr.rpt
+	@$(BLOCK_VERDICT) $<
+block-drc-lydrc: $(BLOCK_SIGNOFF)/drc_lydrc.rpt
+	@$(BLOCK_VERDICT) $<
+block-lvs: $(BLOCK_SIGNOFF)/lvs.rpt
+	@$(BLOCK_VERDICT) $<
+
+block-clean:
+	rm -rf $(BLOCK_WORK) $(BLOCK_PLATFORM)

@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+"""Compare the block's constraints and flow config with spec/block.spec; fail on any difference.
+
+Usage: check_sdc.py [--spec FILE] [--sdc FILE]... [--config FILE]...
+Defaults: spec/block.spec; flow/block/constraint.sdc; flow/platform/upduo/config.mk then
+flow/block/config.mk (a later file's assignment wins, as in the flow).
+
+SDC (the block's, or the flow's own write_sdc copy such as 6_final.sdc): the clock (name, period,
+virtual), every set_input_delay / set_output_delay (value and clock), set_driving_cell, set_load,
+set_timing_derate -early / -late, set_max_transition, set_max_capacitance.  Each must be present
+and every occurrence must equal the spec; a command the spec does not describe (a false path, a
+multicycle, a derate on one delay kind only ...) is a difference too.  Numbers are compared as
+numbers (0.75 = 0.7500), exactly.
+Config: no derate.tcl beside a config (ORFS would source it after the SDC); CORNERS, UPDUO_CORNER_RC (corner:RC set pairs) and each corner's Liberty
+(<CORNER>_LIB_FILES ending in upduo__<corner>.lib) against the spec's corner_rc records.
+Prints one line per finding, then "result: PASS|FAIL" (flow/signoff/verdict.py reads it);
+exit 0 when all match, 1 on a difference, 2 on bad input or kit.
+"""
+import argparse
+import os
+import re
+import sys
+
+REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, os.path.join(REPO, "scripts"))
+
+from upduo import kit  # noqa: E402
+
+NUM = re.compile(r"^-?\d+(\.\d+)?([eE]-?\d+)?$")
+SPEC_KEYS = {  # key -> field kinds (n = number, w = word)
+    "clock": "wnw", "input_delay": "n", "output_delay": "n", "driving_cell": "ww",
+    "output_load": "n", "derate_early": "n", "derate_late": "n", "max_transition": "n",
+    "max_capacitance": "n", "corner_rc": "ww",
+}
+ALLOWED = {"create_clock", "set_input_delay", "set_output_delay", "set_driving_cell", "set_load",
+           "set_timing_derate", "set_max_transition", "set_max_capacitance", "current_design"}
+
+
+def read_spec(path):
+    spec = {"corner_rc": []}
+    with open(path) as f:
+        for n, raw in enumerate(f, 1):
+            line = raw.split("#", 1)[0].strip()
+            if not line:
+                continue
+            key, *vals = line.split()
+            kinds = SPEC_KEYS.get(key)
+            if kinds is None:
+                raise ValueError(f"{path}:{n}: unknown record '{key}'")
+            if len(vals) != len(kinds) or any(k == "n" and not NUM.match(v) for k, v in zip(kinds, vals)):
+                raise ValueError(f"{path}:{n}: malformed {key} record: {line}")
+            vals = [float(v) if k == "n" else v for k, v in zip(kinds, vals)]
+            if key == "corner_rc":
+                spec["corner_rc"].append(tuple(vals))
+            elif key in spec:
+                raise ValueError(f"{path}:{n}: record '{key}' given twice")
+            else:
+                spec[key] = vals if len(vals) > 1 else vals[0]
+    missing = [k for k in SPEC_KEYS if k not in spec or spec[k] == []]
+    if missing:
+        raise ValueError(f"{path}: missing record(s) {', '.join(missing)}")
+    if spec["clock"][2] != "virtual":
+        raise ValueError(f"{path}: clock source '{spec['clock'][2]}': only 'virtual' is described")
+    return spec
+
+
+def tcl_words(cmd):
+    """Split one SDC command into words; [..] and {..} groups stay one word, braces dropped."""
+    words, i = [], 0
+    while i < len(cmd):
+        if cmd[i].isspace():
+            i += 1
+            continue
+        if cmd[i] in "[{":
+            close = "]" if cmd[i] == "[" else "}"
+            depth, j = 0, i
+            while j < len(cmd):
+                if cmd[j] == cmd[i]:
+                    depth += 1
+                elif cmd[j] == close:
+                    depth -= 1
+                    if depth == 0:
+                        break
+                j += 1
+            if j >= len(cmd):
+                raise ValueError(f"unbalanced {cmd[i]} in: {cmd}")
+            words.append(cmd[i:j + 1] if cmd[i] == "[" else cmd[i + 1:j])
+            i = j + 1
+        else:
+            j = i
+            while j < len(cmd) and not cmd[j].isspace():
+                j += 1
+            words.append(cmd[i:j])
+            i = j
+    return words
+
+
+def read_sdc(path):
+    with open(path) as f:
+        text = f.read().replace("\\\n", " ")
+    cmds = []
+    for n, raw in enumerate(text.splitlines(), 1):
+        for part in raw.split(";"):
+            part = part.strip()
+            if not part or part.startswith("#"):
+                continue
+            cmds.append((n, tcl_words(part)))
+    return cmds
+
+
+def options(words, flags, valued):
+    """Return (opts, positionals) for a command's words (after the command name)."""
+    opts, pos, i = {}, [], 0
+    while i < len(words):
+        w = words[i]
+        if w in valued:
+            if i + 1 >= len(words):
+                raise ValueError(f"option {w} without a value")
+            opts[w] = words[i + 1]
+            i += 2
+        elif w in flags:
+            opts[w] = True
+            i += 1
+        elif w.startswith("-") and not NUM.match(w):
+            raise ValueError(f"option {w} not described by the spec")
+        else:
+            pos.append(w)
+            i += 1
+    return opts, pos
+
+
+def clock_of(word):
+    m = re.match(r"^\[get_clocks\s+\{?([^}\]]+?)\}?\s*\]$", word)
+    return m.group(1) if m else word
+
+
+def number(word):
+    if not NUM.match(word):
+        raise ValueError(f"'{word}' is not a number")
+    return float(word)
+
+
+def check_sdc(path, spec, report):
+    seen = {}
+
+    def saw(key, got, want, where):
+        seen.setdefault(key, 0)
+        seen[key] += 1
+        report(got == want, f"{path}:{where}: {key} {fmt(got)} (spec {fmt(want)})")
+
+    clk_name, period, _ = spec["clock"]
+    for n, w in read_sdc(path):
+        cmd, args = w[0], w[1:]
+        try:
+            if cmd not in ALLOWED:
+                report(False, f"{path}:{n}: command '{cmd}' is not in the spec")
+            elif cmd == "current_design":
+                pass
+            elif cmd == "create_clock":
+                o, pos = options(args, set(), {"-name", "-period", "-waveform"})
+                saw("clock", (o.get("-name"), number(o.get("-period", "nan")), "virtual" if not pos else "source"),
+                    (clk_name, period, "virtual"), n)
+            elif cmd in ("set_input_delay", "set_output_delay"):
+                o, pos = options(args, {"-add_delay", "-max", "-min", "-rise", "-fall"}, {"-clock"})
+                if len(pos) != 2 or any(k in o for k in ("-max", "-min", "-rise", "-fall")):
+                    raise ValueError(f"{cmd} form not described by the spec")
+                key = cmd[4:]
+                saw(key, (number(pos[0]), clock_of(o.get("-clock", ""))), (spec[key], clk_name), n)
+            elif cmd == "set_driving_cell":
+                o, pos = options(args, set(), {"-lib_cell", "-pin", "-input_transition_rise",
+                                               "-input_transition_fall", "-library"})
+                for k in ("-input_transition_rise", "-input_transition_fall"):
+                    if k in o and number(o[k]) != 0:
+                        raise ValueError(f"set_driving_cell {k} {o[k]} not described by the spec")
+                saw("driving_cell", (o.get("-lib_cell"), o.get("-pin")), tuple(spec["driving_cell"]), n)
+            elif cmd == "set_load":
+                o, pos = options(args, {"-pin_load"}, set())
+                if len(pos) != 2:
+                    raise ValueError("set_load form not described by the spec")
+                saw("output_load", number(pos[0]), spec["output_load"], n)
+            elif cmd == "set_timing_derate":
+                o, pos = options(args, {"-early", "-late"}, set())
+                if len(pos) != 1 or ("-early" in o) == ("-late" in o):
+                    raise ValueError("set_timing_derate form not described by the spec "
+                                     "(one of -early/-late and a value, for all delays)")
+                key = "derate_early" if "-early" in o else "derate_late"
+                saw(key, number(pos[0]), spec[key], n)
+            else:
+                o, pos = options(args, set(), set())
+                if len(pos) != 2 or pos[1] != "[current_design]":
+                    raise ValueError(f"{cmd} form not described by the spec (value [current_design])")
+                key = cmd[4:]
+                saw(key, number(pos[0]), spec[key], n)
+        except ValueError as e:
+            report(False, f"{path}:{n}: {cmd}: {e}")
+    for key in ("clock", "input_delay", "output_delay", "driving_cell", "output_load",
+                "derate_early", "derate_late", "max_transition", "max_capacitance"):
+        if key not in seen:
+            report(False, f"{path}: no {key} (spec {fmt(spec[key])})")
+    if seen.get("clock", 0) > 1:
+        report(False, f"{path}: {seen['clock']} clocks (spec: one)")
+
+
+def read_config(paths):
+    env = {}
+    for path in paths:
+        with open(path) as f:
+            text = f.read().replace("\\\n", " ")
+        for raw in text.splitlines():
+            line = raw.split("#", 1)[0].strip()
+            m = re.match(r"^(?:export\s+)?([A-Za-z_][A-Za-z0-9_]*)\s*(\?=|:=|\+=|=)\s*(.*)$", line)
+            if not m:
+                continue
+            var, op, val = m.groups()
+            if op == "?=" and var in env:
+                continue
+            env[var] = (env.get(var, "") + " " + val).strip() if op == "+=" else val.strip()
+    return env
+
+
+def check_config(paths, spec, report):
+    env = read_config(paths)
+    where = "+".join(paths)
+    for d in sorted({os.path.dirname(os.path.abspath(p)) for p in paths}):
+        # ORFS sources <platform>/derate.tcl after the SDC: derates there would override the spec's
+        derate = os.path.join(d, "derate.tcl")
+        report(not os.path.exists(derate), f"{derate}: {'present' if os.path.exists(derate) else 'absent'}")
+    want = sorted(spec["corner_rc"])
+    pairs = []
+    for p in env.get("UPDUO_CORNER_RC", "").split():
+        if p.count(":") != 1:
+            report(False, f"{where}: UPDUO_CORNER_RC entry '{p}' is not corner:set")
+            continue
+        pairs.append(tuple(p.split(":")))
+    report(sorted(pairs) == want, f"{where}: UPDUO_CORNER_RC {' '.join(':'.join(p) for p in pairs)} "
+                                  f"(spec {' '.join(':'.join(p) for p in want)})")
+    corners = env.get("CORNERS", "").split()
+    report(sorted(corners) == sorted(c for c, _ in want), f"{where}: CORNERS {' '.join(corners)}")
+    for corner, _ in want:
+        var = f"{corner.upper()}_LIB_FILES"
+        libs = env.get(var, "").split()
+        ok = len(libs) == 1 and libs[0].endswith(f"/upduo__{corner}.lib")
+        report(ok, f"{where}: {var} {' '.join(libs) or '(none)'} (want .../upduo__{corner}.lib)")
+
+
+def fmt(v):
+    if isinstance(v, (tuple, list)):
+        return " ".join(fmt(x) for x in v)
+    return f"{v:g}" if isinstance(v, float) else str(v)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n", 1)[0])
+    ap.add_argument("--spec", default=os.path.join(REPO, "spec", "block.spec"))
+    ap.add_argument("--sdc", action="append")
+    ap.add_argument("--config", action="append")
+    a = ap.parse_args()
+    sdcs = a.sdc or [os.path.join(REPO, "flow", "block", "constraint.sdc")]
+    configs = a.config or [os.path.join(REPO, "flow", "platform", "upduo", "config.mk"),
+                           os.path.join(REPO, "flow", "block", "config.mk")]
+    try:
+        kit.require()
+        spec = read_spec(a.spec)
+        for p in sdcs + configs:
+            if not os.path.isfile(p):
+                raise FileNotFoundError(f"no file '{p}'")
+    except (kit.KitError, ValueError, FileNotFoundError) as e:
+        sys.stderr.write(f"check_sdc.py: error: {e}\n")
+        return 2
+    bad = []
+
+    def report(ok, msg):
+        print(f"{'ok  ' if ok else 'DIFF'} {msg}")
+        if not ok:
+            bad.append(msg)
+
+    try:
+        for p in sdcs:
+            check_sdc(p, spec, report)
+        check_config(configs, spec, report)
+    except ValueError as e:
+        sys.stderr.write(f"check_sdc.py: error: {e}\n")
+        return 2
+    print(f"{len(bad)} difference(s) from {a.spec}")
+    print(f"result: {'FAIL' if bad else 'PASS'}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

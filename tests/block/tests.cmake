@@ -1,0 +1,91 @@
+# Block area: the routed spine block (flow/block/, flow/platform/upduo/) and its checks.
+# Included by tests/CMakeLists.txt (UPDUO_ROOT, UPDUO_PY).  All stage1.
+#
+# The flow runs once (fixture upduo_block, under a minute on 2 cores; it needs the cell views
+# and `make cells`); the checks of its results share build/block/ and so hold one lock, and
+# each passes only when flow/signoff/verdict.py passes its report.  The other tests need no
+# flow run.
+
+set(BLOCK_MK make --no-print-directory -f ${UPDUO_ROOT}/flow/block/block.mk PYTHON_EXE=${UPDUO_PY})
+set(BLOCK_EXPECT ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/expect_exit.py)
+
+function(block_test name)
+  add_test(NAME block.${name} COMMAND ${ARGN} WORKING_DIRECTORY ${UPDUO_ROOT})
+  set_tests_properties(block.${name} PROPERTIES LABELS stage1)
+endfunction()
+
+# --- the flow and the checks of its results -------------------------------------------------
+block_test(flow_runs_to_merged_gds ${BLOCK_MK} block-flow)
+set_tests_properties(block.flow_runs_to_merged_gds PROPERTIES
+  FIXTURES_SETUP upduo_block RESOURCE_LOCK upduo_block PROCESSORS 2)
+
+foreach(check
+    "flow_reports_clean|block-checks"
+    "sdc_and_flow_sdc_match_spec|block-sdc"
+    "sta_meets_spec_both_corners|block-sta"
+    "drc_magic_full_clean|block-drc-magic"
+    "drc_klayout_mr_clean|block-drc-mr"
+    "drc_klayout_lydrc_clean|block-drc-lydrc"
+    "lvs_matches_routed_netlist|block-lvs")
+  string(REPLACE "|" ";" check "${check}")
+  list(GET check 0 name)
+  list(GET check 1 target)
+  block_test(${name} ${BLOCK_MK} ${target})
+  set_tests_properties(block.${name} PROPERTIES FIXTURES_REQUIRED upduo_block RESOURCE_LOCK upduo_block)
+endforeach()
+# the lydrc deck runs threads(4)
+set_tests_properties(block.drc_klayout_lydrc_clean PROPERTIES PROCESSORS 2)
+
+# --- check_sdc.py: the live files pass; one-field damaged copies fail ------------------------
+foreach(case
+    accepts_block_constraints accepts_same_values_written_otherwise
+    rejects_changed_period rejects_swapped_corner_rc rejects_changed_derate
+    rejects_max_transition_just_above rejects_max_transition_just_below
+    rejects_missing_derate rejects_derate_on_cell_delay_only rejects_false_path
+    rejects_real_clock rejects_changed_input_delay rejects_wrong_corner_liberty
+    rejects_derate_tcl_beside_config
+    stops_on_nokit)
+  block_test(check_sdc.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_check_sdc.py ${case})
+endforeach()
+
+# --- check_sta.py on written reports (tests/cases/block/sta/<case>/) -------------------------
+foreach(case
+    "passes_clean_reports|0|clean"
+    "accepts_zero_slack|0|zero_slack"
+    "rejects_setup_just_below_zero|1|setup_just_below_zero"
+    "rejects_hold_just_below_zero|1|hold_just_below_zero"
+    "rejects_slew_violation|1|slew_violation"
+    "rejects_unconstrained_endpoints|1|unconstrained"
+    "rejects_missing_corner|1|missing_corner"
+    "rejects_swapped_rc|1|swapped_rc"
+    "rejects_missing_violators_report|1|missing_violators")
+  string(REPLACE "|" ";" case "${case}")
+  list(GET case 0 name)
+  list(GET case 1 code)
+  list(GET case 2 dir)
+  block_test(check_sta.${name} ${BLOCK_EXPECT} ${code} -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/check_sta.py
+             ${UPDUO_ROOT}/tests/cases/block/sta/${dir})
+endforeach()
+
+# --- v2spice.py, assemble.py ------------------------------------------------------------------
+block_test(v2spice_matches_golden ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_v2spice.py)
+block_test(v2spice_rejects_cell_missing_from_cdl
+  ${BLOCK_EXPECT} 2 --stderr-has upd_buf_1 -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/v2spice.py
+  ${UPDUO_ROOT}/tests/cases/block/v2spice/unknown_cell.v ${UPDUO_ROOT}/tests/cases/block/v2spice/cells.cdl
+  ${CMAKE_CURRENT_BINARY_DIR}/block_unknown_cell.spice)
+block_test(assemble_builds_platform_from_kit_and_template ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_assemble.py)
+
+# --- every entry point stops on an unknown kit, naming it -------------------------------------
+set(BLOCK_NOKIT ${BLOCK_EXPECT} 2 --stderr-has nokit --env PDK=nokit --)
+block_test(mk_stops_on_nokit ${BLOCK_NOKIT} ${BLOCK_MK} block)
+block_test(assemble_stops_on_nokit ${BLOCK_NOKIT} ${UPDUO_PY} ${UPDUO_ROOT}/flow/platform/upduo/assemble.py
+  ${CMAKE_CURRENT_BINARY_DIR}/block_nokit_platform)
+block_test(check_sta_stops_on_nokit ${BLOCK_NOKIT} ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/check_sta.py
+  ${UPDUO_ROOT}/tests/cases/block/sta/clean)
+block_test(check_flow_stops_on_nokit ${BLOCK_NOKIT} ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/check_flow.py build
+  ${UPDUO_ROOT}/flow/block/upd_block.v ${CMAKE_CURRENT_BINARY_DIR}/block_nokit_flow.rpt)
+block_test(v2spice_stops_on_nokit ${BLOCK_NOKIT} ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/v2spice.py
+  ${UPDUO_ROOT}/tests/cases/block/v2spice/chain.v ${UPDUO_ROOT}/tests/cases/block/v2spice/cells.cdl
+  ${CMAKE_CURRENT_BINARY_DIR}/block_nokit.spice)
+block_test(signoff_gds_stops_on_nokit ${BLOCK_NOKIT} ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/signoff_gds.py in.gds
+  ${CMAKE_CURRENT_BINARY_DIR}/block_nokit.gds)

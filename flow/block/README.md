@@ -1,0 +1,60 @@
+# The spine block
+
+16 `upd_inv_1` in four chains of four (`upd_block.v`, a gate-level netlist the flow takes as
+synthesised, `SYNTH_NETLIST_FILES`), placed and routed by OpenROAD-flow-scripts on our platform
+(`flow/platform/upduo/`), then signed off.
+
+    make -f flow/block/block.mk block      # about a minute on 2 cores
+
+(or `make block` from the top Makefile, which first makes the cells). Needs `PDK_ROOT`
+(`PDK=sky130A`), `FLOW_HOME`, `PYTHON_EXE`, the cell views (`views/lef/upduo.lef`,
+`views/lib/upduo__{tt_025C_1v80,ss_100C_1v60}.lib`, `views/cdl/upduo.cdl`) and the cell GDS
+(`build/gds/upd_*.gds`). Results: `build/block/results/upduo/upd_block/base/` (`6_final.gds`,
+`6_final.v`, ...) and `build/block/signoff/`: one report per check, written failing or not and
+ending `result: PASS|FAIL` or `total: N`; `flow/signoff/verdict.py` decides (as in flow/signoff).
+
+| target | check |
+|---|---|
+| `block-flow` | platform assembled (`build/platform/upduo/`), flow run from a clean work folder |
+| `block-checks` | `check_flow.py`: no stage error; placement, fill, route DRC and antenna clean; every site filled; `6_final.v` = the given netlist |
+| `block-sdc` | `tests/block/check_sdc.py`: `constraint.sdc`, the flow's `6_final.sdc` and the corner config = `spec/block.spec` |
+| `block-sta` | `sta.tcl` (through ORFS `run`): each corner extracted with its own kit RC set; `check_sta.py`: setup and hold slack >= 0, no max slew/cap/fanout violator, `check_setup` clean |
+| `block-drc-magic`, `block-drc-mr`, `block-drc-lydrc`, `block-lvs` | `flow/signoff/` wrappers on `signoff/upd_block.gds` (the merged GDS with pin shapes also on drawing, `signoff_gds.py`) and `signoff/upd_block.spice` (`6_final.v` through `v2spice.py` with the CDL) |
+
+## How the platform deals with what the library lacks
+
+* No buffers: timing-driven global placement and port buffering are off; the resize step's
+  `repair_design` (which stops with RSZ-0022) becomes a report of violators (`no_buffers.tcl`,
+  `PRE_RESIZE_TCL`), as long as no Liberty cell is a buffer. Incremental repair after global
+  route and repair after CTS are off.
+* No clock: the clock is virtual, so there is no clock net; `clock_tree_synthesis` (which stops
+  with RSZ-0110 before looking for clock nets) becomes a note (`PRE_CTS_TCL`) while every clock
+  is virtual and no buffer exists.
+* No tie cells (`SKIP_REPAIR_TIE_FANOUT`; the netlist has no constants), no diodes
+  (antenna repair off; `check_flow.py` fails on any antenna violation).
+* No fill cell: `FILL_CELLS = upd_tap_1`; one site wide, it fills every gap (utilization 1).
+
+None of these is a check: DRC, LVS and STA with the spec's limits run on the result as it is.
+
+## Corners
+
+`CORNERS = tt_025C_1v80 ss_100C_1v60`, each with its Liberty; `UPDUO_CORNER_RC` pairs tt with
+the kit's nominal RC and ss with its maximum RC (`spec/block.spec corner_rc`). Estimates
+(`setRC.tcl`) use per-corner layer R/C from `sky130_fd_sc_hd__{nom,max}.tlef`; sign-off STA
+extracts each corner with `rules.openrcx.sky130A.{nom,max}.calibre` (the kit's openlane config
+takes calibre over spef_extractor when both exist). ORFS's own finish report extracts once
+(nom) for all corners; `sta.tcl` is the one that counts.
+
+## Tap pitch
+
+`tapcell -distance d` (OpenROAD `src/tap/src/tapcell.cpp`): in-row pitch
+P = w * floor(2d / w) (w = tap width, 0.46), first tap at P/2 in R0 rows and at P in MX rows;
+the first and last rows use P = w * floor(d / w) from P. Each n-well (p-well) band, an R0 row and
+the MX row sharing its well, so has a tap every 13.8 um for d = 14, starting 13.8 um from the
+row start. The farthest diffusion is at a row end: 13.8 + (tap contact offset, 0.145) -
+(diffusion offset from the cell edge, 0.335 in upd_inv_1) = 13.61 um (13.7 um to the contact in
+the other row of the band), against LU.2/LU.3's 15 um. Checked with Magic drc(full) on the worst
+placement (inverters flush at both ends of every row and between taps, taps from tapcell only,
+a non-tap filler for the wells): d = 14 and 15 clean, d = 16 gives 12 LU.2 + 12 LU.3.
+With `upd_tap_1` as the filler every gap becomes a tap as well, so in a routed block only
+abutting runs of logic cells rely on the tapcell pitch.
