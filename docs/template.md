@@ -46,5 +46,13 @@ y, the tap 0.42 um tall to meet the tap area rule nsd.10b / psd.10b = 0.07011 um
 the rails. Logic cells carry no taps; `nwell.4` (every n-well holds a metal-connected n-tap) and the
 latch-up rules LU.2 / LU.3 (every n / p diffusion within 15 um of a p / n tap) are met in the row.
 
-Tap pitch: see the section "Tap pitch" below (the tapcell distance and the worst diffusion-to-tap
-distance it gives).
+## Tap pitch
+
+`tap_distance` = 14 um is OpenROAD's `tapcell -distance` (flow/platform/upduo/tapcell.tcl). From
+tapcell's source (src/tap/src/tapcell.cpp), with the tap 0.46 um wide: inner rows get a tap every
+P = 0.46 floor(2 x 14 / 0.46) = 27.6 um, R0 rows starting at P/2 = 13.8 um and MX rows at P, so each
+well band (an R0 row and the MX row sharing its well) has a tap every 13.8 um; the first and last
+rows get the 13.8 um pitch themselves. The worst diffusion-to-tap-contact distance is at a row end:
+13.8 + 0.145 (contact offset in the tap) - 0.335 (diffusion offset in upd_inv_1) = 13.61 um,
+inside LU.2 / LU.3 = 15 um. Measured with Magic drc(full) on the worst placement: distance 14 and 15
+clean, 16 gives LU.2 / LU.3 errors. In the block, upd_tap_1 is also the filler, so every gap adds taps.
