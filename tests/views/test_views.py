@@ -31,20 +31,17 @@ def lef_matches_layout(run):
     need(rc == 0, out)
 
 
-def _pin_a_rect(lef):
-    m = re.search(r"PIN A\n(?:.*\n)*?\s+RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", lef)
-    need(m is not None, "no pin A rect in the LEF")
-    return m, [float(v) for v in m.groups()]
-
-
 def _check_lef_with_pin_a(run, name, edit):
-    """Write the committed LEF with pin A's first rect replaced by edit(rect); run the check."""
+    """Write the committed LEF with every RECT of the first cell's pin A replaced by edit(rect)."""
     lef = open(os.path.join(REPO, "views", "lef", "upduo.lef")).read()
-    m, r = _pin_a_rect(lef)
-    new = edit(r)
-    text = lef[:m.start(1)] + " ".join(f"{v:.3f}" for v in new) + lef[m.end(4):]
+    start = lef.index("  PIN A\n")
+    end = lef.index("  END A\n", start)
+    block = re.sub(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;",
+                   lambda m: "RECT " + " ".join(f"{v:.3f}" for v in edit([float(g) for g in m.groups()])) + " ;",
+                   lef[start:end])
+    need(block != lef[start:end], "no pin A rect in the LEF")
     path = os.path.join(run, name)
-    open(path, "w").write(text)
+    open(path, "w").write(lef[:start] + block + lef[end:])
     return sh([PY, "scripts/lef_views.py", "check", "--lef", path] + CELLS)
 
 
@@ -104,6 +101,31 @@ def mag_matches_gds(run):
     need(rc == 0, out)
 
 
+def verilog_matches_liberty_and_function(run):
+    rc, out = sh([PY, "scripts/verilog_views.py", "check"])
+    need(rc == 0, out)
+
+
+def verilog_halved_delay_is_caught(run):
+    v = open(os.path.join(REPO, "views", "verilog", "upduo.v")).read()
+    m = re.search(r"=> Y\) = \(([\d.]+), ", v)
+    need(m is not None, "no specify path to Y")
+    bad = v[:m.start(1)] + f"{float(m.group(1)) / 2:.3f}" + v[m.end(1):]
+    path = os.path.join(run, "halved.v")
+    open(path, "w").write(bad)
+    rc, out = sh([PY, "scripts/verilog_views.py", "check", "--verilog", path])
+    need(rc == 1 and "differs" in out, f"halved delay not caught:\n{out}")
+
+
+def verilog_wrong_function_is_caught(run):
+    v = open(os.path.join(REPO, "views", "verilog", "upduo.v")).read()
+    need("assign Y_f = ~A;" in v, "inverter model not found")
+    path = os.path.join(run, "buffer.v")
+    open(path, "w").write(v.replace("assign Y_f = ~A;", "assign Y_f = A;"))
+    rc, out = sh([PY, "scripts/verilog_views.py", "check", "--verilog", path])
+    need(rc == 1 and "Liberty function" in out, f"wrong function not caught:\n{out}")
+
+
 def nokit_stops_every_script(run):
     for args in (["scripts/lef_views.py", "check"] + CELLS, ["scripts/not_kit.py", "build/gds/upd_inv_1.gds:upd_inv_1"],
                  ["scripts/verilog_views.py", "check"]):
@@ -138,7 +160,8 @@ CASES = {f.__name__: f for f in (lef_matches_layout, lef_pin_moved_off_shape_is_
                                  lef_pin_landing_one_grid_short_is_caught, lef_pin_shrunk_inside_shape_passes_shape_check,
                                  cells_list_matches_generators,
                                  not_kit_cells_differ, not_kit_catches_renamed_kit_cell, mag_matches_gds,
-                                 nokit_stops_every_script, unknown_cell_is_named, release_refuses_with_unmet_rows)}
+                                 verilog_matches_liberty_and_function, verilog_halved_delay_is_caught,
+                                 verilog_wrong_function_is_caught, nokit_stops_every_script, unknown_cell_is_named, release_refuses_with_unmet_rows)}
 
 if __name__ == "__main__":
     case, run = sys.argv[1], sys.argv[2]

@@ -14,7 +14,9 @@ MACRO upd_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 0.145 0.425 0.315 1.705 ;
         RECT 0.145 1.705 0.405 2.035 ;
+        RECT 0.145 2.035 0.315 3.655 ;
     END
   END A
   PIN Y
@@ -22,7 +24,9 @@ MACRO upd_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.815 0.860 1.235 3.030 ;
+        RECT 1.065 0.425 1.235 0.860 ;
+        RECT 0.905 0.860 1.235 3.030 ;
+        RECT 1.065 3.030 1.235 3.655 ;
     END
   END Y
   PIN VPWR
@@ -62,8 +66,8 @@ MACRO upd_inv_1
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.395 0.085 0.565 1.530 ;
-        RECT 0.395 2.360 0.565 3.995 ;
+        RECT 0.485 0.085 0.655 1.530 ;
+        RECT 0.485 2.360 0.655 3.995 ;
         RECT 0.000 3.995 1.380 4.165 ;
   END
 END upd_inv_1
