@@ -4,8 +4,7 @@
   verilog_views.py write [--out views/verilog/upduo.v]
   verilog_views.py check     committed file == fresh write, and each model simulated by Icarus on
                              every input state gives the Liberty function of the cell
-The function of each cell is the Liberty `function` of its outputs (spec/cells.tsv states the
-same and must agree); ports and their order come from views/cdl/upduo.cdl; supplies are ports
+The function of each cell is the Liberty `function` of its outputs; ports and their order come from views/cdl/upduo.cdl; supplies are ports
 under `ifdef USE_POWER_PINS`.  Each specify path is a timing arc of the typical Liberty
 (views/lib/upduo__tt_025C_1v80.lib): (rise, fall) = cell_rise, cell_fall at the centre entry of the
 table (index_1 and index_2 at position n // 2), rounded to 1 ps.
@@ -38,7 +37,6 @@ def centre(group):
 
 
 def model(cell, lib):
-    info = cells.get(cell["name"])
     schem = cdl.cell(cell["name"])
     sig = [p for p in schem["ports"] if schem["info"][p] in "IOB"]
     sup = [p for p in schem["ports"] if schem["info"][p] in "PG"]
@@ -56,8 +54,8 @@ def model(cell, lib):
         lc = lib.one("cell", cell["name"])
         for o in outs:
             fn = lc.one("pin", o).get("function", "").strip('"')
-            if fn.replace("(", "").replace(")", "") != info["function"].get(o, "").replace("(", "").replace(")", ""):
-                raise ValueError(f"{cell['name']}.{o}: Liberty function '{fn}' != spec/cells.tsv '{info['function'].get(o)}'")
+            if not fn:
+                raise ValueError(f"{cell['name']}.{o}: no Liberty function")
             lines += [f"  wire {o}_f;", f"  assign {o}_f = {verilog_expr(fn)};", f"  buf ({o}, {o}_f);"]
         lines.append("  specify")
         for o in outs:
@@ -82,7 +80,7 @@ def simulate(text, run):
     lib = liberty.read(LIB)
     bad = []
     for c in cells.read():
-        if not c["function"]:
+        if c["kind"] == "tap":
             continue
         schem = cdl.cell(c["name"])
         ins = [p for p in schem["ports"] if schem["info"][p] == "I"]

@@ -22,3 +22,8 @@ rm -f "$out"
     echo "extract.sh: magic failed for $top ($mode): $(grep -h '^extract.tcl:' "$run/extract_$mode.log" | head -1) (see $run/extract_$mode.log)" >&2; exit 1; }
 [ -s "$out" ] || { echo "extract.sh: magic wrote no netlist for $top ($mode); see $run/extract_$mode.log" >&2; exit 1; }
 grep -q "^\.subckt $top\b\|^\.subckt $top " "$out" || { echo "extract.sh: no subckt '$top' in $out" >&2; exit 1; }
+# A leaf cell's R+C netlist must not hold a negative capacitor (see rc_sane.py).
+if [ "$mode" = rc ]; then
+  why=$("${PYTHON_EXE:-python3}" "$here/rc_sane.py" "$out" 2>&1) || {
+    echo "extract.sh: $top R+C netlist refused: $why" >&2; exit 1; }
+fi

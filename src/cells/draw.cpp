@@ -85,16 +85,20 @@ void li_pin(Cell& c, const Ctx& x, const std::string& name, const std::vector<Re
   c.add_pin(p);
 }
 
-void body_pins(Cell& c, Point nw, Point sub) {
+void body_pins(Cell& c, const Ctx& x, Point nw, Point sub) {
+  const Coord half = x.r("li.1") / 2;  // a landing-sized pin box under each body text
+  auto box = [&](Point p) { return bloat(rect(p.x(), p.y(), p.x(), p.y()), half); };
   Pin vpb;
   vpb.name = "VPB";
   vpb.layer = "nwell";
+  vpb.shapes = {box(nw)};
   vpb.labels = {nw};
   vpb.use = PinUse::Power;
   c.add_pin(vpb);
   Pin vnb;
   vnb.name = "VNB";
   vnb.layer = "sub";
+  vnb.shapes = {box(sub)};
   vnb.labels = {sub};
   vnb.use = PinUse::Ground;
   c.add_pin(vnb);

@@ -32,7 +32,9 @@ std::vector<Rect> diff_contacts(Cell& c, const Ctx& x, Coord x0, Coord lo, Coord
 void li_pin(Cell& c, const Ctx& x, const std::string& name, const std::vector<Rect>& shapes, int kx, int ky,
             PinDir dir);
 
-// Body labels: VPB on the n-well at `nw`, VNB on the substrate at `sub`.
-void body_pins(Cell& c, Point nw, Point sub);
+// Body pins: VPB on the n-well at `nw`, VNB on the substrate at `sub`, each a text over a 0.17 um
+// pin box (nwell.pin / sub.pin), so extraction gives the schematic's VPB and VNB ports.  Never on
+// a cell that ties a body to a rail itself (the tap): Magic's R extraction crashes on that.
+void body_pins(Cell& c, const Ctx& x, Point nw, Point sub);
 
 }  // namespace upd

@@ -21,7 +21,10 @@ namespace {
 
 constexpr int kSites = 3;
 constexpr Coord kWn = 600, kWp = 900;
-constexpr int kPinRow = 5;  // horizontal track of the A and Y labels
+constexpr int kContactRow = 5;  // horizontal track of the input contact
+// Label rows.  A's text sits one row below its contact pad: with the text on the pad, Magic's
+// resistance extraction (extresist) splits node A into sub-nodes with a negative capacitance.
+constexpr int kRowA = kContactRow - 1, kRowY = kContactRow;
 
 void need(bool ok, const std::string& what) {
   if (!ok) throw std::runtime_error("upd_inv_1: " + what);
@@ -56,8 +59,8 @@ Cell build(const Ctx& x) {
   const Rect y_strip = rect(t.track_x(2) - li1 / 2, pin_y0, t.track_x(2) + li1 / 2, pin_y1);
   need(xl(y_strip) >= drn_x, "Y strip left of the drain contacts");
 
-  // Step "input contact": poly licon on track row kPinRow, as far left as the npc keep-out allows.
-  const Coord ya = t.track_y(kPinRow);
+  // Step "input contact": poly licon on track row kContactRow, as far left as the npc keep-out allows.
+  const Coord ya = t.track_y(kContactRow);
   const Coord pc_x = x.r("npc.2") / 2 + x.r("licon.15");
   const Rect pc = rect(pc_x, ya - lc / 2, pc_x + lc, ya + lc / 2);
   const Rect head = rect(xl(pc) - x.r("licon.8a"), yl(pc) - x.r("licon.8"), g1, yh(pc) + x.r("licon.8"));
@@ -97,10 +100,10 @@ Cell build(const Ctx& x) {
        "source straps too close to the A contact pad");
 
   // Step "pins": A, Y, VPWR, VGND, VPB, VNB -- the schematic's port order.
-  li_pin(c, x, "A", rectangles(unite(set_of(a_strip), set_of(a_li))), 0, kPinRow, PinDir::Input);
-  li_pin(c, x, "Y", rectangles(unite(set_of(y_strip), set_of(y_li))), 2, kPinRow, PinDir::Output);
+  li_pin(c, x, "A", rectangles(unite(set_of(a_strip), set_of(a_li))), 0, kRowA, PinDir::Input);
+  li_pin(c, x, "Y", rectangles(unite(set_of(y_strip), set_of(y_li))), 2, kRowY, PinDir::Output);
   supply_pins(c, x);
-  body_pins(c, Point(xg, t.track_y(t.tracks - 2)), Point(xg, cy(ndiff)));
+  body_pins(c, x, Point(xg, t.track_y(t.tracks - 2)), Point(xg, cy(ndiff)));
   return c;
 }
 

@@ -34,10 +34,9 @@ void Cell::add_pin(const Pin& p) {
     rules_->layer(p.layer + ".pin");
     rules_->layer(p.layer + ".label");
     for (const Rect& r : p.shapes) add(p.layer, r);
-  } else if (p.layer == "nwell") {
-    rules_->layer("nwell.label");
-  } else if (p.layer == "sub") {
-    rules_->layer("sub.label");
+  } else if (p.layer == "nwell" || p.layer == "sub") {
+    rules_->layer(p.layer + ".pin");
+    rules_->layer(p.layer + ".label");
   } else {
     throw std::runtime_error("cell " + name_ + ": pin '" + p.name + "' on unsupported layer '" + p.layer + "'");
   }

@@ -15,8 +15,8 @@ enum class PinDir { Input, Output, Inout };
 enum class PinUse { Signal, Power, Ground };
 
 // A port of the cell.  `layer` is a drawing layer ("li1", "met1") whose "<layer>.pin" and
-// "<layer>.label" layers exist in the rule table; or "nwell"/"sub" for body labels, which carry
-// a text only (on nwell.label / sub.label).  Pins are written in the order they were added; that
+// "<layer>.label" layers exist in the rule table, or "nwell"/"sub" for the bodies (pin boxes on
+// nwell.pin / sub.pin, texts on nwell.label / sub.label; nothing drawn on a conductor).  Pins are written in the order they were added; that
 // order is the port order the extractor sees.
 struct Pin {
   std::string name;

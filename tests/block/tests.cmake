@@ -7,7 +7,7 @@
 # flow run.
 
 set(BLOCK_MK make --no-print-directory -f ${UPDUO_ROOT}/flow/block/block.mk PYTHON_EXE=${UPDUO_PY})
-set(BLOCK_EXPECT ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/expect_exit.py)
+set(BLOCK_EXPECT ${UPDUO_PY} ${UPDUO_ROOT}/tests/expect_exit.py)
 
 function(block_test name)
   add_test(NAME block.${name} COMMAND ${ARGN} WORKING_DIRECTORY ${UPDUO_ROOT})

@@ -1,13 +1,15 @@
 """Damaged copies of a generated GDS, for tests that prove the sign-off checks catch them.
 
-Usage: damage.py KIND IN_GDS TOP OUT_GDS
+Usage: damage.py KIND IN_GDS TOP OUT_GDS [CELL]
   spacing   two facing li1 shapes (the closest pair at or above li.3 whose facing edges overlap
             by at least li.1) brought to li.3 - 0.005 um by extending one of them
   contact   the only licon of a gate's poly removed (the poly then floats; the input is cut)
   drain     the li1 joining an n-diffusion contact and a p-diffusion contact (an inverter's
             output node) cut across, away from any li1 label (li1.pin shapes cut alike)
   welltie   every licon on an n-tap removed (the n-well is tied to nothing)
-TOP is flattened in the copy first; shapes are found from the layers (tech/<kit>.rules), never
+Without CELL, TOP is flattened in the copy first; with CELL, the damage goes into that cell's own
+definition and the hierarchy stays (Magic's R+C extraction crashes on a flattened row whose body
+pins the taps tie to the rails).  Shapes are found from the layers (tech/<kit>.rules), never
 from coordinates.  Prints one line saying what was changed; exit 2 when no such shape exists.
 """
 import os
@@ -22,14 +24,18 @@ from scripts.upduo.tables import read_rules  # noqa: E402
 
 
 class Damage:
-    def __init__(self, gds, top):
+    def __init__(self, gds, top, cell=None):
         self.layers, self.rules = read_rules(kit.rules_path())
         self.ly = db.Layout()
         self.ly.read(gds)
-        self.top = self.ly.cell(top)
-        if self.top is None:
-            raise ValueError(f"no cell '{top}' in {gds}")
-        self.top.flatten(-1, True)
+        for name in (top, cell):
+            if name and self.ly.cell(name) is None:
+                raise ValueError(f"no cell '{name}' in {gds}")
+        if cell:
+            self.top = self.ly.cell(cell)   # damage the cell's own definition, keep the hierarchy
+        else:
+            self.top = self.ly.cell(top)
+            self.top.flatten(-1, True)
         self.dbu = self.ly.dbu
 
     def idx(self, name):
@@ -190,13 +196,14 @@ KINDS = ("spacing", "contact", "drain", "welltie")
 
 
 def main(argv):
-    if len(argv) != 5 or argv[1] not in KINDS:
-        sys.stderr.write(f"usage: damage.py {'|'.join(KINDS)} IN_GDS TOP OUT_GDS\n")
+    if len(argv) not in (5, 6) or argv[1] not in KINDS:
+        sys.stderr.write(f"usage: damage.py {'|'.join(KINDS)} IN_GDS TOP OUT_GDS [CELL]\n")
         return 2
-    kind, gds, top, out = argv[1:]
+    kind, gds, top, out = argv[1:5]
+    cell = argv[5] if len(argv) == 6 else None
     try:
         kit.require()
-        d = Damage(gds, top)
+        d = Damage(gds, top, cell)
         what = getattr(d, kind)()
     except (kit.KitError, ValueError, LookupError, OSError, RuntimeError) as e:
         sys.stderr.write(f"damage.py: {kind} on {top}: {e}\n")

@@ -99,7 +99,9 @@ def check(kind, top, run):
 def damaged(kind, top, run):
     """Build the damaged copy of TOP in RUN; return its path (place file is the original)."""
     out = os.path.join(run, f"{top}_{kind}.gds")
-    rc, o = sh([PY, os.path.join(HERE, "damage.py"), kind, top_gds(top), top, out])
+    # device-level damage goes into the logic cell itself (hierarchy kept); see damage.py
+    cell = [top[len("row_"):]] if kind in ("contact", "drain") and top.startswith("row_") else []
+    rc, o = sh([PY, os.path.join(HERE, "damage.py"), kind, top_gds(top), top, out] + cell)
     need(rc == 0, f"damage.py {kind}: {o}")
     print(o.strip())
     return out
@@ -147,8 +149,10 @@ def gate_contact_removed_fails_lvs(top, run):
 
 
 def drain_cut_fails_lvs(top, run):
+    # The cut is inside the logic cell: netgen reports it at the top or, with the hierarchy kept,
+    # as the subcell's unmatched nets.
     text = expect_lvs_mismatch(damaged("drain", top, run), top, run)
-    need("final: Circuits match uniquely." not in text, text)
+    need("final: Circuits match uniquely." not in text or re.search(r"^subcell .*: BAD", text, re.M), text)
 
 
 def drain_cut_fails_function_tt(top, run):

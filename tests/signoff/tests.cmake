@@ -69,3 +69,10 @@ foreach(_id Settle.test_high_just_inside_passes Settle.test_high_just_past_fails
   string(TOLOWER ${_c} _c)
   signoff_test(gate.${_c}_${_n} 1 ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_function_gates.py ${_id})
 endforeach()
+
+# R+C sanity gate (extract.sh rc refuses a leaf netlist with a negative capacitor)
+set(EXPECT ${UPDUO_PY} ${UPDUO_ROOT}/tests/expect_exit.py)
+signoff_test(rc_negative_capacitor_is_refused 1 ${EXPECT} 1 --stderr-has "negative capacitance: C0 A VNB -3.62003f"
+  -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/rc_sane.py ${UPDUO_ROOT}/tests/cases/signoff/rc_negative_cap.spice)
+signoff_test(rc_positive_capacitors_pass 1 ${EXPECT} 0
+  -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/rc_sane.py ${UPDUO_ROOT}/tests/cases/signoff/rc_positive_caps.spice)

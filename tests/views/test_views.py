@@ -119,9 +119,9 @@ def verilog_halved_delay_is_caught(run):
 
 def verilog_wrong_function_is_caught(run):
     v = open(os.path.join(REPO, "views", "verilog", "upduo.v")).read()
-    need("assign Y_f = ~A;" in v, "inverter model not found")
+    need("assign Y_f = (~A);" in v, "inverter model not found")
     path = os.path.join(run, "buffer.v")
-    open(path, "w").write(v.replace("assign Y_f = ~A;", "assign Y_f = A;"))
+    open(path, "w").write(v.replace("assign Y_f = (~A);", "assign Y_f = (A);"))
     rc, out = sh([PY, "scripts/verilog_views.py", "check", "--verilog", path])
     need(rc == 1 and "Liberty function" in out, f"wrong function not caught:\n{out}")
 

@@ -1,0 +1,54 @@
+# Characterization: Liberty views and the FO4 comparison report.  Included from the top
+# Makefile (paths are relative to the repository root; `make` runs there).
+#
+#   make char          views/lib/upduo__<corner>.lib for every corner of flow/char/corners.tsv
+#   make char-report   build/report/fo4.tsv (our cells and the kit reference, same bench)
+#
+# Each output is a target of its inputs and its deck (the scripts that write the deck).
+# The kit reference cell is extracted at run time into build/ and never committed.
+
+CHAR_PY       ?= $(or $(PYTHON),$(PYTHON_EXE),python3)
+CHAR_DIR      := flow/char
+CHAR_CELLS    := $(shell awk '!/^\#/ && NF {print $$1}' $(CHAR_DIR)/cells.tsv)
+CHAR_CORNERS  := $(shell awk '!/^\#/ && NF {print $$1}' $(CHAR_DIR)/corners.tsv)
+CHAR_LOGIC    := $(shell awk '!/^\#/ && NF && $$2 == "logic" {print $$1}' $(CHAR_DIR)/cells.tsv)
+CHAR_NETDIR   := build/char/net
+CHAR_NETS     := $(CHAR_CELLS:%=$(CHAR_NETDIR)/%.rc.spice)
+CHAR_LIBS     := $(CHAR_CORNERS:%=views/lib/upduo__%.lib)
+CHAR_REPORT   := build/report/fo4.tsv
+CHAR_EXTRACT  := flow/signoff/extract.sh flow/signoff/extract.tcl
+CHAR_DECK     := $(CHAR_DIR)/characterize.py $(CHAR_DIR)/charlib.py $(CHAR_DIR)/cells.tsv \
+                 $(CHAR_DIR)/corners.tsv spec/template.spec scripts/upduo/kit.py \
+                 scripts/upduo/runs.py
+CHAR_FO4_DECK := $(CHAR_DIR)/fo4.py $(CHAR_DIR)/charlib.py $(CHAR_DIR)/cells.tsv \
+                 $(CHAR_DIR)/corners.tsv scripts/upduo/kit.py scripts/upduo/runs.py
+
+# Kit reference for the FO4 comparison: the kit's inv_1, benched with upd_inv_1's description.
+CHAR_KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CHAR_KIT_REF  := sky130_fd_sc_hd__inv_1
+CHAR_KIT_AS   := upd_inv_1
+CHAR_KIT_NET  := build/char/kit/$(CHAR_KIT_REF).rc.spice
+
+.PHONY: char char-report
+char: $(CHAR_LIBS)
+char-report: $(CHAR_REPORT)
+
+# R+C netlist of one of our cells, from its generated GDS
+$(CHAR_NETDIR)/%.rc.spice: build/gds/%.gds $(CHAR_EXTRACT)
+	bash flow/signoff/extract.sh $< $* rc $@ build/run/char/extract_$*
+
+# one ngspice session per corner for all cells of cells.tsv
+views/lib/upduo__%.lib: $(CHAR_NETS) $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_DECK)
+	$(CHAR_PY) $(CHAR_DIR)/characterize.py $* $@ \
+	  $(foreach c,$(CHAR_CELLS),$(c)=$(CHAR_NETDIR)/$(c).rc.spice)
+
+# the kit reference, extracted at run time (build/ only)
+$(CHAR_KIT_NET): $(CHAR_KIT_LIB)/gds/sky130_fd_sc_hd.gds $(CHAR_EXTRACT)
+	bash flow/signoff/extract.sh $< $(CHAR_KIT_REF) rc $@ build/run/char/extract_$(CHAR_KIT_REF)
+
+$(CHAR_REPORT): $(CHAR_LOGIC:%=$(CHAR_NETDIR)/%.rc.spice) $(CHAR_LOGIC:%=build/gds/%.gds) \
+                $(CHAR_KIT_NET) $(CHAR_KIT_LIB)/lef/sky130_fd_sc_hd.lef $(CHAR_FO4_DECK)
+	$(CHAR_PY) $(CHAR_DIR)/fo4.py $@ \
+	  $(foreach c,$(CHAR_LOGIC),$(c)=$(CHAR_NETDIR)/$(c).rc.spice) \
+	  $(CHAR_KIT_REF)=$(CHAR_KIT_NET) --describe $(CHAR_KIT_REF)=$(CHAR_KIT_AS) \
+	  --area $(CHAR_KIT_REF)=$(CHAR_KIT_LIB)/lef/sky130_fd_sc_hd.lef

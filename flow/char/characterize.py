@@ -1,0 +1,433 @@
+#!/usr/bin/env python3
+"""Characterize cells at one corner and write a Liberty library (NLDM).
+
+usage: characterize.py CORNER OUT.lib CELL=NETLIST [CELL=NETLIST ...]
+           [--describe CELL=ROW] [--area CELL=GDS|LEF] [--run DIR] [--library NAME]
+           [--table CELLS.tsv]
+
+  CORNER    a row of flow/char/corners.tsv (model section, temperature, supply)
+  OUT.lib   written only when every measurement succeeded (library upduo__CORNER)
+  CELL=NETLIST  extracted (R+C) netlist holding .subckt CELL; ports are bound by name
+  --describe CELL=ROW  take the function and arcs of CELL from row ROW of cells.tsv
+                       (a stand-in or reference cell); default: CELL's own row
+  --area CELL=FILE     placement boundary from GDS prBoundary 235/4 or LEF SIZE;
+                       default build/gds/CELL.gds
+  --run DIR            run folder (default build/run/char/characterize_CORNER)
+
+One ngspice session (one thread) simulates every table point of every cell at once: one
+device-under-test copy per (arc, input transition, load), each with its own supply and input
+source, an input ramp rising at T1 and falling at T2 (linear PWL, 20-80 % time = index_1), and
+one .op for the leakage of every input state.  See the header comment of the written file for
+the definitions of each figure.
+"""
+import argparse
+import os
+import sys
+
+import charlib as cl
+
+SLEWS = [round(0.01 * 150 ** (i / 6), 7) for i in range(7)]     # ns, 20-80 %, 0.01 .. 1.5
+N_LOADS = 7
+MIN_LOAD = 0.0005                                                  # pF
+CAP_POINT = (3, 3)        # table point (slew index, load index) of the pin capacitance figure
+LO, HI = 0.2, 0.8         # slew thresholds (fraction of the supply)
+T1 = 0.5                  # ns, first input edge (rising)
+SETTLE = 25.0             # ns after the slowest ramp before the next edge
+SETTLED = 0.002           # output must sit within this fraction of VDD of its rail at window end
+TMAX = "20p"              # largest simulator step; breakpoints refine it after each edge
+
+
+def loads(max_load):
+    r = max_load / MIN_LOAD
+    return [round(MIN_LOAD * r ** (j / (N_LOADS - 1)), 7) for j in range(N_LOADS)]
+
+
+def fmt(v):
+    return f"{v + 0.0:.7g}"          # + 0.0 turns -0.0 into 0
+
+
+def parse_pairs(items, what):
+    out = {}
+    for it in items or []:
+        if "=" not in it:
+            raise ValueError(f"malformed {what} '{it}' (want CELL=VALUE)")
+        k, v = it.split("=", 1)
+        out[k] = v
+    return out
+
+
+class Target:
+    """One cell to characterize: Liberty name, netlist, description row, area."""
+
+    def __init__(self, name, netlist, row, area_file):
+        self.name, self.netlist, self.row = name, os.path.abspath(netlist), row
+        # the netlist first (it is the input): its ports must be the description's, by name
+        cl.bind_ports(self.netlist, name, row,
+                      {p: p for p in row.inputs + row.outputs + list(cl.SUPPLY_PINS)})
+        w, h = cl.boundary(area_file, name)
+        self.width, self.height = w, h
+        self.area = round(w * h, 6)
+
+
+# ---------------------------------------------------------------- deck
+
+def build_deck(corner, targets):
+    V = corner.vdd
+    ramp_max = max(SLEWS) / (HI - LO)
+    TH = ramp_max + SETTLE
+    T2, TEND = T1 + TH, T1 + 2 * TH
+    lines = [f"* characterize.py {corner.name}: every table point of every cell in one deck",
+             cl.models_line(corner), f".temp {corner.temp:g}",
+             ".option reltol=1e-4"]
+    incl = sorted({t.netlist for t in targets})
+    lines += [f".include {p}" for p in incl]
+    lines.append(f"Vhi hi 0 {V:g}")
+    grid = cl.breakpoint_grid([T1, T2], TH)
+    lines.append("* breakpoints bound the time step after each edge (no effect on the circuit)")
+    lines.append("Vbrk brk 0 PWL(" + " ".join(f"{p:g}n 0" for p in grid) + ")")
+    lines.append("Rbrk brk 0 1k")
+    meas, wanted, plan, leak = [], [], [], []
+    ctrl_leak = []
+    for ci, t in enumerate(targets):
+        cell = t.row
+        # leakage: one copy per input state, every source separate
+        for si, st in enumerate(cl.states(cell.inputs)):
+            d = f"l{ci}s{si}"
+            nets = {"VPWR": f"p{d}", "VPB": f"p{d}", "VGND": "0", "VNB": "0"}
+            lines.append(f"Vp{d} p{d} 0 {V:g}")
+            terms = [f"{V:g}*i(vp{d})"]
+            for pin in cell.inputs:
+                nets[pin] = f"i{d}{pin.lower()}"
+                lines.append(f"Vi{d}{pin.lower()} i{d}{pin.lower()} 0 {V * st[pin]:g}")
+                if st[pin]:
+                    terms.append(f"{V:g}*i(vi{d}{pin.lower()})")
+            for pin in cell.outputs:
+                nets[pin] = f"o{d}{pin.lower()}"
+            ports, _ = cl.bind_ports(t.netlist, t.name, cell, nets)
+            lines.append(f"X{d} {' '.join(ports)} {t.name}")
+            ctrl_leak.append(f"let lk{d} = -({' + '.join(terms)})")
+            ctrl_leak.append(f"let vo{d} = " + " + ".join(
+                f"{4 ** k}*v(o{d}{o.lower()})" for k, o in enumerate(cell.outputs)) if cell.outputs
+                else f"let vo{d} = 0")
+            wanted += [f"lk{d}", f"vo{d}"]
+            leak.append((ci, st, d))
+        # timing: one copy per arc and table point
+        for ai, (pin, out, sense) in enumerate(cell.arcs):
+            side = cl.sensitizing(cell.functions[out], cell.inputs, pin)
+            for i, s in enumerate(SLEWS):
+                r = s / (HI - LO)
+                for j, c in enumerate(loads(cell.max_load)):
+                    d = f"c{ci}a{ai}x{i}{j}"
+                    nets = {"VPWR": f"p{d}", "VPB": f"p{d}", "VGND": "0", "VNB": "0"}
+                    for p in cell.inputs:
+                        nets[p] = f"a{d}" if p == pin else ("hi" if side[p] else "0")
+                    for o in cell.outputs:
+                        nets[o] = f"y{d}" if o == out else f"n{d}{o.lower()}"
+                    ports, _ = cl.bind_ports(t.netlist, t.name, cell, nets)
+                    lines.append(f"Vp{d} p{d} 0 {V:g}")
+                    lines.append(f"Vi{d} a{d} 0 PWL(0 0 {T1:g}n 0 {T1 + r:.7g}n {V:g} "
+                                 f"{T2:g}n {V:g} {T2 + r:.7g}n 0)")
+                    lines.append(f"X{d} {' '.join(ports)} {t.name}")
+                    lines.append(f"Cl{d} y{d} 0 {c:g}p")
+                    up = sense == "positive_unate"     # output edge after the input rises
+                    e1, e0 = ("rise", "fall") if up else ("fall", "rise")
+                    hv = V / 2
+                    lo_v, hi_v = LO * V, HI * V
+                    for edge, oe, a, b in (("1", e1, T1, T2), ("0", e0, T2, TEND)):
+                        ie = "rise" if edge == "1" else "fall"
+                        meas.append(f"meas tran d{edge}{d} trig v(a{d}) val={hv:g} {ie}=1 "
+                                    f"targ v(y{d}) val={hv:g} {oe}=1")
+                        va, vb = (lo_v, hi_v) if oe == "rise" else (hi_v, lo_v)
+                        meas.append(f"meas tran s{edge}{d} trig v(y{d}) val={va:g} {oe}=1 "
+                                    f"targ v(y{d}) val={vb:g} {oe}=1")
+                        meas.append(f"meas tran e{edge}{d} integ i(vp{d}) from={a:g}n to={b:g}n")
+                        meas.append(f"meas tran k{edge}{d} find i(vp{d}) at={b:g}n")
+                        meas.append(f"meas tran v{edge}{d} find v(y{d}) at={b:g}n")
+                        wanted += [f"{k}{edge}{d}" for k in "dsekv"]
+                        if (i, j) == CAP_POINT:
+                            meas.append(f"meas tran q{edge}{d} integ i(vi{d}) "
+                                        f"from={a:g}n to={a + r:.7g}n")
+                            wanted.append(f"q{edge}{d}")
+                    plan.append((ci, ai, i, j, c, d))
+    lines.append(".control")
+    lines.append("op")
+    lines += ctrl_leak
+    lines += [f"print {w}" for w in wanted if w.startswith(("lk", "vo"))]
+    lines.append(f"tran 1p {TEND + 0.01:g}n 0 {TMAX}")   # a little past the last window
+    lines += meas
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", wanted, plan, leak, TH
+
+
+# ---------------------------------------------------------------- figures
+
+def figures(corner, targets, vals, plan, leak, TH):
+    V = corner.vdd
+    res = []
+    for ci, t in enumerate(targets):
+        cell = t.row
+        r = {"target": t, "leak": [], "pins": {}, "arcs": []}
+        for lci, st, d in leak:
+            if lci != ci:
+                continue
+            want = sum(4 ** k * V * cl.evaluate(cell.functions[o], st)
+                       for k, o in enumerate(cell.outputs))
+            if abs(vals[f"vo{d}"] - want) > 0.05 * V:
+                raise RuntimeError(f"{t.name}: outputs in state {cl.when_string(st)} are not "
+                                   f"{cell.functions} (netlist and description disagree)")
+            r["leak"].append((st, vals[f"lk{d}"] * 1e9))          # W -> nW
+        for ai, (pin, out, sense) in enumerate(cell.arcs):
+            up = sense == "positive_unate"
+            n = len(SLEWS)
+            tab = {k: [[None] * N_LOADS for _ in range(n)] for k in
+                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                    "rise_power", "fall_power")}
+            caps = {}
+            for pci, pai, i, j, c, d in plan:
+                if (pci, pai) != (ci, ai):
+                    continue
+                for edge in ("1", "0"):
+                    out_rises = (edge == "1") == up
+                    # settled at the window end on the rail the function says
+                    rail = V if out_rises else 0.0
+                    if abs(vals[f"v{edge}{d}"] - rail) > SETTLED * V:
+                        raise RuntimeError(
+                            f"{t.name} {pin}>{out} point ({i},{j}): output at {vals[f'v{edge}{d}']:.4g} V "
+                            f"at the window end, not settled to {rail:g} V (sense {sense}?)")
+                    kind = "rise" if out_rises else "fall"
+                    tab[f"cell_{kind}"][i][j] = vals[f"d{edge}{d}"] * 1e9
+                    tab[f"{kind}_transition"][i][j] = vals[f"s{edge}{d}"] * 1e9
+                    # supply energy in the window, static current removed, minus the load's
+                    # 1/2 C V^2 (switching power is the tool's), in pJ
+                    q = -(vals[f"e{edge}{d}"] - vals[f"k{edge}{d}"] * TH * 1e-9)
+                    tab[f"{kind}_power"][i][j] = (q * V - 0.5 * c * 1e-12 * V * V) * 1e12
+                    if (i, j) == CAP_POINT:
+                        caps["rise" if edge == "1" else "fall"] = abs(vals[f"q{edge}{d}"]) / V * 1e12
+            r["arcs"].append((pin, out, sense, tab, loads(cell.max_load)))
+            pr = r["pins"].setdefault(pin, {"rise": 0.0, "fall": 0.0})
+            pr["rise"] = max(pr["rise"], caps["rise"])
+            pr["fall"] = max(pr["fall"], caps["fall"])
+        res.append(r)
+    return res
+
+
+# ---------------------------------------------------------------- Liberty
+
+def idx(vals):
+    return '"' + ", ".join(fmt(v) for v in vals) + '"'
+
+
+def table(name, tmpl, tab, lds, ind):
+    s = [f"{ind}{name} (\"{tmpl}\") {{",
+         f"{ind}    index_1 ({idx(SLEWS)});",
+         f"{ind}    index_2 ({idx(lds)});",
+         f"{ind}    values ( \\"]
+    rows = [f'{ind}        "' + ", ".join(fmt(v) for v in row) + '"' for row in tab]
+    s.append(", \\\n".join(rows) + ");")
+    s.append(f"{ind}}}")
+    return s
+
+
+def liberty(corner, libname, res):
+    V = corner.vdd
+    o = []
+    o.append(f'library ("{libname}") {{')
+    o.append(f"""    /* Written by flow/char/characterize.py from extracted R+C netlists; do not edit.
+       Corner {corner.name}: models {corner.section}, {corner.temp:g} C, VPWR = VPB = {V:g} V.
+       Delays: 50 % input to 50 % output.  Transitions: 20-80 % time of the output edge,
+       slew_derate_from_library 1.0 (table value = measured 20-80 % time); input ramps are
+       linear with that 20-80 % time.  Loads: an ideal capacitor on the output.
+       Pin capacitance: charge into the input pin while its ramp runs (0 to 100 % of the swing)
+       divided by the swing, at input transition index_1[{CAP_POINT[0]}] and load index_2[{CAP_POINT[1]}]
+       (0-based); rise_capacitance on the rising edge, fall_capacitance on the falling edge,
+       capacitance = max(rise_capacitance, fall_capacitance).
+       Internal power (pJ per output transition): energy from VPWR+VPB over the edge's window,
+       static current removed, minus 1/2 C_load V^2 (the load's share is switching power).
+       Leakage (nW): DC power of all sources per input state; cell_leakage_power = max over states.
+       Area: placement boundary width x height.
+       max_transition = largest index_1, max_capacitance = largest index_2 (the characterized range). */""")
+    o.append('    technology ("cmos");')
+    o.append('    delay_model : "table_lookup";')
+    o.append('    bus_naming_style : "%s[%d]";')
+    o.append('    time_unit : "1ns";')
+    o.append('    voltage_unit : "1V";')
+    o.append('    current_unit : "1mA";')
+    o.append('    leakage_power_unit : "1nW";')
+    o.append('    pulling_resistance_unit : "1kohm";')
+    o.append('    capacitive_load_unit (1.0000000, "pf");')
+    o.append('    revision : 1.0000000;')
+    o.append('    default_cell_leakage_power : 0.0000000;')
+    o.append('    default_fanout_load : 1.0000000;')
+    o.append('    default_inout_pin_cap : 0.0000000;')
+    o.append('    default_input_pin_cap : 0.0000000;')
+    o.append('    default_output_pin_cap : 0.0000000;')
+    o.append(f'    default_max_transition : {fmt(max(SLEWS))};')
+    o.append('    default_leakage_power_density : 0.0000000;')
+    o.append(f'    default_operating_conditions : "{corner.name}";')
+    o.append(f'    operating_conditions ("{corner.name}") {{')
+    o.append(f'        voltage : {fmt(V)};')
+    o.append(f'        process : {fmt(corner.process)};')
+    o.append(f'        temperature : {fmt(corner.temp)};')
+    o.append('        tree_type : "balanced_tree";')
+    o.append('    }')
+    o.append(f'    nom_process : {fmt(corner.process)};')
+    o.append(f'    nom_temperature : {fmt(corner.temp)};')
+    o.append(f'    nom_voltage : {fmt(V)};')
+    for edge in ("fall", "rise"):
+        o.append(f'    input_threshold_pct_{edge} : 50.000000;')
+        o.append(f'    output_threshold_pct_{edge} : 50.000000;')
+        o.append(f'    slew_lower_threshold_pct_{edge} : {LO * 100:.6f};')
+        o.append(f'    slew_upper_threshold_pct_{edge} : {HI * 100:.6f};')
+    o.append('    slew_derate_from_library : 1.0000000;')
+    for name, v in (("VGND", 0.0), ("VNB", 0.0), ("VPB", V), ("VPWR", V)):
+        o.append(f'    voltage_map ("{name}", {fmt(v)});')
+    ph = '"1, 2, 3, 4, 5, 6, 7"'
+    o.append('    lu_table_template ("upduo_del_7x7") {')
+    o.append('        variable_1 : "input_net_transition";')
+    o.append('        variable_2 : "total_output_net_capacitance";')
+    o.append(f'        index_1 ({ph});')
+    o.append(f'        index_2 ({ph});')
+    o.append('    }')
+    o.append('    power_lut_template ("upduo_pwr_7x7") {')
+    o.append('        variable_1 : "input_transition_time";')
+    o.append('        variable_2 : "total_output_net_capacitance";')
+    o.append(f'        index_1 ({ph});')
+    o.append(f'        index_2 ({ph});')
+    o.append('    }')
+    for r in res:
+        o.append("")
+        o += cell_text(r)
+    o.append("}")
+    return "\n".join(o) + "\n"
+
+
+def cell_text(r):
+    t = r["target"]
+    cell = t.row
+    ports = cl.subckt_ports(t.netlist, t.name)
+    I = "        "
+    o = [f'    cell ("{t.name}") {{', f"{I}area : {fmt(t.area)};"]
+    lk = r["leak"]
+    o.append(f"{I}cell_leakage_power : {fmt(max(v for _, v in lk))};")
+    if cell.kind == "physical":
+        o.append(f"{I}/* physical cell: no signal pins, no timing; leakage measured like any cell */")
+        o.append(f"{I}dont_touch : true;")
+        o.append(f"{I}dont_use : true;")
+    if cell.inputs:
+        for st, v in lk:
+            o += [f"{I}leakage_power () {{", f"{I}    value : {fmt(v)};",
+                  f'{I}    when : "{cl.when_string(st)}";', f"{I}}}"]
+    pg = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
+          "VPB": ("nwell", None), "VNB": ("pwell", None)}
+    for p in sorted(x for x in ports if x in pg):
+        typ, bias = pg[p]
+        o.append(f'{I}pg_pin ("{p}") {{')
+        o.append(f'{I}    pg_type : "{typ}";')
+        if bias is None:
+            o.append(f'{I}    physical_connection : "device_layer";')
+        elif bias in ports:
+            o.append(f'{I}    related_bias_pin : "{bias}";')
+        o.append(f'{I}    voltage_name : "{p}";')
+        o.append(f"{I}}}")
+    rel = [f'{I}    related_ground_pin : "VGND";', f'{I}    related_power_pin : "VPWR";']
+    for pin in cell.inputs:
+        c = r["pins"].get(pin)
+        if c is None:
+            raise ValueError(f"{t.name}: input {pin} has no arc (add one to cells.tsv)")
+        o.append(f'{I}pin ("{pin}") {{')
+        o.append(f"{I}    capacitance : {fmt(max(c['rise'], c['fall']))};")
+        o.append(f'{I}    direction : "input";')
+        o.append(f"{I}    fall_capacitance : {fmt(c['fall'])};")
+        o.append(f"{I}    max_transition : {fmt(max(SLEWS))};")
+        o += rel
+        o.append(f"{I}    rise_capacitance : {fmt(c['rise'])};")
+        o.append(f"{I}}}")
+    for out in cell.outputs:
+        arcs = [a for a in r["arcs"] if a[1] == out]
+        o.append(f'{I}pin ("{out}") {{')
+        o.append(f'{I}    direction : "output";')
+        o.append(f'{I}    function : "({cell.functions[out]})";')
+        for pin, _, sense, tab, lds in arcs:
+            J = I + "        "
+            o.append(f"{I}    internal_power () {{")
+            o += table("fall_power", "upduo_pwr_7x7", tab["fall_power"], lds, J)
+            o.append(f'{J}related_pin : "{pin}";')
+            o += table("rise_power", "upduo_pwr_7x7", tab["rise_power"], lds, J)
+            o.append(f"{I}    }}")
+        o.append(f"{I}    max_capacitance : {fmt(max(arcs[0][4]))};")
+        o.append(f"{I}    max_transition : {fmt(max(SLEWS))};")
+        o += rel
+        for pin, _, sense, tab, lds in arcs:
+            J = I + "        "
+            o.append(f"{I}    timing () {{")
+            o += table("cell_fall", "upduo_del_7x7", tab["cell_fall"], lds, J)
+            o += table("cell_rise", "upduo_del_7x7", tab["cell_rise"], lds, J)
+            o += table("fall_transition", "upduo_del_7x7", tab["fall_transition"], lds, J)
+            o.append(f'{J}related_pin : "{pin}";')
+            o += table("rise_transition", "upduo_del_7x7", tab["rise_transition"], lds, J)
+            o.append(f'{J}timing_sense : "{sense}";')
+            o.append(f'{J}timing_type : "combinational";')
+            o.append(f"{I}    }}")
+        o.append(f"{I}}}")
+    o.append("    }")
+    return o
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("corner")
+    ap.add_argument("out")
+    ap.add_argument("cells", nargs="+", metavar="CELL=NETLIST")
+    ap.add_argument("--describe", action="append")
+    ap.add_argument("--area", action="append")
+    ap.add_argument("--run")
+    ap.add_argument("--table", default=cl.CELLS_TSV, help="cell table (default flow/char/cells.tsv)")
+    ap.add_argument("--library")
+    a = ap.parse_args()
+    corner = cl.corner(a.corner)
+    rows = cl.read_cells(a.table)
+    desc = parse_pairs(a.describe, "--describe")
+    area = parse_pairs(a.area, "--area")
+    targets = []
+    for item in a.cells:
+        if "=" not in item:
+            raise ValueError(f"malformed cell argument '{item}' (want CELL=NETLIST)")
+        name, net = item.split("=", 1)
+        row = cl.cell_row(rows, desc.get(name, name))
+        af = area.get(name, os.path.join(cl.REPO, "build", "gds", f"{name}.gds"))
+        t = Target(name, net, row, af)
+        if name in rows and name not in desc and abs(t.height - cl.template_height()) > 1e-6:
+            raise ValueError(f"{name}: boundary height {t.height} is not the template's "
+                             f"{cl.template_height()}")
+        neg = cl.negative_caps(t.netlist)
+        if neg:
+            sys.stderr.write(f"warning: {name}: netlist has {len(neg)} negative capacitor(s) "
+                             f"({neg[0]}); pins are driven by ideal sources here, but check the "
+                             f"extraction\n")
+        targets.append(t)
+    for k in list(desc) + list(area):
+        if k not in [t.name for t in targets]:
+            raise ValueError(f"option names cell '{k}' that is not characterized")
+    run = a.run or cl.runs.run_dir("char", f"characterize_{corner.name}")
+    os.makedirs(run, exist_ok=True)
+    deck, wanted, plan, leak, TH = build_deck(corner, targets)
+    vals = cl.run_ngspice(run, f"char_{corner.name}.sp", deck, wanted)
+    res = figures(corner, targets, vals, plan, leak, TH)
+    text = liberty(corner, a.library or f"upduo__{corner.name}", res)
+    out = os.path.abspath(a.out)
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    tmp = out + ".tmp"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, out)
+    print(f"characterize: {corner.name}: {len(targets)} cell(s), {len(plan)} table points -> {a.out}")
+
+
+if __name__ == "__main__":
+    try:
+        cl.kit.main_guard(main)
+    except RuntimeError as e:
+        sys.stderr.write(f"error: {e}\n")
+        sys.exit(1)

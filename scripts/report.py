@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""The library report printed by `make`: report.py OUT [REPORT ...]
+
+Cells and their sizes (views/lef/upduo.lef), upd_inv_1 beside the kit's inv_1 on the same FO4
+bench (build/report/fo4.tsv: area, FO4 rise/fall at tt and ss, energy per transition), and one
+line per sign-off report given (PASS / FAIL / MISSING with its last line).
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "flow", "signoff"))
+
+from lef_views import parse_lef  # noqa: E402
+from upduo import cells, kit  # noqa: E402
+from verdict import verdict  # noqa: E402
+
+FO4 = os.path.join(kit.REPO, "build", "report", "fo4.tsv")
+LEF = os.path.join(kit.REPO, "views", "lef", "upduo.lef")
+
+
+def fo4_table():
+    rows = {}
+    head = None
+    with open(FO4) as f:
+        for line in f:
+            if line.startswith("#") or not line.strip():
+                continue
+            f_ = line.rstrip("\n").split("\t")
+            if head is None:
+                head = f_
+            else:
+                rows[f_[0]] = dict(zip(head[1:], f_[1:]))
+    return head[1:], rows
+
+
+def main():
+    out, reports = sys.argv[1], sys.argv[2:]
+    lines = ["Upduo library report", "====================", ""]
+    lef = parse_lef(open(LEF).read())
+    lines.append(f"{'cell':12s} {'kind':6s} {'stage':5s} {'size (um)':14s} {'area (um2)':>10s}")
+    for c in cells.read():
+        w, h = lef[c["name"]]["size"]
+        lines.append(f"{c['name']:12s} {c['kind']:6s} {c['stage']:<5d} {w:.2f} x {h:.2f}    {w * h:10.4f}")
+    lines.append("")
+    names, rows = fo4_table()
+    lines.append("FO4 bench (flow/char/fo4.py; same bench for both cells, R+C extracted):")
+    lines.append(f"{'figure':34s}" + "".join(f"{n:>26s}" for n in names))
+    for metric, vals in rows.items():
+        lines.append(f"{metric:34s}" + "".join(f"{vals[n]:>26s}" for n in names))
+    lines.append("")
+    if reports:
+        bad = 0
+        lines.append("Sign-off reports:")
+        for p in reports:
+            v = verdict(p)
+            bad += v != "PASS"
+            last = ""
+            if os.path.isfile(p):
+                tail = [l.strip() for l in open(p, errors="replace") if l.strip()]
+                last = tail[-1] if tail else ""
+            lines.append(f"  {v:7s} {os.path.relpath(p, kit.REPO):55s} {last}")
+        lines.append(f"  {len(reports) - bad} of {len(reports)} reports pass")
+    text = "\n".join(lines) + "\n"
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    with open(out, "w") as f:
+        f.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(kit.main_guard(main))

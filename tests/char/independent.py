@@ -1,0 +1,484 @@
+#!/usr/bin/env python3
+"""Independent bench for a Liberty file: a separate, plainly written transient deck per corner
+re-measures every kind of Liberty entry and compares (limits.INDEP).  It shares no code with
+flow/char/ (it reads the Liberty with libparse.py and the netlist .subckt line itself).
+
+usage:
+  independent.py measure LIB FIGURES.json CELL=NETLIST ... [--area CELL=GDS|LEF] [--run DIR]
+  independent.py check LIB FIGURES.json
+  independent.py both LIB FIGURES.json CELL=NETLIST ... [--area ...] [--run DIR]
+
+measure: for each cell of LIB given a netlist, one deck with
+  - a DUT at table point (POINT) of every timing arc: PWL ramp up then down on the arc's input
+    (the ramp's threshold-to-threshold time = index_1 x slew_derate), the other inputs at a
+    state where the Liberty function says the input matters, a capacitor of index_2 on the
+    output; .meas of 50 % delays, slews between the library's thresholds, the supply charge per
+    edge (energy), the output level at the end of each edge (-> timing_sense);
+  - a DUT at CAP_POINT whose input charge during the ramp gives the pin capacitance;
+  - one DC copy per input state: supply and input currents (-> leakage) and output level (->
+    the function), read in the transient at t = 0.2 ns;
+  and the area from the GDS prBoundary (235/4) or the LEF SIZE.
+check: every entry of LIB against FIGURES (also max_transition / max_capacitance against the
+  table ranges and capacitance = max(rise, fall), cell_leakage_power = max over states).
+"""
+import json
+import os
+import re
+import subprocess
+import sys
+
+import libparse as lp
+import limits
+
+POINT = (2, 4)        # (index_1, index_2) position checked; asymmetric so a transposed table fails
+CAP_POINT = (3, 3)    # where the library states its pin capacitance is measured
+REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+PG = ("VPWR", "VGND", "VPB", "VNB")
+
+
+# ------------------------------------------------------------------ helpers
+
+def func_value(expr, state):
+    """Liberty function to 0/1: ! & | ^ map to Python's ~ & | ^ (same precedence order)."""
+    if "'" in expr:
+        raise ValueError(f"function '{expr}': postfix ' not supported here")
+    py = expr.replace("!", "~").replace("*", "&").replace("+", "|")
+    env = {k: int(v) for k, v in state.items()}
+    return eval(py, {"__builtins__": {}}, env) & 1
+
+
+def input_states(pins):
+    n = len(pins)
+    for code in range(2 ** n):
+        yield {p: (code >> (n - 1 - k)) & 1 for k, p in enumerate(pins)}
+
+
+def when_of(state):
+    return "&".join(p if v else "!" + p for p, v in state.items())
+
+
+def ports_of(netlist, subckt):
+    text = open(netlist).read().replace("\n+", " ")
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) > 1 and f[0].lower() == ".subckt" and f[1] == subckt:
+            return [p for p in f[2:] if "=" not in p]
+    raise ValueError(f"{netlist}: no .subckt {subckt}")
+
+
+def placement_box(path, cell):
+    if path.lower().endswith(".lef"):
+        txt = open(path).read()
+        m = re.search(r"MACRO\s+" + re.escape(cell) + r"\b(.*?)END\s+" + re.escape(cell), txt, re.S)
+        s = m and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(1))
+        if not s:
+            raise ValueError(f"{path}: no SIZE for {cell}")
+        return float(s.group(1)) * float(s.group(2))
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(path)
+    li = ly.layer(235, 4)
+    b = ly.cell(cell).dbbox_per_layer(li)
+    if b.empty():
+        raise ValueError(f"{path}: {cell} has no 235/4 boundary")
+    return b.width() * b.height()
+
+
+class Lib:
+    def __init__(self, path):
+        self.path = path
+        self.g = lp.parse(path)
+        a = self.g.attrs
+        self.V = float(a["nom_voltage"])
+        self.temp = float(a["nom_temperature"])
+        self.corner = a["default_operating_conditions"]
+        self.section = self.corner.split("_")[0]
+        self.vin = {e: float(a[f"input_threshold_pct_{e}"]) / 100 for e in ("rise", "fall")}
+        self.vout = {e: float(a[f"output_threshold_pct_{e}"]) / 100 for e in ("rise", "fall")}
+        self.slo = {e: float(a[f"slew_lower_threshold_pct_{e}"]) / 100 for e in ("rise", "fall")}
+        self.shi = {e: float(a[f"slew_upper_threshold_pct_{e}"]) / 100 for e in ("rise", "fall")}
+        self.derate = float(a.get("slew_derate_from_library", "1"))
+
+    def cells(self):
+        return {c.name(): c for c in self.g.find("cell")}
+
+
+def arcs_of(cell):
+    out = []
+    for pin in cell.find("pin"):
+        if pin.attrs.get("direction") != "output":
+            continue
+        for t in pin.find("timing"):
+            out.append((t.attrs["related_pin"], pin.name(), pin.attrs["function"], t))
+    return out
+
+
+def inputs_of(cell):
+    return [p.name() for p in cell.find("pin") if p.attrs.get("direction") == "input"]
+
+
+# ------------------------------------------------------------------ measure
+
+def deck_for(lib, cells, nets, run):
+    V = lib.V
+    pdk = os.environ.get("PDK_ROOT", "")
+    kitname = os.environ.get("PDK", "sky130A")
+    if kitname != "sky130A":
+        raise ValueError(f"unknown kit '{kitname}' (the independent bench runs on sky130A)")
+    models = os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not os.path.isfile(models):
+        raise ValueError(f"kit 'sky130A' models not found under PDK_ROOT={pdk}")
+    L = [f"* independent bench for {os.path.basename(lib.path)}",
+         f".lib {models} {lib.section}", f".temp {lib.temp:g}"]
+    for n in sorted(set(nets.values())):
+        L.append(f".include {os.path.abspath(n)}")
+    L.append(f"VHIGH vhigh 0 {V}")
+    meas, plan, tend = [], [], 1.0
+    for cname, cell in cells.items():
+        ins, nl = inputs_of(cell), nets[cname]
+        ports = ports_of(nl, cname)
+
+        def inst(name, conn, supply):
+            conn = dict(conn, VPWR=supply, VPB=supply, VGND="0", VNB="0")
+            bad = [p for p in ports if p not in conn]
+            if bad:
+                raise ValueError(f"{cname}: port(s) {bad} of {nl} not bound")
+            L.append(f"X{name} " + " ".join(conn[p] for p in ports) + f" {cname}")
+
+        outs = [p.name() for p in cell.find("pin") if p.attrs.get("direction") == "output"]
+        # DC copies, one per input state
+        for k, st in enumerate(input_states(ins)):
+            tag = f"{cname}_L{k}"
+            L.append(f"VDD_{tag} sup_{tag} 0 {V}")
+            conn = {}
+            for p in ins:
+                L.append(f"VIN_{tag}_{p} in_{tag}_{p} 0 {V if st[p] else 0}")
+                conn[p] = f"in_{tag}_{p}"
+            for o in outs:
+                conn[o] = f"out_{tag}_{o}"
+            inst(tag, conn, f"sup_{tag}")
+            names = {"i": f"li_{tag}", "in": {}, "out": {}}
+            meas.append(f".meas tran li_{tag} FIND i(VDD_{tag}) AT=0.2n")
+            for p in ins:
+                if st[p]:
+                    meas.append(f".meas tran lii_{tag}_{p} FIND i(VIN_{tag}_{p}) AT=0.2n")
+                    names["in"][p] = f"lii_{tag}_{p}"
+            for o in outs:
+                meas.append(f".meas tran lo_{tag}_{o} FIND v(out_{tag}_{o}) AT=0.2n")
+                names["out"][o] = f"lo_{tag}_{o}"
+            plan.append(("leak", cname, when_of(st), st, names))
+        # timing DUTs
+        for a, (rel, out, func, tg) in enumerate(arcs_of(cell)):
+            func = func.strip('"')
+            side = None
+            for st in input_states([p for p in ins if p != rel]):
+                if func_value(func, dict(st, **{rel: 0})) != func_value(func, dict(st, **{rel: 1})):
+                    side = st
+                    break
+            if side is None:
+                raise ValueError(f"{cname}: {rel} never changes {out} = {func}")
+            i1, i2, _ = lp.table(tg.one("cell_rise"))
+            for what, (pi, pj) in (("arc", POINT), ("cap", CAP_POINT)):
+                slew, load = i1[pi], i2[pj]
+                tag = f"{cname}_{what}{a}"
+                ramp_r = slew * lib.derate / (lib.shi["rise"] - lib.slo["rise"])
+                ramp_f = slew * lib.derate / (lib.shi["fall"] - lib.slo["fall"])
+                t1 = 1.0
+                th = 12.0 + 4 * max(ramp_r, ramp_f) + 200 * load     # ns, settles 0.2 pF
+                t2, t3 = t1 + th, t1 + 2 * th
+                tend = max(tend, t3 + 0.1)
+                L.append(f"VDD_{tag} sup_{tag} 0 {V}")
+                L.append(f"VIN_{tag} in_{tag} 0 PWL(0 0 {t1}n 0 {t1 + ramp_r:.9g}n {V} "
+                         f"{t2}n {V} {t2 + ramp_f:.9g}n 0)")
+                conn = {p: ("vhigh" if side[p] else "0") for p in side}
+                conn[rel] = f"in_{tag}"
+                for o in outs:
+                    conn[o] = f"out_{tag}_{o}"
+                inst(tag, conn, f"sup_{tag}")
+                L.append(f"CLOAD_{tag} out_{tag}_{out} 0 {load}p")
+                y = f"v(out_{tag}_{out})"
+                n = {"slew": slew, "load": load, "t": (t1, t2, t3), "ramp": (ramp_r, ramp_f)}
+                if what == "arc":
+                    for k, (ie, lo_, hi_) in enumerate((("RISE", t1, t2), ("FALL", t2, t3))):
+                        e = ie.lower()
+                        # output edge direction is found by measuring both; only one exists
+                        for oe in ("rise", "fall"):
+                            meas.append(f".meas tran d{k}{oe[0]}_{tag} TRIG v(in_{tag}) "
+                                        f"VAL={lib.vin[e] * V} {ie}=1 TARG {y} "
+                                        f"VAL={lib.vout[oe] * V} {oe.upper()}=1")
+                            a_, b_ = ((lib.slo[oe], lib.shi[oe]) if oe == "rise"
+                                      else (lib.shi[oe], lib.slo[oe]))
+                            meas.append(f".meas tran s{k}{oe[0]}_{tag} TRIG {y} VAL={a_ * V} "
+                                        f"{oe.upper()}=1 TARG {y} VAL={b_ * V} {oe.upper()}=1")
+                        meas.append(f".meas tran q{k}_{tag} INTEG i(VDD_{tag}) "
+                                    f"FROM={lo_}n TO={hi_}n")
+                        meas.append(f".meas tran z{k}_{tag} FIND i(VDD_{tag}) AT={hi_}n")
+                        meas.append(f".meas tran y{k}_{tag} FIND {y} AT={hi_}n")
+                        meas.append(f".meas tran y{k}s_{tag} FIND {y} AT={lo_}n")
+                    plan.append(("arc", cname, (rel, out), tag, n))
+                else:
+                    meas.append(f".meas tran c0_{tag} INTEG i(VIN_{tag}) FROM={t1}n "
+                                f"TO={t1 + ramp_r:.9g}n")
+                    meas.append(f".meas tran c1_{tag} INTEG i(VIN_{tag}) FROM={t2}n "
+                                f"TO={t2 + ramp_f:.9g}n")
+                    plan.append(("cap", cname, rel, tag, n))
+    L.append(".options reltol=1e-4")
+    L.append(f".tran 0.1p {tend}n 0 1p")
+    L += meas
+    L.append(".end")
+    return "\n".join(L) + "\n", plan
+
+
+def run_deck(run, text):
+    os.makedirs(run, exist_ok=True)
+    with open(os.path.join(run, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    with open(os.path.join(run, "indep.sp"), "w") as f:
+        f.write(text)
+    with open(os.path.join(run, "indep.log"), "w") as lf:
+        subprocess.run(["ngspice", "-b", "indep.sp"], cwd=run, stdout=lf, stderr=subprocess.STDOUT)
+    vals = {}
+    for line in open(os.path.join(run, "indep.log")):
+        m = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line.strip())
+        if m:
+            vals[m.group(1).lower()] = float(m.group(2))
+    return vals
+
+
+def measure(lib_path, cellnets, areas, run):
+    lib = Lib(lib_path)
+    cells = lib.cells()
+    for c in cellnets:
+        if c not in cells:
+            raise ValueError(f"cell {c} is not in {lib_path}")
+    sel = {c: cells[c] for c in cellnets}
+    text, plan = deck_for(lib, sel, cellnets, run)
+    vals = run_deck(run, text)
+    V = lib.V
+
+    def get(name):
+        if name.lower() not in vals:
+            raise RuntimeError(f"ngspice gave no {name}; see {run}/indep.log")
+        return vals[name.lower()]
+
+    fig = {"corner": lib.corner, "V": V, "cells": {}}
+    for c in sel:
+        fig["cells"][c] = {"area": placement_box(areas[c], c), "leak": {}, "out": {},
+                           "arcs": {}, "cap": {}}
+    for kind, c, key, tag, n in plan:
+        F = fig["cells"][c]
+        if kind == "leak":
+            p = -V * get(n["i"]) - sum(V * get(x) for x in n["in"].values())
+            F["leak"][key] = p * 1e9                                   # nW
+            F["out"][key] = {o: get(x) / V for o, x in n["out"].items()}
+        elif kind == "arc":
+            rel, out = key
+            t1, t2, t3 = n["t"]
+            r = {"slew": n["slew"], "load": n["load"]}
+            for k, ie in ((0, "rise"), (1, "fall")):
+                start, end = get(f"y{k}s_{tag}") / V, get(f"y{k}_{tag}") / V
+                if not ((start < 0.01 and end > 0.99) or (start > 0.99 and end < 0.01)):
+                    raise RuntimeError(f"{c}: output did not switch rail to rail on input "
+                                       f"{ie} ({start:.3f} -> {end:.3f} of VDD)")
+                oe = "rise" if end > start else "fall"
+                r[f"in_{ie}_out"] = oe
+                r[f"cell_{oe}"] = get(f"d{k}{oe[0]}_{tag}") * 1e9
+                r[f"{oe}_transition"] = get(f"s{k}{oe[0]}_{tag}") * 1e9
+                w = (t2 - t1) if k == 0 else (t3 - t2)
+                e = -(get(f"q{k}_{tag}") - get(f"z{k}_{tag}") * w * 1e-9) * V     # J
+                r[f"{oe}_power"] = (e - 0.5 * n["load"] * 1e-12 * V * V) * 1e12  # pJ
+            if r["in_rise_out"] == r["in_fall_out"]:
+                raise RuntimeError(f"{c}: output moved the same way on both input edges")
+            r["timing_sense"] = ("positive_unate" if r["in_rise_out"] == "rise"
+                                 else "negative_unate")
+            F["arcs"][f"{rel}>{out}"] = r
+        else:
+            F["cap"][key] = {"rise": abs(get(f"c0_{tag}")) / V * 1e12,
+                             "fall": abs(get(f"c1_{tag}")) / V * 1e12,
+                             "slew": n["slew"], "load": n["load"]}
+    return fig
+
+
+# ------------------------------------------------------------------ check
+
+def check(lib_path, fig):
+    """List of (ok, message) for every check of LIB against measured figures."""
+    lib = Lib(lib_path)
+    res = []
+
+    def gate(unit, what, got, want):
+        good = limits.ok("indep", unit, got, want)
+        res.append((good, f"{what}: Liberty {got:.6g} vs bench {want:.6g} "
+                          f"(limit {limits.bound('indep', unit, want):.3g})"))
+
+    def same(what, got, want, tol=1e-9):
+        good = abs(got - want) <= tol * max(1.0, abs(want))
+        res.append((good, f"{what}: {got:.7g} vs {want:.7g}"))
+
+    if lib.corner != fig["corner"]:
+        res.append((False, f"corner {lib.corner} vs bench {fig['corner']}"))
+    cells = lib.cells()
+    for c, F in fig["cells"].items():
+        if c not in cells:
+            res.append((False, f"{c}: missing from the Liberty"))
+            continue
+        cell = cells[c]
+        gate("area", f"{c} area", cell.num("area"), F["area"])
+        # leakage per state and the cell's figure (= max over states)
+        groups = cell.find("leakage_power")
+        seen = set()
+        for g in groups:
+            w = g.attrs.get("when", "")
+            if w not in F["leak"]:
+                res.append((False, f"{c} leakage when '{w}': no such state measured"))
+                continue
+            seen.add(w)
+            gate("leakage", f"{c} leakage_power when {w}", g.num("value"), F["leak"][w])
+        states = set(F["leak"])
+        if groups and seen != states:
+            res.append((False, f"{c} leakage states missing: {sorted(states - seen)}"))
+        gate("leakage", f"{c} cell_leakage_power (max over states)",
+             cell.num("cell_leakage_power"), max(F["leak"].values()))
+        if groups:
+            same(f"{c} cell_leakage_power = max(leakage_power)", cell.num("cell_leakage_power"),
+                 max(g.num("value") for g in groups))
+        # function at every state
+        for pin in cell.find("pin"):
+            if pin.attrs.get("direction") != "output":
+                continue
+            f = pin.attrs["function"].strip('"')
+            for w, outs in F["out"].items():
+                st = {}
+                for term in w.split("&"):
+                    st[term.lstrip("!")] = 0 if term.startswith("!") else 1
+                want = func_value(f, st)
+                got = outs[pin.name()]
+                res.append((abs(got - want) < 0.05, f"{c} {pin.name()} = {f} at {w}: "
+                                                    f"output {got:.3f} of VDD"))
+        # pins: capacitance and ranges
+        idx1, idx2 = set(), set()
+        for rel, out, func, tg in arcs_of(cell):
+            for tname in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                i1, i2, _ = lp.table(tg.one(tname))
+                idx1 |= set(i1)
+                idx2 |= set(i2)
+        for pin in cell.find("pin"):
+            name = pin.name()
+            if pin.attrs.get("direction") == "input":
+                m = F["cap"].get(name)
+                if m is None:
+                    res.append((False, f"{c} pin {name}: no capacitance measured"))
+                    continue
+                rc, fc = pin.num("rise_capacitance"), pin.num("fall_capacitance")
+                gate("cap", f"{c} {name} rise_capacitance", rc, m["rise"])
+                gate("cap", f"{c} {name} fall_capacitance", fc, m["fall"])
+                gate("cap", f"{c} {name} capacitance (max of rise, fall)", pin.num("capacitance"),
+                     max(m["rise"], m["fall"]))
+                same(f"{c} {name} capacitance = max(rise_capacitance, fall_capacitance)",
+                     pin.num("capacitance"), max(rc, fc))
+                if idx1:
+                    same(f"{c} {name} max_transition = largest index_1",
+                         pin.num("max_transition"), max(idx1))
+            elif pin.attrs.get("direction") == "output" and idx2:
+                same(f"{c} {name} max_capacitance = largest index_2",
+                     pin.num("max_capacitance"), max(idx2))
+                same(f"{c} {name} max_transition = largest index_1",
+                     pin.num("max_transition"), max(idx1))
+        # arcs
+        for rel, out, func, tg in arcs_of(cell):
+            key = f"{rel}>{out}"
+            r = F["arcs"].get(key)
+            if r is None:
+                res.append((False, f"{c} arc {key}: not measured"))
+                continue
+            res.append((tg.attrs.get("timing_sense") == r["timing_sense"],
+                        f"{c} {key} timing_sense: Liberty {tg.attrs.get('timing_sense')} vs "
+                        f"bench {r['timing_sense']}"))
+            for tname, unit, parent in (("cell_rise", "time", tg), ("cell_fall", "time", tg),
+                                        ("rise_transition", "time", tg),
+                                        ("fall_transition", "time", tg)):
+                i1, i2, vals = lp.table(parent.one(tname))
+                pi, pj = POINT
+                if abs(i1[pi] - r["slew"]) > 1e-9 or abs(i2[pj] - r["load"]) > 1e-12:
+                    res.append((False, f"{c} {key} {tname}: table point ({pi},{pj}) is "
+                                       f"({i1[pi]}, {i2[pj]}), bench measured at "
+                                       f"({r['slew']}, {r['load']})"))
+                    continue
+                gate(unit, f"{c} {key} {tname}[{pi}][{pj}]", vals[pi][pj], r[tname])
+            ip = [g for g in cell.one("pin", out).find("internal_power")
+                  if g.attrs.get("related_pin") == rel]
+            if len(ip) != 1:
+                res.append((False, f"{c} {key}: want one internal_power, found {len(ip)}"))
+                continue
+            for tname in ("rise_power", "fall_power"):
+                i1, i2, vals = lp.table(ip[0].one(tname))
+                pi, pj = POINT
+                gate("energy", f"{c} {key} {tname}[{pi}][{pj}]", vals[pi][pj], r[tname])
+        # the checks can tell rise from fall only where they differ: say how far apart they are
+        for key, r in F["arcs"].items():
+            for a, b, unit in (("cell_rise", "cell_fall", "time"),
+                               ("rise_transition", "fall_transition", "time"),
+                               ("rise_power", "fall_power", "energy")):
+                sep = abs(r[a] - r[b]) > 2 * limits.bound("indep", unit, max(abs(r[a]), abs(r[b])))
+                res.append((sep, f"{c} {key} {a} and {b} differ beyond twice the limit "
+                                 f"({r[a]:.5g} / {r[b]:.5g}): a swap is caught"))
+        for name, m in F["cap"].items():
+            sep = abs(m["rise"] - m["fall"]) > 2 * limits.bound("indep", "cap", max(m["rise"], m["fall"]))
+            res.append((sep, f"{c} {name} rise/fall capacitance differ beyond twice the limit "
+                             f"({m['rise']:.5g} / {m['fall']:.5g}): a swap is caught"))
+        lk = sorted(F["leak"].values())
+        if len(lk) > 1:
+            sep = lk[-1] - lk[0] > 2 * limits.bound("indep", "leakage", lk[-1])
+            res.append((sep, f"{c} leakage max and min differ beyond twice the limit "
+                             f"({lk[-1]:.5g} / {lk[0]:.5g}): min-for-max is caught"))
+    return res
+
+
+def report(res):
+    bad = [m for ok, m in res if not ok]
+    for ok, m in res:
+        print(("PASS " if ok else "FAIL ") + m)
+    print(f"{len(res)} checks, {len(bad)} failed")
+    return 1 if bad or not res else 0
+
+
+def main(argv):
+    if len(argv) < 3 or argv[0] not in ("measure", "check", "both"):
+        sys.stderr.write(__doc__)
+        return 2
+    mode, lib, figs = argv[0], argv[1], argv[2]
+    try:
+        if mode in ("measure", "both"):
+            nets, areas, run = {}, {}, None
+            rest = argv[3:]
+            k = 0
+            while k < len(rest):
+                if rest[k] == "--area":
+                    c, f = rest[k + 1].split("=", 1)
+                    areas[c] = f
+                    k += 2
+                elif rest[k] == "--run":
+                    run = rest[k + 1]
+                    k += 2
+                else:
+                    c, f = rest[k].split("=", 1)
+                    nets[c] = f
+                    k += 1
+            for c in nets:
+                areas.setdefault(c, os.path.join(REPO, "build", "gds", f"{c}.gds"))
+            fig = measure(lib, nets, areas, run or os.path.join(REPO, "build", "run", "char",
+                                                                "independent"))
+            with open(figs, "w") as f:
+                json.dump(fig, f, indent=1, sort_keys=True)
+        if mode in ("check", "both"):
+            with open(figs) as f:
+                fig = json.load(f)
+            return report(check(lib, fig))
+        return 0
+    except (OSError, ValueError, RuntimeError, KeyError) as e:
+        print(f"FAIL: {type(e).__name__}: {e}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

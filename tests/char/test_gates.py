@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Every tolerance gate of the Liberty checks, just past its limit (must fail) and just inside
+(must pass), on each side, of each kind (relative-dominated and absolute-floor-dominated):
+
+  A. limits.ok for both gates ('fresh' 1 % / floors, 'indep' 5 % / floors) and every unit;
+  B. the same cases through the checkers themselves, on the hand-made tests/cases/char/mini.lib:
+     compare_libs.compare (fresh: 1 % or 0.5 ps) and independent.check (5 % or 2 ps), moving
+     cell_rise at the independent bench's point.
+
+usage: test_gates.py RUN_DIR          prints one line per case; exit 0 when all behave
+"""
+import copy
+import os
+import sys
+
+import compare_libs
+import damage
+import independent
+import libparse as lp
+import limits
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+MINI = os.path.join(HERE, "..", "cases", "char", "mini.lib")
+EPS = 1e-3          # cases sit 0.1 % of the limit past / inside it
+
+
+def cases(ref, lim):
+    """(label, value, must_pass) around ref for a limit lim."""
+    return [("just past +", ref + lim * (1 + EPS), False), ("just past -", ref - lim * (1 + EPS), False),
+            ("just inside +", ref + lim * (1 - EPS), True), ("just inside -", ref - lim * (1 - EPS), True)]
+
+
+def refs(gate, unit):
+    """A reference where the relative part rules and one where the absolute floor rules."""
+    rel, abs_ = limits.GATES[gate][unit]
+    return [("relative", 100 * abs_ / rel), ("absolute", 0.1 * abs_ / rel)]
+
+
+def set_point(text, tname, row, col, value):
+    t = damage.first(text, r"\btiming \(\) \{")
+    t0, t1 = damage.group_span(text, t.start())
+    body = text[t0:t1]
+    g = damage.first(body, rf"\b{tname} \(")
+    g0, g1 = damage.group_span(body, g.start())
+    grp = body[g0:g1]
+    v = damage.first(grp, r"values \(")
+    rows = list(damage.re.finditer(r'"([^"]*)"', grp[v.end():]))
+    nums = [x.strip() for x in rows[row].group(1).split(",")]
+    nums[col] = f"{value:.12g}"
+    a, b = v.end() + rows[row].start(1), v.end() + rows[row].end(1)
+    grp = grp[:a] + ", ".join(nums) + grp[b:]
+    return text[:t0] + body[:g0] + grp + body[g1:] + text[t1:]
+
+
+def mini_figures(lib):
+    """Figures equal to the mini library's own entries (the control case passes)."""
+    c = lib.one("cell", "mini_inv")
+    tg = c.one("pin", "Y").one("timing")
+    ip = c.one("pin", "Y").one("internal_power")
+    pi, pj = independent.POINT
+    arc = {"timing_sense": "negative_unate", "in_rise_out": "fall", "in_fall_out": "rise"}
+    for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        i1, i2, v = lp.table(tg.one(t))
+        arc[t] = v[pi][pj]
+        arc["slew"], arc["load"] = i1[pi], i2[pj]
+    for t in ("rise_power", "fall_power"):
+        arc[t] = lp.table(ip.one(t))[2][pi][pj]
+    a = c.one("pin", "A")
+    return {"corner": "tt_025C_1v80", "V": 1.8, "cells": {
+        "mini_inv": {"area": 2.3, "leak": {"!A": 0.008, "A": 0.02},
+                     "out": {"!A": {"Y": 1.0}, "A": {"Y": 0.0}},
+                     "cap": {"A": {"rise": a.num("rise_capacitance"),
+                                   "fall": a.num("fall_capacitance"), "slew": 0.1, "load": 0.01}},
+                     "arcs": {"A>Y": arc}},
+        "mini_tap": {"area": 0.46, "leak": {"": 0.0}, "out": {}, "cap": {}, "arcs": {}}}}
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.stderr.write(__doc__)
+        return 2
+    run = sys.argv[1]
+    os.makedirs(run, exist_ok=True)
+    bad, n = [], 0
+
+    def expect(label, passed, must):
+        nonlocal n
+        n += 1
+        ok = passed == must
+        print(f"{'ok  ' if ok else 'BAD '} {label}: {'passes' if passed else 'fails'}"
+              f" (must {'pass' if must else 'fail'})")
+        if not ok:
+            bad.append(label)
+
+    # A. the gates themselves
+    for gate in ("fresh", "indep"):
+        for unit in limits.UNITS:
+            for kind, ref in refs(gate, unit):
+                lim = limits.bound(gate, unit, ref)
+                for label, val, must in cases(ref, lim):
+                    expect(f"{gate} {unit} {kind} (ref {ref:.4g}, limit {lim:.3g}) {label}",
+                           limits.ok(gate, unit, val, ref), must)
+
+    text = open(MINI).read()
+    pi, pj = independent.POINT
+    # B1. compare_libs: cell_rise[pi][pj] in the committed copy vs a fresh value
+    for kind, ref in (("relative 1 %", 0.28), ("absolute 0.5 ps", 0.02)):
+        fresh_text = set_point(text, "cell_rise", pi, pj, ref)
+        fresh = lp.parse_text(fresh_text)
+        lim = limits.bound("fresh", "time", ref)
+        assert (kind.startswith("relative")) == (lim > limits.FRESH["time"][1])
+        for label, val, must in cases(ref, lim):
+            committed = lp.parse_text(set_point(text, "cell_rise", pi, pj, val))
+            diffs, _ = compare_libs.compare(committed, fresh)
+            expect(f"compare_libs cell_rise {kind} (fresh {ref}, limit {lim:.3g}) {label}",
+                   not diffs, must)
+    # B2. independent.check: cell_rise[pi][pj] in the Liberty vs the bench's figure
+    lib = lp.parse(MINI)
+    base = mini_figures(lib)
+    ctrl = os.path.join(run, "mini_control.lib")
+    with open(ctrl, "w") as f:
+        f.write(text)
+    res = independent.check(ctrl, base)
+    expect("independent control (mini.lib vs its own figures)", all(ok for ok, _ in res), True)
+    for kind, ref in (("relative 5 %", 0.28), ("absolute 2 ps", 0.02)):
+        fig = copy.deepcopy(base)
+        fig["cells"]["mini_inv"]["arcs"]["A>Y"]["cell_rise"] = ref
+        lim = limits.bound("indep", "time", ref)
+        assert (kind.startswith("relative")) == (lim > limits.INDEP["time"][1])
+        for m, (label, val, must) in enumerate(cases(ref, lim)):
+            p = os.path.join(run, f"mini_{kind.split()[0]}_{m}.lib")
+            with open(p, "w") as f:
+                f.write(set_point(text, "cell_rise", pi, pj, val))
+            res = independent.check(p, fig)
+            failed = [msg for ok, msg in res if not ok]
+            expect(f"independent cell_rise {kind} (bench {ref}, limit {lim:.3g}) {label}",
+                   not failed, must)
+            if failed and must:
+                print("     ", failed[:2])
+    print(f"{n} cases, {len(bad)} misbehaved")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+# flow/char: Liberty characterization and the FO4 comparison
+
+| file | what |
+|---|---|
+| `cells.tsv` | per-cell description: kind, pins, function (Liberty syntax), arcs with timing_sense, largest load of the grid |
+| `corners.tsv` | corners: model section of `combined/sky130.lib.spice`, temperature, supply |
+| `characterize.py CORNER OUT.lib CELL=NETLIST ...` | one ngspice session (one thread) per corner for all cells; writes the Liberty |
+| `fo4.py OUT.tsv CELL=NETLIST ...` | FO4 delay and energy per transition, cells side by side, every corner |
+| `charlib.py` | the shared pieces (tables, functions, port binding by name, area, ngspice session) |
+| `char.mk` | `make char` (views/lib/upduo__CORNER.lib), `make char-report` (build/report/fo4.tsv) |
+
+Nothing is inverter-specific: a cell is a row of `cells.tsv` and an extracted netlist whose
+`.subckt` ports are bound by name (inputs, outputs, VPWR VGND, and VPB VNB for cells with devices).
+`--describe CELL=ROW` characterizes or benches another netlist (a kit reference) with a row's
+function and arcs; `--area CELL=FILE` takes the boundary from a GDS (prBoundary 235/4) or a LEF.
+
+## Definitions (also in the header of every written Liberty file)
+
+- Grid: 7 input transitions 0.01 .. 1.5 ns (geometric) x 7 loads 0.0005 pF .. max_load (geometric).
+- Delay 50 % -> 50 %; transition = 20-80 % time (slew_derate_from_library 1.0); linear input ramps.
+- Pin capacitance: charge into the pin during its ramp / swing, at grid point (3, 3);
+  `capacitance` = max(rise_capacitance, fall_capacitance).
+- Internal power (pJ): supply energy over the edge (static current removed) minus 1/2 C_load V^2.
+- Leakage (nW): DC power per input state; `cell_leakage_power` = max over states.
+- Area: boundary width x height (height checked against spec/template.spec).
+- Pins: max_transition = 1.5 ns, max_capacitance = largest load (the characterized range).
+- The deck: one DUT copy per (arc, transition, load) with its own supply and input source;
+  a PWL source with breakpoints bounds the simulator's step after each edge (0.5 ps, growing
+  1 % of the time since the edge, at most 20 ps). About 17 s per corner for upd_inv_1 + upd_tap_1.
+
+## FO4 bench
+
+A 50 ps (20-80 %) ramp drives a shaping copy; the shaper drives the DUT and 3 copies; the DUT
+drives 4 copies; each copy on the shaper's and the DUT's output drives 4 more copies.
+Delay 50-50 % at the DUT; energy from the DUT's own supply per output edge (mean of rise and
+fall, static current removed).  A netlist with negative capacitors is refused (a chain of such
+cells is unstable in ngspice).
+
+## Checks (tests/char)
+
+committed vs fresh (1 % or floors), an independent bench (tests/char/independent.py, its own
+deck and Liberty reader: 5 % or 2 ps; pin capacitance 1 %), 14 kinds of damaged copies that both
+must reject, the gates just past / just inside their limits, OpenSTA timing a chain.
