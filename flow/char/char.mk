@@ -16,7 +16,7 @@ CHAR_NETDIR   := build/char/net
 CHAR_NETS     := $(CHAR_CELLS:%=$(CHAR_NETDIR)/%.rc.spice)
 CHAR_LIBS     := $(CHAR_CORNERS:%=views/lib/upduo__%.lib)
 CHAR_REPORT   := build/report/fo4.tsv
-CHAR_EXTRACT  := flow/signoff/extract.sh flow/signoff/extract.tcl
+CHAR_EXTRACT  := flow/signoff/extract.sh flow/signoff/extract.tcl flow/signoff/load_top.tcl
 CHAR_DECK     := $(CHAR_DIR)/characterize.py $(CHAR_DIR)/charlib.py $(CHAR_DIR)/cells.tsv \
                  $(CHAR_DIR)/corners.tsv spec/template.spec scripts/upduo/kit.py \
                  scripts/upduo/runs.py

@@ -7,16 +7,10 @@ set gds    $::env(UPD_GDS)
 set top    $::env(UPD_TOP)
 set report $::env(UPD_REPORT)
 
+source [file join [file dirname [file normalize [info script]]] load_top.tcl]
+
 if {[catch {
-    drc off
-    gds readonly true
-    gds read $gds
-    # `load` of an unknown name makes a new empty cell that would pass: refuse it.
-    if {[lsearch -exact [cellname list allcells] $top] < 0} {
-        error "no cell '$top' in $gds"
-    }
-    load $top -dereference
-    select top cell
+    upd_load_top $gds $top
     drc style drc(full)
     drc on
     drc check

@@ -7,16 +7,10 @@ set top  $::env(UPD_TOP)
 set mode $::env(UPD_MODE)
 set out  $::env(UPD_OUT)
 
+source [file join [file dirname [file normalize [info script]]] load_top.tcl]
+
 if {[catch {
-    drc off
-    gds readonly true
-    gds read $gds
-    # `load` of an unknown name makes a new empty cell: refuse it.
-    if {[lsearch -exact [cellname list allcells] $top] < 0} {
-        error "no cell '$top' in $gds"
-    }
-    load $top -dereference
-    select top cell
+    upd_load_top $gds $top
     if {$mode eq "lvs"} {
         extract do local
         extract all
