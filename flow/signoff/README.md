@@ -98,3 +98,12 @@ for `row_<cell>` of every cell in spec/cells.tsv and for `array`; each report de
    Tcl scripts refuse a TOP not in the GDS.
 7. sky130A.lydrc reads the GDS's own top cell and runs threads(4); drc_klayout.sh requires TOP
    to be the only top cell for it, and its ctest entries claim 2 processors.
+8. Magic's `extresist` wrote a negative capacitance (A -3.62 fF to VNB, its sub-nodes +4.3 fF)
+   for upd_inv_1 when the A label sat on the li1 pad over the poly contact (with the pin strip
+   running past it); the same cell with the label one track lower extracts sanely. A negative
+   capacitor makes a chain of cells unstable in ngspice ("Timestep too small"). The generator
+   keeps signal labels off contact pads, and extract.sh refuses a leaf R+C netlist with a
+   negative capacitor (rc_sane.py; hierarchical netlists carry negative parent corrections).
+9. A flattened row of a cell with VPB/VNB pins hits trap 3 (the taps tie the body pins to the
+   rails inside the flat cell): damaged copies of a cell are made inside the cell's own
+   definition, hierarchy kept (damage.py CELL argument).
