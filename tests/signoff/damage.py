@@ -1,8 +1,9 @@
 """Damaged copies of a generated GDS, for tests that prove the sign-off checks catch them.
 
 Usage: damage.py KIND IN_GDS TOP OUT_GDS [CELL]
-  spacing   two facing li1 shapes (the closest pair at or above li.3 whose facing edges overlap
+  spacing   two facing li1 shapes (the closest pair above li.3 whose facing edges overlap
             by at least li.1) brought to li.3 - 0.005 um by extending one of them
+  spacing_at_rule   the same pair brought to exactly li.3 (just inside the limit: must pass)
   contact   the only licon of a gate's poly removed (the poly then floats; the input is cut)
   drain     the li1 joining an n-diffusion contact and a p-diffusion contact (an inverter's
             output node) cut across, away from any li1 label (li1.pin shapes cut alike)
@@ -51,10 +52,13 @@ class Damage:
         return [db.Point(s.text.x, s.text.y) for s in self.top.shapes(self.idx(name)).each() if s.is_text()]
 
     # -- a: spacing ---------------------------------------------------------------------------
-    def spacing(self, layer="li1", rule="li.3", width_rule="li.1"):
+    def spacing_at_rule(self):
+        return self.spacing(margin=0.0)
+
+    def spacing(self, layer="li1", rule="li.3", width_rule="li.1", margin=0.005):
         r = self.region(layer)
         rule_d, width = self.um(self.rules[rule]), self.um(self.rules[width_rule])
-        target = rule_d - self.um(0.005)
+        target = rule_d - self.um(margin)
         best = None
         for ep in r.isolated_check(rule_d + self.um(1.0), False, db.Metrics.Projection).each():
             e1, e2 = ep.first, ep.second
@@ -68,7 +72,7 @@ class Damage:
                 gap = abs(e2.p1.y - e1.p1.y)
             else:
                 continue
-            if gap < rule_d or hi - lo < width:
+            if gap <= target or gap < rule_d or hi - lo < width:
                 continue
             key = (gap, -(hi - lo), e1.p1.x, e1.p1.y)
             if best is None or key < best[0]:
@@ -86,12 +90,12 @@ class Damage:
             step = grow if y2 > y1 else -grow
             box = db.Box(lo, min(y1, y1 + step), hi, max(y1, y1 + step))
         self.top.shapes(self.idx(layer)).insert(box)
-        after = self.region(layer).isolated_check(rule_d, False, db.Metrics.Projection)
+        after = self.region(layer).isolated_check(rule_d + 1, False, db.Metrics.Projection)
         if not any(ep.distance() == target for ep in after.each()):
             raise LookupError(f"extension {box} did not leave a {target * self.dbu:.3f} um gap")
         return (f"{layer}: gap {gap * self.dbu:.3f} um at ({box.center().x * self.dbu:.3f}, "
                 f"{box.center().y * self.dbu:.3f}) narrowed to {target * self.dbu:.3f} um "
-                f"({rule} {self.rules[rule]} - 0.005) by {box}")
+                f"({rule} {self.rules[rule]} - {margin}) by {box}")
 
     # -- b: the only contact of a gate --------------------------------------------------------
     def contact(self):
@@ -192,7 +196,7 @@ class Damage:
         self.ly.write(out)
 
 
-KINDS = ("spacing", "contact", "drain", "welltie")
+KINDS = ("spacing", "spacing_at_rule", "contact", "drain", "welltie")
 
 
 def main(argv):

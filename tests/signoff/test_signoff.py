@@ -121,6 +121,27 @@ def expect_drc_rule(kind, top, run, rule_re):
     print(text)
 
 
+def expect_drc_clean_at_rule(kind, top, run):
+    """Just inside the limit: the same li1 pair at exactly li.3 passes."""
+    gds = damaged("spacing_at_rule", top, run)
+    rc, out, rpt = run_check(kind, top, run, gds=gds)
+    text = read(rpt)
+    need(rc == 0 and text.rstrip().endswith("total: 0"), f"{kind} failed a copy at the rule:\n{out}\n{text}")
+    print(text)
+
+
+def li_spacing_at_rule_passes_magic(top, run):
+    expect_drc_clean_at_rule("drc_magic", top, run)
+
+
+def li_spacing_at_rule_passes_klayout_mr(top, run):
+    expect_drc_clean_at_rule("drc_klayout_mr", top, run)
+
+
+def li_spacing_at_rule_passes_klayout_lydrc(top, run):
+    expect_drc_clean_at_rule("drc_klayout_lydrc", top, run)
+
+
 def li_spacing_caught_by_magic(top, run):
     expect_drc_rule("drc_magic", top, run, r"^\s*[1-9]\d*\s+.*\(li\.3\)")
 
@@ -295,7 +316,8 @@ def lyrdb_items_are_counted(_top, run):
 
 CASES = {f.__name__: f for f in (
     li_spacing_caught_by_magic, li_spacing_caught_by_klayout_mr, li_spacing_caught_by_klayout_lydrc,
-    gate_contact_removed_fails_lvs, drain_cut_fails_lvs, drain_cut_fails_function_tt,
+    li_spacing_at_rule_passes_magic, li_spacing_at_rule_passes_klayout_mr,
+    li_spacing_at_rule_passes_klayout_lydrc, gate_contact_removed_fails_lvs, drain_cut_fails_lvs, drain_cut_fails_function_tt,
     ntap_contacts_removed_fail_function_tt, wrong_width_in_schematic_fails_lvs,
     swapped_pin_labels_fail_lvs, nokit_stops_every_signoff_script, unknown_top_is_named,
     bad_placement_is_named, wrappers_match_golden, lyrdb_items_are_counted)}

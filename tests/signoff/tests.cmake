@@ -38,6 +38,7 @@ foreach(_row ${_rows})
     set(_cases ntap_contacts_removed_fail_function_tt)
   else()
     set(_cases li_spacing_caught_by_magic li_spacing_caught_by_klayout_mr li_spacing_caught_by_klayout_lydrc
+               li_spacing_at_rule_passes_magic li_spacing_at_rule_passes_klayout_mr li_spacing_at_rule_passes_klayout_lydrc
                gate_contact_removed_fails_lvs drain_cut_fails_lvs drain_cut_fails_function_tt
                wrong_width_in_schematic_fails_lvs swapped_pin_labels_fail_lvs)
   endif()
