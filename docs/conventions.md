@@ -16,4 +16,4 @@
   cases just past its limit (each side, relative and absolute) that must fail and just inside
   that must pass. Each test works in its own folder under `build/run/`.
 - Never commit GDS, waveforms or extraction output; kit files are copied at run time into
-  `build/` only. No `-march=native`. Registries only for packages the project imports.
+  `build/` only. No host-tuned `-march` flag. Registries only for packages the project imports.
