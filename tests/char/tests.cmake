@@ -83,4 +83,16 @@ foreach(corner IN LISTS CHAR_CORNERS)
             ${CHAR_RUN}/sta_${corner})
 endforeach()
 
+# The FO4 report (make char-report: our cells beside the kit's inv_1, same bench): every figure
+# against an independent bench written from the bench's definition; damaged copies must fail.
+char_test(char.fixture.fo4_report COMMAND make -C ${UPDUO_ROOT} --no-print-directory char-report)
+set_tests_properties(char.fixture.fo4_report PROPERTIES FIXTURES_SETUP char_fo4_report)
+char_test(char.fo4_report_agrees_with_independent_bench
+  COMMAND ${UPDUO_PY} fo4_independent.py check --run ${CHAR_RUN}/fo4_independent)
+char_test(char.fo4_report_damaged_copies_fail
+  COMMAND ${UPDUO_PY} fo4_independent.py damaged --run ${CHAR_RUN}/fo4_damaged)
+set_tests_properties(char.fo4_report_agrees_with_independent_bench char.fo4_report_damaged_copies_fail
+  PROPERTIES FIXTURES_REQUIRED char_fo4_report)
+char_test(char.fo4_gate_just_past_fails_just_inside_passes COMMAND ${UPDUO_PY} fo4_independent.py gate)
+
 set_tests_properties(${CHAR_ALL} PROPERTIES LABELS stage1)

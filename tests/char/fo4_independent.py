@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Independent check of the FO4 report (build/report/fo4.tsv): every figure it prints.
+
+usage: fo4_independent.py check [--report F] [--run DIR]    re-simulate and compare
+       fo4_independent.py damaged [--run DIR]      damaged copies of the report must each fail:
+                                                   a delay halved, rise/fall swapped, energy
+                                                   doubled, area halved
+       fo4_independent.py gate                     the tolerance gate's own cases
+
+Written from the bench's stated definition (flow/char/fo4.py docstring), sharing no code with it:
+a PWL ramp (20-80 % in 50 ps) drives a shaping copy of the cell; the shaper drives the cell under
+test and 3 more copies; the cell under test, on its own supply, drives 4 copies; every copy driven
+by the shaper or the cell under test drives 4 open copies.  Delays 50 %-50 % (fo4_rise = output
+rising); energy = supply energy over each output edge (6 ns window, static current removed),
+mean of both edges.  Area: our cells from the GDS placement boundary, the kit's from its LEF SIZE.
+Limits: delays 1 % or 0.5 ps, energy 1 % or 0.05 fJ, area 1e-4 um2 (whichever larger).  A rise /
+fall pair closer than its limit could not show a swap: that fails too.
+Ends with "N passed, N failed"; exit 1 on a failure, 2 on bad input.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, os.path.join(REPO, "scripts"))
+from upduo import kit  # noqa: E402
+from upduo.gate import within  # noqa: E402
+
+REPORT = os.path.join(REPO, "build", "report", "fo4.tsv")
+NETS = {"upd_inv_1": os.path.join(REPO, "build", "char", "net", "upd_inv_1.rc.spice"),
+        "sky130_fd_sc_hd__inv_1": os.path.join(REPO, "build", "char", "kit", "sky130_fd_sc_hd__inv_1.rc.spice")}
+LIMITS = {"ps": (0.01, 0.5), "fJ": (0.01, 0.05), "um2": (0.0, 1e-4)}
+T1, TH, RAMP = 0.5, 6.0, 0.05 / 0.6          # ns: first edge, edge spacing, 0-100 % ramp
+
+
+def corners():
+    out = []
+    with open(os.path.join(REPO, "flow", "char", "corners.tsv")) as f:
+        for line in f:
+            f_ = line.split("#", 1)[0].split()
+            if f_:
+                out.append((f_[0], f_[1], float(f_[2]), float(f_[3])))
+    return out
+
+
+def ports(netlist, cell):
+    with open(netlist) as f:
+        for line in f:
+            f_ = line.split()
+            if len(f_) > 2 and f_[0].lower() == ".subckt" and f_[1] == cell:
+                return f_[2:]
+    raise ValueError(f"no .subckt {cell} in {netlist}")
+
+
+def deck(corner, cells):
+    name, section, temp, vdd = corner
+    pdk = kit.require()[1]
+    out = [f"* independent FO4 bench {name}", f".lib {pdk}/libs.tech/combined/sky130.lib.spice {section}",
+           f".temp {temp}", ".option reltol=1e-4"]
+    for c in cells:
+        out.append(f".include {NETS[c]}")
+    inst = [0]
+
+    def x(cell, a, y, sup):
+        conn = {"A": a, "Y": y, "VPWR": sup, "VPB": sup, "VGND": "0", "VNB": "0"}
+        inst[0] += 1
+        out.append(f"X{inst[0]} {' '.join(conn[p] for p in ports(NETS[cell], cell))} {cell}")
+
+    meas = []
+    for k, c in enumerate(cells):
+        s, d, i, a, y = f"s{k}", f"d{k}", f"i{k}", f"a{k}", f"y{k}"
+        out += [f"V{s} {s} 0 {vdd}", f"V{d} {d} 0 {vdd}",
+                f"V{i} {i} 0 PWL(0 0 {T1}n 0 {T1 + RAMP}n {vdd} {T1 + TH}n {vdd} {T1 + TH + RAMP}n 0)"]
+        x(c, i, a, s)                                   # shaper
+        x(c, a, y, d)                                   # cell under test
+        for node, n in ((a, 3), (y, 4)):                # fan-out of 4 on both switching nodes
+            for j in range(n):
+                mid = f"{node}_{j}"
+                x(c, node, mid, s)
+                for m in range(4):
+                    x(c, mid, f"{mid}_{m}", s)
+        # the shaper inverts: a falls on the first ramp edge, so y rises
+        for tag, ain, yout, t0 in (("r", "fall", "rise", T1), ("f", "rise", "fall", T1 + TH)):
+            meas.append(f".meas tran {tag}d{k} trig v({a}) val={vdd / 2} {ain}=1 targ v({y}) val={vdd / 2} {yout}=1")
+            meas.append(f".meas tran {tag}q{k} integ i(V{d}) from={t0}n to={t0 + TH}n")
+            meas.append(f".meas tran {tag}s{k} find i(V{d}) at={t0 + TH - 0.01}n")
+    out += meas + [f".tran 1p {T1 + 2 * TH}n 0 5p", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def simulate(corner, cells, run):
+    os.makedirs(run, exist_ok=True)
+    with open(os.path.join(run, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    path = os.path.join(run, f"fo4_{corner[0]}.sp")
+    with open(path, "w") as f:
+        f.write(deck(corner, cells))
+    p = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=run, capture_output=True, text=True)
+    vals = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
+    res = {}
+    vdd = corner[3]
+    for k, c in enumerate(cells):
+        need = [f"{t}{q}{k}" for t in "rf" for q in "dqs"]
+        if any(n not in vals for n in need):
+            raise RuntimeError(f"ngspice gave no {', '.join(n for n in need if n not in vals)} ({path})")
+        e = [-(vals[f"{t}q{k}"] - vals[f"{t}s{k}"] * TH * 1e-9) * vdd * 1e15 for t in "rf"]
+        res[c] = {f"{corner[0]}_fo4_rise_ps": vals[f"rd{k}"] * 1e12, f"{corner[0]}_fo4_fall_ps": vals[f"fd{k}"] * 1e12,
+                  f"{corner[0]}_energy_fJ": sum(e) / 2}
+    return res
+
+
+def area(cell):
+    if cell.startswith("upd_"):
+        import klayout.db as db
+        ly = db.Layout()
+        ly.read(os.path.join(REPO, "build", "gds", cell + ".gds"))
+        b = db.Region(ly.cell(cell).begin_shapes_rec(ly.layer(235, 4))).bbox()
+        return b.width() * b.height() * ly.dbu ** 2
+    lef = os.path.join(kit.require()[1], "libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+    text = open(lef).read()
+    m = re.search(rf"MACRO {cell}\n(?:.*\n)*?\s+SIZE ([\d.]+) BY ([\d.]+)", text)
+    return float(m.group(1)) * float(m.group(2))
+
+
+def read_report(path):
+    rows, head = {}, None
+    for line in open(path):
+        if line.startswith("#") or not line.strip():
+            continue
+        f = line.rstrip("\n").split("\t")
+        if head is None:
+            head = f[1:]
+        else:
+            rows[f[0]] = {c: float(v) for c, v in zip(head, f[1:])}
+    return head, rows
+
+
+def compare(report, fresh):
+    """[(ok, text)] for every figure of the report against the fresh values."""
+    out = []
+    for metric, cols in report.items():
+        unit = metric.rsplit("_", 1)[1]
+        rel, ab = LIMITS[unit]
+        for cell, got in cols.items():
+            ref = fresh[cell][metric]
+            ok = within(got, ref, rel, ab)
+            out.append((ok, f"{cell} {metric}: report {got:.4f}, independent {ref:.4f} (limit {rel:.0%} or {ab} {unit})"))
+    for cell in fresh:
+        for m in fresh[cell]:
+            if m.endswith("_fo4_rise_ps"):
+                r, f_ = fresh[cell][m], fresh[cell][m.replace("rise", "fall")]
+                sep = abs(r - f_) > max(LIMITS["ps"][0] * max(r, f_), LIMITS["ps"][1])
+                out.append((sep, f"{cell} {m[:-8]}: rise {r:.2f} / fall {f_:.2f} ps far enough apart to show a swap"))
+    return out
+
+
+def fresh_values(head, run):
+    fresh = {c: {} for c in head}
+    for corner in corners():
+        for c, v in simulate(corner, head, run).items():
+            fresh[c].update(v)
+    for c in head:
+        fresh[c]["area_um2"] = area(c)
+    return fresh
+
+
+def damaged(args):
+    head, report = read_report(args.report)
+    fresh = fresh_values(head, args.run or os.path.join(REPO, "build", "run", "char", "fo4_damaged"))
+    c, tt, ss = head[0], corners()[0][0], corners()[-1][0]
+
+    def edit(fn):
+        r = {m: dict(v) for m, v in report.items()}
+        fn(r)
+        return r
+
+    def swap(r):
+        r[f"{ss}_fo4_rise_ps"][c], r[f"{ss}_fo4_fall_ps"][c] = r[f"{ss}_fo4_fall_ps"][c], r[f"{ss}_fo4_rise_ps"][c]
+
+    cases = [("delay halved", edit(lambda r: r[f"{tt}_fo4_fall_ps"].update({c: r[f"{tt}_fo4_fall_ps"][c] / 2})),
+              f"{tt}_fo4_fall_ps"),
+             ("rise and fall swapped", edit(swap), f"{ss}_fo4_rise_ps"),
+             ("energy doubled", edit(lambda r: r[f"{tt}_energy_fJ"].update({c: r[f"{tt}_energy_fJ"][c] * 2})),
+              f"{tt}_energy_fJ"),
+             ("area halved", edit(lambda r: r["area_um2"].update({c: r["area_um2"][c] / 2})), "area_um2")]
+    bad = 0
+    for name, rep, metric in cases:
+        fails = [t for ok, t in compare(rep, fresh) if not ok]
+        ok = any(f"{c} {metric}:" in t for t in fails)
+        bad += not ok
+        print("PASS" if ok else "FAIL", f"damaged copy ({name}) caught" if ok else f"damaged copy ({name}) not caught")
+    print(f"{len(cases) - bad} passed, {bad} failed")
+    return 1 if bad else 0
+
+
+def check(args):
+    head, report = read_report(args.report)
+    missing = [c for c in head if c not in NETS]
+    if missing:
+        raise ValueError(f"report column(s) {', '.join(missing)} have no known netlist")
+    fresh = fresh_values(head, args.run or os.path.join(REPO, "build", "run", "char", "fo4_independent"))
+    res = compare(report, fresh)
+    for ok, text in res:
+        print("PASS" if ok else "FAIL", text)
+    bad = sum(1 for ok, _ in res if not ok)
+    print(f"{len(res) - bad} passed, {bad} failed")
+    return 1 if bad else 0
+
+
+def gate(args):
+    """Just past each limit (both sides, relative and absolute) must fail, just inside must pass."""
+    cases = []
+    for unit, (rel, ab) in LIMITS.items():
+        for ref in ([100.0, 1.0] if rel else [1.0]):      # relative dominates at 100, absolute at 1
+            lim = max(rel * ref, ab)
+            kind = "relative" if rel * ref >= ab else "absolute"
+            for sign in (+1, -1):
+                cases.append((f"{unit} {kind} {'above' if sign > 0 else 'below'} just past", ref + sign * lim * 1.001, ref, False, unit))
+                cases.append((f"{unit} {kind} {'above' if sign > 0 else 'below'} just inside", ref + sign * lim * 0.999, ref, True, unit))
+    bad = 0
+    for name, got, ref, want, unit in cases:
+        ok = within(got, ref, *LIMITS[unit]) == want
+        bad += not ok
+        print("PASS" if ok else "FAIL", name)
+    print(f"{len(cases) - bad} passed, {bad} failed")
+    return 1 if bad else 0
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("action", choices=["check", "damaged", "gate"])
+    ap.add_argument("--report", default=REPORT)
+    ap.add_argument("--run")
+    a = ap.parse_args()
+    return {"check": check, "damaged": damaged, "gate": gate}[a.action](a)
+
+
+if __name__ == "__main__":
+    sys.exit(kit.main_guard(main))
