@@ -127,8 +127,8 @@ def parse_lef(text):
     return out
 
 
-def inside(r, rects, eps=1e-6):
-    """Is rectangle r covered by the union of rects?  (Grid-exact: sample a fine raster.)"""
+def inside(r, rects):
+    """Is rectangle r covered by the union of rects?  (Exact, on the 1 nm database grid.)"""
     reg = db.Region()
     for q in rects:
         reg.insert(db.Box(*[round(v * 1000) for v in q]))

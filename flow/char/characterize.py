@@ -46,16 +46,6 @@ def fmt(v):
     return f"{v + 0.0:.7g}"          # + 0.0 turns -0.0 into 0
 
 
-def parse_pairs(items, what):
-    out = {}
-    for it in items or []:
-        if "=" not in it:
-            raise ValueError(f"malformed {what} '{it}' (want CELL=VALUE)")
-        k, v = it.split("=", 1)
-        out[k] = v
-    return out
-
-
 class Target:
     """One cell to characterize: Liberty name, netlist, description row, area."""
 
@@ -388,8 +378,8 @@ def main():
     a = ap.parse_args()
     corner = cl.corner(a.corner)
     rows = cl.read_cells(a.table)
-    desc = parse_pairs(a.describe, "--describe")
-    area = parse_pairs(a.area, "--area")
+    desc = cl.parse_pairs(a.describe, "--describe")
+    area = cl.parse_pairs(a.area, "--area")
     targets = []
     for item in a.cells:
         if "=" not in item:

@@ -94,6 +94,17 @@ def read_cells(path=CELLS_TSV):
     return cells
 
 
+def parse_pairs(items, what):
+    """CELL=VALUE options as a dict; ValueError naming the option for a malformed one."""
+    out = {}
+    for it in items or []:
+        if "=" not in it:
+            raise ValueError(f"malformed {what} '{it}' (want CELL=VALUE)")
+        k, v = it.split("=", 1)
+        out[k] = v
+    return out
+
+
 def cell_row(cells, name):
     if name not in cells:
         raise ValueError(f"unknown cell '{name}' (not in {os.path.relpath(CELLS_TSV, REPO)})")

@@ -127,13 +127,8 @@ def main():
     ap.add_argument("--table", default=cl.CELLS_TSV, help="cell table (default flow/char/cells.tsv)")
     a = ap.parse_args()
     rows = cl.read_cells(a.table)
-    desc, area = {}, {}
-    for opt, dst in ((a.describe, desc), (a.area, area)):
-        for it in opt or []:
-            if "=" not in it:
-                raise ValueError(f"malformed option value '{it}' (want CELL=VALUE)")
-            k, v = it.split("=", 1)
-            dst[k] = v
+    desc = cl.parse_pairs(a.describe, "--describe")
+    area = cl.parse_pairs(a.area, "--area")
     targets = []
     for item in a.cells:
         if "=" not in item:

@@ -16,6 +16,9 @@ import json
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from place import spice_lines  # noqa: E402
+
 
 PROPERTY_MARKS = ("Property errors were found.", "with property errors",
                   "The following cells had property errors")
@@ -24,13 +27,7 @@ PROPERTY_MARKS = ("Property errors were found.", "with property errors",
 def subckt_ports(path, top):
     """Ports of .subckt TOP in a SPICE file (continuation lines joined), or None."""
     with open(path) as f:
-        lines = []
-        for raw in f:
-            raw = raw.rstrip("\n")
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:]
-            else:
-                lines.append(raw)
+        lines = spice_lines(f.read())
     for line in lines:
         f = line.split()
         if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == top:

@@ -106,6 +106,17 @@ class Placement:
         return [i for i in self.insts if i[1] == cell]
 
 
+def spice_lines(text):
+    """SPICE/CDL text as logical lines: '+' continuation lines joined to the line before."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
 def read_cdl(path):
     """Return (text, subckts, pininfo): subckts[name] = [ports]; pininfo[name] = {port: I/O/P/G}."""
     if not os.path.isfile(path):
@@ -113,14 +124,7 @@ def read_cdl(path):
     with open(path) as f:
         text = f.read()
     subckts, pininfo, cur = {}, {}, None
-    # join continuation lines before reading headers
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    for line in spice_lines(text):
         f = line.split()
         if not f:
             continue

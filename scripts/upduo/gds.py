@@ -53,13 +53,13 @@ class CellGds:
         out = {}
         for layer in ("li1", "met1"):
             shapes = [s.box for s in self.cell.shapes(self.index(layer + ".pin")).each() if s.is_box() or s.is_polygon()]
+            conductor = db.Region(self.cell.begin_shapes_rec(self.index(layer))).merged()
             for name, x, y in self.texts(layer + ".label"):
                 p = db.Point(round(x / self.dbu), round(y / self.dbu))
                 rects = [b for b in shapes if b.contains(p)]
                 if not rects:
                     raise ValueError(f"{self.name}: label {name} at ({x}, {y}) is on no {layer} pin shape")
                 # the pin is every pin shape touching the labelled one on the same conductor
-                conductor = db.Region(self.cell.begin_shapes_rec(self.index(layer))).merged()
                 net = conductor.interacting(db.Region(rects[0]))
                 mine = [b for b in shapes if not (db.Region(b) & net).is_empty()]
                 entry = out.setdefault(name, {"layer": layer, "rects": []})

@@ -16,10 +16,9 @@ struct Placed {
   bool flip;
 };
 
-Rect place_rect(const Rect& r, const Placed& p, Coord h) {
+Rect place_rect(const Rect& r, const Placed& p) {
   // mirror about x, then shift by (x, y); a flipped row's origin is at its top edge.
   Rect t = p.flip ? rect(xl(r), -yh(r), xh(r), -yl(r)) : r;
-  (void)h;
   return moved(t, p.x, p.y);
 }
 Point place_point(const Point& q, const Placed& p) {
@@ -62,7 +61,7 @@ Arrangement assemble(const Ctx& x, const std::string& top, const std::vector<Pla
             s.labels.clear();
             it = supplies.emplace(net, s).first;
           }
-          for (const Rect& r : pin.shapes) it->second.shapes.push_back(place_rect(r, p, h));
+          for (const Rect& r : pin.shapes) it->second.shapes.push_back(place_rect(r, p));
           for (const Point& q : pin.labels) it->second.labels.push_back(place_point(q, p));
         }
       } else {
@@ -71,7 +70,7 @@ Arrangement assemble(const Ctx& x, const std::string& top, const std::vector<Pla
         s.name = net;
         s.shapes.clear();
         s.labels.clear();
-        for (const Rect& r : pin.shapes) s.shapes.push_back(place_rect(r, p, h));
+        for (const Rect& r : pin.shapes) s.shapes.push_back(place_rect(r, p));
         for (const Point& q : pin.labels) s.labels.push_back(place_point(q, p));
         t.add_pin(s);
         ports.push_back(net);
