@@ -26,7 +26,6 @@ export PYTHONPATH := $(CURDIR)/scripts$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # Cells in CI order (spec/cells.tsv): all, and by stage.
 CELLS      := $(shell awk '!/^\#/ && NF {print $$1}' spec/cells.tsv)
-LOGIC      := $(shell awk '!/^\#/ && NF && $$2 != "tap" {print $$1}' spec/cells.tsv)
 CELL_GDS   := $(CELLS:%=$(B)/gds/%.gds)
 CELL_MAG   := $(CELLS:%=$(B)/mag/%.mag)
 ROW_GDS    := $(CELLS:%=$(B)/gds/row_%.gds)
@@ -59,7 +58,7 @@ $(B)/gds/row_%.gds: $(GEN) $(RULES) $(TPL)
 	$(GEN) --tech $(RULES) --template $(TPL) --row $* --gds $@ --magdir $(B)/mag/row_$* --place $(B)/gds/row_$*.place
 
 $(ARRAY_GDS): $(GEN) $(RULES) $(TPL) spec/cells.tsv
-	$(GEN) --tech $(RULES) --template $(TPL) --array $(subst $(space),$(comma),$(strip $(LOGIC))) --rows 2 --top array \
+	$(GEN) --tech $(RULES) --template $(TPL) --array $(subst $(space),$(comma),$(strip $(CELLS))) --top array \
 	  --gds $@ --magdir $(B)/mag/array --place $(B)/gds/array.place
 
 cells: $(CELL_GDS) $(CELL_MAG) $(ROW_GDS) $(ARRAY_GDS)

@@ -2,7 +2,9 @@
 
 within(measured, reference, rel, abs_) passes when |measured - reference| is at most the larger
 of rel*|reference| and abs_ (the issue's "within X % or Y, whichever is larger").  Each gate
-has cases just past its limit on each side and of each kind in tests/gates/test_gate.py.
+has cases just past its limit on each side and of each kind: within() in tests/char/test_gates.py
+(the Liberty gates) and tests/signoff/test_function_gates.py (the tap ties), settled() in
+tests/signoff/test_function_gates.py.
 """
 
 

@@ -57,4 +57,23 @@ const Cell* Library::find(const std::string& name) const {
   return nullptr;
 }
 
+const char* def_name(Orient o) {
+  switch (o) {
+    case Orient::N: return "N";
+    case Orient::S: return "S";
+    case Orient::FN: return "FN";
+    case Orient::FS: return "FS";
+  }
+  return "?";
+}
+
+Point oriented(const Point& p, Orient o) {
+  return Point(flips_x(o) ? -p.x() : p.x(), flips_y(o) ? -p.y() : p.y());
+}
+
+Rect oriented(const Rect& r, Orient o) {
+  return rect(flips_x(o) ? -xl(r) : xl(r), flips_y(o) ? -yl(r) : yl(r), flips_x(o) ? -xh(r) : xh(r),
+              flips_y(o) ? -yh(r) : yh(r));
+}
+
 }  // namespace upd

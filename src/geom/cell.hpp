@@ -27,12 +27,24 @@ struct Pin {
   PinUse use = PinUse::Signal;
 };
 
-// A placed child.  Orientation: mirror_x flips about the x axis (y -> -y) before the offset.
+// Orientation of a placed child, by its DEF name: N (as drawn), FS (mirrored about the x axis,
+// y -> -y), FN (mirrored about the y axis, x -> -x), S (both: rotated by 180 degrees).  These are
+// the four a row of standard cells uses (SITE SYMMETRY Y, rows flipped about x).
+enum class Orient { N, S, FN, FS };
+const char* def_name(Orient o);
+// The orientation's map of a point or rectangle about the origin (applied before the offset).
+Point oriented(const Point& p, Orient o);
+Rect oriented(const Rect& r, Orient o);
+// True when the orientation mirrors x (FN, S) / y (FS, S).
+inline bool flips_x(Orient o) { return o == Orient::FN || o == Orient::S; }
+inline bool flips_y(Orient o) { return o == Orient::FS || o == Orient::S; }
+
+// A placed child: a point p of the child lands on oriented(p, orient) + at.
 struct Instance {
   std::string cell;
   std::string name;
   Point at;
-  bool mirror_x = false;
+  Orient orient = Orient::N;
 };
 
 class Cell {

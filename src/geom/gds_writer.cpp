@@ -13,7 +13,7 @@ enum : std::uint16_t {
   HEADER = 0x0002, BGNLIB = 0x0102, LIBNAME = 0x0206, UNITS = 0x0305, ENDLIB = 0x0400,
   BGNSTR = 0x0502, STRNAME = 0x0606, ENDSTR = 0x0700, BOUNDARY = 0x0800, SREF = 0x0A00,
   TEXT = 0x0C00, LAYER = 0x0D02, DATATYPE = 0x0E02, XY = 0x1003, ENDEL = 0x1100,
-  SNAME = 0x1206, TEXTTYPE = 0x1602, PRESENTATION = 0x1701, STRING = 0x1906, STRANS = 0x1A01,
+  SNAME = 0x1206, TEXTTYPE = 0x1602, PRESENTATION = 0x1701, STRING = 0x1906, STRANS = 0x1A01, ANGLE = 0x1C05,
   MAG = 0x1B05,
 };
 
@@ -111,7 +111,11 @@ void write_gds(const Library& lib, const std::string& libname, const std::string
     for (const Instance& i : c.instances()) {
       s.record(SREF);
       s.str(SNAME, i.cell);
-      if (i.mirror_x) s.i16(STRANS, {static_cast<std::int16_t>(0x8000)});
+      // GDS applies the reflection about x first, then the rotation: FS = reflect, FN = reflect
+      // and rotate 180, S = rotate 180.
+      if (flips_y(i.orient) != flips_x(i.orient)) s.i16(STRANS, {static_cast<std::int16_t>(0x8000)});
+      else if (i.orient == Orient::S) s.i16(STRANS, {0});
+      if (flips_x(i.orient)) s.real8(ANGLE, {180.0});
       s.i32(XY, {i.at.x(), i.at.y()});
       s.record(ENDEL);
     }

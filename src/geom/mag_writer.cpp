@@ -105,8 +105,7 @@ Rect bbox(const Cell& c, const Library& lib) {
     const Cell* child = lib.find(i.cell);
     if (!child) throw std::runtime_error("cell " + c.name() + ": unknown child '" + i.cell + "'");
     Rect b = bbox(*child, lib);
-    Rect t = i.mirror_x ? rect(xl(b), -yh(b), xh(b), -yl(b)) : b;
-    add(all, moved(t, i.at.x(), i.at.y()));
+    add(all, moved(oriented(b, i.orient), i.at.x(), i.at.y()));
   }
   Rect r;
   if (!extents(all, r)) r = c.boundary();
@@ -128,7 +127,8 @@ void write_mag(const Cell& cell, const Library& lib, const std::string& path) {
     // transform a b c d e f maps (x, y) to (a x + b y + c, d x + e y + f).
     o << "use " << i.cell << "  " << i.name << "\n";
     o << "timestamp " << kTimestamp << "\n";
-    o << "transform 1 0 " << u(i.at.x()) << " 0 " << (i.mirror_x ? -1 : 1) << " " << u(i.at.y()) << "\n";
+    o << "transform " << (flips_x(i.orient) ? -1 : 1) << " 0 " << u(i.at.x()) << " 0 " << (flips_y(i.orient) ? -1 : 1)
+      << " " << u(i.at.y()) << "\n";
     const Cell* child = lib.find(i.cell);
     if (!child) throw std::runtime_error("cell " + cell.name() + ": unknown child '" + i.cell + "'");
     o << "box " << rect_text(bbox(*child, lib)) << "\n";

@@ -2,6 +2,7 @@
 
 #include "tech/table_reader.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 #include <stdexcept>
@@ -50,10 +51,23 @@ Template Template::load(const std::string& path, const Rules& rules) {
   t.nwell_ext_x = len("nwell_ext_x");
   t.implant_y = len("implant_y");
   t.tap_implant_gap = len("tap_implant_gap");
+  t.rail_implant_band = len("rail_implant_band");
   t.tap_distance_um = take("tap_distance");
   if (!v.empty()) throw std::runtime_error(where[v.begin()->first] + ": unknown key '" + v.begin()->first + "'");
   if (t.tracks * t.track_pitch_y != t.height)
     throw std::runtime_error(path + ": tracks x track_pitch_y must equal height");
+  // The rail bands stand alone at a lone one-site tap: each is an implant of its own, nsd.1 /
+  // psd.1 wide and nsd.10a / psd.10a in area over one site.
+  const Coord band_min = std::max(rules.nm("nsd.1"), rules.nm("psd.1"));
+  const double band_area = std::max(rules.nm2("nsd.10a"), rules.nm2("psd.10a"));
+  if (t.rail_implant_band < band_min || static_cast<double>(t.rail_implant_band) * t.site < band_area)
+    throw std::runtime_error(where["rail_implant_band"] + ": rail_implant_band is below nsd.1 / psd.1 (" +
+                             std::to_string(band_min) + " nm) or gives a one-site band less than nsd.10a / psd.10a");
+  // The tap's own implants lie between the bands and keep tap_implant_gap from implant_y; each
+  // must keep its width (nsd.1 / psd.1) there.
+  if (t.implant_y - t.tap_implant_gap - t.rail_implant_band < band_min ||
+      t.height - t.rail_implant_band - (t.implant_y + t.tap_implant_gap) < band_min)
+    throw std::runtime_error(where["rail_implant_band"] + ": rail_implant_band leaves the tap implants narrower than nsd.1 / psd.1");
   return t;
 }
 

@@ -3,7 +3,7 @@
 //   upduo-gen --list
 //   upduo-gen --cell NAME --gds OUT.gds [--mag OUT.mag]
 //   upduo-gen --row NAME --gds OUT.gds [--magdir DIR] [--place OUT.place]
-//   upduo-gen --array NAME[,NAME...] [--rows N] [--top NAME] --gds OUT.gds [--magdir DIR] [--place F]
+//   upduo-gen --array NAME[,NAME...] [--top NAME] --gds OUT.gds [--magdir DIR] [--place F]
 // Common: --tech FILE (default tech/$PDK.rules), --template FILE (default spec/template.spec).
 // Exit 0 on success, 2 on bad input (unknown kit, cell, layer; malformed table), with one line
 // on stderr naming it.  Nothing is written unless generation succeeded.
@@ -54,7 +54,7 @@ int run(int argc, char** argv) {
     if (a.rfind("--", 0) != 0 || i + 1 >= argc) throw std::invalid_argument("bad argument '" + a + "' (see the header of src/tools/upduo_gen.cpp)");
     opt[a.substr(2)] = argv[++i];
   }
-  static const char* known[] = {"list", "tech", "template", "cell", "row", "array", "rows", "top", "gds", "mag", "magdir", "place"};
+  static const char* known[] = {"list", "tech", "template", "cell", "row", "array", "top", "gds", "mag", "magdir", "place"};
   for (const auto& [k, v] : opt) {
     bool ok = false;
     for (const char* n : known) ok = ok || k == n;
@@ -84,8 +84,7 @@ int run(int argc, char** argv) {
   if (opt.count("row")) {
     a = make_row(ctx, opt["row"]);
   } else if (opt.count("array")) {
-    int rows = opt.count("rows") ? std::stoi(opt["rows"]) : 2;
-    a = make_array(ctx, opt.count("top") ? opt["top"] : "array", split(opt["array"], ','), rows);
+    a = make_array(ctx, opt.count("top") ? opt["top"] : "array", split(opt["array"], ','));
   } else {
     throw std::invalid_argument("one of --cell, --row, --array is required");
   }

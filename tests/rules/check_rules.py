@@ -231,6 +231,9 @@ RULES = {
                L("n/psdm.5a")],
     "LU.2": [M("LU.2")],
     "LU.3": [M("LU.3")],
+    # sky130A.lydrc numbers the nsdm area check n/psdm.10a and the psdm one n/psdm.10b.
+    "nsd.10a": [L("n/psdm.10a")],
+    "psd.10a": [L("n/psdm.10b")],
     "nsd.10b": [M("nsd.10b")],
     "psd.10b": [M("psd.10b")],
 }

@@ -8,6 +8,14 @@ Usage: damage.py KIND IN_GDS TOP OUT_GDS [CELL]
   drain     the li1 joining an n-diffusion contact and a p-diffusion contact (an inverter's
             output node) cut across, away from any li1 label (li1.pin shapes cut alike)
   welltie   every licon on an n-tap removed (the n-well is tied to nothing)
+  npc_edge  the npc shape nearest the cell's left edge extended to npc.2/2 - 0.005 um from it, so
+            only a mirrored abutment (left edge to left edge) brings two npc closer than npc.2
+  npc_edge_at_rule  the same to exactly npc.2/2 (just inside: must pass)
+  tap_implants_reach_rails  the tap's implants as before the rail bands (docs/template.md): psdm
+            from the VGND edge up to implant_y - tap_implant_gap, nsdm from implant_y +
+            tap_implant_gap up to the VPWR edge; across a shared rail under the mirrored pair
+            they meet another cell's implant of the same type corner to corner
+npc_edge* and tap_implants_reach_rails need CELL (the cell whose definition changes).
 Without CELL, TOP is flattened in the copy first; with CELL, the damage goes into that cell's own
 definition and the hierarchy stays (Magic's R+C extraction crashes on a flattened row whose body
 pins the taps tie to the rails).  Shapes are found from the layers (tech/<kit>.rules), never
@@ -21,7 +29,7 @@ import klayout.db as db
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, REPO)
 from scripts.upduo import kit  # noqa: E402
-from scripts.upduo.tables import read_rules  # noqa: E402
+from scripts.upduo.tables import read_rules, read_template  # noqa: E402
 
 
 class Damage:
@@ -191,12 +199,50 @@ class Damage:
             raise LookupError("no licon on an n-tap")
         return f"licon1: removed all {gone} n-tap contacts"
 
+    # -- e: edges only a mirrored abutment brings together --------------------------------------
+    def cell_box(self):
+        b = db.Region(self.top.shapes(self.idx("prBoundary"))).bbox()
+        if b.empty():
+            raise LookupError(f"cell {self.top.name} has no prBoundary")
+        return b
+
+    def npc_edge_at_rule(self):
+        return self.npc_edge(margin=0.0)
+
+    def npc_edge(self, margin=0.005):
+        npc = self.region("npc")
+        if npc.is_empty():
+            raise LookupError(f"cell {self.top.name} has no npc")
+        left = self.cell_box().left
+        target = left + self.um(self.rules["npc.2"] / 2 - margin)
+        p = min(npc.each(), key=lambda q: (q.bbox().left, q.bbox().bottom))
+        b = p.bbox()
+        if b.left < target:
+            raise LookupError(f"npc at {b.left * self.dbu:.3f} um is already past {target * self.dbu:.3f} um")
+        box = db.Box(target, b.bottom, b.right, b.top)
+        self.top.shapes(self.idx("npc")).insert(box)
+        return (f"npc: left edge {(b.left - left) * self.dbu:.3f} um from the cell edge moved to "
+                f"{(target - left) * self.dbu:.3f} um (npc.2 {self.rules['npc.2']} / 2 - {margin})")
+
+    def tap_implants_reach_rails(self):
+        t = read_template(os.path.join(REPO, "spec", "template.spec"))
+        b = self.cell_box()
+        ylo, yhi = self.um(t["implant_y"] - t["tap_implant_gap"]), self.um(t["implant_y"] + t["tap_implant_gap"])
+        for name, box in (("psdm", db.Box(b.left, b.bottom, b.right, ylo)),
+                          ("nsdm", db.Box(b.left, yhi, b.right, b.top))):
+            shapes = self.top.shapes(self.idx(name))
+            shapes.clear()
+            shapes.insert(box)
+        return (f"nsdm/psdm of {self.top.name}: psdm {b.bottom * self.dbu:.3f}..{ylo * self.dbu:.3f} um, "
+                f"nsdm {yhi * self.dbu:.3f}..{b.top * self.dbu:.3f} um (no rail bands)")
+
     def write(self, out):
         os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
         self.ly.write(out)
 
 
-KINDS = ("spacing", "spacing_at_rule", "contact", "drain", "welltie")
+KINDS = ("spacing", "spacing_at_rule", "contact", "drain", "welltie", "npc_edge", "npc_edge_at_rule",
+         "tap_implants_reach_rails")
 
 
 def main(argv):

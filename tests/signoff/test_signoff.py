@@ -96,12 +96,14 @@ def check(kind, top, run):
 
 
 # ----------------------------------------------------------------------------- damaged copies
-def damaged(kind, top, run):
-    """Build the damaged copy of TOP in RUN; return its path (place file is the original)."""
-    out = os.path.join(run, f"{top}_{kind}.gds")
+def damaged(kind, top, run, cell=None):
+    """Build the damaged copy of TOP in RUN; return its path (place file is the original).
+    With CELL the damage goes into that cell's own definition (hierarchy kept)."""
+    out = os.path.join(run, f"{top}_{kind}{'_' + cell if cell else ''}.gds")
     # device-level damage goes into the logic cell itself (hierarchy kept); see damage.py
-    cell = [top[len("row_"):]] if kind in ("contact", "drain") and top.startswith("row_") else []
-    rc, o = sh([PY, os.path.join(HERE, "damage.py"), kind, top_gds(top), top, out] + cell)
+    if cell is None and kind in ("contact", "drain") and top.startswith("row_"):
+        cell = top[len("row_"):]
+    rc, o = sh([PY, os.path.join(HERE, "damage.py"), kind, top_gds(top), top, out] + ([cell] if cell else []))
     need(rc == 0, f"damage.py {kind}: {o}")
     print(o.strip())
     return out
@@ -152,6 +154,65 @@ def li_spacing_caught_by_klayout_mr(top, run):
 
 def li_spacing_caught_by_klayout_lydrc(top, run):
     expect_drc_rule("drc_klayout_lydrc", top, run, r"^li\.3: [1-9]")
+
+
+# ----------------------------------------------------------------------------- the abutment array
+def cells_of_kind(kind):
+    """spec/cells.tsv names of one kind (logic, tap, sequential)."""
+    sys.path.insert(0, os.path.join(REPO, "scripts"))
+    from upduo import cells
+    return [c["name"] for c in cells.read() if c["kind"] == kind]
+
+
+def expect_array_drc(kind, damage, cells, top, run, rule_re=None):
+    """Each cell's damaged copy of TOP: with rule_re the DRC kind must fail naming the rule;
+    without, it must pass (total: 0)."""
+    need(cells, f"no cells to damage for {damage}")
+    for cell in cells:
+        gds = damaged(damage, top, run, cell)
+        sub = os.path.join(run, cell)
+        os.makedirs(sub, exist_ok=True)
+        rc, out, rpt = run_check(kind, top, sub, gds=gds)
+        text = read(rpt)
+        if rule_re is None:
+            need(rc == 0 and text.rstrip().endswith("total: 0"), f"{kind} failed {damage} in {cell}:\n{out}\n{text}")
+        else:
+            need(rc == 1, f"{kind} passed {damage} in {cell} (rc {rc}):\n{out}\n{text}")
+            for r in ([rule_re] if isinstance(rule_re, str) else rule_re):
+                need(re.search(r, text, re.M), f"{kind} failed {damage} in {cell}, but the report lacks /{r}/:\n{text}")
+        print(f"{cell}: {kind}: {text.strip().splitlines()[-1]}")
+
+
+def mirrored_npc_edge_caught_by_klayout_mr(top, run):
+    expect_array_drc("drc_klayout_mr", "npc_edge", cells_of_kind("logic"), top, run, r"^npc\.2: [1-9]")
+
+
+def mirrored_npc_edge_caught_by_klayout_lydrc(top, run):
+    expect_array_drc("drc_klayout_lydrc", "npc_edge", cells_of_kind("logic"), top, run, r"^npc\.2: [1-9]")
+
+
+def mirrored_npc_edge_at_rule_passes_magic(top, run):
+    expect_array_drc("drc_magic", "npc_edge_at_rule", cells_of_kind("logic"), top, run)
+
+
+def mirrored_npc_edge_at_rule_passes_klayout_mr(top, run):
+    expect_array_drc("drc_klayout_mr", "npc_edge_at_rule", cells_of_kind("logic"), top, run)
+
+
+def mirrored_npc_edge_at_rule_passes_klayout_lydrc(top, run):
+    expect_array_drc("drc_klayout_lydrc", "npc_edge_at_rule", cells_of_kind("logic"), top, run)
+
+
+# sky130A_mr.drc numbers implant spacing nsdm.1/psdm.1 and width nsdm.2/psdm.2; sky130A.lydrc
+# reports the corner-to-corner touch as width nsdm.1/psdm.1 (tests/rules/check_rules.py).
+def tap_implants_reaching_rails_caught_by_klayout_mr(top, run):
+    expect_array_drc("drc_klayout_mr", "tap_implants_reach_rails", cells_of_kind("tap"), top, run,
+                     [r"^nsdm\.1: [1-9]", r"^psdm\.1: [1-9]"])
+
+
+def tap_implants_reaching_rails_caught_by_klayout_lydrc(top, run):
+    expect_array_drc("drc_klayout_lydrc", "tap_implants_reach_rails", cells_of_kind("tap"), top, run,
+                     [r"^nsdm\.1: [1-9]", r"^psdm\.1: [1-9]"])
 
 
 def expect_lvs_mismatch(gds, top, run, sch=None):
@@ -319,7 +380,10 @@ CASES = {f.__name__: f for f in (
     li_spacing_at_rule_passes_magic, li_spacing_at_rule_passes_klayout_mr,
     li_spacing_at_rule_passes_klayout_lydrc, gate_contact_removed_fails_lvs, drain_cut_fails_lvs, drain_cut_fails_function_tt,
     ntap_contacts_removed_fail_function_tt, wrong_width_in_schematic_fails_lvs,
-    swapped_pin_labels_fail_lvs, nokit_stops_every_signoff_script, unknown_top_is_named,
+    swapped_pin_labels_fail_lvs, mirrored_npc_edge_caught_by_klayout_mr, mirrored_npc_edge_caught_by_klayout_lydrc,
+    mirrored_npc_edge_at_rule_passes_magic, mirrored_npc_edge_at_rule_passes_klayout_mr,
+    mirrored_npc_edge_at_rule_passes_klayout_lydrc, tap_implants_reaching_rails_caught_by_klayout_mr,
+    tap_implants_reaching_rails_caught_by_klayout_lydrc, nokit_stops_every_signoff_script, unknown_top_is_named,
     bad_placement_is_named, wrappers_match_golden, lyrdb_items_are_counted)}
 
 

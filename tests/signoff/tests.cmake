@@ -24,7 +24,7 @@ function(signoff_checks top stage)
   endforeach()
 endfunction()
 
-# cell rows, from spec/cells.tsv: "<cell> <kind> <stage> <function>" (re-read when it changes)
+# cell rows, from spec/cells.tsv: "<cell> <kind> <stage>" (re-read when it changes)
 set_property(DIRECTORY APPEND PROPERTY CMAKE_CONFIGURE_DEPENDS ${UPDUO_ROOT}/spec/cells.tsv)
 file(STRINGS ${UPDUO_ROOT}/spec/cells.tsv _rows REGEX "^[A-Za-z_]")
 foreach(_row ${_rows})
@@ -47,8 +47,17 @@ foreach(_row ${_rows})
   endforeach()
 endforeach()
 
-# the abutment array (two or more rows, the second flipped sharing a rail)
+# the abutment array (every cell beside every cell in N, FN, FS and S, each pair over its mirror
+# across both rails, one tap alone; docs/template.md) and the damaged copies only it can show:
+# an npc edge that breaks npc.2 only at a mirrored abutment, and tap implants that touch another
+# cell's corner to corner across a shared rail (Magic sees neither; both KLayout decks do)
 signoff_checks(array 1)
+foreach(_case mirrored_npc_edge_caught_by_klayout_mr mirrored_npc_edge_caught_by_klayout_lydrc
+        mirrored_npc_edge_at_rule_passes_magic mirrored_npc_edge_at_rule_passes_klayout_mr
+        mirrored_npc_edge_at_rule_passes_klayout_lydrc
+        tap_implants_reaching_rails_caught_by_klayout_mr tap_implants_reaching_rails_caught_by_klayout_lydrc)
+  signoff_test(array.damaged.${_case} 1 ${SIGNOFF_PY} ${_case} array ${SIGNOFF_RUN}/array.${_case})
+endforeach()
 
 # no generated top needed (unknown_top_is_named reads row_upd_inv_1 only as a valid GDS)
 foreach(_case nokit_stops_every_signoff_script unknown_top_is_named bad_placement_is_named

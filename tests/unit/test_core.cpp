@@ -13,6 +13,8 @@
 #include <functional>
 #include <iostream>
 #include <iterator>
+#include <map>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -152,6 +154,17 @@ int main(int argc, char** argv) {
     std::string p2 = write_tmp("t2.spec", off);
     expect_throw([&] { Template::load(p2, rules); }, {"t2.spec", "site_width", "grid"});
   });
+  run("rail_implant_band_one_grid_below_its_area_rule_is_refused_at_rule_accepted", [&] {
+    // 0.58 x 0.46 um = 0.2668 um2 >= nsd.10a / psd.10a 0.265; 0.575 x 0.46 = 0.2645 is below.
+    std::string base = slurp(g_root + "/spec/template.spec");
+    const std::string key = "rail_implant_band 0.58";
+    expect(base.find(key) != std::string::npos, "template has " + key);
+    std::string low = base;
+    low.replace(low.find(key), key.size(), "rail_implant_band 0.575");
+    expect_throw([&] { Template::load(write_tmp("band_low.spec", low), rules); },
+                 {"band_low.spec", "rail_implant_band", "nsd.10a"});
+    expect(Template::load(write_tmp("band_at.spec", base), rules).rail_implant_band == 580, "0.58 accepted");
+  });
   run("mag_refuses_diffusion_without_implant", [&] {
     Cell c("bare", rules);
     c.add("diff", rect(0, 0, 500, 500));
@@ -178,15 +191,73 @@ int main(int argc, char** argv) {
                    e.name + ": pin " + p.name + " label off the track grid");
     }
   });
-  run("array_flips_odd_rows_and_shares_rails", [&] {
-    Arrangement a = make_array(ctx, "arr", {"upd_inv_1"}, 2);
+  run("array_has_every_pair_in_every_orientation_over_its_mirror_across_both_rails", [&] {
+    Arrangement a = make_array(ctx, "arr", {"upd_inv_1"});
     const Cell& top = a.lib.cells().back();
-    bool flipped = false;
-    for (const Instance& i : top.instances())
-      if (i.mirror_x) flipped = flipped || i.at.y() == 2 * tpl.height;
-    expect(flipped, "row 1 is not flipped onto the shared VPWR rail");
-    expect(yh(top.boundary()) == 2 * tpl.height, "two rows high");
-    expect_throw([&] { make_array(ctx, "arr", {"upd_inv_1"}, 1); }, {"two rows"});
+    // (row, lower-left x) -> (cell, orientation), from the instances as placed
+    std::map<std::pair<int, Coord>, std::pair<std::string, Orient>> at;
+    std::map<std::pair<int, Coord>, Coord> right_edge;
+    int lone = 0;
+    for (const Instance& i : top.instances()) {
+      const Rect b = moved(oriented(a.lib.find(i.cell)->boundary(), i.orient), i.at.x(), i.at.y());
+      if (yl(b) % tpl.height != 0 || yl(b) / tpl.height > 2) throw std::runtime_error(i.name + " off the rows");
+      const int r = yl(b) / tpl.height;
+      expect(flips_y(i.orient) == (r == 1), i.name + ": row " + std::to_string(r) + " orientation " + def_name(i.orient));
+      at[{r, xl(b)}] = {i.cell, i.orient};
+      right_edge[{r, xl(b)}] = xh(b);
+      if (i.name == "x_lone") ++lone;
+    }
+    expect(lone == 1, "one lone tap");
+    // every boundary x of row 0: the cells left and right of it in each row
+    auto left_of = [&](int r, Coord X) -> const std::pair<std::string, Orient>* {
+      for (const auto& [k, v] : right_edge)
+        if (k.first == r && v == X) return &at.at(k);
+      return nullptr;
+    };
+    auto right_of = [&](int r, Coord X) -> const std::pair<std::string, Orient>* {
+      auto it = at.find({r, X});
+      return it == at.end() ? nullptr : &it->second;
+    };
+    std::set<std::string> seen;
+    for (const auto& [k, v] : at) {
+      if (k.first != 0) continue;
+      const Coord X = k.second;
+      const auto *l0 = left_of(0, X), *r0 = right_of(0, X), *l1 = left_of(1, X), *r1 = right_of(1, X),
+                 *l2 = left_of(2, X), *r2 = right_of(2, X);
+      if (!l0 || !r0 || !l1 || !r1 || !l2 || !r2) continue;
+      if (*l0 != *l2 || *r0 != *r2) continue;  // rows 0 and 2 hold the same pair
+      std::string key = l0->first + ":" + def_name(l0->second) + "|" + r0->first + ":" + def_name(r0->second) +
+                        " / " + l1->first + ":" + def_name(l1->second) + "|" + r1->first + ":" + def_name(r1->second);
+      seen.insert(key);
+    }
+    const std::vector<std::string> cells = {"upd_inv_1", "upd_tap_1"};
+    int want = 0;
+    for (const std::string& ca : cells)
+      for (const std::string& cb : cells)
+        for (int swap = 0; swap < 2; ++swap)
+          for (Orient oa : {Orient::N, Orient::FN})
+            for (Orient ob : {Orient::N, Orient::FN})
+              for (Orient oc : {Orient::FS, Orient::S})
+                for (Orient od : {Orient::FS, Orient::S}) {
+                  const std::string& cc = swap ? cb : ca;
+                  const std::string& cd = swap ? ca : cb;
+                  std::string key = ca + ":" + def_name(oa) + "|" + cb + ":" + def_name(ob) + " / " + cc + ":" +
+                                    def_name(oc) + "|" + cd + ":" + def_name(od);
+                  ++want;
+                  expect(seen.count(key), "missing boundary " + key);
+                }
+    expect(want == 128, "case count");
+    expect(yh(top.boundary()) == 3 * tpl.height, "three rows high");
+    expect_throw([&] { make_array(ctx, "arr", {}); }, {"no cells"});
+    expect_throw([&] { make_array(ctx, "arr", {"upd_nand9"}); }, {"upd_nand9"});
+  });
+  run("orientations_map_points_as_def_names_them", [&] {
+    const Point q(3, 5);
+    expect(oriented(q, Orient::N) == Point(3, 5) && oriented(q, Orient::FS) == Point(3, -5) &&
+               oriented(q, Orient::FN) == Point(-3, 5) && oriented(q, Orient::S) == Point(-3, -5),
+           "point map");
+    const Rect r = oriented(rect(1, 2, 4, 7), Orient::S);
+    expect(xl(r) == -4 && yl(r) == -7 && xh(r) == -1 && yh(r) == -2, "rect map");
   });
   std::cout << g_pass << " passed, " << g_fail << " failed\n";
   return g_fail ? 1 : 0;

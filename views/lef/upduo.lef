@@ -100,8 +100,8 @@ MACRO upd_tap_1
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 0.460 0.085 ;
-        RECT 0.145 0.085 0.315 0.675 ;
-        RECT 0.145 3.405 0.315 3.995 ;
+        RECT 0.145 0.085 0.315 1.355 ;
+        RECT 0.145 2.725 0.315 3.995 ;
         RECT 0.000 3.995 0.460 4.165 ;
   END
 END upd_tap_1

@@ -29,7 +29,8 @@ check (`scripts/lef_views.py check`) proves it for every pin.
 | (n-well top) | 4.08 um | the cell edge; in a flipped row the two wells meet and merge over the shared VPWR rail |
 | nwell_ext_x | 0.19 um | the n-well reaches 0.19 past the left and right edges: the tap cell's n-tap, 0.145 um in from its edges, keeps difftap.10 = 0.18 of well even at a row end, and the one-site tap's well is 0.46 + 2 x 0.19 = 0.84 = nwell.1 wide on its own; abutting wells overlap and merge |
 | implant_y | 2.04 um | logic cells: nsdm over [0, W] x [0, 2.04], psdm over [0, W] x [2.04, 4.08]; they butt at the n-well edge. Diffusions keep nsd.5a / psd.5a = 0.125 inside them |
-| tap_implant_gap | 0.38 um | the tap cell's psdm ends at 2.04 - 0.38 = 1.66 and its nsdm starts at 2.04 + 0.38 = 2.42, so where a tap abuts a logic cell the same-type implants of the two meet corner to corner no closer than psd.2 / nsd.2 = 0.38 |
+| tap_implant_gap | 0.38 um | the tap cell's own psdm ends at 2.04 - 0.38 = 1.66 and its own nsdm starts at 2.04 + 0.38 = 2.42, so where a tap abuts a logic cell the same-type implants of the two meet corner to corner no closer than psd.2 / nsd.2 = 0.38 |
+| rail_implant_band | 0.58 um | every cell carries, at each rail, the implant the logic cells have there: nsdm over [0, W] x [0, 0.58] at VGND and psdm over [0, W] x [3.50, 4.08] at VPWR (logic cells do so by their halves; the tap by two bands). Where two rows share a rail and a pair of cells sits under its mirror (`tap \| inv` under a flipped `inv \| tap` at the same boundary x, which a placer builds whenever a tap or filler sits beside a logic cell), the four cells meeting at the rail corner then all carry the same implant there and it merges; without the bands the taps' nsdm and the logic cells' psdm each touch corner to corner across the rail (nsd.1 / nsd.2 / psd.1 / psd.2 in sky130A_mr.drc, nsdm.1 / psdm.1 in sky130A.lydrc; Magic reports nothing). A lone one-site tap's band is an implant of its own: 0.58 x 0.46 = 0.267 um2 meets nsd.10a / psd.10a = 0.265 um2 (0.575 would not), and 0.58 >= nsd.1 / psd.1 = 0.38. The template reader refuses a band that breaks either, or that leaves the tap's own implants (between the bands, tap_implant_gap from implant_y) narrower than nsd.1 / psd.1 |
 
 ## Edge keep-outs (so any two cells abut, also mirrored)
 
@@ -40,11 +41,35 @@ li1 other than the rails 0.085 from left/right (li.3) and 0.17 clear of the li1 
 
 ## Taps
 
-`upd_tap_1` is one site: a p-tap on track row 1 (y = 0.51) under psdm, an n-tap on track row 10
-(y = 3.57) under nsdm in the n-well, one licon each (licon.7: 0.125 um of tap past the licon along
-y, the tap 0.42 um tall to meet the tap area rule nsd.10b / psd.10b = 0.07011 um2), li1 straps into
-the rails. Logic cells carry no taps; `nwell.4` (every n-well holds a metal-connected n-tap) and the
+`upd_tap_1` is one site: a p-tap under the tap's own psdm and an n-tap under its own nsdm in the
+n-well, one licon each (licon.7: 0.125 um of tap past the licon along y, the tap 0.42 um tall to
+meet the tap area rule nsd.10b / psd.10b = 0.07011 um2), li1 straps into the rails. Each tap sits
+on the track row nearest its rail at which its implant encloses it by psd.5a / nsd.5a past the
+rail band: the p-tap on row 3 (y = 1.19; bottom 0.98 >= 0.58 + 0.125), the n-tap on row 8
+(y = 2.89; top 3.10 <= 3.50 - 0.125). Logic cells carry no taps; `nwell.4` (every n-well holds a metal-connected n-tap) and the
 latch-up rules LU.2 / LU.3 (every n / p diffusion within 15 um of a p / n tap) are met in the row.
+
+## The abutment array (every orientation, across both rails)
+
+`build/gds/array.gds` (src/cells/arrange.cpp, `make_array`) is the arrangement on which Magic
+drc(full) and both KLayout decks must report zero, with LVS and the function test as for any top.
+The SITE has SYMMETRY Y and the placer flips rows, so a cell meets its neighbours in N, FN (rows
+as drawn) and FS, S (flipped rows), and across a shared rail it meets the row above or below.
+The array has three rows: row 0 N/FN, row 1 FS/S sharing VPWR with row 0, row 2 N/FN sharing
+VGND with row 1. It is a sequence of segments with a tap column between them; a segment is a pair
+`a | b` meeting at one boundary x in all three rows: rows 0 and 2 hold `a | b`, row 1 holds
+`a | b` or, the pair over its mirror, `b | a`. For every ordered pair of cells (all logic cells
+and upd_tap_1, a = b included) there is a segment for each of the 16 x orientations of its four
+cells, in the same order and (a != b) swapped; so each pair's boundary lies directly over the
+mirrored pair's across VPWR (rows 0/1) and VGND (rows 1/2), and every cell abuts every cell on
+both sides in every orientation. Where a row's pair is narrower than the segment, taps fill it
+outwards. One more tap stands alone, its n-well nwell.2a clear of the array's: its well meets
+nwell.1 and its rail bands nsd.10a / psd.10a by themselves. The unit test
+`array_has_every_pair_in_every_orientation_over_its_mirror_across_both_rails` proves the
+coverage from the placed instances; damaged copies only this array shows (an npc edge 0.005 um
+inside npc.2 / 2 of a cell's left edge; the taps' implants reaching the rails) fail both KLayout
+decks (tests/signoff, `signoff.array.damaged.*`). Segments grow as the square of the cell count:
+96 with two cells (253 um x 12.24 um, 288 inverters).
 
 ## Tap pitch
 
