@@ -1,15 +1,33 @@
 #!/usr/bin/env python3
-"""Gate "not a kit cell": no Upduo cell equals a kit standard cell on diff, poly and met1.
+"""Gate "not a kit cell": no Upduo cell contains a kit standard cell, in any orientation, on diff, poly and met1.
 
   not_kit.py [--kit-gds F ...] GDS:CELL ...
 
-For every given cell, every cell of the kit's standard-cell GDS libraries
-($PDK_ROOT/<kit>/libs.ref/sky130_fd_sc_*/gds/*.gds) whose placement width equals ours is
-compared after aligning the lower-left corners of the cell outlines (areaid.standardc 81/4, or the
-bounding box when a cell has none).  Our height differs from every kit library's, so "same
-size" is taken as the stricter "same width, any height".  A kit cell is "equal" when the KLayout
-XOR of diff (65/20), poly (66/20) and met1 (68/20) is empty; then the cell fails.
-Ends with "N passed, N failed"; exit 1 on a failure, 2 on bad input.
+Kit cells: every cell of the kit's standard-cell GDS libraries
+($PDK_ROOT/<kit>/libs.ref/sky130_fd_sc_*/gds/*.gds, or the --kit-gds files), each library read once.
+Outline: the bounding box of areaid.standardc (81/4), or of the whole cell when it has none.
+
+For every given cell and every kit cell:
+  * the kit cell is taken in all eight orientations of klayout.db.Trans (R0, R90, R180, R270,
+    M0, M45, M90, M135), outline included, and moved so its outline's lower-left corner is at
+    the origin; our cell is moved the same way;
+  * only orientations whose outline width is at most ours are compared (a rotated kit cell is
+    as wide as the kit row is high, so it never fits a cell narrower than that);
+  * the transformed outline (the window) is placed with its bottom edge on our outline's bottom
+    edge and its left edge at every x = k * site_width (k = 0, 1, ...; spec/template.spec) that
+    keeps it inside our outline horizontally, plus x = our width - its width (right edges
+    aligned) when that is not already one of them.  Equal widths give x = 0 only.
+  * at each placement, our diff (65/20), poly (66/20) and met1 (68/20) clipped to the window are
+    compared with the kit cell's, also clipped to the window (shapes outside an outline, such as
+    the halves of the rails, are not compared on either side).  "Equal" = the KLayout XOR is
+    empty on all three layers.  Any equal placement makes our cell fail; the message names the
+    kit cell, the orientation and the offset x in um.
+A kit cell with nothing on diff, poly and met1 inside its outline would equal any empty window:
+such a cell is not compared (none of sky130_fd_sc_hd is); its count is printed after the PASS or
+FAIL line when not zero.
+The PASS line gives the number of comparisons (kit cells x orientations x offsets), per
+orientation.  Ends with "N passed, N failed"; exit 1 on a failure, 2 on bad input (unknown cell,
+missing kit, database unit other than 0.001 um).
 """
 import argparse
 import glob
@@ -20,14 +38,29 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import klayout.db as db  # noqa: E402
 
-from upduo import kit  # noqa: E402
+from upduo import kit, template  # noqa: E402
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "met1": (68, 20)}
 BOUNDARY = (81, 4)  # areaid.standardc: the cell outline in the kit's cells and ours
+ORIENTATIONS = [(n, getattr(db.Trans, n)) for n in ("R0", "R90", "R180", "R270", "M0", "M45", "M90", "M135")]
+DBU = 0.001
 
 
-def shapes(layout, cell):
-    """(width_dbu, {layer: Region aligned to the boundary's lower-left corner})."""
+def read_layout(path):
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"no GDS file {path}")
+    ly = db.Layout()
+    try:
+        ly.read(path)
+    except RuntimeError as e:
+        raise ValueError(f"{path}: not a readable layout ({e})") from None
+    if abs(ly.dbu - DBU) > 1e-12:
+        raise ValueError(f"{path}: database unit {ly.dbu}, expected {DBU}")
+    return ly
+
+
+def outline_and_shapes(layout, cell):
+    """(outline Box, {layer: merged Region}) in the cell's own coordinates."""
     bl = layout.find_layer(*BOUNDARY)
     box = db.Region(cell.begin_shapes_rec(bl)).bbox() if bl is not None else db.Box()
     if box.empty():
@@ -35,19 +68,16 @@ def shapes(layout, cell):
     out = {}
     for name, (l, d) in LAYERS.items():
         li = layout.find_layer(l, d)
-        r = db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
-        out[name] = r.moved(-box.left, -box.bottom)
-    return box.width(), out
+        out[name] = db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+    return box, out
 
 
-def kit_cells(paths):
-    for p in paths:
-        ly = db.Layout()
-        ly.read(p)
-        if abs(ly.dbu - 0.001) > 1e-12:
-            raise ValueError(f"{p}: database unit {ly.dbu}, expected 0.001")
-        for c in ly.each_cell():
-            yield p, ly, c
+def offsets(ours_w, kit_w, site):
+    """Left-edge x of the kit window: every site step that keeps it inside, and right edges aligned."""
+    xs = list(range(0, ours_w - kit_w + 1, site))
+    if ours_w - kit_w not in xs:
+        xs.append(ours_w - kit_w)
+    return xs
 
 
 def main():
@@ -56,35 +86,61 @@ def main():
     ap.add_argument("cells", nargs="+", help="GDS:CELL")
     a = ap.parse_args()
     _, pdk = kit.require()
+    site = round(template.load()["site_width"] / DBU)
+    if site <= 0:
+        raise ValueError(f"{template.SPEC}: site_width must be positive")
     paths = a.kit_gds or sorted(glob.glob(os.path.join(pdk, "libs.ref", "sky130_fd_sc_*", "gds", "*.gds")))
     if not paths:
         raise FileNotFoundError(f"no kit standard-cell GDS under {pdk}/libs.ref")
-    ours = []
+    ours = []  # (name, width, height, {layer: Region with the outline's lower-left at the origin})
     for spec in a.cells:
         path, _, name = spec.rpartition(":")
-        ly = db.Layout()
-        ly.read(path)
+        ly = read_layout(path)
         c = ly.cell(name)
         if c is None:
             raise ValueError(f"unknown cell '{name}' (not in {path})")
-        ours.append((name, *shapes(ly, c)))
-    compared = {n: 0 for n, _, _ in ours}
-    equal = {n: [] for n, _, _ in ours}
-    for p, ly, c in kit_cells(paths):
-        w, kshapes = shapes(ly, c)
-        for name, ow, oshapes in ours:
-            if w != ow:
+        box, sh = outline_and_shapes(ly, c)
+        ours.append((name, box.width(), box.height(), {k: r.moved(-box.left, -box.bottom) for k, r in sh.items()}))
+    widest = max(w for _, w, _, _ in ours)
+    compared = {n: {o: 0 for o, _ in ORIENTATIONS} for n, *_ in ours}
+    equal = {n: [] for n, *_ in ours}
+    empty_kit = 0
+    for p in paths:
+        ly = read_layout(p)
+        for c in ly.each_cell():
+            box, sh = outline_and_shapes(ly, c)
+            inside = {k: r & db.Region(box) for k, r in sh.items()}
+            if all(r.is_empty() for r in inside.values()):
+                empty_kit += 1
                 continue
-            compared[name] += 1
-            if all((oshapes[k] ^ kshapes[k]).is_empty() for k in LAYERS):
-                equal[name].append(f"{os.path.basename(p)}:{c.name}")
+            for oname, t in ORIENTATIONS:
+                tb = box.transformed(t)
+                if tb.width() > widest:
+                    continue
+                norm = db.Trans(-tb.left, -tb.bottom) * t
+                kshapes = {k: r.transformed(norm) for k, r in inside.items()}
+                kw, kh = tb.width(), tb.height()
+                for name, ow, _, oshapes in ours:
+                    if kw > ow:
+                        continue
+                    for x in offsets(ow, kw, site):
+                        compared[name][oname] += 1
+                        window = db.Region(db.Box(x, 0, x + kw, kh))
+                        if all(((oshapes[k] & window) ^ kshapes[k].moved(x, 0)).is_empty() for k in LAYERS):
+                            equal[name].append(f"{os.path.basename(p)}:{c.name} ({oname} at x={x * DBU:.3f})")
     fails = 0
-    for name, _, _ in ours:
+    for name, *_ in ours:
+        n = sum(compared[name].values())
+        per = ", ".join(f"{o} {compared[name][o]}" for o, _ in ORIENTATIONS)
         if equal[name]:
             fails += 1
-            print(f"FAIL {name}: equals kit cell(s) {', '.join(equal[name])} on diff, poly and met1")
+            print(f"FAIL {name}: equals kit cell(s) {'; '.join(equal[name])} on diff, poly and met1 "
+                  f"inside the kit outline ({n} comparisons)")
         else:
-            print(f"PASS {name}: differs from all {compared[name]} kit cells of its width")
+            print(f"PASS {name}: differs from the kit in all {n} comparisons "
+                  f"(kit cells x orientations x offsets: {per})")
+    if empty_kit:
+        print(f"note: {empty_kit} kit cell(s) with nothing on diff, poly and met1 inside the outline not compared")
     print(f"{len(ours) - fails} passed, {fails} failed")
     return 1 if fails else 0
 

@@ -76,13 +76,38 @@ def cells_list_matches_generators(run):
     need(gen == sorted(CELLS), f"spec/cells.tsv {sorted(CELLS)} != generators {gen}")
 
 
+ORIENTATIONS = ("R0", "R90", "R180", "R270", "M0", "M45", "M90", "M135")
+
+
 def not_kit_cells_differ(run):
+    import klayout.db as db
     args = [f"build/gds/{c}.gds:{c}" for c in CELLS]
     rc, out = sh([PY, "scripts/not_kit.py"] + args)
-    need(rc == 0 and re.search(r"differs from all [1-9]\d* kit cells", out), out)
+    need(rc == 0, out)
+    # a kit cell turned by 90 degrees is as wide as the kit row is high: it fits (and is compared)
+    # only in a cell at least that wide
+    kit = db.Layout()
+    kit.read(KIT_HD)
+    kit_row = min(db.Region(c.begin_shapes_rec(kit.find_layer(81, 4))).bbox().height() for c in kit.each_cell())
+    for c in CELLS:
+        m = re.search(rf"^PASS {c}: differs from the kit in all (\d+) comparisons \(kit cells x orientations x offsets: (.*)\)$",
+                      out, re.M)
+        need(m is not None and int(m.group(1)) > 0, f"no PASS line with comparisons for {c}:\n{out}")
+        per = dict((o, int(n)) for o, n in (x.split() for x in m.group(2).split(", ")))
+        need(list(per) == list(ORIENTATIONS) and sum(per.values()) == int(m.group(1)), f"{c}: orientations {per}")
+        ly = db.Layout()
+        ly.read(os.path.join(REPO, "build", "gds", f"{c}.gds"))
+        width = db.Region(ly.cell(c).begin_shapes_rec(ly.find_layer(81, 4))).bbox().width()
+        for o in ORIENTATIONS:
+            turned = o in ("R90", "R270", "M45", "M135")
+            need(per[o] > 0 or (turned and width < kit_row), f"{c}: no comparison in {o} ({per})")
 
 
-def not_kit_catches_renamed_kit_cell(run):
+def _kit_inv_as_ours(run, file, trans=None, pad=(0, 0), edit=None):
+    """Write the kit's inv_1 renamed upd_inv_1 into run/file and return 'path:upd_inv_1'.
+
+    trans: a klayout.db.Trans applied to the whole cell (outline included); pad: (left, right) in
+    dbu by which the outline 81/4 is redrawn wider than the kit's; edit(cell, layout): a last change."""
     import klayout.db as db
     src = db.Layout()
     src.read(KIT_HD)
@@ -90,10 +115,89 @@ def not_kit_catches_renamed_kit_cell(run):
     out.dbu = src.dbu
     c = out.create_cell("upd_inv_1")
     c.copy_tree(src.cell("sky130_fd_sc_hd__inv_1"))
-    path = os.path.join(run, "renamed.gds")
+    if trans is not None:
+        c.transform(trans)
+    if pad != (0, 0):
+        bl = out.find_layer(81, 4)
+        box = db.Region(c.shapes(bl)).bbox()
+        c.shapes(bl).clear()
+        c.shapes(bl).insert(db.Box(box.left - pad[0], box.bottom, box.right + pad[1], box.top))
+    if edit is not None:
+        edit(c, out)
+    path = os.path.join(run, file)
     out.write(path)
-    rc, txt = sh([PY, "scripts/not_kit.py", f"{path}:upd_inv_1"])
-    need(rc == 1 and "equals kit cell" in txt and "sky130_fd_sc_hd__inv_1" in txt, txt)
+    return f"{path}:upd_inv_1"
+
+
+def _must_catch_inv(spec, what):
+    rc, txt = sh([PY, "scripts/not_kit.py", spec])
+    need(rc == 1 and "FAIL upd_inv_1: equals kit cell" in txt and "sky130_fd_sc_hd__inv_1" in txt, f"{what} escaped:\n{txt}")
+    return txt
+
+
+def not_kit_catches_renamed_kit_cell(run):
+    _must_catch_inv(_kit_inv_as_ours(run, "renamed.gds"), "the renamed kit inv_1")
+
+
+def not_kit_catches_kit_cell_in_every_orientation(run):
+    import klayout.db as db
+    escaped = []
+    for o in ORIENTATIONS[1:]:
+        spec = _kit_inv_as_ours(run, f"inv_1_{o}.gds", trans=getattr(db.Trans, o))
+        rc, txt = sh([PY, "scripts/not_kit.py", spec])
+        # the gate must name the kit inv_1 taken in the same orientation (inv_1 has no symmetry)
+        if not (rc == 1 and f"sky130_fd_sc_hd__inv_1 ({o} at x=0.000)" in txt):
+            escaped.append(f"{o}: rc {rc}: {txt.strip()}")
+    need(not escaped, "kit inv_1 escaped in orientation(s):\n" + "\n".join(escaped))
+
+
+def not_kit_catches_kit_cell_at_site_offset(run):
+    from upduo import template
+    site = round(template.load()["site_width"] * 1000)
+    for k in (1, 2):
+        # k sites of empty outline on the left, one on the right: the match is at x = k sites only
+        txt = _must_catch_inv(_kit_inv_as_ours(run, f"inv_1_at_{k}_sites.gds", pad=(k * site, site)),
+                              f"the kit inv_1 {k} site(s) in")
+        need(f"sky130_fd_sc_hd__inv_1 (R0 at x={k * site / 1000:.3f})" in txt, f"offset of {k} site(s) not named:\n{txt}")
+
+
+def not_kit_catches_kit_cell_aligned_right(run):
+    # 0.1 um (not a site) of outline on the left: only the right-edge alignment reaches the kit cell
+    txt = _must_catch_inv(_kit_inv_as_ours(run, "inv_1_right.gds", pad=(100, 0)), "the kit inv_1 at the right edge")
+    need("sky130_fd_sc_hd__inv_1 (R0 at x=0.100)" in txt, f"right-aligned offset not named:\n{txt}")
+
+
+def not_kit_never_counts_an_empty_kit_cell_as_equal(run):
+    # a kit cell with nothing on diff, poly and met1 would equal any empty window: it is not compared
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    outline = ly.layer(81, 4)
+    ly.create_cell("blank_1").shapes(outline).insert(db.Box(0, 0, 460, 2720))
+    kit_path = os.path.join(run, "blank_kit.gds")
+    ly.write(kit_path)
+    ours = db.Layout()
+    ours.dbu = 0.001
+    ours.create_cell("upd_blank").shapes(ours.layer(81, 4)).insert(db.Box(0, 0, 920, 4080))
+    path = os.path.join(run, "blank.gds")
+    ours.write(path)
+    rc, txt = sh([PY, "scripts/not_kit.py", "--kit-gds", kit_path, f"{path}:upd_blank"])
+    need(rc == 0 and "PASS upd_blank: differs from the kit in all 0 comparisons" in txt
+         and "1 kit cell(s) with nothing on diff, poly and met1 inside the outline not compared" in txt, txt)
+
+
+def not_kit_passes_kit_cell_with_one_shape_changed(run):
+    import klayout.db as db
+
+    def move_one_diff(c, ly):
+        shapes = c.shapes(ly.find_layer(65, 20))
+        first = next(shapes.each())
+        need(first.is_box(), "kit inv_1's first diff shape is not a box")
+        shapes.replace(first, first.box.moved(5, 0))  # one grid step
+
+    rc, txt = sh([PY, "scripts/not_kit.py", _kit_inv_as_ours(run, "inv_1_diff_moved.gds", edit=move_one_diff)])
+    need(rc == 0 and re.search(r"^PASS upd_inv_1: differs from the kit in all [1-9]\d* comparisons", txt, re.M),
+         f"one diff shape moved by 0.005 um should differ from every kit cell:\n{txt}")
 
 
 def mag_matches_gds(run):
@@ -159,7 +263,10 @@ def release_refuses_with_unmet_rows(run):
 CASES = {f.__name__: f for f in (lef_matches_layout, lef_pin_moved_off_shape_is_caught, lef_pin_one_grid_past_shape_is_caught,
                                  lef_pin_landing_one_grid_short_is_caught, lef_pin_shrunk_inside_shape_passes_shape_check,
                                  cells_list_matches_generators,
-                                 not_kit_cells_differ, not_kit_catches_renamed_kit_cell, mag_matches_gds,
+                                 not_kit_cells_differ, not_kit_catches_renamed_kit_cell, not_kit_catches_kit_cell_in_every_orientation,
+                                 not_kit_catches_kit_cell_at_site_offset, not_kit_catches_kit_cell_aligned_right,
+                                 not_kit_never_counts_an_empty_kit_cell_as_equal, not_kit_passes_kit_cell_with_one_shape_changed,
+                                 mag_matches_gds,
                                  verilog_matches_liberty_and_function, verilog_halved_delay_is_caught,
                                  verilog_wrong_function_is_caught, nokit_stops_every_script, unknown_cell_is_named, release_refuses_with_unmet_rows)}
 

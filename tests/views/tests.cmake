@@ -1,7 +1,9 @@
 # Views and library gates: LEF from the layout, .mag round trip, not-a-kit-cell, bad input.
 foreach(case lef_matches_layout lef_pin_moved_off_shape_is_caught lef_pin_one_grid_past_shape_is_caught
         lef_pin_landing_one_grid_short_is_caught lef_pin_shrunk_inside_shape_passes_shape_check cells_list_matches_generators
-        not_kit_cells_differ not_kit_catches_renamed_kit_cell mag_matches_gds verilog_matches_liberty_and_function
+        not_kit_cells_differ not_kit_catches_renamed_kit_cell not_kit_catches_kit_cell_in_every_orientation
+        not_kit_catches_kit_cell_at_site_offset not_kit_catches_kit_cell_aligned_right
+        not_kit_never_counts_an_empty_kit_cell_as_equal not_kit_passes_kit_cell_with_one_shape_changed mag_matches_gds verilog_matches_liberty_and_function
         verilog_halved_delay_is_caught verilog_wrong_function_is_caught nokit_stops_every_script
         unknown_cell_is_named release_refuses_with_unmet_rows)
   add_test(NAME views.${case}
