@@ -26,8 +26,8 @@ A kit cell with nothing on diff, poly and met1 inside its outline would equal an
 such a cell is not compared (none of sky130_fd_sc_hd is); its count is printed after the PASS or
 FAIL line when not zero.
 The PASS line gives the number of comparisons (kit cells x orientations x offsets), per
-orientation.  Ends with "N passed, N failed"; exit 1 on a failure, 2 on bad input (unknown cell,
-missing kit, database unit other than 0.001 um).
+orientation.  Ends with "N passed, N failed"; exit 1 on a failure, 2 on bad input (missing or
+unreadable GDS, unknown cell, missing kit, database unit other than 0.001 um).
 """
 import argparse
 import glob
