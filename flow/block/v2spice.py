@@ -61,7 +61,12 @@ def bits(name, rng):
     return [f"{name}[{i}]" for i in range(hi, lo + step, step)]
 
 
-def read_verilog(path):
+def read_module(path):
+    """Return (module name, [(port, direction, [bits])] in header order, [(cell, inst, {pin: net})]).
+
+    direction is input, output or inout; bits are the port's own name for a scalar port and
+    name[i] for each index of a bus, from the declared left index to the right (input [3:0] a:
+    a[3] a[2] a[1] a[0])."""
     with open(path) as f:
         text = f.read()
     text = re.sub(r"//[^\n]*", "", text)
@@ -71,7 +76,7 @@ def read_verilog(path):
         raise NetlistError(f"{path}: expected one module, found {len(mods)}")
     name, header, body = mods[0]
     order = [ident(p) for p in header.split(",") if p.strip()]
-    widths, insts = {}, []
+    widths, dirs, insts = {}, {}, []
     for stmt in body.split(";"):
         stmt = stmt.strip()
         if not stmt:
@@ -82,6 +87,7 @@ def read_verilog(path):
             for n in m.group(4).split(","):
                 if m.group(1) != "wire":
                     widths[ident(n)] = rng
+                    dirs[ident(n)] = m.group(1)
             continue
         m = re.match(r"^(\\?\S+)\s+(\\\S+|\S+)\s*\((.*)\)$", stmt, flags=re.S)
         if not m or m.group(1) in ("assign", "supply0", "supply1", "tri", "reg"):
@@ -96,8 +102,14 @@ def read_verilog(path):
     for p in order:
         if p not in widths:
             raise NetlistError(f"{path}: port {p} has no direction")
-        ports += bits(p, widths[p])
+        ports.append((p, dirs[p], bits(p, widths[p])))
     return ident(name), ports, insts
+
+
+def read_verilog(path):
+    """Return (module name, [port bits in header order], [(cell, inst, {pin: net})])."""
+    name, ports, insts = read_module(path)
+    return name, [b for _, _, pbits in ports for b in pbits], insts
 
 
 def convert(vpath, cdlpath):
