@@ -79,12 +79,14 @@ $(BLOCK_SIGNOFF)/flow_checks.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/chec
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $(BLOCK_DIR)/check_flow.py $(BLOCK_WORK) $(BLOCK_DIR)/upd_block.v $@ || true
 
-# Constraints and corners of the input and of the flow's final SDC against spec/block.spec.
+# Constraints and corners of the input and of the flow's final SDC against spec/block.spec,
+# every port of the netlist covered.
 $(BLOCK_SIGNOFF)/sdc_check.rpt: $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_DIR)/constraint.sdc $(UPDUO_ROOT)/spec/block.spec \
-		$(UPDUO_ROOT)/tests/block/check_sdc.py $(UPDUO_ROOT)/flow/platform/upduo/config.mk $(BLOCK_DIR)/config.mk
+		$(UPDUO_ROOT)/tests/block/check_sdc.py $(UPDUO_ROOT)/flow/platform/upduo/config.mk $(BLOCK_DIR)/config.mk \
+		$(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/v2spice.py
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) $(UPDUO_ROOT)/tests/block/check_sdc.py --sdc $(BLOCK_DIR)/constraint.sdc \
-	  --sdc $(BLOCK_RESULTS)/6_final.sdc > $@ || true
+	$(PYTHON_EXE) $(UPDUO_ROOT)/tests/block/check_sdc.py --verilog $(BLOCK_DIR)/upd_block.v \
+	  --sdc $(BLOCK_DIR)/constraint.sdc --sdc $(BLOCK_RESULTS)/6_final.sdc > $@ || true
 
 # STA of each corner with its RC set, in the flow's environment (ORFS `run`), then its verdict.
 $(BLOCK_SIGNOFF)/sta_check.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/sta.tcl $(BLOCK_DIR)/check_sta.py \

@@ -1,16 +1,31 @@
 #!/usr/bin/env python3
 """Compare the block's constraints and flow config with spec/block.spec; fail on any difference.
 
-Usage: check_sdc.py [--spec FILE] [--sdc FILE]... [--config FILE]...
-Defaults: spec/block.spec; flow/block/constraint.sdc; flow/platform/upduo/config.mk then
-flow/block/config.mk (a later file's assignment wins, as in the flow).
+Usage: check_sdc.py [--spec FILE] [--verilog FILE] [--sdc FILE]... [--config FILE]...
+Defaults: spec/block.spec; flow/block/upd_block.v; flow/block/constraint.sdc;
+flow/platform/upduo/config.mk then flow/block/config.mk (a later file's assignment wins, as in
+the flow).
 
 SDC (the block's, or the flow's own write_sdc copy such as 6_final.sdc): the clock (name, period,
-virtual), every set_input_delay / set_output_delay (value and clock), set_driving_cell, set_load,
-set_timing_derate -early / -late, set_max_transition, set_max_capacitance.  Each must be present
-and every occurrence must equal the spec; a command the spec does not describe (a false path, a
-multicycle, a derate on one delay kind only ...) is a difference too.  Numbers are compared as
-numbers (0.75 = 0.7500), exactly.
+virtual, waveform), every set_input_delay / set_output_delay (value and clock), set_driving_cell,
+set_load, set_timing_derate -early / -late, set_max_transition, set_max_capacitance.  Each must be
+present and every occurrence must equal the spec; a command the spec does not describe (a false
+path, a multicycle, a derate on one delay kind only ...) is a difference too.  Numbers are compared
+as numbers (0.75 = 0.7500), exactly.  The waveform is create_clock's -waveform {rise fall} when
+written and the SDC default (0, period/2) when not; either must equal the spec's clock_waveform.
+Coverage: the block's ports come from the netlist's module port declarations (buses bit by bit,
+`input [3:0] a;` -> a[3] .. a[0]; flow/block/v2spice.py's reader).  Each command's objects are
+resolved as OpenSTA resolves them: [all_inputs] (every input and inout bit, clock source ports
+included; -no_clocks leaves out the ports earlier create_clock commands name -- the spec's clock
+is virtual, so there are none), [all_outputs] (every output and inout bit; an inout bit needs
+the input and the output constraints), [get_ports {P ...}]
+and a bare P ...  (each P a port name, a bus name -- all its bits --, a bus bit name[i], a range
+name[i:j] or name[*], with * and ? as wildcards in the name), and [current_design] (for the
+limits only).  A pattern that names no port, an object of another form, and a port of the wrong
+direction (an input delay on an output ...) are differences.  Every input bit must then have
+exactly one set_input_delay and one set_driving_cell, every output bit exactly one
+set_output_delay and one set_load: a port left out is a difference naming the port and the
+command, and so is one covered twice (the finding says whether the values differ).
 Config: no derate.tcl beside a config (ORFS would source it after the SDC); CORNERS, UPDUO_CORNER_RC (corner:RC set pairs) and each corner's Liberty
 (<CORNER>_LIB_FILES ending in upduo__<corner>.lib) against the spec's corner_rc records.
 Prints one line per finding, then "result: PASS|FAIL" (flow/signoff/verdict.py reads it);
@@ -23,12 +38,14 @@ import sys
 
 REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "scripts"))
+sys.path.insert(0, os.path.join(REPO, "flow", "block"))
 
 from upduo import kit  # noqa: E402
+from v2spice import read_module  # noqa: E402
 
 NUM = re.compile(r"^-?\d+(\.\d+)?([eE]-?\d+)?$")
 SPEC_KEYS = {  # key -> field kinds (n = number, w = word)
-    "clock": "wnw", "input_delay": "n", "output_delay": "n", "driving_cell": "ww",
+    "clock": "wnw", "clock_waveform": "nn", "input_delay": "n", "output_delay": "n", "driving_cell": "ww",
     "output_load": "n", "derate_early": "n", "derate_late": "n", "max_transition": "n",
     "max_capacitance": "n", "corner_rc": "ww",
 }
@@ -61,7 +78,77 @@ def read_spec(path):
         raise ValueError(f"{path}: missing record(s) {', '.join(missing)}")
     if spec["clock"][2] != "virtual":
         raise ValueError(f"{path}: clock source '{spec['clock'][2]}': only 'virtual' is described")
+    rise, fall = spec["clock_waveform"]
+    if not 0 <= rise < fall < rise + spec["clock"][1]:
+        raise ValueError(f"{path}: clock_waveform {fmt(rise)} {fmt(fall)}: want 0 <= rise < fall < rise + period")
     return spec
+
+
+class Ports:
+    """The block's port bits by direction, and OpenSTA's resolution of SDC objects to them."""
+
+    def __init__(self, ports):
+        self.ports = ports  # [(name, direction, [bits])], from read_module
+        self.dir = {b: d for _, d, bits in ports for b in bits}
+
+    def of(self, direction):
+        return [b for _, d, bits in self.ports if d in (direction, "inout") for b in bits]
+
+    def match(self, pattern):
+        """Bits a get_ports pattern names (OpenSTA Network::findPortsMatching)."""
+        def glob(pat, name):
+            rx = "".join(".*" if c == "*" else "." if c == "?" else re.escape(c) for c in pat)
+            return re.fullmatch(rx, name) is not None
+        m = re.match(r"^(.+)\[([^\[\]]*)\]$", pattern)
+        out = []
+        for name, _, bits in self.ports:
+            if not m:
+                if glob(pattern, name):
+                    out += bits  # a bus name gives all its bits
+                continue
+            if bits == [name] or not glob(m.group(1), name):
+                continue  # a subscript only selects bits of a bus
+            index = {int(b[len(name) + 1:-1]): b for b in bits}
+            sub = m.group(2)
+            r = re.match(r"^(\d+)(?::(\d+))?$", sub)
+            if sub == "*":
+                out += bits
+            elif r:
+                lo, hi = sorted(int(v) for v in r.groups(r.group(1)))
+                out += [index[i] for i in range(lo, hi + 1) if i in index]
+        return out
+
+    def resolve(self, word, clock_ports=()):
+        """Return (bits, problems) for one object word, or ("design", []) for [current_design]."""
+        if word.startswith("["):
+            inner = tcl_words(word[1:-1])
+            cmd, args = (inner[0], inner[1:]) if inner else ("", [])
+            if cmd == "current_design" and not args:
+                return "design", []
+            if cmd in ("all_inputs", "all_outputs"):
+                o, pos = options(args, {"-no_clocks"} if cmd == "all_inputs" else set(), set())
+                if pos:
+                    raise ValueError(f"{word}: arguments not described by the spec")
+                bits = self.of("input" if cmd == "all_inputs" else "output")
+                if "-no_clocks" in o:
+                    bits = [b for b in bits if b not in clock_ports]
+                return bits, [] if bits else [f"{word} names no port"]
+            if cmd != "get_ports":
+                raise ValueError(f"object {word} not described by the spec "
+                                 "([all_inputs], [all_outputs], [get_ports ...], [current_design])")
+            o, pos = options(args, set(), set())
+            if not pos:
+                raise ValueError(f"{word}: no pattern")
+            patterns = [p for w in pos for p in w.split()]
+        else:
+            patterns = word.split()
+        bits, problems = [], []
+        for p in patterns:
+            got = self.match(p)
+            if not got:
+                problems.append(f"get_ports '{p}' names no port")
+            bits += [b for b in got if b not in bits]
+        return bits, problems
 
 
 def tcl_words(cmd):
@@ -140,13 +227,34 @@ def number(word):
     return float(word)
 
 
-def check_sdc(path, spec, report):
-    seen = {}
+# coverage kinds: spec key -> (command, port direction)
+COVER = {"input_delay": ("set_input_delay", "input"), "driving_cell": ("set_driving_cell", "input"),
+         "output_delay": ("set_output_delay", "output"), "output_load": ("set_load", "output")}
 
-    def saw(key, got, want, where):
+
+def check_sdc(path, spec, ports, report):
+    seen = {}
+    cover = {key: {} for key in COVER}  # key -> bit -> [(line, value)]
+    clock_ports = set()
+
+    def saw(key, got, want, where, note=""):
         seen.setdefault(key, 0)
         seen[key] += 1
-        report(got == want, f"{path}:{where}: {key} {fmt(got)} (spec {fmt(want)})")
+        report(got == want, f"{path}:{where}: {key} {fmt(got)}{note} (spec {fmt(want)})")
+
+    def covers(key, word, value, n):
+        """Resolve the command's objects; record each port bit it sets."""
+        cmd, direction = COVER[key]
+        bits, problems = ports.resolve(word, clock_ports)
+        if bits == "design":
+            raise ValueError("[current_design] is not a port (want ports)")
+        for p in problems:
+            report(False, f"{path}:{n}: {cmd}: {p}")
+        for b in bits:
+            if ports.dir[b] not in (direction, "inout"):
+                report(False, f"{path}:{n}: {cmd} on {ports.dir[b]} port {b} (spec: {direction}s only)")
+            else:
+                cover[key].setdefault(b, []).append((n, value))
 
     clk_name, period, _ = spec["clock"]
     for n, w in read_sdc(path):
@@ -158,26 +266,47 @@ def check_sdc(path, spec, report):
                 pass
             elif cmd == "create_clock":
                 o, pos = options(args, set(), {"-name", "-period", "-waveform"})
-                saw("clock", (o.get("-name"), number(o.get("-period", "nan")), "virtual" if not pos else "source"),
+                for word in pos:
+                    bits, problems = ports.resolve(word)
+                    for p in problems:
+                        report(False, f"{path}:{n}: create_clock: {p}")
+                    clock_ports.update(bits if bits != "design" else [])
+                p = number(o.get("-period", "nan"))
+                saw("clock", (o.get("-name"), p, "virtual" if not pos else "source"),
                     (clk_name, period, "virtual"), n)
+                if "-waveform" in o:
+                    edges = tuple(number(e) for e in o["-waveform"].split())
+                    if len(edges) != 2:
+                        raise ValueError(f"-waveform {{{o['-waveform']}}}: the spec describes two edges, rise fall")
+                else:
+                    edges = (0.0, p / 2)  # the SDC default
+                saw("clock_waveform", edges, tuple(spec["clock_waveform"]), n,
+                    "" if "-waveform" in o else " (no -waveform: the default, 0 and period/2)")
             elif cmd in ("set_input_delay", "set_output_delay"):
                 o, pos = options(args, {"-add_delay", "-max", "-min", "-rise", "-fall"}, {"-clock"})
                 if len(pos) != 2 or any(k in o for k in ("-max", "-min", "-rise", "-fall")):
                     raise ValueError(f"{cmd} form not described by the spec")
                 key = cmd[4:]
-                saw(key, (number(pos[0]), clock_of(o.get("-clock", ""))), (spec[key], clk_name), n)
+                got = (number(pos[0]), clock_of(o.get("-clock", "")))
+                saw(key, got, (spec[key], clk_name), n)
+                covers(key, pos[1], got, n)
             elif cmd == "set_driving_cell":
                 o, pos = options(args, set(), {"-lib_cell", "-pin", "-input_transition_rise",
                                                "-input_transition_fall", "-library"})
                 for k in ("-input_transition_rise", "-input_transition_fall"):
                     if k in o and number(o[k]) != 0:
                         raise ValueError(f"set_driving_cell {k} {o[k]} not described by the spec")
-                saw("driving_cell", (o.get("-lib_cell"), o.get("-pin")), tuple(spec["driving_cell"]), n)
+                if len(pos) != 1:
+                    raise ValueError("set_driving_cell form not described by the spec (one object list)")
+                got = (o.get("-lib_cell"), o.get("-pin"))
+                saw("driving_cell", got, tuple(spec["driving_cell"]), n)
+                covers("driving_cell", pos[0], got, n)
             elif cmd == "set_load":
                 o, pos = options(args, {"-pin_load"}, set())
                 if len(pos) != 2:
                     raise ValueError("set_load form not described by the spec")
                 saw("output_load", number(pos[0]), spec["output_load"], n)
+                covers("output_load", pos[1], number(pos[0]), n)
             elif cmd == "set_timing_derate":
                 o, pos = options(args, {"-early", "-late"}, set())
                 if len(pos) != 1 or ("-early" in o) == ("-late" in o):
@@ -199,6 +328,22 @@ def check_sdc(path, spec, report):
             report(False, f"{path}: no {key} (spec {fmt(spec[key])})")
     if seen.get("clock", 0) > 1:
         report(False, f"{path}: {seen['clock']} clocks (spec: one)")
+    for direction in ("input", "output"):
+        for b in ports.of(direction):
+            for key, (cmd, d) in COVER.items():
+                if d != direction:
+                    continue
+                got = cover[key].get(b, [])
+                want = (spec[key], clk_name) if key.endswith("_delay") else spec[key]
+                if not got:
+                    report(False, f"{path}: {direction} {b}: no {cmd} (spec {key} {fmt(want)})")
+                elif len(got) > 1:
+                    same = len({v for _, v in got}) == 1
+                    report(False, f"{path}: {direction} {b}: {cmd} {len(got)} times, "
+                                  f"{'same values' if same else 'different values'} "
+                                  f"({'; '.join(f'line {n}: {fmt(v)}' for n, v in got)}) (spec: once)")
+                else:
+                    report(True, f"{path}: {direction} {b}: {cmd} once (line {got[0][0]})")
 
 
 def read_config(paths):
@@ -252,6 +397,7 @@ def fmt(v):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n", 1)[0])
     ap.add_argument("--spec", default=os.path.join(REPO, "spec", "block.spec"))
+    ap.add_argument("--verilog", default=os.path.join(REPO, "flow", "block", "upd_block.v"))
     ap.add_argument("--sdc", action="append")
     ap.add_argument("--config", action="append")
     a = ap.parse_args()
@@ -261,9 +407,10 @@ def main():
     try:
         kit.require()
         spec = read_spec(a.spec)
-        for p in sdcs + configs:
+        for p in [a.verilog] + sdcs + configs:
             if not os.path.isfile(p):
                 raise FileNotFoundError(f"no file '{p}'")
+        ports = Ports(read_module(a.verilog)[1])
     except (kit.KitError, ValueError, FileNotFoundError) as e:
         sys.stderr.write(f"check_sdc.py: error: {e}\n")
         return 2
@@ -276,7 +423,7 @@ def main():
 
     try:
         for p in sdcs:
-            check_sdc(p, spec, report)
+            check_sdc(p, spec, ports, report)
         check_config(configs, spec, report)
     except ValueError as e:
         sys.stderr.write(f"check_sdc.py: error: {e}\n")

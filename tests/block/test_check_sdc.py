@@ -3,10 +3,13 @@
 
 Usage: test_check_sdc.py CASE      (CASE names below; exit 0 when the case behaves as it must)
 
-The block's constraint.sdc and the platform/block config.mk are copied to a temporary folder,
-one edit is applied (it must apply exactly once, so a case cannot silently stop testing what
-its name says), and check_sdc.py runs on the copies.  Must-fail cases also require the finding
-to name the changed field.
+Each case applies to one or both SDC files: the block's flow/block/constraint.sdc ("live") and
+tests/fixtures/block/6_final.sdc ("flow"), the SDC the flow's write_sdc wrote from it (every port
+bit on a line of its own, numbers as 0.4000).  For each, the SDC and the platform/block config.mk
+are copied to a temporary folder, one edit is applied (it must apply exactly once, so a case
+cannot silently stop testing what its name says), and check_sdc.py runs on the copies with the
+block's netlist.  A case passes when every run exits as it must; must-fail cases also require a
+finding (a DIFF line) holding every text the case names (the port and the field or command).
 """
 import os
 import re
@@ -17,6 +20,7 @@ import tempfile
 REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 CHECK = os.path.join(REPO, "tests", "block", "check_sdc.py")
 SDC = os.path.join(REPO, "flow", "block", "constraint.sdc")
+FLOW_SDC = os.path.join(REPO, "tests", "fixtures", "block", "6_final.sdc")
 PLATFORM_MK = os.path.join(REPO, "flow", "platform", "upduo", "config.mk")
 BLOCK_MK = os.path.join(REPO, "flow", "block", "config.mk")
 
@@ -32,29 +36,77 @@ def four_decimals(text):
     return "\n".join(out) + "\n"
 
 
-# case -> (file, pattern, replacement or function, expected exit, text the finding must hold)
+def both(pattern, repl):
+    """The same edit on the live SDC and on the flow's."""
+    return {"live": (pattern, repl), "flow": (pattern, repl)}
+
+
+WAVE = r"(-period 2\.0+)"  # the place to write a -waveform, in either file
+
+# case -> ({file: (pattern, replacement or function)}, expected exit, texts one finding must hold)
+# file: live | flow (the SDCs), platform (config.mk), derate_file (a derate.tcl beside the config)
 CASES = {
-    "accepts_block_constraints": (None, None, None, 0, None),
-    "accepts_same_values_written_otherwise": ("sdc", None, four_decimals, 0, None),
-    "rejects_changed_period": ("sdc", r"-period 2\.0\b", "-period 2.1", 1, "clock"),
-    "rejects_swapped_corner_rc": ("platform", r"tt_025C_1v80:nom ss_100C_1v60:max",
-                                  "tt_025C_1v80:max ss_100C_1v60:nom", 1, "UPDUO_CORNER_RC"),
-    "rejects_changed_derate": ("sdc", r"-late 1\.05\b", "-late 1.10", 1, "derate_late"),
-    "rejects_max_transition_just_above": ("sdc", r"set_max_transition 0\.75\b", "set_max_transition 0.7501",
-                                          1, "max_transition"),
-    "rejects_max_transition_just_below": ("sdc", r"set_max_transition 0\.75\b", "set_max_transition 0.7499",
-                                          1, "max_transition"),
-    "rejects_missing_derate": ("sdc", r"set_timing_derate -early 0\.95\n", "", 1, "no derate_early"),
-    "rejects_derate_on_cell_delay_only": ("sdc", r"set_timing_derate -early 0\.95",
-                                          "set_timing_derate -early -cell_delay 0.95", 1, "set_timing_derate"),
-    "rejects_false_path": ("sdc", r"\Z", "set_false_path -to [get_ports {y[0]}]\n", 1, "set_false_path"),
-    "rejects_real_clock": ("sdc", r"create_clock -name vclk -period 2\.0",
-                           "create_clock -name vclk -period 2.0 [get_ports {a[0]}]", 1, "clock"),
-    "rejects_changed_input_delay": ("sdc", r"set_input_delay 0\.4\b", "set_input_delay 0.41", 1, "input_delay"),
-    "rejects_wrong_corner_liberty": ("platform", r"SS_100C_1V60_LIB_FILES = (\S+)/upduo__ss_100C_1v60\.lib",
-                                     r"SS_100C_1V60_LIB_FILES = \1/upduo__tt_025C_1v80.lib", 1,
-                                     "SS_100C_1V60_LIB_FILES"),
-    "rejects_derate_tcl_beside_config": ("derate_file", None, None, 1, "derate.tcl: present"),
+    "accepts_block_constraints": ({"live": (None, None)}, 0, ()),
+    "accepts_flow_written_sdc": ({"flow": (None, None)}, 0, ()),
+    "accepts_same_values_written_otherwise": ({"live": (None, four_decimals)}, 0, ()),
+    "accepts_explicit_default_waveform": (both(WAVE, r"\1 -waveform {0 1.0}"), 0, ()),
+    "accepts_get_ports_bus_name": ({"live": (r"(set_input_delay .*)\[all_inputs\]", r"\1[get_ports a]")}, 0, ()),
+    "accepts_get_ports_glob": ({"live": (r"(set_load .*)\[all_outputs\]", r"\1[get_ports y*]")}, 0, ()),
+    "accepts_get_ports_bit_range": ({"live": (r"(set_output_delay .*)\[all_outputs\]",
+                                              r"\1[get_ports {y[0:1] y[3:2]}]")}, 0, ()),
+    "rejects_changed_period": (both(r"-period 2\.0+\b", "-period 2.1"), 1, ("clock vclk 2.1 virtual",)),
+    "rejects_swapped_corner_rc": ({"platform": (r"tt_025C_1v80:nom ss_100C_1v60:max",
+                                                "tt_025C_1v80:max ss_100C_1v60:nom")}, 1, ("UPDUO_CORNER_RC",)),
+    "rejects_changed_derate": (both(r"-late 1\.050*\b", "-late 1.10"), 1, ("derate_late",)),
+    "rejects_max_transition_just_above": (both(r"set_max_transition 0\.750*\b", "set_max_transition 0.7501"),
+                                          1, ("max_transition",)),
+    "rejects_max_transition_just_below": (both(r"set_max_transition 0\.750*\b", "set_max_transition 0.7499"),
+                                          1, ("max_transition",)),
+    "rejects_missing_derate": (both(r"set_timing_derate -early 0\.950*\n", ""), 1, ("no derate_early",)),
+    "rejects_derate_on_cell_delay_only": (both(r"set_timing_derate -early 0\.950*",
+                                               "set_timing_derate -early -cell_delay 0.95"), 1, ("set_timing_derate",)),
+    "rejects_false_path": (both(r"\Z", "set_false_path -to [get_ports {y[0]}]\n"), 1, ("set_false_path",)),
+    "rejects_real_clock": (both(WAVE, r"\1 [get_ports {a[0]}]"), 1, ("clock vclk 2 source",)),
+    "rejects_changed_input_delay": ({"live": (r"set_input_delay 0\.4\b", "set_input_delay 0.41"),
+                                     "flow": (r"set_input_delay 0\.4000( .*\{a\[2\]\})", r"set_input_delay 0.4100\1")},
+                                    1, ("input_delay 0.41 vclk",)),
+    "rejects_wrong_corner_liberty": ({"platform": (r"SS_100C_1V60_LIB_FILES = (\S+)/upduo__ss_100C_1v60\.lib",
+                                                   r"SS_100C_1V60_LIB_FILES = \1/upduo__tt_025C_1v80.lib")},
+                                     1, ("SS_100C_1V60_LIB_FILES",)),
+    "rejects_derate_tcl_beside_config": ({"derate_file": (None, None)}, 1, ("derate.tcl: present",)),
+    # coverage: one port bit left out of one command (the live SDC names the others instead)
+    "rejects_output_without_load": ({
+        "live": (r"(set_load .*)\[all_outputs\]", r"\1[get_ports {y[0] y[1] y[2]}]"),
+        "flow": (r"set_load -pin_load \S+ \[get_ports \{y\[3\]\}\]\n", "")}, 1, ("y[3]", "no set_load")),
+    "rejects_input_without_driving_cell": ({
+        "live": (r"(set_driving_cell .*)\[all_inputs\]", r"\1[get_ports {a[0] a[1] a[2]}]"),
+        "flow": (r"set_driving_cell .*\[get_ports \{a\[3\]\}\]\n", "")}, 1, ("a[3]", "no set_driving_cell")),
+    "rejects_input_without_input_delay": ({
+        "live": (r"(set_input_delay .*)\[all_inputs\]", r"\1[get_ports {a[1] a[2] a[3]}]"),
+        "flow": (r"set_input_delay .*\[get_ports \{a\[0\]\}\]\n", "")}, 1, ("a[0]", "no set_input_delay")),
+    "rejects_output_without_output_delay": ({
+        "live": (r"(set_output_delay .*)\[all_outputs\]", r"\1[get_ports {y[0] y[2] y[3]}]"),
+        "flow": (r"set_output_delay .*\[get_ports \{y\[1\]\}\]\n", "")}, 1, ("y[1]", "no set_output_delay")),
+    "rejects_get_ports_naming_no_port": ({
+        "live": (r"(set_load .*)\[all_outputs\]", r"\1[get_ports {y y[4]}]"),
+        "flow": (r"(set_load .*)\[get_ports \{y\[3\]\}\]", r"\1[get_ports {y[3] y[4]}]")},
+        1, ("set_load", "get_ports 'y[4]' names no port")),
+    "rejects_input_delay_on_output_port": ({
+        "live": (r"(set_input_delay .*)\[all_inputs\]", r"\1[get_ports *]"),
+        "flow": (r"(set_input_delay .*)\[get_ports \{a\[0\]\}\]", r"\1[get_ports {a[0] y[0]}]")},
+        1, ("set_input_delay on output port y[0]",)),
+    "rejects_port_covered_twice_with_different_values": ({
+        "live": (r"\Z", "set_input_delay 0.5 -clock vclk [get_ports {a[2]}]\n"),
+        "flow": (r"\Z", "set_input_delay 0.5000 -clock [get_clocks {vclk}] -add_delay [get_ports {a[2]}]\n")},
+        1, ("a[2]", "set_input_delay 2 times, different values")),
+    # waveform: as the spec (0 1.0), written or by default; one edge moved by 0.1 or by 0.0001
+    "rejects_changed_waveform": (both(WAVE, r"\1 -waveform {0 1.1}"), 1, ("clock_waveform 0 1.1 ",)),
+    "rejects_waveform_fall_just_late": (both(WAVE, r"\1 -waveform {0 1.0001}"), 1, ("clock_waveform 0 1.0001 ",)),
+    "rejects_waveform_fall_just_early": (both(WAVE, r"\1 -waveform {0 0.9999}"), 1, ("clock_waveform 0 0.9999 ",)),
+    "rejects_waveform_rise_just_late": (both(WAVE, r"\1 -waveform {0.0001 1.0}"), 1, ("clock_waveform 0.0001 1 ",)),
+    # no -waveform: the default follows the period (0, period/2), which then differs from the spec
+    "rejects_default_waveform_of_changed_period": (both(r"-period 2\.0+\b", "-period 2.1"), 1,
+                                                   ("clock_waveform 0 1.05 (no -waveform",)),
 }
 
 
@@ -70,37 +122,49 @@ def main():
         ok = r.returncode == 2 and "nokit" in r.stderr
         print(f"{'PASS' if ok else 'FAIL'} {case}: exit {r.returncode}, stderr: {r.stderr.strip()}")
         return 0 if ok else 1
-    which, pattern, repl, want_rc, want_text = CASES[case]
+    edits, want_rc, want_texts = CASES[case]
+    ok = True
+    for which, (pattern, repl) in edits.items():
+        run_ok, lines = run(case, which, pattern, repl, want_rc, want_texts)
+        ok = ok and run_ok
+        for l in lines:
+            print(l)
+    print(f"{'PASS' if ok else 'FAIL'} {case}")
+    return 0 if ok else 1
+
+
+def run(case, which, pattern, repl, want_rc, want_texts):
+    """One edit on one file, check_sdc.py on the copies: (as it must, lines to print)."""
     with tempfile.TemporaryDirectory() as tmp:
         if which == "derate_file":
             with open(os.path.join(tmp, "derate.tcl"), "w") as f:
                 f.write("set_timing_derate -late 1.0\n")
-        files = {"sdc": SDC, "platform": PLATFORM_MK, "block": BLOCK_MK}
+        sdc = FLOW_SDC if which == "flow" else SDC
+        files = {"sdc": sdc, "platform": PLATFORM_MK, "block": BLOCK_MK}
         copies = {}
         for key, src in files.items():
             with open(src) as f:
                 text = f.read()
-            if key == which:
+            if key == which or key == "sdc" and which in ("live", "flow"):
                 if pattern is None:
-                    text = repl(text)
+                    text = repl(text) if repl else text
                 else:
                     text, n = re.subn(pattern, repl, text)
                     if n != 1:
-                        print(f"FAIL {case}: edit '{pattern}' applied {n} times to {src}")
-                        return 1
+                        return False, [f"FAIL {case} ({which}): edit '{pattern}' applied {n} times to {src}"]
             copies[key] = os.path.join(tmp, key + os.path.splitext(src)[1])
             with open(copies[key], "w") as f:
                 f.write(text)
-        r = subprocess.run([py, CHECK, "--sdc", copies["sdc"], "--config", copies["platform"],
+        r = subprocess.run([sys.executable, CHECK, "--sdc", copies["sdc"], "--config", copies["platform"],
                             "--config", copies["block"]], capture_output=True, text=True)
     diffs = [l for l in r.stdout.splitlines() if l.startswith("DIFF")]
     ok = r.returncode == want_rc
-    if want_text is not None:
-        ok = ok and any(want_text in l for l in diffs)
-    print(f"{'PASS' if ok else 'FAIL'} {case}: exit {r.returncode} (want {want_rc})")
-    for l in diffs + [l for l in r.stderr.splitlines()]:
-        print("  " + l)
-    return 0 if ok else 1
+    if want_texts:
+        ok = ok and any(all(t in l for t in want_texts) for l in diffs)
+    need = ", a finding with " + " + ".join(repr(t) for t in want_texts) if want_texts else ""
+    head = (f"{'pass' if ok else 'FAIL'} {case} ({which}: {os.path.relpath(sdc, REPO)}): "
+            f"exit {r.returncode} (want {want_rc}{need})")
+    return ok, [head] + ["  " + l for l in diffs + r.stderr.splitlines()]
 
 
 if __name__ == "__main__":

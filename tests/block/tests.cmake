@@ -36,14 +36,22 @@ endforeach()
 # the lydrc deck runs threads(4)
 set_tests_properties(block.drc_klayout_lydrc_clean PROPERTIES PROCESSORS 2)
 
-# --- check_sdc.py: the live files pass; one-field damaged copies fail ------------------------
+# --- check_sdc.py: the live constraint.sdc and the flow-written fixture (tests/fixtures/block/
+# 6_final.sdc) pass; one-edit damaged copies of either fail, naming the port or field ----------
 foreach(case
-    accepts_block_constraints accepts_same_values_written_otherwise
+    accepts_block_constraints accepts_flow_written_sdc accepts_same_values_written_otherwise
+    accepts_explicit_default_waveform accepts_get_ports_bus_name accepts_get_ports_glob
+    accepts_get_ports_bit_range
     rejects_changed_period rejects_swapped_corner_rc rejects_changed_derate
     rejects_max_transition_just_above rejects_max_transition_just_below
     rejects_missing_derate rejects_derate_on_cell_delay_only rejects_false_path
     rejects_real_clock rejects_changed_input_delay rejects_wrong_corner_liberty
     rejects_derate_tcl_beside_config
+    rejects_output_without_load rejects_input_without_driving_cell rejects_input_without_input_delay
+    rejects_output_without_output_delay rejects_get_ports_naming_no_port
+    rejects_input_delay_on_output_port rejects_port_covered_twice_with_different_values
+    rejects_changed_waveform rejects_waveform_fall_just_late rejects_waveform_fall_just_early
+    rejects_waveform_rise_just_late rejects_default_waveform_of_changed_period
     stops_on_nokit)
   block_test(check_sdc.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_check_sdc.py ${case})
 endforeach()

@@ -17,7 +17,7 @@ ending `result: PASS|FAIL` or `total: N`; `flow/signoff/verdict.py` decides (as 
 |---|---|
 | `block-flow` | platform assembled (`build/platform/upduo/`), flow run from a clean work folder |
 | `block-checks` | `check_flow.py`: no stage error; placement, fill, route DRC and antenna clean; every site filled; `6_final.v` = the given netlist |
-| `block-sdc` | `tests/block/check_sdc.py`: `constraint.sdc`, the flow's `6_final.sdc` and the corner config = `spec/block.spec` |
+| `block-sdc` | `tests/block/check_sdc.py`: `constraint.sdc`, the flow's `6_final.sdc` and the corner config = `spec/block.spec` (clock period and waveform, IO delays, driving cell, load, derates, limits, corners); in each SDC every port bit of `upd_block.v` has exactly one input delay and driving cell (inputs) or output delay and load (outputs), objects resolved as OpenSTA does (`[all_inputs]`, `[get_ports a*]` ...) and one that names no port is a finding |
 | `block-sta` | `sta.tcl` (through ORFS `run`): each corner extracted with its own kit RC set; `check_sta.py`: setup and hold slack >= 0, no max slew/cap/fanout violator, `check_setup` clean |
 | `block-drc-magic`, `block-drc-mr`, `block-drc-lydrc`, `block-lvs` | `flow/signoff/` wrappers on `signoff/upd_block.gds` (the merged GDS with pin shapes also on drawing, `signoff_gds.py`) and `signoff/upd_block.spice` (`6_final.v` through `v2spice.py` with the CDL) |
 
