@@ -47,13 +47,11 @@ REPO = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, REPO)
 sys.path.insert(0, HERE)
 
-from scripts.upduo import gate, kit, runs  # noqa: E402
+from scripts.upduo import corner as cn, gate, kit, runs  # noqa: E402
 import place  # noqa: E402
 
-CORNERS = {  # name: (combined-library section, temperature C, supply V)
-    "tt_025C_1v80": ("tt", 25.0, 1.80),
-    "ss_100C_1v60": ("ss", 100.0, 1.60),
-}
+# name: (combined-library section, temperature C, supply V), parsed from the name (the spec)
+CORNERS = {n: cn.parse(n) for n in ("tt_025C_1v80", "ss_100C_1v60")}
 ALIASES = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
 STEP_NS = 2.0       # time per vector step
 EDGE_PS = 50.0      # input rise/fall time
