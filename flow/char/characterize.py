@@ -3,9 +3,10 @@
 
 usage: characterize.py CORNER OUT.lib CELL=NETLIST [CELL=NETLIST ...]
            [--describe CELL=ROW] [--area CELL=GDS|LEF] [--run DIR] [--library NAME]
-           [--table CELLS.tsv]
+           [--table CELLS.tsv] [--corners CORNERS.tsv]
 
-  CORNER    a row of flow/char/corners.tsv (model section, temperature, supply)
+  CORNER    a row of flow/char/corners.tsv (model section, temperature, supply); the name is
+            the spec (tests/char/corners.py holds the committed rows to it)
   OUT.lib   written only when every measurement succeeded (library upduo__CORNER)
   CELL=NETLIST  extracted (R+C) netlist holding .subckt CELL; ports are bound by name
   --describe CELL=ROW  take the function and arcs of CELL from row ROW of cells.tsv
@@ -13,6 +14,7 @@ usage: characterize.py CORNER OUT.lib CELL=NETLIST [CELL=NETLIST ...]
   --area CELL=FILE     placement boundary from GDS prBoundary 235/4 or LEF SIZE;
                        default build/gds/CELL.gds
   --run DIR            run folder (default build/run/char/characterize_CORNER)
+  --corners FILE       another corners table (the tests characterize a mislabelled copy)
 
 One ngspice session (one thread) simulates every table point of every cell at once: one
 device-under-test copy per (arc, input transition, load), each with its own supply and input
@@ -375,8 +377,10 @@ def main():
     ap.add_argument("--run")
     ap.add_argument("--table", default=cl.CELLS_TSV, help="cell table (default flow/char/cells.tsv)")
     ap.add_argument("--library")
+    ap.add_argument("--corners", default=cl.CORNERS_TSV,
+                    help="corners table (default flow/char/corners.tsv)")
     a = ap.parse_args()
-    corner = cl.corner(a.corner)
+    corner = cl.corner(a.corner, a.corners)
     rows = cl.read_cells(a.table)
     desc = cl.parse_pairs(a.describe, "--describe")
     area = cl.parse_pairs(a.area, "--area")

@@ -118,10 +118,14 @@ class Corner:
 
 
 def read_corners(path=CORNERS_TSV):
+    """{name: Corner} of a corners table.  The columns are read as written: that they agree with
+    the name (the spec, scripts/upduo/corner.py) is tests/char/corners.py's check."""
     out = {}
     for n, f in _rows(path):
         if len(f) != 5:
             raise ValueError(f"{path}:{n}: malformed corner row: {' '.join(f)}")
+        if f[0] in out:
+            raise ValueError(f"{path}:{n}: corner '{f[0]}' listed twice")
         try:
             out[f[0]] = Corner(f[0], f[1], float(f[2]), float(f[3]), float(f[4]))
         except ValueError:
@@ -129,8 +133,8 @@ def read_corners(path=CORNERS_TSV):
     return out
 
 
-def corner(name):
-    corners = read_corners()
+def corner(name, path=CORNERS_TSV):
+    corners = read_corners(path)
     if name not in corners:
         raise ValueError(f"unknown corner '{name}' (known: {', '.join(corners)})")
     return corners[name]

@@ -2,7 +2,7 @@
 """FO4 delay and energy per transition, cells side by side, at every corner of corners.tsv.
 
 usage: fo4.py OUT.tsv CELL=NETLIST [CELL=NETLIST ...] [--describe CELL=ROW] [--area CELL=FILE]
-              [--corner NAME ...] [--run DIR] [--table CELLS.tsv]
+              [--corner NAME ...] [--run DIR] [--table CELLS.tsv] [--corners CORNERS.tsv]
 
 The same bench for every cell (its first arc from cells.tsv, side inputs at the first
 sensitizing state): a linear ramp (RAMP_2080 ns 20-80 %) drives a shaping copy of the cell; the
@@ -125,6 +125,8 @@ def main():
     ap.add_argument("--corner", action="append")
     ap.add_argument("--run")
     ap.add_argument("--table", default=cl.CELLS_TSV, help="cell table (default flow/char/cells.tsv)")
+    ap.add_argument("--corners", default=cl.CORNERS_TSV,
+                    help="corners table (default flow/char/corners.tsv)")
     a = ap.parse_args()
     rows = cl.read_cells(a.table)
     desc = cl.parse_pairs(a.describe, "--describe")
@@ -145,7 +147,7 @@ def main():
         w, h = cl.boundary(area.get(name, os.path.join(cl.REPO, "build", "gds", f"{name}.gds")),
                            name)
         targets.append(Target(name, os.path.abspath(net), row, w * h))
-    corners = [cl.corner(n) for n in (a.corner or list(cl.read_corners()))]
+    corners = [cl.corner(n, a.corners) for n in (a.corner or list(cl.read_corners(a.corners)))]
     run = a.run or cl.runs.run_dir("char", "fo4")
     os.makedirs(run, exist_ok=True)
     rows_out = [("area_um2", [f"{t.area:.4f}" for t in targets])]
