@@ -40,10 +40,26 @@ case "$case_" in
                       upd_inv_1=tests/cases/char/negcap_inv.spice ;;
   nokit_independent)
     PDK=nokit "$py" tests/char/independent.py measure tests/cases/char/mini.lib "$out" \
-      mini_inv=x.spice >"$run/stdout" 2>&1; rc=$?
+      --corner tt_025C_1v80 mini_inv=x.spice >"$run/stdout" 2>&1; rc=$?
     [ $rc -eq 1 ] || fail "exit $rc, want 1"
     grep -q nokit "$run/stdout" || fail "no 'nokit' in: $(cat "$run/stdout")"
     [ "$(cat "$out")" = sentinel ] || fail "output file was touched"
     echo "ok $case_: $(cat "$run/stdout")" ;;
+  independent_malformed_corner)
+    "$py" tests/char/independent.py measure tests/cases/char/mini.lib "$out" \
+      --corner tt_25C_1v80 mini_inv=x.spice >"$run/stdout" 2>&1; rc=$?
+    [ $rc -eq 1 ] || fail "exit $rc, want 1"
+    grep -q "malformed corner name 'tt_25C_1v80'" "$run/stdout" || fail "name not named in: $(cat "$run/stdout")"
+    [ "$(cat "$out")" = sentinel ] || fail "output file was touched"
+    echo "ok $case_: $(cat "$run/stdout")" ;;
+  independent_no_corner)
+    "$py" tests/char/independent.py measure tests/cases/char/mini.lib "$out" \
+      mini_inv=x.spice >"$run/stdout" 2>&1; rc=$?
+    [ $rc -eq 1 ] || fail "exit $rc, want 1"
+    grep -q -- "--corner" "$run/stdout" || fail "no '--corner' in: $(cat "$run/stdout")"
+    [ "$(cat "$out")" = sentinel ] || fail "output file was touched"
+    echo "ok $case_: $(cat "$run/stdout")" ;;
+  corner_truth_malformed_corner)
+    expect_error 2 "ss_-40C_1v60" "$py" tests/char/corners.py lib ss_-40C_1v60 "$out" ;;
   *) fail "unknown case" ;;
 esac

@@ -5,7 +5,16 @@ usage: fo4_independent.py check [--report F] [--run DIR]    re-simulate and comp
        fo4_independent.py damaged [--run DIR]      damaged copies of the report must each fail:
                                                    a delay halved, rise/fall swapped, energy
                                                    doubled, area halved
+       fo4_independent.py wrong_temperature CORNER [--run DIR]
+                                                   fo4.py run for CORNER from a run-time copy of
+                                                   corners.tsv whose row says the other end of
+                                                   the temperature range (25 <-> 100 C): the
+                                                   report, labelled CORNER, must fail on delays
        fo4_independent.py gate                     the tolerance gate's own cases
+
+The corners are the ones the report's rows name (<corner>_fo4_rise_ps ...), and each is
+simulated at the model section, temperature and supply parsed from that NAME
+(scripts/upduo/corner.py), never from a table: the name is the spec.
 
 Written from the bench's stated definition (flow/char/fo4.py docstring), sharing no code with it:
 a PWL ramp (20-80 % in 50 ps) drives a shaping copy of the cell; the shaper drives the cell under
@@ -25,24 +34,32 @@ import sys
 
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "scripts"))
+from upduo import corner as cn  # noqa: E402
 from upduo import kit  # noqa: E402
 from upduo.gate import within  # noqa: E402
 
 REPORT = os.path.join(REPO, "build", "report", "fo4.tsv")
 NETS = {"upd_inv_1": os.path.join(REPO, "build", "char", "net", "upd_inv_1.rc.spice"),
         "sky130_fd_sc_hd__inv_1": os.path.join(REPO, "build", "char", "kit", "sky130_fd_sc_hd__inv_1.rc.spice")}
+KIT_AS = {"sky130_fd_sc_hd__inv_1": "upd_inv_1"}     # the description row fo4.py benches it with
+METRIC = re.compile(r"(.+)_(fo4_rise_ps|fo4_fall_ps|energy_fJ)")
 LIMITS = {"ps": (0.01, 0.5), "fJ": (0.01, 0.05), "um2": (0.0, 1e-4)}
 T1, TH, RAMP = 0.5, 6.0, 0.05 / 0.6          # ns: first edge, edge spacing, 0-100 % ramp
 
 
-def corners():
-    out = []
-    with open(os.path.join(REPO, "flow", "char", "corners.tsv")) as f:
-        for line in f:
-            f_ = line.split("#", 1)[0].split()
-            if f_:
-                out.append((f_[0], f_[1], float(f_[2]), float(f_[3])))
-    return out
+def corners(report):
+    """(name, section, temp_C, vdd_V) of every corner the report's rows name, in order."""
+    names = []
+    for metric in report:
+        m = METRIC.fullmatch(metric)
+        if m and m.group(1) not in names:
+            names.append(m.group(1))
+        elif not m and metric != "area_um2":
+            raise ValueError(f"report row '{metric}' is not <corner>_fo4_rise_ps / _fo4_fall_ps / "
+                             f"_energy_fJ or area_um2")
+    if not names:
+        raise ValueError("the report names no corner")
+    return [(n,) + cn.parse(n) for n in names]
 
 
 def ports(netlist, cell):
@@ -156,9 +173,9 @@ def compare(report, fresh):
     return out
 
 
-def fresh_values(head, run):
+def fresh_values(head, report, run):
     fresh = {c: {} for c in head}
-    for corner in corners():
+    for corner in corners(report):
         for c, v in simulate(corner, head, run).items():
             fresh[c].update(v)
     for c in head:
@@ -168,8 +185,9 @@ def fresh_values(head, run):
 
 def damaged(args):
     head, report = read_report(args.report)
-    fresh = fresh_values(head, args.run or os.path.join(REPO, "build", "run", "char", "fo4_damaged"))
-    c, tt, ss = head[0], corners()[0][0], corners()[-1][0]
+    fresh = fresh_values(head, report, args.run or os.path.join(REPO, "build", "run", "char",
+                                                                "fo4_damaged"))
+    c, tt, ss = head[0], corners(report)[0][0], corners(report)[-1][0]
 
     def edit(fn):
         r = {m: dict(v) for m, v in report.items()}
@@ -200,13 +218,61 @@ def check(args):
     missing = [c for c in head if c not in NETS]
     if missing:
         raise ValueError(f"report column(s) {', '.join(missing)} have no known netlist")
-    fresh = fresh_values(head, args.run or os.path.join(REPO, "build", "run", "char", "fo4_independent"))
+    fresh = fresh_values(head, report, args.run or os.path.join(REPO, "build", "run", "char",
+                                                                "fo4_independent"))
     res = compare(report, fresh)
     for ok, text in res:
         print("PASS" if ok else "FAIL", text)
     bad = sum(1 for ok, _ in res if not ok)
     print(f"{len(res) - bad} passed, {bad} failed")
     return 1 if bad else 0
+
+
+def wrong_temperature(args):
+    """A report made at the wrong temperature for a right corner name must fail on its delays."""
+    import corners as ct                      # tests/char/corners.py: the table copy
+    name = args.corner
+    section, temp, vdd = cn.parse(name)
+    wrong = ct.other_temp(temp)
+    run = args.run or os.path.join(REPO, "build", "run", "char", f"fo4_wrong_{name}")
+    os.makedirs(run, exist_ok=True)
+    tsv = os.path.join(run, f"corners_{name}_at_{wrong}C.tsv")
+    with open(tsv, "w") as f:
+        f.write(ct.damage_table(open(ct.CORNERS_TSV).read(), name, {"temp_C": f"{wrong}"}))
+    head, _ = read_report(args.report)
+    bad_rep = os.path.join(run, f"fo4_{name}_at_{wrong}C.tsv")
+    cmd = [sys.executable, os.path.join(REPO, "flow", "char", "fo4.py"), bad_rep]
+    cmd += [f"{c}={NETS[c]}" for c in head]
+    for c in head:
+        if c in KIT_AS:
+            lef = os.path.join(kit.require()[1], "libs.ref", "sky130_fd_sc_hd", "lef",
+                               "sky130_fd_sc_hd.lef")
+            cmd += ["--describe", f"{c}={KIT_AS[c]}", "--area", f"{c}={lef}"]
+    cmd += ["--corner", name, "--corners", tsv, "--run", os.path.join(run, "fo4")]
+    r = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True)
+    if r.returncode:
+        raise RuntimeError(f"fo4.py exited {r.returncode}: {r.stderr.strip()[-300:]}")
+    h2, rep = read_report(bad_rep)
+    fresh = fresh_values(h2, rep, os.path.join(run, "independent"))
+    res = compare(rep, fresh)
+    got = [t for ok, t in res if not ok]
+    for ok, t in res:
+        print("PASS" if ok else "FAIL", t)
+    worst = max(((abs(rep[m][c] - fresh[c][m]) / fresh[c][m], m, c) for m in rep for c in rep[m]
+                 if m.endswith("_ps")), default=(0, "", ""))
+    print(f"worst FO4 delay error: {worst[0]:.1%} ({worst[2]} {worst[1]}: report made at {wrong} C "
+          f"vs the bench at the name's {temp} C)")
+    fails = []
+    if not any(re.match(rf"\S+ {name}_fo4_(rise|fall)_ps:", t) for t in got):
+        fails.append(f"no FO4 delay of {name} rejected")
+    if any(" area_um2:" in t for t in got):
+        fails.append("the area failed: the report differs in more than its temperature")
+    for f in fails:
+        print("FAIL", f)
+    print("PASS" if not fails else "FAILED",
+          f"FO4 report made at {wrong} C, labelled {name}: "
+          + ("caught on the delays" if not fails else "not caught as it must be"))
+    return 1 if fails else 0
 
 
 def gate(args):
@@ -230,11 +296,15 @@ def gate(args):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("action", choices=["check", "damaged", "gate"])
+    ap.add_argument("action", choices=["check", "damaged", "wrong_temperature", "gate"])
+    ap.add_argument("corner", nargs="?", help="wrong_temperature: the corner name")
     ap.add_argument("--report", default=REPORT)
     ap.add_argument("--run")
     a = ap.parse_args()
-    return {"check": check, "damaged": damaged, "gate": gate}[a.action](a)
+    if (a.action == "wrong_temperature") != (a.corner is not None):
+        ap.error("a corner name goes with wrong_temperature only")
+    return {"check": check, "damaged": damaged, "wrong_temperature": wrong_temperature,
+            "gate": gate}[a.action](a)
 
 
 if __name__ == "__main__":

@@ -4,9 +4,17 @@ re-measures every kind of Liberty entry and compares (limits.INDEP).  It shares 
 flow/char/ (it reads the Liberty with libparse.py and the netlist .subckt line itself).
 
 usage:
-  independent.py measure LIB FIGURES.json CELL=NETLIST ... [--area CELL=GDS|LEF] [--run DIR]
+  independent.py measure LIB FIGURES.json --corner NAME CELL=NETLIST ... [--area CELL=GDS|LEF]
+                 [--run DIR]
   independent.py check LIB FIGURES.json
-  independent.py both LIB FIGURES.json CELL=NETLIST ... [--area ...] [--run DIR]
+  independent.py both LIB FIGURES.json --corner NAME CELL=NETLIST ... [--area ...] [--run DIR]
+
+The corner is given on the command line (--corner, e.g. tt_025C_1v80) and is the spec: the
+bench simulates at the model section, temperature and supply parsed from that NAME
+(scripts/upduo/corner.py), never at what the Liberty says; FIGURES records the name.  check
+then holds the Liberty's own labels (library name <lib>__NAME, default_operating_conditions,
+operating_conditions name / temperature / voltage / process, nom_process / nom_temperature /
+nom_voltage, voltage_map; tests/char/corners.py lib_labels) to that name, exactly, as numbers.
 
 measure: for each cell of LIB given a netlist, one deck with
   - a DUT at table point (POINT) of every timing arc: PWL ramp up then down on the arc's input
@@ -27,6 +35,7 @@ import re
 import subprocess
 import sys
 
+import corners
 import libparse as lp
 import limits
 
@@ -34,6 +43,7 @@ POINT = (2, 4)        # (index_1, index_2) position checked; asymmetric so a tra
 CAP_POINT = (3, 3)    # where the library states its pin capacitance is measured
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 PG = ("VPWR", "VGND", "VPB", "VNB")
+cn = corners.cn          # scripts/upduo/corner.py: the one parser of corner names
 
 
 # ------------------------------------------------------------------ helpers
@@ -89,10 +99,7 @@ class Lib:
         self.path = path
         self.g = lp.parse(path)
         a = self.g.attrs
-        self.V = float(a["nom_voltage"])
-        self.temp = float(a["nom_temperature"])
-        self.corner = a["default_operating_conditions"]
-        self.section = self.corner.split("_")[0]
+        # thresholds and derating define the figures; the corner's conditions are not read here
         self.vin = {e: float(a[f"input_threshold_pct_{e}"]) / 100 for e in ("rise", "fall")}
         self.vout = {e: float(a[f"output_threshold_pct_{e}"]) / 100 for e in ("rise", "fall")}
         self.slo = {e: float(a[f"slew_lower_threshold_pct_{e}"]) / 100 for e in ("rise", "fall")}
@@ -119,8 +126,9 @@ def inputs_of(cell):
 
 # ------------------------------------------------------------------ measure
 
-def deck_for(lib, cells, nets, run):
-    V = lib.V
+def deck_for(lib, cond, cells, nets, run):
+    """cond: (section, temp_C, vdd_V) parsed from the corner name."""
+    section, temp, V = cond
     pdk = os.environ.get("PDK_ROOT", "")
     kitname = os.environ.get("PDK", "sky130A")
     if kitname != "sky130A":
@@ -129,7 +137,7 @@ def deck_for(lib, cells, nets, run):
     if not os.path.isfile(models):
         raise ValueError(f"kit 'sky130A' models not found under PDK_ROOT={pdk}")
     L = [f"* independent bench for {os.path.basename(lib.path)}",
-         f".lib {models} {lib.section}", f".temp {lib.temp:g}"]
+         f".lib {models} {section}", f".temp {temp:g}"]
     for n in sorted(set(nets.values())):
         L.append(f".include {os.path.abspath(n)}")
     L.append(f"VHIGH vhigh 0 {V}")
@@ -245,23 +253,25 @@ def run_deck(run, text):
     return vals
 
 
-def measure(lib_path, cellnets, areas, run):
+def measure(lib_path, corner, cellnets, areas, run):
+    """Figures of the cells of LIB at the corner NAME's section, temperature and supply."""
+    cond = cn.parse(corner)
+    V = cond[2]
     lib = Lib(lib_path)
     cells = lib.cells()
     for c in cellnets:
         if c not in cells:
             raise ValueError(f"cell {c} is not in {lib_path}")
     sel = {c: cells[c] for c in cellnets}
-    text, plan = deck_for(lib, sel, cellnets, run)
+    text, plan = deck_for(lib, cond, sel, cellnets, run)
     vals = run_deck(run, text)
-    V = lib.V
 
     def get(name):
         if name.lower() not in vals:
             raise RuntimeError(f"ngspice gave no {name}; see {run}/indep.log")
         return vals[name.lower()]
 
-    fig = {"corner": lib.corner, "V": V, "cells": {}}
+    fig = {"corner": corner, "section": cond[0], "temp": cond[1], "V": V, "cells": {}}
     for c in sel:
         fig["cells"][c] = {"area": placement_box(areas[c], c), "leak": {}, "out": {},
                            "arcs": {}, "cap": {}}
@@ -315,8 +325,12 @@ def check(lib_path, fig):
         good = abs(got - want) <= tol * max(1.0, abs(want))
         res.append((good, f"{what}: {got:.7g} vs {want:.7g}"))
 
-    if lib.corner != fig["corner"]:
-        res.append((False, f"corner {lib.corner} vs bench {fig['corner']}"))
+    # the corner name is the spec: the figures were measured at it, the labels must say it
+    cond = cn.parse(fig["corner"])
+    if (fig.get("section"), fig.get("temp"), fig.get("V")) != cond:
+        res.append((False, f"figures measured at ({fig.get('section')}, {fig.get('temp')} C, "
+                           f"{fig.get('V')} V), not at the name {fig['corner']}'s {cond}"))
+    res += [(ok, msg) for ok, _, msg in corners.lib_labels(lib.g, fig["corner"])]
     cells = lib.cells()
     for c, F in fig["cells"].items():
         if c not in cells:
@@ -449,11 +463,14 @@ def main(argv):
     mode, lib, figs = argv[0], argv[1], argv[2]
     try:
         if mode in ("measure", "both"):
-            nets, areas, run = {}, {}, None
+            nets, areas, run, corner = {}, {}, None, None
             rest = argv[3:]
             k = 0
             while k < len(rest):
-                if rest[k] == "--area":
+                if rest[k] == "--corner":
+                    corner = rest[k + 1]
+                    k += 2
+                elif rest[k] == "--area":
                     c, f = rest[k + 1].split("=", 1)
                     areas[c] = f
                     k += 2
@@ -464,9 +481,11 @@ def main(argv):
                     c, f = rest[k].split("=", 1)
                     nets[c] = f
                     k += 1
+            if corner is None:
+                raise ValueError("measure needs --corner NAME (the spec of the conditions)")
             for c in nets:
                 areas.setdefault(c, os.path.join(REPO, "build", "gds", f"{c}.gds"))
-            fig = measure(lib, nets, areas, run or os.path.join(REPO, "build", "run", "char",
+            fig = measure(lib, corner, nets, areas, run or os.path.join(REPO, "build", "run", "char",
                                                                 "independent"))
             with open(figs, "w") as f:
                 json.dump(fig, f, indent=1, sort_keys=True)

@@ -66,7 +66,7 @@ def mini_figures(lib):
     for t in ("rise_power", "fall_power"):
         arc[t] = lp.table(ip.one(t))[2][pi][pj]
     a = c.one("pin", "A")
-    return {"corner": "tt_025C_1v80", "V": 1.8, "cells": {
+    return {"corner": "tt_025C_1v80", "section": "tt", "temp": 25, "V": 1.8, "cells": {
         "mini_inv": {"area": 2.3, "leak": {"!A": 0.008, "A": 0.02},
                      "out": {"!A": {"Y": 1.0}, "A": {"Y": 0.0}},
                      "cap": {"A": {"rise": a.num("rise_capacitance"),

@@ -1,5 +1,6 @@
 # Liberty checks (flow/char): tolerance gates, command line, committed vs fresh
-# characterization, an independent bench, damaged copies that must fail, OpenSTA reading.
+# characterization, an independent bench, damaged copies that must fail, OpenSTA reading,
+# corner truth (the corner name is the spec: tests/char/corners.py, wrong_corner.py).
 # Cells come from flow/char/cells.tsv and corners from flow/char/corners.tsv; the extracted
 # netlists come from build/gds/<cell>.gds (make cells).
 set(CHAR_TESTS ${CMAKE_CURRENT_LIST_DIR})
@@ -37,7 +38,8 @@ char_test(char.gates.just_past_fails_just_inside_passes
 
 # command line: bad input stops with one line naming it and touches nothing
 foreach(case nokit nokit_fo4 nokit_independent unknown_corner unknown_cell missing_netlist
-             malformed_sense malformed_columns missing_body_ports fo4_negative_cap)
+             malformed_sense malformed_columns missing_body_ports fo4_negative_cap
+             independent_malformed_corner independent_no_corner corner_truth_malformed_corner)
   char_test(char.cli.${case}
     COMMAND bash ${CHAR_TESTS}/cli.sh ${case} ${UPDUO_ROOT} ${CHAR_RUN}/cli_${case})
 endforeach()
@@ -63,7 +65,7 @@ foreach(corner IN LISTS CHAR_CORNERS)
     FIXTURES_REQUIRED char_fresh_${corner})
 
   char_test(char.independent_bench_agrees.${corner}
-    COMMAND ${UPDUO_PY} independent.py both ${lib} ${figs} ${CHAR_NETS}
+    COMMAND ${UPDUO_PY} independent.py both ${lib} ${figs} --corner ${corner} ${CHAR_NETS}
             --run ${CHAR_RUN}/indep_${corner})
   set_tests_properties(char.independent_bench_agrees.${corner} PROPERTIES
     FIXTURES_SETUP char_indep_${corner} FIXTURES_REQUIRED char_nets)
@@ -78,10 +80,71 @@ foreach(corner IN LISTS CHAR_CORNERS)
       FIXTURES_REQUIRED "char_fresh_${corner};char_indep_${corner}")
   endforeach()
 
+  # corner truth: the name is the spec (scripts/upduo/corner.py); the committed library's
+  # labels agree with it, each label changed alone fails naming it (corner truth and the
+  # independent bench), the same numbers written otherwise pass
+  char_test(char.corner_truth.committed_lib_agrees_with_name.${corner}
+    COMMAND ${UPDUO_PY} corners.py lib ${corner} ${lib})
+  set(truth_run ${CHAR_RUN}/corner_truth_${corner})
+  foreach(kind library_name default_operating_conditions operating_conditions_name
+               operating_conditions_temperature operating_conditions_voltage
+               operating_conditions_process nom_process nom_temperature nom_voltage
+               voltage_map_VPWR nom_temperature_just_past nom_voltage_just_past)
+    char_test(char.corner_truth.right_temperature_wrong_label_${kind}_fails.${corner}
+      COMMAND ${UPDUO_PY} corners.py damaged label_${kind} ${corner} ${lib} ${truth_run} ${figs})
+    set_tests_properties(char.corner_truth.right_temperature_wrong_label_${kind}_fails.${corner}
+      PROPERTIES FIXTURES_REQUIRED char_indep_${corner})
+  endforeach()
+  char_test(char.corner_truth.right_contents_wrong_file_name_fails.${corner}
+    COMMAND ${UPDUO_PY} corners.py damaged lib_file_name ${corner} ${lib} ${truth_run})
+  char_test(char.corner_truth.same_numbers_written_otherwise_pass.${corner}
+    COMMAND ${UPDUO_PY} corners.py damaged inside_numbers_written_otherwise ${corner} ${lib}
+            ${truth_run} ${figs})
+  set_tests_properties(char.corner_truth.same_numbers_written_otherwise_pass.${corner}
+    PROPERTIES FIXTURES_REQUIRED char_indep_${corner})
+  foreach(kind temp_C vdd_V section process name_malformed)
+    char_test(char.corner_truth.corners_row_${kind}_disagrees_with_name_fails.${corner}
+      COMMAND ${UPDUO_PY} corners.py damaged row_${kind} ${corner} ${lib} ${truth_run})
+  endforeach()
+  char_test(char.corner_truth.corners_row_numbers_written_otherwise_pass.${corner}
+    COMMAND ${UPDUO_PY} corners.py damaged inside_row_numbers_written_otherwise ${corner} ${lib}
+            ${truth_run})
+
+  # a library really characterized at the other end of the temperature range (25 <-> 100 C),
+  # labelled with this corner's name: the independent bench (conditions from the name) must
+  # reject it on the figures; the FO4 report likewise
+  char_test(char.fixture.wrong_temperature_${corner}
+    COMMAND ${UPDUO_PY} wrong_corner.py make ${corner} ${CHAR_RUN}/net ${CHAR_RUN}/wrongtemp_${corner})
+  set_tests_properties(char.fixture.wrong_temperature_${corner} PROPERTIES
+    FIXTURES_SETUP char_wrongtemp_${corner} FIXTURES_REQUIRED char_nets)
+  char_test(char.corner_truth.wrong_temperature_right_name_fails.${corner}
+    COMMAND ${UPDUO_PY} wrong_corner.py check ${corner}
+            ${CHAR_RUN}/wrongtemp_${corner}/upduo__${corner}.lib ${figs})
+  set_tests_properties(char.corner_truth.wrong_temperature_right_name_fails.${corner} PROPERTIES
+    FIXTURES_REQUIRED "char_wrongtemp_${corner};char_indep_${corner}")
+  char_test(char.corner_truth.wrong_temperature_labelled_so_fails_on_name.${corner}
+    COMMAND ${UPDUO_PY} wrong_corner.py honest ${corner} ${CHAR_RUN}/net
+            ${UPDUO_ROOT}/views/lef/upduo.lef ${CHAR_RUN}/wrongtemp_${corner})
+  set_tests_properties(char.corner_truth.wrong_temperature_labelled_so_fails_on_name.${corner}
+    PROPERTIES FIXTURES_REQUIRED char_wrongtemp_${corner})
+  char_test(char.corner_truth.fo4_wrong_temperature_right_name_fails.${corner}
+    COMMAND ${UPDUO_PY} fo4_independent.py wrong_temperature ${corner}
+            --run ${CHAR_RUN}/fo4_wrongtemp_${corner})
+  set_tests_properties(char.corner_truth.fo4_wrong_temperature_right_name_fails.${corner}
+    PROPERTIES FIXTURES_REQUIRED char_fo4_report)
+
   char_test(char.sta_reads_and_times_chain.${corner}
     COMMAND ${UPDUO_PY} sta_check.py ${lib} ${UPDUO_ROOT}/tests/cases/char/chain.v chain
             ${CHAR_RUN}/sta_${corner})
 endforeach()
+
+# corner truth without a library: the parser's unit cases, the parser and the label checks on
+# the kit's own Liberty files (nom_process 1.0 at every corner), the committed corners table,
+# and one committed library per corners.tsv row
+char_test(char.corner_truth.parser_cases COMMAND ${UPDUO_PY} corners.py parser)
+char_test(char.corner_truth.kit_liberty_names_agree_with_headers COMMAND ${UPDUO_PY} corners.py kit)
+char_test(char.corner_truth.corners_rows_agree_with_names COMMAND ${UPDUO_PY} corners.py table)
+char_test(char.corner_truth.one_lib_per_corner COMMAND ${UPDUO_PY} corners.py views)
 
 # The FO4 report (make char-report: our cells beside the kit's inv_1, same bench): every figure
 # against an independent bench written from the bench's definition; damaged copies must fail.

@@ -6,6 +6,11 @@ library ("mini__tt_025C_1v80") {
     leakage_power_unit : "1nW";
     capacitive_load_unit (1.0, "pf");
     default_operating_conditions : "tt_025C_1v80";
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8;
+        process : 1.0;
+        temperature : 25.0;
+    }
     nom_process : 1.0;
     nom_temperature : 25.0;
     nom_voltage : 1.8;
@@ -18,6 +23,10 @@ library ("mini__tt_025C_1v80") {
     slew_upper_threshold_pct_fall : 80.0;
     slew_upper_threshold_pct_rise : 80.0;
     slew_derate_from_library : 1.0;
+    voltage_map ("VPWR", 1.8);
+    voltage_map ("VPB", 1.8);
+    voltage_map ("VGND", 0.0);
+    voltage_map ("VNB", 0.0);
     lu_table_template ("del_4x5") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
