@@ -3,8 +3,8 @@
 | file | what |
 |---|---|
 | `cells.tsv` | per-cell description: kind, pins, function (Liberty syntax), arcs with timing_sense, largest load of the grid |
-| `corners.tsv` | corners: model section of `combined/sky130.lib.spice`, temperature, supply |
-| `characterize.py CORNER OUT.lib CELL=NETLIST ...` | one ngspice session (one thread) per corner for all cells; writes the Liberty |
+| `corners.tsv` | corners: model section of `combined/sky130.lib.spice`, temperature, supply (restating the name, see below) |
+| `characterize.py CORNER OUT.lib CELL=NETLIST ...` | one ngspice session (one thread) per corner for all cells; writes the Liberty (`--corners FILE`: another table) |
 | `fo4.py OUT.tsv CELL=NETLIST ...` | FO4 delay and energy per transition, cells side by side, every corner |
 | `charlib.py` | the shared pieces (tables, functions, port binding by name, area, ngspice session) |
 | `char.mk` | `make char` (views/lib/upduo__CORNER.lib), `make char-report` (build/report/fo4.tsv) |
@@ -13,6 +13,29 @@ Nothing is inverter-specific: a cell is a row of `cells.tsv` and an extracted ne
 `.subckt` ports are bound by name (inputs, outputs, VPWR VGND, and VPB VNB for cells with devices).
 `--describe CELL=ROW` characterizes or benches another netlist (a kit reference) with a row's
 function and arcs; `--area CELL=FILE` takes the boundary from a GDS (prBoundary 235/4) or a LEF.
+
+## Corners: the name is the spec
+
+A corner name follows the kit's convention `<section>_<temp>C_<V>v<VV>`: `tt_025C_1v80` is model
+section tt, 25 C, 1.80 V; `ss_n40C_1v60` is ss, -40 C, 1.60 V (the kit's Liberty files:
+`sky130_fd_sc_hd__ss_n40C_1v60.lib`).  Temperatures take three characters (`025`, `100`, `n40`),
+supplies one digit, `v`, two digits; the section is the kit's own label (also `sf`/`fs`, whose
+measured behaviour is reversed from the kit's comments).  `scripts/upduo/corner.py` is the one
+parser (`parse(name)` -> (section, temp_C, vdd_V)); any other spelling is an error naming it.
+`nom_process` and the operating conditions' `process` are 1.0 at every corner, as in every kit
+Liberty file.
+
+Everything else restates the name and is held to it, exactly, as numbers (25 = 25.0), by
+`tests/char/corners.py` (ctest `char.corner_truth.*`): each `corners.tsv` row (section, temp_C,
+vdd_V, process); each `views/lib/upduo__<corner>.lib`: its file name, `library` name,
+`default_operating_conditions`, `operating_conditions` name / temperature / voltage / process,
+`nom_process`, `nom_temperature`, `nom_voltage` and the `voltage_map` of VPWR VPB VGND VNB; one
+library per row.  The independent benches (`tests/char/independent.py --corner NAME`,
+`fo4_independent.py`, corners from the report's row names) simulate at the conditions parsed from
+the name, never at what the file under test says, and the Liberty bench fails a file whose
+labels disagree with the name.  A library characterized at the other end of the temperature
+range and labelled with the right name is rejected on its figures (at tt: delays about 8 %,
+transitions up to 12 %, leakage 40x against the 5 % limit; at ss: delays 7-13 %).
 
 ## Definitions (also in the header of every written Liberty file)
 
@@ -40,4 +63,6 @@ cells is unstable in ngspice).
 
 committed vs fresh (1 % or floors), an independent bench (tests/char/independent.py, its own
 deck and Liberty reader: 5 % or 2 ps; pin capacitance 1 %), 14 kinds of damaged copies that both
-must reject, the gates just past / just inside their limits, OpenSTA timing a chain.
+must reject, the gates just past / just inside their limits, OpenSTA timing a chain; corner
+truth (above): each label changed alone, each corners.tsv column changed alone, libraries and
+FO4 reports characterized at the wrong temperature under a right name.
