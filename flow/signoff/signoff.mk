@@ -40,7 +40,7 @@ $(B)/signoff/%/schematic.spice: $(B)/gds/%.place views/cdl/upduo.cdl $(SO)/place
 	@mkdir -p $(@D)
 	$(PYTHON) $(SO)/place.py spice $< views/cdl/upduo.cdl $@
 
-$(B)/signoff/%/lvs.rpt: $(B)/gds/%.gds $(B)/signoff/%/schematic.spice $(SO)/lvs.sh $(SO)/lvs_check.py $(SO_EXTRACT) \
+$(B)/signoff/%/lvs.rpt: $(B)/gds/%.gds $(B)/signoff/%/schematic.spice $(SO)/lvs.sh $(SO)/lvs_check.py $(SO)/netgen_setup.py $(SO_EXTRACT) \
                         $(SO_KIT)/netgen/$(PDK)_setup.tcl
 	$(SO)/lvs.sh $< $* $(B)/signoff/$*/schematic.spice $@ $(SO_RUN)/$*/lvs || true
 
