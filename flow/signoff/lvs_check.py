@@ -8,13 +8,22 @@ PASS needs all of:
     errors." / "The following cells had property errors" (a subcell in a hierarchical run,
     whose final line still says "Circuits match uniquely."), or a JSON "properties" entry;
   - top-level pins: no "failed pin matching"; netgen's pin table for TOP pairs the same names
-    on both sides, and that name set equals the .subckt TOP ports of each netlist.
+    on both sides, and that name set equals the .subckt TOP ports of each netlist;
+  - our own exact device comparison, independent of netgen's tolerances and of its merging of
+    parallel devices (two parallel 0.3 um devices match one 0.6 um device in netgen): for
+    every subckt both netlists define, counted through its hierarchy (m= counts m devices),
+    the number of devices per model is equal, and the multiset of (model, W, L) is equal, W
+    and L compared as whole nm after reading the SPICE numbers with their suffixes (unit: um,
+    the kit's scale).  The report lists each cell's multiset on both sides ("sizes ...").
 Writes REPORT (short text, last line "result: PASS" or "result: FAIL"); exit 0 only on PASS,
 1 on FAIL or a missing netgen report.
 """
 import json
 import os
+import re
 import sys
+from collections import Counter
+from decimal import Decimal
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from place import spice_lines  # noqa: E402
@@ -35,35 +44,151 @@ def subckt_ports(path, top):
     return None
 
 
-def device_count(path, top):
-    """Devices under .subckt TOP, counting through subckts defined in the file (None: no TOP)."""
-    body, cur = {}, None
-    with open(path) as f:
-        for raw in f:
-            f_ = raw.split()
-            if not f_ or f_[0].startswith("*") or f_[0].startswith("+"):
-                continue
-            key = f_[0].lower()
-            if key == ".subckt":
-                cur = f_[1]
-                body[cur] = []
-            elif key == ".ends":
-                cur = None
-            elif cur is not None and not key.startswith("."):
-                body[cur].append(f_)
+# SPICE scale suffixes (case-insensitive; "meg" before "m"); letters after one are ignored, as
+# SPICE does ("0.6um").
+SUFFIX = {"t": Decimal("1e12"), "g": Decimal("1e9"), "meg": Decimal("1e6"), "k": Decimal("1e3"),
+          "m": Decimal("1e-3"), "u": Decimal("1e-6"), "n": Decimal("1e-9"), "p": Decimal("1e-12"),
+          "f": Decimal("1e-15")}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
 
-    def count(cell, depth=0):
-        if depth > 50:
-            raise ValueError(f"{path}: subckt nesting too deep under {top}")
-        n = 0
-        for f_ in body[cell]:
-            if f_[0][0] in "xX":
-                callee = next((t for t in reversed(f_[1:]) if "=" not in t), None)
-                n += count(callee, depth + 1) if callee in body else 1
+
+def spice_number(tok):
+    """A SPICE number with its scale suffix, exactly (Decimal); ValueError if it is none."""
+    m = NUMBER.match(tok)
+    if not m:
+        raise ValueError(f"'{tok}' is not a number")
+    v = Decimal(m.group(1))
+    return v * SUFFIX[m.group(2).lower()] if m.group(2) else v
+
+
+def size_nm(tok):
+    """W or L in whole nm.  The kit's unit is the micrometre (its models set scale=1u; Magic and
+    the CDL write w=0.6 for 0.6 um), so the number with its suffix applied is in um."""
+    nm = spice_number(tok) * 1000
+    if nm != nm.to_integral_value():
+        raise ValueError(f"{tok} is {nm.normalize():f} nm (bare numbers are um), not a whole number of nm")
+    return int(nm)
+
+
+def read_netlist(path):
+    """{subckt: [element]} of a SPICE file, '+' lines joined; an element is (name, callee or
+    model, {param: value}).  X lines keep their callee (the last token without '='); M lines
+    give their model (6th token); other elements are named by their letter (R, C, D, ...)."""
+    cells, cur = {}, None
+    with open(path) as f:
+        lines = spice_lines(f.read())
+    for line in lines:
+        f_ = line.split()
+        if not f_ or f_[0].startswith("*"):
+            continue
+        key = f_[0].lower()
+        if key == ".subckt" and len(f_) >= 2:
+            cur = f_[1]
+            cells[cur] = []
+        elif key == ".ends":
+            cur = None
+        elif cur is not None and not key.startswith("."):
+            pos = [t for t in f_ if "=" not in t]
+            params = dict(t.lower().split("=", 1) for t in f_ if "=" in t)
+            if key[0] == "x":
+                what = pos[-1]
+            elif key[0] == "m" and len(pos) >= 6:
+                what = pos[5]
             else:
-                n += 1
-        return n
-    return count(top) if top in body else None
+                what = key[0].upper()
+            cells[cur].append((f_[0], what, params))
+    return cells
+
+
+def flat_devices(cells, top, depth=0):
+    """Counter {(model, W nm, L nm): n} of the devices under TOP, through the subckts defined in
+    the same netlist; m= (and mult=) multiply.  A missing W or L is None."""
+    if depth > 50:
+        raise ValueError(f"subckt nesting too deep under {top}")
+    out = Counter()
+    for name, what, params in cells[top]:
+        mult = Decimal(1)
+        for k in ("m", "mult"):
+            if k in params:
+                mult *= spice_number(params[k])
+        if mult != mult.to_integral_value() or mult < 1:
+            raise ValueError(f"{top}: {name}: multiplicity {mult} is not a whole number >= 1")
+        if name[0] in "xX" and what in cells:
+            for key, n in flat_devices(cells, what, depth + 1).items():
+                out[key] += n * int(mult)
+        else:
+            try:
+                w = size_nm(params["w"]) if "w" in params else None
+                l_ = size_nm(params["l"]) if "l" in params else None
+            except ValueError as e:
+                raise ValueError(f"{top}: {name}: {e}") from None
+            out[(what, w, l_)] += int(mult)
+    return out
+
+
+def device_count(path, top):
+    """Devices under .subckt TOP (m= counted), through subckts defined in the file (None: no TOP)."""
+    cells = read_netlist(path)
+    return sum(flat_devices(cells, top).values()) if top in cells else None
+
+
+def fmt_size(key, n=None):
+    model, w, l_ = key
+    text = f"{model} W={'-' if w is None else w} L={'-' if l_ is None else l_}"
+    return text if n is None else f"{text} x{n}"
+
+
+def compare_devices(layout, schematic, top):
+    """Exact per-cell device comparison of the two netlists, for every subckt both define (each
+    counted through its hierarchy).  Returns (report lines, problems)."""
+    lines, problems = [], []
+    try:
+        lc, sc = read_netlist(layout), read_netlist(schematic)
+        common = sorted(set(lc) & set(sc), key=lambda c: (c != top, c))
+        sides = {c: (flat_devices(lc, c), flat_devices(sc, c)) for c in common}
+    except (ValueError, IndexError) as e:
+        return lines, [f"cannot read device sizes: {e}"]
+    lines.append("device sizes (model W L in nm, per cell both netlists define):")
+    for cell in common:
+        dl, ds = sides[cell]
+        if not dl and not ds:
+            continue
+        for side, d in (("layout", dl), ("schematic", ds)):
+            lines.append(f"sizes {cell} {side}: " + (", ".join(fmt_size(k, n) for k, n in sorted(
+                d.items(), key=lambda kn: tuple(str(x) for x in kn[0]))) or "(none)"))
+        ml, ms = Counter(), Counter()
+        for (model, _, _), n in dl.items():
+            ml[model] += n
+        for (model, _, _), n in ds.items():
+            ms[model] += n
+        for model in sorted(set(ml) | set(ms)):
+            if ml[model] != ms[model]:
+                problems.append(f"device count differs in {cell}: {model}: layout {ml[model]}, "
+                                f"schematic {ms[model]}")
+        if dl != ds:
+            problems.append(f"device sizes differ in {cell}: " + "; ".join(size_diffs(dl - ds, ds - dl)))
+    return lines, problems
+
+
+def size_diffs(only_l, only_s):
+    """Name what differs between the unmatched layout and schematic devices, model by model."""
+    out = []
+    for model in sorted({k[0] for k in only_l} | {k[0] for k in only_s}):
+        a = sorted(k for k in only_l.elements() if k[0] == model)
+        b = sorted(k for k in only_s.elements() if k[0] == model)
+        if len(a) == len(b):
+            for (_, wl, ll), (_, ws, ls) in zip(a, b):
+                what = []
+                if wl != ws:
+                    what.append(f"W layout {wl} nm, schematic {ws} nm")
+                if ll != ls:
+                    what.append(f"L layout {ll} nm, schematic {ls} nm")
+                out.append(f"{model} " + " and ".join(what) +
+                           (f" (L {ll} nm)" if ll == ls else f" (W {wl} nm)" if wl == ws else ""))
+        else:
+            out.append(f"{model} layout only [{', '.join(fmt_size(k)[len(model) + 1:] for k in a) or '-'}], "
+                       f"schematic only [{', '.join(fmt_size(k)[len(model) + 1:] for k in b) or '-'}]")
+    return out
 
 
 def text_pin_table(text, top):
@@ -99,7 +224,11 @@ def check(top, layout, schematic, txt, js):
     # A pair without any device (a row of tap cells) is one netgen will not compare ("has no
     # elements ... Not checked").  It passes only when both netlists are confirmed device-free
     # here and the pin checks below hold; anything else needs "Circuits match uniquely.".
-    nl, ns = device_count(layout, top), device_count(schematic, top)
+    try:
+        nl, ns = device_count(layout, top), device_count(schematic, top)
+    except (ValueError, IndexError) as e:
+        nl = ns = None
+        problems.append(f"cannot count devices: {e}")
     lines.append(f"devices under {top}: layout {nl}, schematic {ns}")
     device_free = nl == 0 and ns == 0 and "has no elements" in final and "Not checked" in final
     if device_free:
@@ -154,6 +283,9 @@ def check(top, layout, schematic, txt, js):
             lines.append("top devices schematic: " + " ".join(f"{c}={n}" for c, n in dev[1]))
         if "nets" in e:
             lines.append(f"top nets: layout {e['nets'][0]}, schematic {e['nets'][1]}")
+    dlines, dproblems = compare_devices(layout, schematic, top)
+    lines += dlines
+    problems += dproblems
     for e in data:
         if e.get("properties"):
             problems.append(f"property mismatches in {e.get('name', ['?'])[0]}: {json.dumps(e['properties'])}")
