@@ -8,6 +8,8 @@ Usage: damage.py KIND IN_GDS TOP OUT_GDS [CELL]
   drain     the li1 joining an n-diffusion contact and a p-diffusion contact (an inverter's
             output node) cut across, away from any li1 label (li1.pin shapes cut alike)
   welltie   every licon on an n-tap removed (the n-well is tied to nothing)
+  narrow    one transistor 0.005 um (one grid step) narrower: the diffusion under its gate
+            shrunk along the gate width at the crossed edge farther from the contacts
 Without CELL, TOP is flattened in the copy first; with CELL, the damage goes into that cell's own
 definition and the hierarchy stays (Magic's R+C extraction crashes on a flattened row whose body
 pins the taps tie to the rails).  Shapes are found from the layers (tech/<kit>.rules), never
@@ -191,12 +193,61 @@ class Damage:
             raise LookupError("no licon on an n-tap")
         return f"licon1: removed all {gone} n-tap contacts"
 
+    # -- e: one transistor one grid step narrower ---------------------------------------------
+    def narrow(self, step=0.005):
+        """The diffusion of one gate (the lowest, then leftmost) shrunk by one grid step along the
+        gate width: the whole edge the poly crosses when the diffusion carries that gate only,
+        else a strip under that gate alone.  Of the two crossed edges, the one farther from the
+        diffusion's contacts is moved."""
+        diff, poly, nwell = self.region("diff"), self.region("poly"), self.region("nwell")
+        licons = db.Region(self.top.shapes(self.idx("licon1")))
+        d = self.um(step)
+        for P in sorted(diff.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+            bb = P.bbox()
+            gates = sorted((g.bbox() for g in (db.Region(P) & poly).each()), key=lambda b: (b.left, b.bottom))
+            cons = licons.inside(db.Region(P))
+            for g in gates:
+                if g.bottom == bb.bottom and g.top == bb.top:          # width along y
+                    width = g.height()
+                    span = (bb.left, bb.right) if len(gates) == 1 else (g.left, g.right)
+                    room_top = bb.top - max((c.bbox().top for c in cons.each()), default=bb.bottom)
+                    room_bot = min((c.bbox().bottom for c in cons.each()), default=bb.top) - bb.bottom
+                    side, room = ("top", room_top) if room_top >= room_bot else ("bottom", room_bot)
+                    strip = db.Box(span[0], bb.top - d, span[1], bb.top) if side == "top" else \
+                        db.Box(span[0], bb.bottom, span[1], bb.bottom + d)
+                elif g.left == bb.left and g.right == bb.right:        # width along x
+                    width = g.width()
+                    span = (bb.bottom, bb.top) if len(gates) == 1 else (g.bottom, g.top)
+                    room_r = bb.right - max((c.bbox().right for c in cons.each()), default=bb.left)
+                    room_l = min((c.bbox().left for c in cons.each()), default=bb.right) - bb.left
+                    side, room = ("right", room_r) if room_r >= room_l else ("left", room_l)
+                    strip = db.Box(bb.right - d, span[0], bb.right, span[1]) if side == "right" else \
+                        db.Box(bb.left, span[0], bb.left + d, span[1])
+                else:
+                    continue
+                shapes = self.top.shapes(self.idx("diff"))
+                kept = db.Region(shapes) - db.Region(strip)
+                shapes.clear()
+                shapes.insert(kept)
+                after = [h for h in (self.region("diff") & poly).each() if h.bbox().overlaps(g)]
+                got = [h.bbox().height() if g.bottom == bb.bottom and g.top == bb.top else h.bbox().width()
+                       for h in after]
+                if got != [width - d]:
+                    raise LookupError(f"narrowing the gate at {g} left widths {got}, not {width - d}")
+                kind = "p" if not (db.Region(g) & nwell).is_empty() else "n"
+                return (f"diff: the {kind}-diffusion gate at ({g.center().x * self.dbu:.3f}, "
+                        f"{g.center().y * self.dbu:.3f}) narrowed from {width * self.dbu:.3f} to "
+                        f"{(width - d) * self.dbu:.3f} um ({side} edge moved by {step} um over "
+                        f"{(span[1] - span[0]) * self.dbu:.3f} um; contacts {room * self.dbu:.3f} um "
+                        f"from it before)")
+        raise LookupError("no diffusion fully crossed by a gate poly")
+
     def write(self, out):
         os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
         self.ly.write(out)
 
 
-KINDS = ("spacing", "spacing_at_rule", "contact", "drain", "welltie")
+KINDS = ("spacing", "spacing_at_rule", "contact", "drain", "welltie", "narrow")
 
 
 def main(argv):

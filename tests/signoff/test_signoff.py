@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+from decimal import Decimal
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, "..", ".."))
@@ -100,7 +101,7 @@ def damaged(kind, top, run):
     """Build the damaged copy of TOP in RUN; return its path (place file is the original)."""
     out = os.path.join(run, f"{top}_{kind}.gds")
     # device-level damage goes into the logic cell itself (hierarchy kept); see damage.py
-    cell = [top[len("row_"):]] if kind in ("contact", "drain") and top.startswith("row_") else []
+    cell = [top[len("row_"):]] if kind in ("contact", "drain", "narrow") and top.startswith("row_") else []
     rc, o = sh([PY, os.path.join(HERE, "damage.py"), kind, top_gds(top), top, out] + cell)
     need(rc == 0, f"damage.py {kind}: {o}")
     print(o.strip())
@@ -192,21 +193,77 @@ def ntap_contacts_removed_fail_function_tt(top, run):
     print(text)
 
 
-def wrong_width_in_schematic_fails_lvs(top, run):
-    """A subcell device 0.05 um wider in the schematic: netgen (hierarchical) still prints
-    'Circuits match uniquely.' and only flags the property error in the subcell."""
+def schematic_edited(top, run, tag, edit):
+    """The LVS schematic of TOP with its first device line (an X line with w=) changed by
+    edit(line) -> new text; written to RUN/schematic_<tag>.spice.  Returns (path, old, new)."""
     src = schematic(top, run)
     with open(src) as f:
         text = f.read()
-    m = re.search(r"^(X\S+ .*\bw=)([0-9.]+)", text, re.M | re.I)
+    m = re.search(r"^X\S+ .*\bw=[0-9.]+.*$", text, re.M | re.I)
     need(m, f"no device with w= in {src}")
-    bad = text[:m.start(2)] + f"{float(m.group(2)) + 0.05:.2f}" + text[m.end(2):]
-    sch = os.path.join(run, "schematic_wrong_w.spice")
+    new = edit(m.group(0))
+    sch = os.path.join(run, f"schematic_{tag}.spice")
     with open(sch, "w") as f:
-        f.write(bad)
-    print(f"schematic: {m.group(0)} -> w={float(m.group(2)) + 0.05:.2f}")
+        f.write(text[:m.start()] + new + text[m.end():])
+    print(f"schematic: {m.group(0)} -> {new}")
+    return sch, m.group(0), new
+
+
+def grow(param, step):
+    """edit(): PARAM= of the line made STEP um larger, written exactly (Decimal)."""
+    def edit(line):
+        m = re.search(rf"\b{param}=([0-9.]+)", line, re.I)
+        need(m, f"no {param}= in '{line}'")
+        return line[:m.start(1)] + str(Decimal(m.group(1)) + Decimal(step)) + line[m.end(1):]
+    return edit
+
+
+def expect_size_named(text, dim, layout_nm_delta):
+    """The report names a DIM (W or L) difference of one grid step, by netgen (property error
+    under the tight setup) and by lvs_check's own exact comparison."""
+    need(re.search(r"^property errors: [1-9]", text, re.M), f"netgen flagged no property error:\n{text}")
+    m = re.search(rf"^problem: device sizes differ in \S+: \S+ {dim} layout (\d+) nm, schematic (\d+) nm", text, re.M)
+    need(m and int(m.group(1)) - int(m.group(2)) == layout_nm_delta,
+         f"the report does not name a {dim} difference of {layout_nm_delta} nm:\n{text}")
+
+
+def wrong_width_in_schematic_fails_lvs(top, run):
+    """A subcell device one grid step (0.005 um) wider in the schematic: the kit's netgen setup
+    (1 % tolerance) passes it; the tight run-time setup flags it as a property error (in a
+    hierarchical run netgen still prints 'Circuits match uniquely.') and lvs_check's exact
+    comparison names the W."""
+    sch, _, _ = schematic_edited(top, run, "wrong_w", grow("w", "0.005"))
+    expect_size_named(expect_lvs_mismatch(top_gds(top), top, run, sch), "W", -5)
+
+
+def length_one_grid_step_longer_in_schematic_fails_lvs(top, run):
+    sch, _, _ = schematic_edited(top, run, "long_l", grow("l", "0.005"))
+    expect_size_named(expect_lvs_mismatch(top_gds(top), top, run, sch), "L", -5)
+
+
+def width_one_grid_step_narrower_in_layout_fails_lvs(top, run):
+    text = expect_lvs_mismatch(damaged("narrow", top, run), top, run)
+    expect_size_named(text, "W", -5)
+
+
+def parallel_split_in_schematic_fails_lvs(top, run):
+    """One device replaced by two in parallel of half its width (same nets): netgen merges them
+    and matches; the exact device count must fail, naming the cell and the model."""
+    def split(line):
+        m = re.search(r"\bw=([0-9.]+)", line, re.I)
+        half = str(Decimal(m.group(1)) / 2)
+        one = line[:m.start(1)] + half + line[m.end(1):]
+        name = one.split()[0]
+        return f"{name}a {one[len(name):].lstrip()}\n{name}b {one[len(name):].lstrip()}"
+    sch, old, _ = schematic_edited(top, run, "split", split)
     text = expect_lvs_mismatch(top_gds(top), top, run, sch)
-    need(re.search(r"^property errors: [1-9]", text, re.M), text)
+    need(re.search(r"^final: Circuits match uniquely\.$", text, re.M) and
+         re.search(r"^property errors: none$", text, re.M),
+         f"netgen itself did not match the split device, so this case proves nothing:\n{text}")
+    cell = top[len("row_"):] if top.startswith("row_") else top
+    model = [t for t in old.split() if "=" not in t][-1]
+    want = f"problem: device count differs in {cell}: {model}: layout 1, schematic 2"
+    need(want in text, f"the report does not say '{want}':\n{text}")
 
 
 def swapped_pin_labels_fail_lvs(top, run):
@@ -314,11 +371,74 @@ def lyrdb_items_are_counted(_top, run):
     print("items counted; empty passes; wrong top and missing database fail")
 
 
+def netgen_setup_copy_changes_only_mosfet_tolerances(_top, run):
+    """netgen_setup.py on the kit's file: exactly the MOSFET tolerance lines change.  On run-time
+    copies of the kit's file that it must refuse (exit 2, nothing written): a MOSFET tolerance
+    line of another form, and a file whose nfet_01v8 is listed nowhere; lvs.sh refuses a kit
+    holding such a file before extracting."""
+    kit_setup = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "netgen", "sky130A_setup.tcl")
+    need(os.path.isfile(kit_setup), f"no kit netgen setup {kit_setup}")
+    ns = os.path.join(SO, "netgen_setup.py")
+    out = os.path.join(run, "setup.tcl")
+    rc, o = sh([PY, ns, kit_setup, out])
+    need(rc == 0, o)
+    with open(kit_setup) as f:
+        a = f.read().splitlines()
+    with open(out) as f:
+        b = f.read().splitlines()
+    changed = [(x, y) for x, y in zip(a, b) if x != y]
+    need(len(a) == len(b) and len(changed) == 6, f"{len(changed)} lines changed, want the 6 MOSFET tolerance lines")
+    for x, y in changed:
+        need(re.fullmatch(r'\s*property "-circuit[12] \$dev" tolerance \{w 0\.0[17]\} \{l 0\.01\}', x) and
+             y == re.sub(r"\{w .*", "{w 1e-6} {l 1e-6}", x), f"unexpected change '{x}' -> '{y}'")
+    text = "\n".join(a) + "\n"
+    bad = {"odd_form": (text.replace('"-circuit2 $dev" tolerance {w 0.01} {l 0.01}',
+                                     '"-circuit2 $dev" tolerance {l 0.01} {w 0.01}', 1), "unknown form"),
+           "no_nfet": (re.sub(r"(?m)^lappend devices sky130_fd_pr__nfet_01v8$\n", "", text),
+                       "no device block lists sky130_fd_pr__nfet_01v8")}
+    for name, (body, msg) in bad.items():
+        need(body != text, f"{name}: the kit file changed, the case edit no longer applies")
+        fake = os.path.join(run, f"pdk_{name}", "sky130A", "libs.tech", "netgen")
+        os.makedirs(fake)
+        with open(os.path.join(fake, "sky130A_setup.tcl"), "w") as f:
+            f.write(body)
+        got = os.path.join(run, f"{name}.tcl")
+        rc, o = sh([PY, ns, os.path.join(fake, "sky130A_setup.tcl"), got])
+        need(rc == 2 and msg in o and not os.path.exists(got), f"{name}: rc {rc}: {o}")
+        rpt = os.path.join(run, name, "lvs.rpt")
+        rc, o = sh([os.path.join(SO, "lvs.sh"), top_gds("row_upd_inv_1"), "upd_inv_1", CDL, rpt,
+                    os.path.join(run, name, "lvs")], env={"PDK_ROOT": os.path.join(run, f"pdk_{name}")})
+        need(rc == 2 and msg in o and "refusing" in o and not os.path.exists(rpt) and
+             not os.path.exists(os.path.join(run, name, "lvs", "layout.spice")), f"lvs.sh with {name}: rc {rc}: {o}")
+    print("6 MOSFET tolerance lines changed; a changed kit file is refused")
+
+
+def device_sizes_are_read_exactly(_top, run):
+    """lvs_check's own device comparison on hand-written netlists: SPICE suffixes, '+' lines
+    and m= (tests/cases/signoff/sizes_*.spice)."""
+    sys.path.insert(0, SO)
+    import lvs_check
+    lay = os.path.join(CASES_DIR, "sizes_layout.spice")
+    for name, want in (("sizes_same.spice", []),
+                       ("sizes_m2.spice", ["device count differs in c: sky130_fd_pr__nfet_01v8: layout 1, schematic 2",
+                                           "device sizes differ in c: sky130_fd_pr__nfet_01v8 layout only [W=1200 L=150], "
+                                           "schematic only [W=600 L=150, W=600 L=150]"]),
+                       ("sizes_l_off.spice", ["device sizes differ in c: sky130_fd_pr__pfet_01v8 L layout 150 nm, "
+                                              "schematic 155 nm (W 900 nm)"]),
+                       ("sizes_units.spice", ["cannot read device sizes: c: XP0: 0.9u is 0.0009 nm (bare numbers are um), not a whole number of nm"])):
+        lines, problems = lvs_check.compare_devices(lay, os.path.join(CASES_DIR, name), "c")
+        need(problems == want, f"{name}: problems {problems}, want {want}\n" + "\n".join(lines))
+        print(f"{name}: {problems or 'same devices'}")
+
+
 CASES = {f.__name__: f for f in (
     li_spacing_caught_by_magic, li_spacing_caught_by_klayout_mr, li_spacing_caught_by_klayout_lydrc,
     li_spacing_at_rule_passes_magic, li_spacing_at_rule_passes_klayout_mr,
     li_spacing_at_rule_passes_klayout_lydrc, gate_contact_removed_fails_lvs, drain_cut_fails_lvs, drain_cut_fails_function_tt,
     ntap_contacts_removed_fail_function_tt, wrong_width_in_schematic_fails_lvs,
+    length_one_grid_step_longer_in_schematic_fails_lvs, width_one_grid_step_narrower_in_layout_fails_lvs,
+    parallel_split_in_schematic_fails_lvs, netgen_setup_copy_changes_only_mosfet_tolerances,
+    device_sizes_are_read_exactly,
     swapped_pin_labels_fail_lvs, nokit_stops_every_signoff_script, unknown_top_is_named,
     bad_placement_is_named, wrappers_match_golden, lyrdb_items_are_counted)}
 

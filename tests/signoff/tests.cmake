@@ -40,7 +40,9 @@ foreach(_row ${_rows})
     set(_cases li_spacing_caught_by_magic li_spacing_caught_by_klayout_mr li_spacing_caught_by_klayout_lydrc
                li_spacing_at_rule_passes_magic li_spacing_at_rule_passes_klayout_mr li_spacing_at_rule_passes_klayout_lydrc
                gate_contact_removed_fails_lvs drain_cut_fails_lvs drain_cut_fails_function_tt
-               wrong_width_in_schematic_fails_lvs swapped_pin_labels_fail_lvs)
+               wrong_width_in_schematic_fails_lvs length_one_grid_step_longer_in_schematic_fails_lvs
+               width_one_grid_step_narrower_in_layout_fails_lvs parallel_split_in_schematic_fails_lvs
+               swapped_pin_labels_fail_lvs)
   endif()
   foreach(_case ${_cases})
     signoff_test(${_top}.damaged.${_case} ${_stage} ${SIGNOFF_PY} ${_case} ${_top} ${SIGNOFF_RUN}/${_top}.${_case})
@@ -50,9 +52,11 @@ endforeach()
 # the abutment array (two or more rows, the second flipped sharing a rail)
 signoff_checks(array 1)
 
-# no generated top needed (unknown_top_is_named reads row_upd_inv_1 only as a valid GDS)
+# no generated top needed (unknown_top_is_named and netgen_setup_copy_changes_only_mosfet_tolerances
+# read row_upd_inv_1 only as a valid GDS)
 foreach(_case nokit_stops_every_signoff_script unknown_top_is_named bad_placement_is_named
-        wrappers_match_golden lyrdb_items_are_counted)
+        wrappers_match_golden lyrdb_items_are_counted netgen_setup_copy_changes_only_mosfet_tolerances
+        device_sizes_are_read_exactly)
   signoff_test(${_case} 1 ${SIGNOFF_PY} ${_case} - ${SIGNOFF_RUN}/${_case})
 endforeach()
 

@@ -10,7 +10,8 @@ missing report is a failure). Reports: DRC ends `total: N`; LVS and function end
 |---|---|---|
 | `drc_magic.sh` | `GDS TOP REPORT RUN_DIR` | Magic `drc(full)`: `select top cell`, `drc catchup`, `drc listall why`; report lists `<count> <rule message> first at (...)`, then `total: 0` |
 | `drc_klayout.sh` | `GDS TOP mr\|lydrc REPORT RUN_DIR` | `mr`: sky130A_mr.drc with `feol=1 beol=1 offgrid=1 thr=1`; `lydrc`: run-time copy of sky130A.lydrc in RUN_DIR with only the `FEOL` line set true (checked: exactly one line differs; the deck runs threads(4)). The .lyrdb is summarised by `lyrdb_summary.py` (`<category>: <count>`, `categories: N`, `total: 0`; klayout.rdb count must equal the raw `<item>` count; database top cell must be TOP) |
-| `lvs.sh` | `GDS TOP SCHEMATIC REPORT RUN_DIR` | `extract.sh ... lvs`, schematic copied to `schematic.spice`, `netgen -batch lvs ... sky130A_setup.tcl netgen.txt -json`; `lvs_check.py`: final `Circuits match uniquely.`, no property error of any form, top pins paired by name on both sides and equal to both netlists' `.subckt TOP` ports |
+| `lvs.sh` | `GDS TOP SCHEMATIC REPORT RUN_DIR` | `extract.sh ... lvs`, schematic copied to `schematic.spice`, `netgen -batch lvs ... setup.tcl netgen.txt -json` where `setup.tcl` is a run-time copy of the kit's `sky130A_setup.tcl` written by `netgen_setup.py`: only the MOSFET classes' `tolerance` lines differ, `{w 1e-6} {l 1e-6}` (relative) instead of `{w 0.01} {l 0.01}` (ESD: `{w 0.07}`), so W or L one grid step off is a property error (checked: the copy differs from the kit's file in exactly those lines, else exit 2 before extraction); `lvs_check.py`: final `Circuits match uniquely.`, no property error of any form, top pins paired by name on both sides and equal to both netlists' `.subckt TOP` ports, and its own exact device comparison (below) |
+| `netgen_setup.py` | `KIT_SETUP OUT` | writes the tightened run-time setup (run by lvs.sh); exit 2 unless the MOSFET blocks holding nfet_01v8 and pfet_01v8 each had both circuits' tolerance lines changed and nothing else differs |
 | `function.py` | `NAME CORNER [--gds --place --cdl --verilog --report --run]` | see below |
 | `extract.sh` | `GDS TOP lvs\|rc\|dc OUT RUN_DIR` | Magic extraction; `dc` keeps touching ports apart with 0-ohm resistors (`ext2spice short resistor`) for the tap DC test |
 | `place.py` | `spice PLACE CDL OUT` / `verilog PLACE CDL OUT` | arrangement wrappers (below) |
@@ -43,9 +44,34 @@ instance in the cell's schematic port order (LVS schematic). `place.py verilog` 
 logic cell by pin name (the function test's Verilog side). Golden texts:
 `tests/cases/signoff/two_rows.*.golden`.
 
+## Exact device sizes and counts
+
+The kit's netgen setup accepts a 1 % difference in MOSFET W and L, so a layout transistor one
+grid step (0.005 um) narrower than the schematic would pass. `netgen_setup.py` tightens every
+MOSFET class (nfet/pfet variants, SONOS, extended-drain, ESD, and the MOS varactors listed with
+them) to 1e-6 relative: not 0, because a layout whose finger widths netgen sums to the
+schematic's W differs from it by float rounding (about 1e-14), which an exact comparison fails;
+one grid step is at least 5e-5 relative for any W below 100 um. Resistors, capacitors and
+diodes keep the kit's tolerances (the library has none; the check below covers them anyway).
+The ESD classes' 7 % (the kit: Magic reads a flanged gate's width differently) is tightened too:
+the library has no ESD device, and the exact check below would fail such a difference anyway.
+
+netgen also merges parallel devices (two parallel 0.3 um devices match one 0.6 um device) and
+compares the merged W. `lvs_check.py` therefore compares the netlists itself, independent of
+netgen: for every subckt both define (counted through its hierarchy; `m=N` counts N devices),
+the number of devices per model must be equal, and the multiset of (model, W, L) must be equal,
+W and L read with their SPICE suffixes in the kit's unit (um: its models set scale=1u) and
+compared as whole nm. The report lists each cell's multiset on both sides
+(`sizes <cell> layout|schematic: <model> W=<nm> L=<nm> x<n>, ...`); a difference fails naming
+the cell, the model and W or L (`device count differs in ...`, `device sizes differ in ...`).
+Cases: `wrong_width_in_schematic_fails_lvs` (+0.005 um W), `length_one_grid_step_longer_in_schematic_fails_lvs`,
+`width_one_grid_step_narrower_in_layout_fails_lvs` (damage.py `narrow`, DRC-clean),
+`parallel_split_in_schematic_fails_lvs` (netgen alone matches it), `device_sizes_are_read_exactly`,
+`netgen_setup_copy_changes_only_mosfet_tolerances`.
+
 ## LVS of rows and arrays
 
-Nothing in the netgen setup is changed. Magic drops device-free cells (the taps) from the layout
+Apart from the MOSFET tolerances above, nothing in the netgen setup is changed. Magic drops device-free cells (the taps) from the layout
 netlist; netgen flattens the unmatched empty `upd_tap_1` of the schematic ("Flattening unmatched
 subcell"), which removes nothing to compare. The taps' work is still checked: the inverter's
 VPB/VNB ports reach VPWR/VGND only through the tap's n-well and substrate ties, and the wrapper
@@ -107,3 +133,6 @@ for `row_<cell>` of every cell in spec/cells.tsv and for `array`; each report de
 9. A flattened row of a cell with VPB/VNB pins hits trap 3 (the taps tie the body pins to the
    rails inside the flat cell): damaged copies of a cell are made inside the cell's own
    definition, hierarchy kept (damage.py CELL argument).
+10. The kit's netgen setup passes W or L within 1 % (a transistor one grid step narrower matches),
+    and netgen merges parallel devices before comparing (a device split into two of half the width
+    matches). Both were silent; see "Exact device sizes and counts".
