@@ -15,9 +15,9 @@ Usage: damage.py KIND IN_GDS TOP OUT_GDS [CELL]
             from the VGND edge up to implant_y - tap_implant_gap, nsdm from implant_y +
             tap_implant_gap up to the VPWR edge; across a shared rail under the mirrored pair
             they meet another cell's implant of the same type corner to corner
-npc_edge* and tap_implants_reach_rails need CELL (the cell whose definition changes).
   narrow    one transistor 0.005 um (one grid step) narrower: the diffusion under its gate
             shrunk along the gate width at the crossed edge farther from the contacts
+npc_edge* and tap_implants_reach_rails need CELL (the cell whose definition changes).
 Without CELL, TOP is flattened in the copy first; with CELL, the damage goes into that cell's own
 definition and the hierarchy stays (Magic's R+C extraction crashes on a flattened row whose body
 pins the taps tie to the rails).  Shapes are found from the layers (tech/<kit>.rules), never
