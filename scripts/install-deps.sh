@@ -21,5 +21,5 @@ done
 [ -n "${FLOW_HOME:-}" ] && [ -f "${FLOW_HOME}/Makefile" ] || { echo "install-deps: FLOW_HOME (OpenROAD-flow-scripts) is not set" >&2; fail=1; }
 pdk=${PDK:-sky130A}
 [ "$pdk" = sky130A ] || { echo "install-deps: unknown kit '$pdk': Upduo supports sky130A" >&2; exit 2; }
-[ -n "${PDK_ROOT:-}" ] && [ -d "${PDK_ROOT}/$pdk/libs.tech" ] || { echo "install-deps: kit '$pdk' not found (PDK_ROOT='${PDK_ROOT:-}')" >&2; fail=1; }
+[ -n "${PDK_ROOT:-}" ] && [ -d "${PDK_ROOT}/$pdk/libs.tech" ] || { echo "install-deps: kit '$pdk' not found under PDK_ROOT='${PDK_ROOT:-}'" >&2; exit 2; }
 exit $fail

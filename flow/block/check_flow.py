@@ -109,4 +109,5 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.guard("check_flow.py")
     sys.exit(main())

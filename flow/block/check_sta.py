@@ -96,4 +96,5 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.guard("check_sta.py")
     sys.exit(main())

@@ -56,4 +56,5 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.guard("signoff_gds.py")
     sys.exit(main())

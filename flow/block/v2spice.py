@@ -155,4 +155,5 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.guard("v2spice.py")
     sys.exit(main())

@@ -8,10 +8,10 @@
 # Writes RUN_DIR/<deck>.lyrdb and REPORT ("<category>: <count>" lines, then "total: N").
 # Exit 0 only when REPORT exists and its total is 0; 1 on violations or a failed run.
 set -euo pipefail
-[ $# -eq 5 ] || { echo "usage: drc_klayout.sh GDS TOP mr|lydrc REPORT RUN_DIR" >&2; exit 2; }
 here=$(cd "$(dirname "$0")" && pwd)
 source "$here/common.sh"
 require_kit drc_klayout.sh
+[ $# -eq 5 ] || { echo "usage: drc_klayout.sh GDS TOP mr|lydrc REPORT RUN_DIR" >&2; exit 2; }
 gds=$(need_file drc_klayout.sh "$1" GDS); top=$2; deck=$3; report=$(realpath -m "$4"); run=$5
 py=${PYTHON_EXE:-python3}
 decks="$PDK_ROOT/sky130A/libs.tech/klayout/drc"

@@ -4,10 +4,10 @@
 # per rule message with its error count, then "total: N".  Exit 0 only when REPORT exists and
 # its total is 0; 1 on violations or a failed run (Magic's own exit code is not trusted).
 set -euo pipefail
-[ $# -eq 4 ] || { echo "usage: drc_magic.sh GDS TOP REPORT RUN_DIR" >&2; exit 2; }
 here=$(cd "$(dirname "$0")" && pwd)
 source "$here/common.sh"
 require_kit drc_magic.sh
+[ $# -eq 4 ] || { echo "usage: drc_magic.sh GDS TOP REPORT RUN_DIR" >&2; exit 2; }
 gds=$(need_file drc_magic.sh "$1" GDS); top=$2; report=$(realpath -m "$3"); run=$4
 rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 mkdir -p "$run" "$(dirname "$report")"

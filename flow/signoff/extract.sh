@@ -5,11 +5,11 @@
 #   (for DC continuity checks of probe labels; see extract.tcl).
 # Runs Magic in RUN_DIR (created, must be the caller's own); fails if Magic fails or writes nothing.
 set -euo pipefail
-[ $# -eq 5 ] || { echo "usage: extract.sh GDS TOP lvs|rc|dc OUT_SPICE RUN_DIR" >&2; exit 2; }
 here=$(cd "$(dirname "$0")" && pwd)
 source "$here/common.sh"
 case "$3" in lvs|rc|dc) ;; *) echo "extract.sh: unknown mode '$3' (lvs, rc or dc)" >&2; exit 2;; esac
 require_kit extract.sh
+[ $# -eq 5 ] || { echo "usage: extract.sh GDS TOP lvs|rc|dc OUT_SPICE RUN_DIR" >&2; exit 2; }
 gds=$(need_file extract.sh "$1" GDS); top=$2; mode=$3; out=$(realpath -m "$4"); run=$5
 rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 mkdir -p "$run" "$(dirname "$out")"

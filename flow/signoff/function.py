@@ -523,6 +523,7 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.guard("function.py")
     try:
         sys.exit(main())
     except (kit.KitError, ValueError, FileNotFoundError) as e:

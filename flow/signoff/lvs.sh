@@ -12,10 +12,10 @@
 # differs from the kit's file in exactly those lines and refuses (exit 2) otherwise.
 # Exit 0 only when REPORT exists and says PASS (netgen's exit code is not trusted).
 set -euo pipefail
-[ $# -eq 5 ] || { echo "usage: lvs.sh LAYOUT_GDS TOP SCHEMATIC REPORT RUN_DIR" >&2; exit 2; }
 here=$(cd "$(dirname "$0")" && pwd)
 source "$here/common.sh"
 require_kit lvs.sh
+[ $# -eq 5 ] || { echo "usage: lvs.sh LAYOUT_GDS TOP SCHEMATIC REPORT RUN_DIR" >&2; exit 2; }
 gds=$(need_file lvs.sh "$1" GDS); top=$2; sch=$(need_file lvs.sh "$3" schematic)
 report=$(realpath -m "$4"); run=$5
 py=${PYTHON_EXE:-python3}

@@ -28,6 +28,9 @@ from decimal import Decimal
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from place import spice_lines  # noqa: E402
 
+sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
+from scripts.upduo import kit  # noqa: E402
+
 
 PROPERTY_MARKS = ("Property errors were found.", "with property errors",
                   "The following cells had property errors")
@@ -316,4 +319,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    kit.guard("lvs_check.py")
     sys.exit(main(sys.argv))

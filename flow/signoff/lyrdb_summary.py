@@ -11,6 +11,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
+from scripts.upduo import kit  # noqa: E402
+
 
 def summarise(lyrdb, top, deck):
     import klayout.rdb as rdb
@@ -66,4 +69,5 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.guard("lyrdb_summary.py")
     sys.exit(main())

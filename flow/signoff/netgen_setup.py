@@ -22,6 +22,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
+from scripts.upduo import kit  # noqa: E402
+
 TOL = "1e-6"
 MOS = re.compile(r"[np]fet")
 TOL_LINE = re.compile(r'^(\s*property "-circuit([12]) \$dev" tolerance )\{w [0-9.eE+-]+\} \{l [0-9.eE+-]+\}(\s*)$')
@@ -97,4 +100,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    kit.guard("netgen_setup.py")
     sys.exit(main(sys.argv))

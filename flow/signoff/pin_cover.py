@@ -57,4 +57,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    kit.guard("pin_cover.py")
     sys.exit(main(sys.argv))

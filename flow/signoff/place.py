@@ -19,6 +19,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
+from scripts.upduo import kit  # noqa: E402
+
 ORIENTS = ("N", "S", "FN", "FS", "E", "W", "FE", "FW")
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 _INT = re.compile(r"^-?\d+$")
@@ -209,4 +212,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    kit.guard("place.py")
     sys.exit(main(sys.argv))

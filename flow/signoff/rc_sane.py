@@ -8,6 +8,10 @@ may be negative.  Exit 0 when sane, 1 naming up to three negative capacitors, 2 
 """
 import re
 import sys
+import os
+
+sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
+from scripts.upduo import kit  # noqa: E402
 
 VALUE = re.compile(r"^(-?[0-9.]+(?:e-?[0-9]+)?)([a-zA-Z]*)$")
 
@@ -40,4 +44,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    kit.guard("rc_sane.py")
     sys.exit(main(sys.argv))

@@ -6,6 +6,9 @@ when every report exists and ends with "total: 0" (DRC) or "result: PASS" (LVS, 
 import os
 import sys
 
+sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
+from scripts.upduo import kit  # noqa: E402
+
 
 def verdict(path):
     if not os.path.isfile(path) or os.path.getsize(path) == 0:
@@ -29,4 +32,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    kit.guard("verdict.py")
     sys.exit(main(sys.argv))

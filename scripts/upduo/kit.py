@@ -32,6 +32,17 @@ def require():
     return pdk, path
 
 
+def guard(prog):
+    """The first call of every entry point: return (pdk_name, pdk_dir), or stop with exit 2 and
+    one line naming the kit (and PDK_ROOT when the kit is missing there) before anything is read
+    or written."""
+    try:
+        return require()
+    except KitError as e:
+        sys.stderr.write(f"{prog}: error: {e}\n")
+        sys.exit(2)
+
+
 def main_guard(fn):
     """Run fn() with kit and input errors turned into one clear line and exit code 2."""
     try:

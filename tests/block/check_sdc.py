@@ -434,4 +434,5 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.guard("check_sdc.py")
     sys.exit(main())

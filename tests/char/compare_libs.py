@@ -9,6 +9,10 @@ import sys
 
 import libparse as lp
 import limits
+import os
+
+sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
+from scripts.upduo import kit  # noqa: E402
 
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -111,4 +115,5 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.guard("compare_libs.py")
     sys.exit(main())

@@ -445,6 +445,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    kit.guard("corners.py")
     try:
         sys.exit(main(sys.argv[1:]))
     except (kit.KitError, ValueError, OSError) as e:

@@ -23,6 +23,10 @@ import re
 import sys
 
 from independent import POINT
+import os
+
+sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
+from scripts.upduo import kit  # noqa: E402
 
 KINDS = ("halve_delay", "swap_rise_fall", "swap_sense", "leak_min", "swap_transitions",
          "swap_power", "halve_power", "swap_pin_caps", "cap_min", "double_cap",
@@ -180,4 +184,5 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.guard("damage.py")
     sys.exit(main())

@@ -39,6 +39,9 @@ import corners
 import libparse as lp
 import limits
 
+sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
+from scripts.upduo import kit  # noqa: E402
+
 POINT = (2, 4)        # (index_1, index_2) position checked; asymmetric so a transposed table fails
 CAP_POINT = (3, 3)    # where the library states its pin capacitance is measured
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -500,4 +503,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    kit.guard("independent.py")
     sys.exit(main(sys.argv[1:]))

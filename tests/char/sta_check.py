@@ -14,6 +14,9 @@ import sys
 import libparse as lp
 import limits
 
+sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
+from scripts.upduo import kit  # noqa: E402
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 TCL = os.path.join(HERE, "..", "cases", "char", "sta.tcl")
 
@@ -122,4 +125,5 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.guard("sta_check.py")
     sys.exit(main())

@@ -29,6 +29,9 @@ import sys
 import corners
 import independent
 
+sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
+from scripts.upduo import kit  # noqa: E402
+
 cn = corners.cn
 REPO = corners.REPO
 ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
@@ -159,6 +162,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    kit.guard("wrong_corner.py")
     try:
         sys.exit(main(sys.argv[1:]))
     except (ValueError, OSError, KeyError, RuntimeError) as e:

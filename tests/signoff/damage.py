@@ -315,4 +315,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    kit.guard("damage.py")
     sys.exit(main(sys.argv))

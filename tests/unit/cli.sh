@@ -24,6 +24,14 @@ case $case_ in
     cmp -s "$run/c.gds" "$run/d.gds" || fail "array GDS differs between runs";;
   unknown_cell)   expect_error "unknown cell 'upd_nand9'" "$gen" --cell upd_nand9 --gds "$out";;
   nokit)          expect_error "unknown kit 'nokit'" env PDK=nokit "$gen" --cell upd_inv_1 --gds "$out";;
+  nokit_under_pdk_root)
+    # a PDK_ROOT without the kit: every mode stops naming the kit and PDK_ROOT, writes nothing
+    mkdir -p "$run/emptyroot"
+    for mode in "--cell upd_inv_1" "--row upd_inv_1" "--array upd_inv_1" "--list"; do
+      expect_error "kit 'sky130A' not found under PDK_ROOT=$run/emptyroot" env PDK_ROOT="$run/emptyroot" \
+        "$gen" $mode --gds "$out" --mag "$run/out.mag"
+      [ ! -e "$run/out.mag" ] || fail "$mode left a .mag behind"
+    done;;
   malformed_rules)
     sed 's/^rule li.3 .*/rule li.3 0,17 li1 spacing/' tech/sky130A.rules > "$run/bad.rules"
     expect_error "bad.rules:" "$gen" --tech "$run/bad.rules" --cell upd_inv_1 --gds "$out";;

@@ -145,6 +145,16 @@ int main(int argc, char** argv) {
     setenv("PDK", "sky130A", 1);
     expect(require_kit() == "sky130A", "sky130A refused");
   });
+  run("nokit_under_pdk_root_is_named_with_pdk_root", [&] {
+    const char* saved = std::getenv("PDK_ROOT");
+    const std::string keep = saved ? saved : "";
+    setenv("PDK_ROOT", g_tmp.c_str(), 1);  // a folder without sky130A/libs.tech
+    expect_throw([&] { require_kit(); }, {"kit 'sky130A' not found", "PDK_ROOT=" + g_tmp});
+    unsetenv("PDK_ROOT");
+    expect_throw([&] { require_kit(); }, {"kit 'sky130A'", "PDK_ROOT is not set"});
+    if (saved) setenv("PDK_ROOT", keep.c_str(), 1);
+    expect(require_kit() == "sky130A", "restored kit refused");
+  });
   run("template_offgrid_and_unknown_key_are_refused", [&] {
     std::string base = slurp(g_root + "/spec/template.spec");
     std::string p1 = write_tmp("t1.spec", base + "rail_width_extra 0.48\n");

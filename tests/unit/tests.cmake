@@ -7,8 +7,8 @@ add_test(NAME unit.core COMMAND test_core ${UPDUO_ROOT} ${UNIT_TMP})
 
 set(GEN $<TARGET_FILE:upduo-gen>)
 set(CLI ${CMAKE_CURRENT_LIST_DIR}/cli.sh)
-foreach(case two_runs_identical_gds unknown_cell nokit malformed_rules unknown_option)
+foreach(case two_runs_identical_gds unknown_cell nokit nokit_under_pdk_root malformed_rules unknown_option)
   add_test(NAME unit.cli.${case} COMMAND bash ${CLI} ${case} ${GEN} ${UPDUO_ROOT} ${UNIT_TMP}/cli_${case})
 endforeach()
-set_tests_properties(unit.core unit.cli.two_runs_identical_gds unit.cli.unknown_cell unit.cli.nokit
+set_tests_properties(unit.core unit.cli.two_runs_identical_gds unit.cli.unknown_cell unit.cli.nokit unit.cli.nokit_under_pdk_root
   unit.cli.malformed_rules unit.cli.unknown_option PROPERTIES LABELS stage1)

@@ -170,6 +170,7 @@ def main():
 
 
 if __name__ == "__main__":
+    kit.guard("assemble.py")
     try:
         sys.exit(main())
     except (kit.KitError, ValueError, FileNotFoundError) as e:
