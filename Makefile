@@ -68,10 +68,14 @@ cells: $(CELL_GDS) $(CELL_MAG) $(ROW_GDS) $(ARRAY_GDS)
 views/lef/upduo.lef: scripts/lef_views.py $(CELL_GDS) views/cdl/upduo.cdl $(TPL)
 	$(PYTHON) scripts/lef_views.py write --out $@ $(CELLS)
 
+# Our SITE and routing tracks, from the template alone (the kit's layers stay in the kit).
+views/lef/upduo.tlef views/lef/upduo.tracks &: scripts/lef_views.py scripts/upduo/template.py $(TPL)
+	$(PYTHON) scripts/lef_views.py write-tech --tlef views/lef/upduo.tlef --tracks views/lef/upduo.tracks
+
 views/verilog/upduo.v: scripts/verilog_views.py $(LIBS) spec/cells.tsv
 	$(PYTHON) scripts/verilog_views.py write --out $@
 
-views: views/lef/upduo.lef views/verilog/upduo.v $(LIBS)
+views: views/lef/upduo.lef views/lef/upduo.tlef views/lef/upduo.tracks views/verilog/upduo.v $(LIBS)
 
 
 # Areas add their own targets (characterization, sign-off, block).

@@ -1,10 +1,17 @@
 #!/usr/bin/env python3
-"""Cell LEF generated from the layout, and its check.
+"""Cell LEF generated from the layout, the SITE and tracks views from the template, and their checks.
 
   lef_views.py write --out views/lef/upduo.lef CELL...   LEF of the cells from build/gds/<cell>.gds
   lef_views.py check [--lef F] [--gds-dir D] CELL...     F equals a fresh write, and every pin rect
                                                          lies on the GDS pin shape of that pin, and
                                                          each signal pin lands on a track crossing
+  lef_views.py write-tech [--tlef T] [--tracks K]        views/lef/upduo.tlef (our SITE) and
+                                                         views/lef/upduo.tracks from the template
+  lef_views.py check-tech [--tlef T] [--tracks K] [--lef F]
+                                                         T and K equal a fresh write, and every MACRO
+                                                         of F sits on T's SITE (name, height, whole
+                                                         sites wide)
+All read spec/template.spec (--template to point elsewhere).
 Pins come from the <layer>.pin shapes and their labels; directions and uses from the *.PININFO
 lines of views/cdl/upduo.cdl; OBS is every li1/met1 shape that is not a pin.  Exit 1 on a failed
 check, 2 on bad input (unknown cell or kit, missing GDS).
@@ -177,20 +184,87 @@ def check(lef_path, names, gds_dir):
     return 1 if fails else 0
 
 
+def write_file(path, text):
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+
+
+def _differs(path, committed, fresh):
+    diff = "".join(list(difflib.unified_diff(committed.splitlines(True), fresh.splitlines(True),
+                                             "committed", "regenerated"))[:40])
+    return f"{path} differs from the one written from the template:\n{diff}"
+
+
+def site_agreement(macros, site, where):
+    """Failures of the MACROs of a parsed LEF against SITE (name, props) of the tech LEF."""
+    name, props = site
+    fails = []
+    sw, sh = (round(v * 1000) for v in props["size"])
+    for cell, m in macros.items():
+        if m["site"] != name:
+            fails.append(f"{cell}: {where} SITE {m['site']} is not the tech LEF's {name}")
+        if m["size"] is None:
+            fails.append(f"{cell}: {where} has no SIZE")
+            continue
+        w, h = (round(v * 1000) for v in m["size"])
+        if h != sh:
+            fails.append(f"{cell}: {where} SIZE height {m['size'][1]:g} is not the SITE height {props['size'][1]:g}")
+        if w <= 0 or w % sw:
+            fails.append(f"{cell}: {where} SIZE width {m['size'][0]:g} is not a whole number of "
+                         f"{props['size'][0]:g} sites")
+    return fails
+
+
+def check_tech(tlef_path, tracks_path, lef_path, tpl_path):
+    t = template.load(tpl_path)
+    fails, checked = [], 0
+    for path, fresh in ((tlef_path, template.tech_lef(t)), (tracks_path, template.tracks(t))):
+        with open(path) as f:
+            committed = f.read()
+        checked += 1
+        if committed != fresh:
+            fails.append(_differs(path, committed, fresh))
+    with open(tlef_path) as f:
+        name, _, props = template.site_block(f.read(), tlef_path)
+    if props["size"] is None:
+        raise ValueError(f"{tlef_path}: SITE {name} has no SIZE")
+    with open(lef_path) as f:
+        macros = parse_lef(f.read())
+    if not macros:
+        raise ValueError(f"{lef_path}: no MACRO")
+    checked += 3 * len(macros)  # SITE name, height, width per MACRO
+    fails += site_agreement(macros, (name, props), lef_path)
+    for f_ in fails:
+        print("FAIL", f_)
+    print(f"{checked - len(fails)} passed, {len(fails)} failed")
+    return 1 if fails else 0
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("action", choices=["write", "check"])
+    ap.add_argument("action", choices=["write", "check", "write-tech", "check-tech"])
     ap.add_argument("--out")
     ap.add_argument("--lef", default=os.path.join(kit.REPO, "views", "lef", "upduo.lef"))
+    ap.add_argument("--tlef", default=template.TLEF)
+    ap.add_argument("--tracks", default=template.TRACKS)
+    ap.add_argument("--template", default=template.SPEC)
     ap.add_argument("--gds-dir", default=GDS_DIR)
-    ap.add_argument("cells", nargs="+")
+    ap.add_argument("cells", nargs="*")
     a = ap.parse_args()
+    if a.action == "write-tech":
+        t = template.load(a.template)
+        tlef, tracks = template.tech_lef(t), template.tracks(t)
+        write_file(a.tlef, tlef)
+        write_file(a.tracks, tracks)
+        return 0
+    if a.action == "check-tech":
+        return check_tech(a.tlef, a.tracks, a.lef, a.template)
+    if not a.cells:
+        raise ValueError(f"{a.action}: name the cells")
     if a.action == "write":
-        text = library(a.cells, a.gds_dir)
-        tmp = a.out + ".tmp"
-        with open(tmp, "w") as f:
-            f.write(text)
-        os.replace(tmp, a.out)
+        write_file(a.out, library(a.cells, a.gds_dir))
         return 0
     return check(a.lef, a.cells, a.gds_dir)
 

@@ -6,7 +6,7 @@
 #                                              block-drc-magic block-drc-mr block-drc-lydrc block-lvs
 #
 # Included by the top Makefile (which then makes the cell GDS on demand).  Environment: PDK_ROOT
-# (PDK=sky130A), FLOW_HOME, PYTHON_EXE.  Inputs: views/lef/upduo.lef,
+# (PDK=sky130A), FLOW_HOME, PYTHON_EXE.  Inputs: views/lef/upduo.{lef,tlef,tracks},
 # views/lib/upduo__{tt_025C_1v80,ss_100C_1v60}.lib, views/cdl/upduo.cdl, build/gds/upd_*.gds;
 # UPDUO_VIEWS and UPDUO_GDS_DIR may point elsewhere (stand-ins in a run folder).
 # Outputs: build/block/results/upduo/upd_block/base/6_final.* (the flow's) and build/block/signoff/
@@ -27,8 +27,10 @@ NUM_CORES ?= $(shell nproc)
 # Detailed-route seed (ORFS passes it as -or_seed); the other steps are deterministic.
 OR_SEED ?= 42
 
-BLOCK_PLATFORM_SRC = $(wildcard $(addprefix $(UPDUO_ROOT)/flow/platform/upduo/,*.mk *.tcl *.py *.in)) \
-	$(UPDUO_ROOT)/spec/template.spec
+# Our SITE and tracks: the platform reads these committed views (assemble.py).
+BLOCK_TECH_VIEWS = $(UPDUO_VIEWS)/lef/upduo.tlef $(UPDUO_VIEWS)/lef/upduo.tracks
+BLOCK_PLATFORM_SRC = $(wildcard $(addprefix $(UPDUO_ROOT)/flow/platform/upduo/,*.mk *.tcl *.py)) \
+	$(UPDUO_ROOT)/spec/template.spec $(UPDUO_ROOT)/scripts/upduo/template.py $(BLOCK_TECH_VIEWS)
 BLOCK_CELL_INPUTS = $(UPDUO_VIEWS)/lef/upduo.lef $(UPDUO_VIEWS)/lib/upduo__tt_025C_1v80.lib \
 	$(UPDUO_VIEWS)/lib/upduo__ss_100C_1v60.lib $(UPDUO_GDS_DIR)/upd_inv_1.gds $(UPDUO_GDS_DIR)/upd_tap_1.gds
 # From the top Makefile (it defines GEN and the rule for build/gds/<cell>.gds): make the cells first.
@@ -53,12 +55,12 @@ block-kit:
 	@[ "$${PDK:-sky130A}" = sky130A ] || { echo "block.mk: unknown kit '$$PDK' (Upduo supports sky130A)" >&2; exit 2; }
 	@[ -d "$(PDK_ROOT)/sky130A/libs.tech" ] || { echo "block.mk: kit 'sky130A' not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 2; }
 	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "block.mk: no OpenROAD-flow-scripts at FLOW_HOME=$(FLOW_HOME)" >&2; exit 2; }
-	@for f in $(BLOCK_CELL_INPUTS) $(UPDUO_VIEWS)/cdl/upduo.cdl; do \
+	@for f in $(BLOCK_CELL_INPUTS) $(BLOCK_TECH_VIEWS) $(UPDUO_VIEWS)/cdl/upduo.cdl; do \
 	  [ -f $$f ] || { echo "block.mk: missing input $$f" >&2; exit 2; }; done
 
 $(BLOCK_PLATFORM)/.assembled: $(BLOCK_PLATFORM_SRC) | block-kit
 	rm -rf $(BLOCK_PLATFORM)
-	$(PYTHON_EXE) $(UPDUO_ROOT)/flow/platform/upduo/assemble.py $(BLOCK_PLATFORM)
+	$(PYTHON_EXE) $(UPDUO_ROOT)/flow/platform/upduo/assemble.py $(BLOCK_PLATFORM) --views $(UPDUO_VIEWS)
 	touch $@
 
 block-platform: $(BLOCK_PLATFORM)/.assembled

@@ -69,6 +69,54 @@ def lef_pin_shrunk_inside_shape_passes_shape_check(run):
     need(rc == 1 and "differs from the regenerated LEF" in out, f"edited LEF should still differ from a fresh one:\n{out}")
 
 
+TLEF = os.path.join(REPO, "views", "lef", "upduo.tlef")
+TRACKS = os.path.join(REPO, "views", "lef", "upduo.tracks")
+LEF = os.path.join(REPO, "views", "lef", "upduo.lef")
+
+
+def _damaged(run, src, name, old, new):
+    """Copy of src in the run folder with the one occurrence of old replaced by new."""
+    text = open(src).read()
+    need(text.count(old) == 1, f"'{old}' occurs {text.count(old)} times in {src}")
+    path = os.path.join(run, name)
+    open(path, "w").write(text.replace(old, new))
+    return path
+
+
+def tech_views_match_template(run):
+    # views/lef/upduo.tlef and upduo.tracks = a fresh write from the template; the LEF's SITE = the tlef's
+    rc, out = sh([PY, "scripts/lef_views.py", "check-tech"])
+    need(rc == 0 and re.search(r"^\d+ passed, 0 failed$", out, re.M), out)
+
+
+def tech_lef_site_height_changed_is_caught(run):
+    path = _damaged(run, TLEF, "height.tlef", "SIZE 0.460 BY 4.080 ;", "SIZE 0.460 BY 2.720 ;")
+    rc, out = sh([PY, "scripts/lef_views.py", "check-tech", "--tlef", path])
+    need(rc == 1 and f"{path} differs from the one written from the template" in out
+         and "SIZE height 4.08 is not the SITE height 2.72" in out, f"tlef SITE height 2.72 not caught:\n{out}")
+
+
+def tech_lef_site_width_changed_is_caught(run):
+    # the LEF's 1.38 um inverter is 3 sites of 0.46, not a whole number of 0.465 sites
+    path = _damaged(run, TLEF, "width.tlef", "SIZE 0.460 BY", "SIZE 0.465 BY")
+    rc, out = sh([PY, "scripts/lef_views.py", "check-tech", "--tlef", path])
+    need(rc == 1 and "differs from the one written" in out and "is not a whole number of 0.465 sites" in out,
+         f"tlef SITE width 0.465 not caught:\n{out}")
+
+
+def tracks_met1_pitch_changed_is_caught(run):
+    path = _damaged(run, TRACKS, "met1.tracks", "met1 Y 0.17 0.34", "met1 Y 0.17 0.345")
+    rc, out = sh([PY, "scripts/lef_views.py", "check-tech", "--tracks", path])
+    need(rc == 1 and f"{path} differs from the one written from the template" in out
+         and "+met1 Y 0.17 0.34" in out, f"met1 pitch 0.345 not caught:\n{out}")
+
+
+def lef_site_other_than_tlef_is_caught(run):
+    path = _damaged(run, LEF, "site.lef", "  SITE upduo_site ;\n  PIN A", "  SITE unithd ;\n  PIN A")
+    rc, out = sh([PY, "scripts/lef_views.py", "check-tech", "--lef", path])
+    need(rc == 1 and "SITE unithd is not the tech LEF's upduo_site" in out, f"LEF SITE unithd not caught:\n{out}")
+
+
 def cells_list_matches_generators(run):
     rc, out = sh([GEN, "--list"])
     need(rc == 0, out)
@@ -127,7 +175,8 @@ def verilog_wrong_function_is_caught(run):
 
 
 def nokit_stops_every_script(run):
-    for args in (["scripts/lef_views.py", "check"] + CELLS, ["scripts/not_kit.py", "build/gds/upd_inv_1.gds:upd_inv_1"],
+    for args in (["scripts/lef_views.py", "check"] + CELLS, ["scripts/lef_views.py", "check-tech"],
+                 ["scripts/not_kit.py", "build/gds/upd_inv_1.gds:upd_inv_1"],
                  ["scripts/verilog_views.py", "check"]):
         rc, out = sh([PY] + args, env={"PDK": "nokit"})
         need(rc == 2 and "nokit" in out, f"{args[0]} with PDK=nokit: rc {rc}: {out}")
@@ -158,7 +207,9 @@ def release_refuses_with_unmet_rows(run):
 
 CASES = {f.__name__: f for f in (lef_matches_layout, lef_pin_moved_off_shape_is_caught, lef_pin_one_grid_past_shape_is_caught,
                                  lef_pin_landing_one_grid_short_is_caught, lef_pin_shrunk_inside_shape_passes_shape_check,
-                                 cells_list_matches_generators,
+                                 tech_views_match_template, tech_lef_site_height_changed_is_caught,
+                                 tech_lef_site_width_changed_is_caught, tracks_met1_pitch_changed_is_caught,
+                                 lef_site_other_than_tlef_is_caught, cells_list_matches_generators,
                                  not_kit_cells_differ, not_kit_catches_renamed_kit_cell, mag_matches_gds,
                                  verilog_matches_liberty_and_function, verilog_halved_delay_is_caught,
                                  verilog_wrong_function_is_caught, nokit_stops_every_script, unknown_cell_is_named, release_refuses_with_unmet_rows)}

@@ -1,6 +1,8 @@
-# Views and library gates: LEF from the layout, .mag round trip, not-a-kit-cell, bad input.
+# Views and library gates: LEF from the layout, SITE and tracks views from the template, .mag round trip, not-a-kit-cell, bad input.
 foreach(case lef_matches_layout lef_pin_moved_off_shape_is_caught lef_pin_one_grid_past_shape_is_caught
-        lef_pin_landing_one_grid_short_is_caught lef_pin_shrunk_inside_shape_passes_shape_check cells_list_matches_generators
+        lef_pin_landing_one_grid_short_is_caught lef_pin_shrunk_inside_shape_passes_shape_check
+        tech_views_match_template tech_lef_site_height_changed_is_caught tech_lef_site_width_changed_is_caught
+        tracks_met1_pitch_changed_is_caught lef_site_other_than_tlef_is_caught cells_list_matches_generators
         not_kit_cells_differ not_kit_catches_renamed_kit_cell mag_matches_gds verilog_matches_liberty_and_function
         verilog_halved_delay_is_caught verilog_wrong_function_is_caught nokit_stops_every_script
         unknown_cell_is_named release_refuses_with_unmet_rows)

@@ -1,20 +1,24 @@
 #!/usr/bin/env python3
 """Assemble the Upduo ORFS platform folder in build/ (never committed).
 
-Usage: assemble.py OUT_DIR
+Usage: assemble.py OUT_DIR [--views DIR]
 
+DIR is the committed views folder (default $UPDUO_VIEWS, else views/ of the repository).
 OUT_DIR gets:
   - our platform sources from this folder (config.mk, *.tcl);
   - template.tcl: spec/template.spec as Tcl (::upd(key) value), read by the platform scripts;
-  - upduo_tech.tlef: the kit's sky130_fd_sc_hd__nom.tlef with its SITE blocks replaced by our SITE
-    (site.lef.in, sized from the template); layers and vias unchanged;
+  - upduo_tech.tlef: the kit's sky130_fd_sc_hd__nom.tlef with its SITE blocks removed and the SITE
+    block of DIR/lef/upduo.tlef (our SITE view) put in place of the first; layers and vias unchanged;
+  - upduo.tracks: a copy of DIR/lef/upduo.tracks (li1/met1/met2 tracks), read by make_tracks.tcl;
   - layer_rc.tcl: per RC set (nom, min, max) the minimum-width wire R/C and via R of the kit's
     sky130_fd_sc_hd__<set>.tlef, in kohm/um, pF/um, kohm (read by setRC.tcl);
   - rcx_<set>.rules: the kit's OpenRCX rules of each set, calibre-calibrated when the kit has
     them, else spef_extractor (the choice the kit's own libs.tech/openlane/config.tcl makes);
   - upduo.lyt / upduo.lyp: KLayout tech from $FLOW_HOME/platforms/sky130hd, renamed.
-Stops with a one-line error naming the kit when PDK is not sky130A or the kit is missing.
+Stops with a one-line error naming the kit when PDK is not sky130A or the kit is missing, and
+with one naming the file when a view is missing or malformed; nothing is written then.
 """
+import argparse
 import os
 import re
 import shutil
@@ -24,7 +28,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, "..", "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "scripts"))
 
-from upduo import kit, tables  # noqa: E402
+from upduo import kit, tables, template  # noqa: E402
 
 SOURCES = ("config.mk", "tapcell.tcl", "pdn.tcl", "make_tracks.tcl", "setRC.tcl", "no_buffers.tcl")
 RC_SETS = ("nom", "min", "max")
@@ -36,8 +40,8 @@ def tlef_path(pdk_dir, rcset):
                         f"sky130_fd_sc_hd__{rcset}.tlef")
 
 
-def tech_lef(src, site_text):
-    """Kit tech LEF text with every SITE ... END block replaced by site_text (once)."""
+def tech_lef(src, site_text, site_src):
+    """Kit tech LEF text with every SITE ... END block removed and site_text (from site_src) in place of the first."""
     out, skipping, placed = [], None, False
     with open(src) as f:
         for line in f:
@@ -58,7 +62,8 @@ def tech_lef(src, site_text):
     if not placed:
         raise ValueError(f"{src}: no SITE block found to replace")
     head = (f"# Assembled by flow/platform/upduo/assemble.py from {src}:\n"
-            "# layers and vias as the kit has them; the kit's SITE blocks replaced by upduo_site.\n")
+            "# layers and vias as the kit has them; the kit's SITE blocks replaced by the SITE of\n"
+            f"# {site_src}.\n")
     return head + "".join(out)
 
 
@@ -112,24 +117,43 @@ def rcx_rules(pdk_dir, rcset):
     raise FileNotFoundError(f"kit 'sky130A': no OpenRCX rules {base}.calibre or .spef_extractor")
 
 
+def read_views(views):
+    """(SITE block text, tlef path, tracks path) of the views folder, checked before anything is written."""
+    tlef = os.path.join(views, "lef", "upduo.tlef")
+    tracks = os.path.join(views, "lef", "upduo.tracks")
+    for path in (tlef, tracks):
+        if not os.path.isfile(path):
+            raise FileNotFoundError(f"no view '{path}' (run make views)")
+    with open(tlef) as f:
+        name, block, _ = template.site_block(f.read(), tlef)
+    if name != template.SITE:
+        raise ValueError(f"{tlef}: SITE {name} is not {template.SITE} (PLACE_SITE of config.mk)")
+    rows = template.read_tracks(tracks)
+    miss = [f"{l} {d}" for l in template.TRACK_LAYERS for d in "XY" if (l, d) not in rows]
+    if miss:
+        raise ValueError(f"{tracks}: no tracks for {', '.join(miss)}")
+    return block, tlef, tracks
+
+
 def main():
-    if len(sys.argv) != 2:
-        sys.stderr.write("usage: assemble.py OUT_DIR\n")
-        return 2
-    out = sys.argv[1]
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("out", metavar="OUT_DIR")
+    ap.add_argument("--views", default=os.environ.get("UPDUO_VIEWS") or os.path.join(REPO, "views"))
+    a = ap.parse_args()
+    out = a.out
     _, pdk_dir = kit.require()
     flow_home = os.environ.get("FLOW_HOME", "")
     hd = os.path.join(flow_home, "platforms", "sky130hd")
     if not os.path.isfile(os.path.join(hd, "sky130hd.lyt")):
         raise FileNotFoundError(f"no ORFS sky130hd platform under FLOW_HOME='{flow_home}'")
     tpl = tables.read_template(os.path.join(REPO, "spec", "template.spec"))
-    for key in ("height", "site_width", "track_pitch_x", "track_offset_x", "track_pitch_y",
-                "track_offset_y", "rail_width", "tap_distance"):
+    for key in ("rail_width", "tap_distance"):  # pdn.tcl, tapcell.tcl
         if key not in tpl:
             raise ValueError(f"spec/template.spec: missing key '{key}'")
     for rcset in RC_SETS:
         if not os.path.isfile(tlef_path(pdk_dir, rcset)):
             raise FileNotFoundError(f"kit 'sky130A': no {tlef_path(pdk_dir, rcset)}")
+    site, site_src, tracks = read_views(a.views)
 
     os.makedirs(out, exist_ok=True)
     for name in SOURCES:
@@ -140,11 +164,9 @@ def main():
         for key, val in tpl.items():
             f.write(f"set ::upd({key}) {val:g}\n")
 
-    with open(os.path.join(HERE, "site.lef.in")) as f:
-        site = f.read()
-    site = site.replace("@site_width@", f"{tpl['site_width']:g}").replace("@height@", f"{tpl['height']:g}")
     with open(os.path.join(out, "upduo_tech.tlef"), "w") as f:
-        f.write(tech_lef(tlef_path(pdk_dir, "nom"), site))
+        f.write(tech_lef(tlef_path(pdk_dir, "nom"), site, site_src))
+    shutil.copyfile(tracks, os.path.join(out, "upduo.tracks"))
 
     with open(os.path.join(out, "layer_rc.tcl"), "w") as f:
         f.write("# Minimum-width wire R/C and via R per RC set, from the kit's technology LEFs;\n"
