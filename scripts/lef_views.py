@@ -252,7 +252,7 @@ def main():
     ap.add_argument("--template", default=template.SPEC)
     ap.add_argument("--gds-dir", default=GDS_DIR)
     ap.add_argument("cells", nargs="*")
-    a = ap.parse_args()
+    a = ap.parse_intermixed_args()
     if a.action == "write-tech":
         t = template.load(a.template)
         tlef, tracks = template.tech_lef(t), template.tracks(t)
