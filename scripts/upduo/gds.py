@@ -7,14 +7,15 @@ from . import kit
 from .tables import read_rules
 
 
-def layers():
-    return read_rules(kit.rules_path())[0]
+def layers(rules=None):
+    return read_rules(rules or kit.rules_path())[0]
 
 
 class CellGds:
-    """One cell of a GDS file.  Raises ValueError naming the cell when it is missing."""
+    """One cell of a GDS file, layers named by the rule table (rules: another table than the
+    kit's committed one).  Raises ValueError naming the cell when it is missing."""
 
-    def __init__(self, path, cell):
+    def __init__(self, path, cell, rules=None):
         if not os.path.exists(path):
             raise FileNotFoundError(f"no GDS '{path}' (run make cells)")
         self.layout = db.Layout()
@@ -24,7 +25,7 @@ class CellGds:
             raise ValueError(f"unknown cell '{cell}' (not in {path})")
         self.name = cell
         self.dbu = self.layout.dbu
-        self._layers = layers()
+        self._layers = layers(rules)
 
     def index(self, name):
         l, d = self._layers[name]
