@@ -23,7 +23,8 @@ cells); a stage runs only after the earlier ones pass. `make release` refuses wh
 - `tech/sky130A.rules` rule table (layers, rule values); `spec/template.spec` the template
   (see `docs/template.md`); `spec/cells.tsv` the cells; `spec/unmet.tsv` figures not yet met.
 - `src/` the C++ core (`geom/`, `tech/`) and one generator per cell (`src/cells/upd_*.cpp`).
-- `views/` committed views: `cdl/` hand-written schematics, `lef/`, `lib/`, `verilog/`.
+- `views/` committed views: `cdl/` hand-written schematics, `lef/` (cells; `upduo.tlef` our SITE,
+  `upduo.tracks` our tracks), `lib/`, `verilog/`.
 - `flow/` sign-off, characterization and block flows; `scripts/` view writers and gates.
 - `tests/` the tests (`tests/<area>/tests.cmake`), inputs we wrote in `tests/cases/`.
 - Generated files (GDS, .mag, extraction, runs) go to `build/` and are never committed.

@@ -2,7 +2,8 @@
 
 The numbers live in `spec/template.spec`; the rule values in `tech/sky130A.rules` (checked
 against the kit by `tests/rules/check_rules.py`). This page says where each number comes from.
-Every generator reads both files; no number below is restated in code.
+Every generator reads both files; no number below is restated in code, except as the expected
+values of the check against the library's definition (below).
 
 ## Frame
 
@@ -20,6 +21,34 @@ Every cell carries `areaid.standardc` (81/4) and `prBoundary` (235/4) over [0, W
 Signal pins are li1 shapes that hold a 0.17 x 0.17 um landing centred on at least one track
 crossing (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j); the pin's text sits on that crossing. The LEF
 check (`scripts/lef_views.py check`) proves it for every pin.
+
+## The definition, and the check against it
+
+The library is defined (developers' guide) as: 4.08 um high, 12 tracks of 0.34, site 0.46, met1
+rails 0.48, pins on li1 on the track grid (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j),
+`areaid.standardc` (81/4), its own SITE and tracks, `nfet_01v8` (W >= 0.36) and `pfet_01v8` at
+L 0.15. `tests/rules/check_template.py` holds these numbers, once, as its expected values and
+checks against them `spec/template.spec`, the rule table (`areaid.sc`, `difftap.2`, `poly.1a`),
+the logic cells' devices in `views/cdl/upduo.cdl`, the generated cells (boundary, `areaid.sc`,
+rails, li1 pin labels), the cell LEF (SIZE, SITE, rails), and the SITE and tracks views below.
+Changing one number of the template fails it even when every view is regenerated from the change.
+
+## SITE and tracks (views)
+
+Our SITE and routing tracks ship as committed views, written from `spec/template.spec` alone by
+`scripts/lef_views.py write-tech` (`make views`; `check-tech` compares them with a fresh write and
+the cell LEF's SITE and SIZE with the SITE):
+
+- `views/lef/upduo.tlef`: a technology LEF holding only `SITE upduo_site CLASS CORE SYMMETRY Y
+  SIZE 0.46 BY 4.08`. It has no layers: those are the kit's technology LEF, read at build time
+  and never copied. The OpenROAD platform (`flow/platform/upduo/assemble.py`) builds its
+  `upduo_tech.tlef` as the kit's `sky130_fd_sc_hd__nom.tlef` with the kit's SITE blocks removed
+  and this file's SITE put in.
+- `views/lef/upduo.tracks`: tracks in the format of the kit's OpenLane `tracks.info`
+  (`<layer> <X|Y> <offset> <pitch>`, X = vertical tracks): li1 at 0.23 / 0.46 (X) and 0.17 / 0.34
+  (Y), met1 at 0.17 / 0.34 both ways, met2 at 0.23 / 0.46 both ways. Only li1, met1 and met2 are
+  listed, the layers the template defines; met3..met5 keep the kit technology LEF's PITCH/OFFSET.
+  The platform's `make_tracks.tcl` reads this file.
 
 ## Wells and implants
 

@@ -8,8 +8,11 @@ synthesised, `SYNTH_NETLIST_FILES`), placed and routed by OpenROAD-flow-scripts 
 
 (or `make block` from the top Makefile, which first makes the cells). Needs `PDK_ROOT`
 (`PDK=sky130A`), `FLOW_HOME`, `PYTHON_EXE`, the cell views (`views/lef/upduo.lef`,
-`views/lib/upduo__{tt_025C_1v80,ss_100C_1v60}.lib`, `views/cdl/upduo.cdl`) and the cell GDS
-(`build/gds/upd_*.gds`). Results: `build/block/results/upduo/upd_block/base/` (`6_final.gds`,
+`views/lib/upduo__{tt_025C_1v80,ss_100C_1v60}.lib`, `views/cdl/upduo.cdl`), our SITE and tracks
+views (`views/lef/upduo.tlef`, `views/lef/upduo.tracks`; docs/template.md) and the cell GDS
+(`build/gds/upd_*.gds`). The platform (`build/platform/upduo/`, `assemble.py --views
+$(UPDUO_VIEWS)`) takes its SITE from `upduo.tlef` (merged into the kit's technology LEF in place
+of the kit's sites) and its li1/met1/met2 tracks from `upduo.tracks`. Results: `build/block/results/upduo/upd_block/base/` (`6_final.gds`,
 `6_final.v`, ...) and `build/block/signoff/`: one report per check, written failing or not and
 ending `result: PASS|FAIL` or `total: N`; `flow/signoff/verdict.py` decides (as in flow/signoff).
 
