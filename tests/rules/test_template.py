@@ -8,8 +8,8 @@
 - One damaged copy per value of the definition (written to build/run/rules/template/), each of
   which must make the checker exit 1 with a FAIL line naming the damaged value: each template
   number one grid step (0.005 um) or one track off, rail_width 0.30 (issue 5), the rule table's
-  areaid.sc datatype, difftap.2 and poly.1a, a logic nfet W 0.355 and a pfet L 0.155 in the
-  schematics, the cell LEF's SIZE height, SITE name and VPWR rail width, the tlef's SITE size, the
+  areaid.sc datatype, difftap.2 and poly.1a, a logic nfet W 0.355, a pfet L 0.155 and a model
+  other than nfet_01v8 / pfet_01v8 in the schematics, the cell LEF's SIZE height, SITE name and VPWR rail width, the tlef's SITE size, the
   tracks view's met1 pitch, and in the GDS a pin label, a rail and areaid.sc each 0.005 um off.
 - The checker stops with one error line and exit 2 for PDK=nokit and for a missing GDS.
 A template damaged alone fails against the definition whatever views were regenerated from it.
@@ -157,6 +157,11 @@ class DamagedCopyFails(unittest.TestCase):
     def test_cdl_pfet_l_0_155(self):
         self.expect_fail(CDL, "pfet_l_0.155.cdl", r"(pfet_01v8 w=\S+ l=)0\.15", r"\g<1>0.155",
                          "FAIL cdl upd_inv_1 XMP0 pfet L 0.155: definition L 0.15")
+
+    def test_cdl_other_model(self):
+        self.expect_fail(CDL, "special_nfet.cdl", r"sky130_fd_pr__nfet_01v8 w=0\.60", "sky130_fd_pr__special_nfet_01v8 w=0.60",
+                         "FAIL cdl upd_inv_1 XMN0: 'XMN0 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.60 l=0.15': "
+                         "logic cells use only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8")
 
     def test_lef_size_height(self):
         self.expect_fail(LEF, "size_height.lef", r"(MACRO upd_inv_1\n(?:.*\n)*?  SIZE 1\.380 BY )4\.080",

@@ -56,6 +56,7 @@ set(UPDUO_TEMPLATE_CASES
   template_fails_rules_poly.1a_0.155              DamagedCopyFails.test_rules_poly_1a
   template_fails_cdl_logic_nfet_w_0.355           DamagedCopyFails.test_cdl_nfet_w_0_355
   template_fails_cdl_logic_pfet_l_0.155           DamagedCopyFails.test_cdl_pfet_l_0_155
+  template_fails_cdl_logic_special_nfet_model     DamagedCopyFails.test_cdl_other_model
   template_fails_lef_size_height_4.085            DamagedCopyFails.test_lef_size_height
   template_fails_lef_site_name_unithd             DamagedCopyFails.test_lef_site_name
   template_fails_lef_vpwr_rail_width_0.46         DamagedCopyFails.test_lef_rail_width
