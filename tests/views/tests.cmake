@@ -1,6 +1,8 @@
-# Views and library gates: LEF from the layout, .mag round trip, not-a-kit-cell, bad input.
+# Views and library gates: LEF from the layout, SITE and tracks views from the template, .mag round trip, not-a-kit-cell, bad input.
 foreach(case lef_matches_layout lef_pin_moved_off_shape_is_caught lef_pin_one_grid_past_shape_is_caught
-        lef_pin_landing_one_grid_short_is_caught lef_pin_shrunk_inside_shape_passes_shape_check cells_list_matches_generators
+        lef_pin_landing_one_grid_short_is_caught lef_pin_shrunk_inside_shape_passes_shape_check
+        tech_views_match_template tech_lef_site_height_changed_is_caught tech_lef_site_width_changed_is_caught
+        tracks_met1_pitch_changed_is_caught lef_site_other_than_tlef_is_caught cells_list_matches_generators
         not_kit_cells_differ not_kit_catches_renamed_kit_cell not_kit_catches_kit_cell_in_every_orientation
         not_kit_catches_kit_cell_at_site_offset not_kit_catches_kit_cell_aligned_right
         not_kit_never_counts_an_empty_kit_cell_as_equal not_kit_passes_kit_cell_with_one_shape_changed mag_matches_gds verilog_matches_liberty_and_function
