@@ -7,9 +7,9 @@
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 source "$here/common.sh"
-case "$3" in lvs|rc|dc) ;; *) echo "extract.sh: unknown mode '$3' (lvs, rc or dc)" >&2; exit 2;; esac
 require_kit extract.sh
 [ $# -eq 5 ] || { echo "usage: extract.sh GDS TOP lvs|rc|dc OUT_SPICE RUN_DIR" >&2; exit 2; }
+case "$3" in lvs|rc|dc) ;; *) echo "extract.sh: unknown mode '$3' (lvs, rc or dc)" >&2; exit 2;; esac
 gds=$(need_file extract.sh "$1" GDS); top=$2; mode=$3; out=$(realpath -m "$4"); run=$5
 rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 mkdir -p "$run" "$(dirname "$out")"

@@ -5,8 +5,8 @@
 //   upduo-gen --row NAME --gds OUT.gds [--magdir DIR] [--place OUT.place]
 //   upduo-gen --array NAME[,NAME...] [--top NAME] --gds OUT.gds [--magdir DIR] [--place F]
 // Common: --tech FILE (default tech/$PDK.rules), --template FILE (default spec/template.spec).
-// Exit 0 on success, 2 on bad input (unknown kit, cell, layer; malformed table), with one line
-// on stderr naming it.  Nothing is written unless generation succeeded.
+// Exit 0 on success, 2 on bad input (unknown or missing kit -- checked first, naming the kit and
+// PDK_ROOT; unknown cell, layer; malformed table), with one line on stderr naming it.  Nothing is written unless generation succeeded.
 #include "cells/arrange.hpp"
 #include "cells/registry.hpp"
 #include "geom/gds_writer.hpp"
@@ -47,6 +47,7 @@ void write_atomic(const std::string& path, F&& write) {
 }
 
 int run(int argc, char** argv) {
+  const std::string kit = require_kit();  // first: nothing is read or written for a kit not there
   std::map<std::string, std::string> opt;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
@@ -60,7 +61,6 @@ int run(int argc, char** argv) {
     for (const char* n : known) ok = ok || k == n;
     if (!ok) throw std::invalid_argument("unknown option '--" + k + "'");
   }
-  const std::string kit = require_kit();
   const Rules rules = Rules::load(opt.count("tech") ? opt["tech"] : "tech/" + kit + ".rules");
   const Template tpl = Template::load(opt.count("template") ? opt["template"] : "spec/template.spec", rules);
   const Ctx ctx{rules, tpl};

@@ -41,7 +41,7 @@ case "$case_" in
   nokit_independent)
     PDK=nokit "$py" tests/char/independent.py measure tests/cases/char/mini.lib "$out" \
       --corner tt_025C_1v80 mini_inv=x.spice >"$run/stdout" 2>&1; rc=$?
-    [ $rc -eq 1 ] || fail "exit $rc, want 1"
+    [ $rc -eq 2 ] || fail "exit $rc, want 2"
     grep -q nokit "$run/stdout" || fail "no 'nokit' in: $(cat "$run/stdout")"
     [ "$(cat "$out")" = sentinel ] || fail "output file was touched"
     echo "ok $case_: $(cat "$run/stdout")" ;;

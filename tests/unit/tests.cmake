@@ -12,3 +12,12 @@ foreach(case two_runs_identical_gds unknown_cell nokit nokit_under_pdk_root malf
 endforeach()
 set_tests_properties(unit.core unit.cli.two_runs_identical_gds unit.cli.unknown_cell unit.cli.nokit unit.cli.nokit_under_pdk_root
   unit.cli.malformed_rules unit.cli.unknown_option PROPERTIES LABELS stage1)
+
+# Every entry point (upduo-gen, the Makefiles, every script with a main, found from the tree)
+# stops with exit 2 on an unknown kit and on a PDK_ROOT without the kit, naming it, writing nothing.
+foreach(case nokit_name nokit_under_pdk_root)
+  add_test(NAME unit.every_entry_point_stops_on_${case}
+    COMMAND ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/entry_points.py ${case} ${UNIT_TMP}/entry_points_${case}
+    WORKING_DIRECTORY ${UPDUO_ROOT})
+  set_tests_properties(unit.every_entry_point_stops_on_${case} PROPERTIES LABELS stage1)
+endforeach()
