@@ -7,6 +7,20 @@ add_test(NAME rules.table_matches_kit_tech_files
          WORKING_DIRECTORY ${UPDUO_ROOT})
 set_tests_properties(rules.table_matches_kit_tech_files PROPERTIES LABELS stage1)
 
+# rules_cases(SCRIPT name id name id ...): one ctest rules.<name> per pair, running SCRIPT <id>.
+function(rules_cases script)
+  set(_pairs ${ARGN})
+  list(LENGTH _pairs _n)
+  math(EXPR _last "${_n} - 1")
+  foreach(_i RANGE 0 ${_last} 2)
+    math(EXPR _j "${_i} + 1")
+    list(GET _pairs ${_i} _name)
+    list(GET _pairs ${_j} _id)
+    add_test(NAME rules.${_name} COMMAND ${UPDUO_PY} ${script} ${_id} WORKING_DIRECTORY ${UPDUO_ROOT})
+    set_tests_properties(rules.${_name} PROPERTIES LABELS stage1)
+  endforeach()
+endfunction()
+
 # <ctest name suffix> <unittest id in tests/rules/test_tables.py>
 set(UPDUO_RULES_CASES
   reader_rejects_malformed_layer_row        ReaderRejects.test_malformed_layer_row
@@ -23,17 +37,7 @@ set(UPDUO_RULES_CASES
   check_fails_value_of_other_kit_context    DamagedTableFails.test_value_of_other_context
   check_fails_changed_gds_datatype          DamagedTableFails.test_gds_datatype_changed
 )
-list(LENGTH UPDUO_RULES_CASES _n)
-math(EXPR _last "${_n} - 1")
-foreach(_i RANGE 0 ${_last} 2)
-  math(EXPR _j "${_i} + 1")
-  list(GET UPDUO_RULES_CASES ${_i} _name)
-  list(GET UPDUO_RULES_CASES ${_j} _id)
-  add_test(NAME rules.${_name}
-           COMMAND ${UPDUO_PY} tests/rules/test_tables.py ${_id}
-           WORKING_DIRECTORY ${UPDUO_ROOT})
-  set_tests_properties(rules.${_name} PROPERTIES LABELS stage1)
-endforeach()
+rules_cases(tests/rules/test_tables.py ${UPDUO_RULES_CASES})
 
 # The template against its definition (tests/rules/check_template.py): the repository passes,
 # just-inside copies pass, one damaged copy per value fails naming it (build/run/rules/template/).
@@ -68,14 +72,4 @@ set(UPDUO_TEMPLATE_CASES
   template_check_stops_naming_nokit               CheckerStops.test_nokit
   template_check_stops_on_missing_gds             CheckerStops.test_missing_gds
 )
-list(LENGTH UPDUO_TEMPLATE_CASES _n)
-math(EXPR _last "${_n} - 1")
-foreach(_i RANGE 0 ${_last} 2)
-  math(EXPR _j "${_i} + 1")
-  list(GET UPDUO_TEMPLATE_CASES ${_i} _name)
-  list(GET UPDUO_TEMPLATE_CASES ${_j} _id)
-  add_test(NAME rules.${_name}
-           COMMAND ${UPDUO_PY} tests/rules/test_template.py ${_id}
-           WORKING_DIRECTORY ${UPDUO_ROOT})
-  set_tests_properties(rules.${_name} PROPERTIES LABELS stage1)
-endforeach()
+rules_cases(tests/rules/test_template.py ${UPDUO_TEMPLATE_CASES})

@@ -17,7 +17,7 @@ set_tests_properties(unit.core unit.cli.two_runs_identical_gds unit.cli.unknown_
 # stops with exit 2 on an unknown kit and on a PDK_ROOT without the kit, naming it, writing nothing.
 foreach(case nokit_name nokit_under_pdk_root)
   add_test(NAME unit.every_entry_point_stops_on_${case}
-    COMMAND ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/entry_points.py ${case} ${UNIT_TMP}/entry_points_${case}
+    COMMAND ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_entry_points.py ${case} ${UNIT_TMP}/entry_points_${case}
     WORKING_DIRECTORY ${UPDUO_ROOT})
   set_tests_properties(unit.every_entry_point_stops_on_${case} PROPERTIES LABELS stage1)
 endforeach()

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Every entry point of the repository stops on a kit it cannot use, before it reads or writes.
 
-Usage: entry_points.py CASE RUN_DIR
+Usage: test_entry_points.py CASE RUN_DIR
   nokit_name            PDK=nokit: each stops with exit 2 and one message naming 'nokit'
   nokit_under_pdk_root  PDK_ROOT=<a folder without the kit>: each stops with exit 2, naming the
                         kit 'sky130A' and that PDK_ROOT
