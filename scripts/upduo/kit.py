@@ -44,9 +44,10 @@ def guard(prog):
 
 
 def main_guard(fn):
-    """Run fn() with kit and input errors turned into one clear line and exit code 2."""
+    """guard() for this program, then fn() with input errors turned into one clear line and
+    exit code 2."""
+    guard(os.path.basename(sys.argv[0]))
     try:
-        require()
         return fn()
     except (KitError, ValueError, FileNotFoundError) as e:
         sys.stderr.write(f"error: {e}\n")
