@@ -21,7 +21,8 @@ cells); a stage runs only after the earlier ones pass. `make release` refuses wh
 ## Where things are
 
 - `tech/sky130A.rules` rule table (layers, rule values); `spec/template.spec` the template
-  (see `docs/template.md`); `spec/cells.tsv` the cells; `spec/unmet.tsv` figures not yet met.
+  (see `docs/template.md`); `docs/conventions.md` the dual-rail pin names, codes and cell names;
+  `docs/working.md` how to add a cell and run things; `spec/cells.tsv` the cells; `spec/unmet.tsv` figures not yet met.
 - `src/` the C++ core (`geom/`, `tech/`) and one generator per cell (`src/cells/upd_*.cpp`).
 - `views/` committed views: `cdl/` hand-written schematics, `lef/` (cells; `upduo.tlef` our SITE,
   `upduo.tracks` our tracks), `lib/`, `verilog/`.

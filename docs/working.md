@@ -1,0 +1,19 @@
+# Working on Upduo
+
+- Everything is driven by the Makefile: `make` (library + report), `make check` (ctest by stage:
+  `-L ^stage1$`, then 2, then 3), `make release` (refuses while spec/unmet.tsv has a row).
+- One generator source per cell: `src/cells/upd_<name>.cpp`, registered with
+  `UPD_REGISTER_CELL`, built in named steps with every distance looked up by rule id
+  (`x.r("li.3")`) or template key. Add the cell to `spec/cells.tsv` (CI stage), its schematic to
+  `views/cdl/upduo.cdl` (ports: inputs, outputs, VPWR VGND VPB VNB; `*.PININFO`), its function
+  and arcs to `flow/char/cells.tsv`; then `make views` rewrites LEF, Liberty and Verilog.
+- Sign-off machinery takes a top-cell name: `flow/signoff/*.sh GDS TOP ...`; arrangements come
+  from `upduo-gen --row/--array` with a `.place` file (format in flow/signoff/README.md).
+- Pass/fail is decided from report contents, never from a tool's exit code (see the traps in
+  flow/signoff/README.md and flow/block/README.md).
+- Tests: `tests/<area>/tests.cmake`, names that say the case; inputs we write in
+  `tests/cases/<area>/`, files taken from elsewhere in `tests/fixtures/<area>/`. Each gate has
+  cases just past its limit (each side, relative and absolute) that must fail and just inside
+  that must pass. Each test works in its own folder under `build/run/`.
+- Never commit GDS, waveforms or extraction output; kit files are copied at run time into
+  `build/` only. No host-tuned `-march` flag. Registries only for packages the project imports.
