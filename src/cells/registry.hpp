@@ -10,10 +10,12 @@
 
 namespace upd {
 
-// What a generator sees: the rule table and the template.
+// What a generator sees: the rule table, the template, and the hand-written schematics it reads
+// its devices from.
 struct Ctx {
   const Rules& rules;
   const Template& tpl;
+  std::string cdl = "views/cdl/upduo.cdl";
   Coord r(const std::string& id) const { return rules.nm(id); }
 };
 

@@ -7,6 +7,7 @@
 
 #include <boost/polygon/polygon.hpp>
 
+#include <algorithm>
 #include <cstdint>
 #include <vector>
 
@@ -85,5 +86,26 @@ inline std::vector<Rect> rectangles(const PolySet& s) {
   return out;
 }
 inline bool extents(const PolySet& s, Rect& out) { return s.extents(out); }
+
+// The connected pieces of a set (each a set of its own), in a deterministic order (by the lower
+// left corner of each piece's extents).  Pieces that only touch at an edge are one piece.
+inline std::vector<PolySet> pieces(const PolySet& s) {
+  std::vector<boost::polygon::polygon_90_with_holes_data<Coord>> polys;
+  s.get(polys);
+  std::vector<PolySet> out;
+  for (const auto& p : polys) {
+    PolySet one;
+    one.insert(p);
+    out.push_back(one);
+  }
+  std::sort(out.begin(), out.end(), [](const PolySet& a, const PolySet& b) {
+    Rect ra, rb;
+    a.extents(ra);
+    b.extents(rb);
+    if (yl(ra) != yl(rb)) return yl(ra) < yl(rb);
+    return xl(ra) < xl(rb);
+  });
+  return out;
+}
 
 }  // namespace upd
