@@ -22,6 +22,8 @@ B      := build
 GEN    := $(B)/cmake/upduo-gen
 RULES  := tech/$(PDK).rules
 TPL    := spec/template.spec
+CDL    := views/cdl/upduo.cdl
+GENARGS = --tech $(RULES) --template $(TPL) --cdl $(CDL)
 export PYTHONPATH := $(CURDIR)/scripts$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # Cells in CI order (spec/cells.tsv): all, and by stage.
@@ -51,14 +53,15 @@ $(GEN): $(B)/cmake/CMakeCache.txt $(CXX_SRC)
 build: deps $(GEN)
 
 # ---- cells and sign-off arrangements ----------------------------------------------------------
-$(B)/gds/%.gds $(B)/mag/%.mag &: $(GEN) $(RULES) $(TPL)
-	$(GEN) --tech $(RULES) --template $(TPL) --cell $* --gds $(B)/gds/$*.gds --mag $(B)/mag/$*.mag
+# The generators read their devices from the hand-written schematic (never write it).
+$(B)/gds/%.gds $(B)/mag/%.mag &: $(GEN) $(RULES) $(TPL) $(CDL)
+	$(GEN) $(GENARGS) --cell $* --gds $(B)/gds/$*.gds --mag $(B)/mag/$*.mag
 
-$(B)/gds/row_%.gds: $(GEN) $(RULES) $(TPL)
-	$(GEN) --tech $(RULES) --template $(TPL) --row $* --gds $@ --magdir $(B)/mag/row_$* --place $(B)/gds/row_$*.place
+$(B)/gds/row_%.gds: $(GEN) $(RULES) $(TPL) $(CDL)
+	$(GEN) $(GENARGS) --row $* --gds $@ --magdir $(B)/mag/row_$* --place $(B)/gds/row_$*.place
 
-$(ARRAY_GDS): $(GEN) $(RULES) $(TPL) spec/cells.tsv
-	$(GEN) --tech $(RULES) --template $(TPL) --array $(subst $(space),$(comma),$(strip $(CELLS))) --top array \
+$(ARRAY_GDS): $(GEN) $(RULES) $(TPL) $(CDL) spec/cells.tsv
+	$(GEN) $(GENARGS) --array $(subst $(space),$(comma),$(strip $(CELLS))) --top array \
 	  --gds $@ --magdir $(B)/mag/array --place $(B)/gds/array.place
 
 cells: $(CELL_GDS) $(CELL_MAG) $(ROW_GDS) $(ARRAY_GDS)

@@ -147,7 +147,7 @@ void Router::check_spacing(const std::string& layer, Coord rule, const std::stri
     for (const PolySet& one : pieces(set)) ps.push_back({layer, net, one, rectangles(one)});
   // A notch: a gap narrower than the rule inside one piece (what closing the piece by the rule fills).
   for (const Piece& p : ps) {
-    const PolySet notch = subtract(sized(sized(p.set, (rule + 1) / 2), -((rule + 1) / 2)), p.set);
+    const PolySet notch = subtract(sized(sized(p.set, (rule - 1) / 2), -((rule - 1) / 2)), p.set);
     if (!empty(notch)) {
       Rect e;
       extents(notch, e);

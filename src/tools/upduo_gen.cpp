@@ -4,7 +4,9 @@
 //   upduo-gen --cell NAME --gds OUT.gds [--mag OUT.mag]
 //   upduo-gen --row NAME --gds OUT.gds [--magdir DIR] [--place OUT.place]
 //   upduo-gen --array NAME[,NAME...] [--top NAME] --gds OUT.gds [--magdir DIR] [--place F]
-// Common: --tech FILE (default tech/$PDK.rules), --template FILE (default spec/template.spec).
+// Common: --tech FILE (default tech/$PDK.rules), --template FILE (default spec/template.spec),
+//         --cdl FILE (the hand-written schematics the generators read their devices from; default
+//         views/cdl/upduo.cdl).
 // Exit 0 on success, 2 on bad input (unknown or missing kit -- checked first, naming the kit and
 // PDK_ROOT; unknown cell, layer; malformed table), with one line on stderr naming it.  Nothing is written unless generation succeeded.
 #include "cells/arrange.hpp"
@@ -55,7 +57,7 @@ int run(int argc, char** argv) {
     if (a.rfind("--", 0) != 0 || i + 1 >= argc) throw std::invalid_argument("bad argument '" + a + "' (see the header of src/tools/upduo_gen.cpp)");
     opt[a.substr(2)] = argv[++i];
   }
-  static const char* known[] = {"list", "tech", "template", "cell", "row", "array", "top", "gds", "mag", "magdir", "place"};
+  static const char* known[] = {"list", "tech", "template", "cdl", "cell", "row", "array", "top", "gds", "mag", "magdir", "place"};
   for (const auto& [k, v] : opt) {
     bool ok = false;
     for (const char* n : known) ok = ok || k == n;
@@ -63,7 +65,7 @@ int run(int argc, char** argv) {
   }
   const Rules rules = Rules::load(opt.count("tech") ? opt["tech"] : "tech/" + kit + ".rules");
   const Template tpl = Template::load(opt.count("template") ? opt["template"] : "spec/template.spec", rules);
-  const Ctx ctx{rules, tpl};
+  const Ctx ctx{rules, tpl, opt.count("cdl") ? opt["cdl"] : "views/cdl/upduo.cdl"};
 
   if (opt.count("list")) {
     for (const CellEntry& e : all_cells())

@@ -35,6 +35,11 @@ case $case_ in
   malformed_rules)
     sed 's/^rule li.3 .*/rule li.3 0,17 li1 spacing/' tech/sky130A.rules > "$run/bad.rules"
     expect_error "bad.rules:" "$gen" --tech "$run/bad.rules" --cell upd_inv_1 --gds "$out";;
+  unknown_model_in_schematic_names_file_line)
+    # the generators read their devices from the schematic: a bad device stops them, naming it
+    sed 's/^XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8/XMN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5/' views/cdl/upduo.cdl > "$run/bad.cdl"
+    expect_error "bad.cdl:" "$gen" --cdl "$run/bad.cdl" --cell upd_inv_1 --gds "$out"
+    expect_error "XMN0: unknown model 'sky130_fd_pr__nfet_g5v0d10v5'" "$gen" --cdl "$run/bad.cdl" --cell upd_inv_1 --gds "$out";;
   unknown_option) expect_error "unknown option '--colour'" "$gen" --colour red --cell upd_inv_1 --gds "$out";;
   *) fail "unknown case";;
 esac

@@ -5,6 +5,7 @@
 #include "geom/gds_writer.hpp"
 #include "geom/mag_writer.hpp"
 #include "tech/kit.hpp"
+#include "harness.hpp"
 
 #include <cmath>
 #include <cstdint>
@@ -22,47 +23,7 @@
 
 using namespace upd;
 
-namespace {
-
-std::string g_root, g_tmp;
-int g_pass = 0, g_fail = 0;
-
-void run(const std::string& name, const std::function<void()>& f) {
-  try {
-    f();
-    ++g_pass;
-    std::cout << "PASS " << name << "\n";
-  } catch (const std::exception& e) {
-    ++g_fail;
-    std::cout << "FAIL " << name << ": " << e.what() << "\n";
-  }
-}
-void expect(bool ok, const std::string& what) {
-  if (!ok) throw std::runtime_error(what);
-}
-// f must throw an error whose message contains every needle.
-void expect_throw(const std::function<void()>& f, const std::vector<std::string>& needles) {
-  try {
-    f();
-  } catch (const std::exception& e) {
-    std::string m = e.what();
-    for (const std::string& n : needles)
-      if (m.find(n) == std::string::npos) throw std::runtime_error("message '" + m + "' lacks '" + n + "'");
-    return;
-  }
-  throw std::runtime_error("no error raised");
-}
-std::string slurp(const std::string& p) {
-  std::ifstream in(p, std::ios::binary);
-  return std::string(std::istreambuf_iterator<char>(in), {});
-}
-std::string write_tmp(const std::string& name, const std::string& text) {
-  std::string p = g_tmp + "/" + name;
-  std::ofstream(p) << text;
-  return p;
-}
-
-}  // namespace
+using namespace upd_test;
 
 int main(int argc, char** argv) {
   if (argc != 3) {
@@ -73,7 +34,7 @@ int main(int argc, char** argv) {
   g_tmp = argv[2];
   const Rules rules = Rules::load(g_root + "/tech/sky130A.rules");
   const Template tpl = Template::load(g_root + "/spec/template.spec", rules);
-  const Ctx ctx{rules, tpl};
+  const Ctx ctx{rules, tpl, g_root + "/views/cdl/upduo.cdl"};
 
   run("gds_two_builds_identical_bytes", [&] {
     for (const CellEntry& e : all_cells()) {

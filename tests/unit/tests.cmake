@@ -4,14 +4,21 @@ target_link_libraries(test_core PRIVATE upduo_core)
 set(UNIT_TMP ${PROJECT_BINARY_DIR}/run/unit)
 file(MAKE_DIRECTORY ${UNIT_TMP})
 add_test(NAME unit.core COMMAND test_core ${UPDUO_ROOT} ${UNIT_TMP})
+# the layout engine's contracts (schematic, rows, router, pins, the mirror), one case each
+add_executable(test_engine ${CMAKE_CURRENT_LIST_DIR}/test_engine.cpp $<TARGET_OBJECTS:upduo_cells>)
+target_link_libraries(test_engine PRIVATE upduo_core)
+file(MAKE_DIRECTORY ${UNIT_TMP}/engine)
+add_test(NAME unit.engine COMMAND test_engine ${UPDUO_ROOT} ${UNIT_TMP}/engine)
+set_tests_properties(unit.engine PROPERTIES LABELS stage1)
 
 set(GEN $<TARGET_FILE:upduo-gen>)
 set(CLI ${CMAKE_CURRENT_LIST_DIR}/cli.sh)
-foreach(case two_runs_identical_gds unknown_cell nokit nokit_under_pdk_root malformed_rules unknown_option)
+foreach(case two_runs_identical_gds unknown_cell nokit nokit_under_pdk_root malformed_rules unknown_option
+             unknown_model_in_schematic_names_file_line)
   add_test(NAME unit.cli.${case} COMMAND bash ${CLI} ${case} ${GEN} ${UPDUO_ROOT} ${UNIT_TMP}/cli_${case})
 endforeach()
 set_tests_properties(unit.core unit.cli.two_runs_identical_gds unit.cli.unknown_cell unit.cli.nokit unit.cli.nokit_under_pdk_root
-  unit.cli.malformed_rules unit.cli.unknown_option PROPERTIES LABELS stage1)
+  unit.cli.malformed_rules unit.cli.unknown_option unit.cli.unknown_model_in_schematic_names_file_line PROPERTIES LABELS stage1)
 
 # Every entry point (upduo-gen, the Makefiles, every script with a main, found from the tree)
 # stops with exit 2 on an unknown kit and on a PDK_ROOT without the kit, naming it, writing nothing.

@@ -68,13 +68,13 @@ library ("upduo__ss_100C_1v60") {
 
     cell ("upd_inv_1") {
         area : 5.6304;
-        cell_leakage_power : 2.421607;
+        cell_leakage_power : 2.421675;
         leakage_power () {
-            value : 0.009172385;
+            value : 0.009272355;
             when : "!A";
         }
         leakage_power () {
-            value : 2.421607;
+            value : 2.421675;
             when : "A";
         }
         pg_pin ("VGND") {
@@ -98,13 +98,13 @@ library ("upduo__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.002887194;
+            capacitance : 0.0024414;
             direction : "input";
-            fall_capacitance : 0.002804469;
+            fall_capacitance : 0.002359031;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.002887194;
+            rise_capacitance : 0.0024414;
         }
         pin ("Y") {
             direction : "output";
@@ -114,26 +114,26 @@ library ("upduo__ss_100C_1v60") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.0012789, 0.0032711, 0.0083666, 0.0213997, 0.0547354, 0.14");
                     values ( \
-                        "-0.001386127, -0.002330561, -0.004820967, -0.01130051, -0.02796112, -0.07062189, -0.1797584", \
-                        "-0.001554831, -0.002473458, -0.004918333, -0.01135184, -0.02798398, -0.07063135, -0.1797622", \
-                        "-0.001758567, -0.002670706, -0.005080625, -0.01145251, -0.02803303, -0.07065242, -0.1797709", \
-                        "-0.001899461, -0.002840076, -0.005269154, -0.01160868, -0.0281241, -0.07069484, -0.1797887", \
-                        "-0.001826212, -0.002822237, -0.005339097, -0.01174781, -0.02824848, -0.07076516, -0.1798205", \
-                        "-0.00120629, -0.00229586, -0.004978007, -0.01160256, -0.02826627, -0.07081797, -0.1798523", \
-                        "0.000832513, -0.0004093814, -0.003395669, -0.01048736, -0.02765562, -0.07056772, -0.179757");
+                        "-0.001177556, -0.002121892, -0.004612876, -0.01109338, -0.02775468, -0.07041578, -0.1795524", \
+                        "-0.00135362, -0.002270543, -0.004713852, -0.0111468, -0.02777898, -0.07042646, -0.1795574", \
+                        "-0.001563313, -0.002473327, -0.004880239, -0.01124977, -0.02782926, -0.07044833, -0.1795667", \
+                        "-0.001707326, -0.002646465, -0.005072764, -0.01140887, -0.02792196, -0.07049166, -0.1795851", \
+                        "-0.001635815, -0.002630934, -0.005145919, -0.0115515, -0.02804883, -0.07056345, -0.1796178", \
+                        "-0.001016079, -0.002105452, -0.004786785, -0.01140942, -0.02807002, -0.07061873, -0.1796514", \
+                        "0.001027084, -0.0002157465, -0.003203092, -0.01029515, -0.02746235, -0.07037198, -0.179559");
                 }
                 related_pin : "A";
                 rise_power ("upduo_pwr_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.0012789, 0.0032711, 0.0083666, 0.0213997, 0.0547354, 0.14");
                     values ( \
-                        "0.007412772, 0.008477028, 0.01110847, 0.01769402, 0.03441165, 0.0770986, 0.1862461", \
-                        "0.007250052, 0.008324836, 0.01099167, 0.01762666, 0.03438093, 0.07708676, 0.1862429", \
-                        "0.007116868, 0.008171828, 0.01083472, 0.01750858, 0.03431677, 0.07705828, 0.1862317", \
-                        "0.007106308, 0.008123044, 0.01072842, 0.01737098, 0.03421149, 0.07700244, 0.1862061", \
-                        "0.007339396, 0.008314308, 0.01083717, 0.01736154, 0.03412541, 0.0769266, 0.1861661", \
-                        "0.008135892, 0.00905386, 0.01146596, 0.0178025, 0.03432381, 0.07695396, 0.1861453", \
-                        "0.01032548, 0.01114562, 0.0133745, 0.01941402, 0.03549405, 0.0776018, 0.1864077");
+                        "0.007196529, 0.008263377, 0.01089768, 0.01748522, 0.03420365, 0.07689123, 0.1860397", \
+                        "0.007029329, 0.008106593, 0.01077709, 0.01741546, 0.03417165, 0.07687827, 0.1860349", \
+                        "0.006893969, 0.007950305, 0.01061608, 0.01729402, 0.03410541, 0.07684867, 0.1860221", \
+                        "0.006883521, 0.007900673, 0.01050727, 0.01715274, 0.03399709, 0.07679107, 0.1859965", \
+                        "0.007117777, 0.008092529, 0.01061544, 0.01714074, 0.03390717, 0.07671203, 0.1859533", \
+                        "0.007917281, 0.008834497, 0.01124565, 0.01758138, 0.03410301, 0.07673539, 0.1859309", \
+                        "0.0101137, 0.01093237, 0.01315914, 0.0191961, 0.03527389, 0.07738051, 0.1861869");
                 }
             }
             max_capacitance : 0.14;
@@ -145,50 +145,50 @@ library ("upduo__ss_100C_1v60") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.0012789, 0.0032711, 0.0083666, 0.0213997, 0.0547354, 0.14");
                     values ( \
-                        "0.02502022, 0.02976897, 0.04152268, 0.07098601, 0.1458369, 0.3369995, 0.8258148", \
-                        "0.0298883, 0.03473491, 0.04666722, 0.07631683, 0.1512858, 0.3425048, 0.8313436", \
-                        "0.0417459, 0.04690006, 0.05891751, 0.08878307, 0.1639501, 0.3552803, 0.8441691", \
-                        "0.06080557, 0.06916733, 0.08619988, 0.1180152, 0.1933305, 0.3848117, 0.8737832", \
-                        "0.08839295, 0.1016054, 0.1286488, 0.1779688, 0.26174, 0.4531469, 0.9421514", \
-                        "0.1276911, 0.1482878, 0.1906755, 0.2685855, 0.3991751, 0.6117855, 1.100204", \
-                        "0.1828219, 0.2143337, 0.2796955, 0.4011055, 0.6068409, 0.9354939, 1.466625");
+                        "0.02497085, 0.02969669, 0.04138752, 0.07068927, 0.1451314, 0.3352526, 0.8214062", \
+                        "0.02983061, 0.03465877, 0.04653482, 0.07602778, 0.1505898, 0.340768, 0.8269457", \
+                        "0.04166312, 0.04682076, 0.05878522, 0.08849812, 0.1632609, 0.3535513, 0.8397795", \
+                        "0.0606244, 0.06899267, 0.08601803, 0.1177392, 0.1926521, 0.3830948, 0.8694059", \
+                        "0.0880583, 0.101283, 0.1283201, 0.1775723, 0.2610881, 0.4514562, 0.9378006", \
+                        "0.1271087, 0.1477315, 0.1901212, 0.2679424, 0.398271, 0.6101598, 1.095917", \
+                        "0.1818975, 0.2134423, 0.2788065, 0.4001046, 0.6054771, 0.9333524, 1.462486");
                 }
                 cell_rise ("upduo_del_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.0012789, 0.0032711, 0.0083666, 0.0213997, 0.0547354, 0.14");
                     values ( \
-                        "0.03273902, 0.03996122, 0.05778159, 0.1022793, 0.2150999, 0.5030775, 1.239375", \
-                        "0.03710732, 0.04436193, 0.06235678, 0.107128, 0.2201611, 0.5082502, 1.244597", \
-                        "0.04879944, 0.05585691, 0.07373006, 0.1186604, 0.2319843, 0.5202784, 1.256726", \
-                        "0.06952134, 0.08013646, 0.1015901, 0.1462219, 0.2596043, 0.5481398, 1.284757", \
-                        "0.09541016, 0.1125535, 0.1472405, 0.2094459, 0.3244664, 0.6128085, 1.349527", \
-                        "0.1244668, 0.1507294, 0.2053704, 0.3055651, 0.4703824, 0.7635637, 1.499504", \
-                        "0.153378, 0.1910705, 0.2716335, 0.4263086, 0.6906109, 1.10493, 1.848046");
+                        "0.03228155, 0.0394683, 0.05718267, 0.1013834, 0.213423, 0.4993895, 1.23054", \
+                        "0.03666765, 0.04388162, 0.06176904, 0.1062464, 0.2185011, 0.5045808, 1.235781", \
+                        "0.04840117, 0.05540495, 0.07315884, 0.1177911, 0.2303395, 0.516627, 1.24793", \
+                        "0.06898643, 0.07960026, 0.1010294, 0.1453835, 0.2579871, 0.5445192, 1.275993", \
+                        "0.09467933, 0.1118227, 0.1464731, 0.2085453, 0.3229132, 0.6092537, 1.340833", \
+                        "0.1234676, 0.1497274, 0.2043138, 0.3043159, 0.468678, 0.760159, 1.490971", \
+                        "0.1520127, 0.1896949, 0.2701878, 0.424582, 0.6882243, 1.101268, 1.839852");
                 }
                 fall_transition ("upduo_del_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.0012789, 0.0032711, 0.0083666, 0.0213997, 0.0547354, 0.14");
                     values ( \
-                        "0.01753992, 0.02353064, 0.03890046, 0.07826753, 0.1790014, 0.4366804, 1.095766", \
-                        "0.01753786, 0.02353128, 0.03890014, 0.07826694, 0.1790018, 0.4366801, 1.095766", \
-                        "0.02096556, 0.02567957, 0.03936599, 0.07826801, 0.1790016, 0.4366821, 1.095767", \
-                        "0.03432298, 0.03965635, 0.05084452, 0.08215506, 0.1790032, 0.436687, 1.095774", \
-                        "0.05794926, 0.06596676, 0.08249587, 0.1139271, 0.1906184, 0.4366857, 1.095777", \
-                        "0.1004491, 0.1127334, 0.1378914, 0.1844772, 0.2663465, 0.4626963, 1.095779", \
-                        "0.1790311, 0.1980013, 0.2367002, 0.3077632, 0.4296628, 0.6352237, 1.146579");
+                        "0.01734872, 0.02331442, 0.03861188, 0.07778486, 0.1780147, 0.4343985, 1.090173", \
+                        "0.0173499, 0.02331484, 0.03861268, 0.07778562, 0.178015, 0.4343977, 1.09017", \
+                        "0.02082171, 0.02549747, 0.03909448, 0.07778572, 0.1780153, 0.4343996, 1.090168", \
+                        "0.03416045, 0.03948611, 0.05064514, 0.08172822, 0.1780189, 0.4344007, 1.090168", \
+                        "0.0577182, 0.06573498, 0.08223632, 0.1135921, 0.1897764, 0.4344014, 1.090173", \
+                        "0.1001099, 0.1124006, 0.1375137, 0.1840066, 0.2656522, 0.460721, 1.090186", \
+                        "0.1785037, 0.1974955, 0.2361757, 0.3071024, 0.4286999, 0.6336403, 1.141661");
                 }
                 related_pin : "A";
                 rise_transition ("upduo_del_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.0012789, 0.0032711, 0.0083666, 0.0213997, 0.0547354, 0.14");
                     values ( \
-                        "0.02962739, 0.03967724, 0.06537188, 0.1310568, 0.2990149, 0.7285787, 1.827284", \
-                        "0.02963026, 0.03967751, 0.06537266, 0.1310578, 0.2990162, 0.7285776, 1.827287", \
-                        "0.03246005, 0.04102509, 0.06538616, 0.1310583, 0.2990158, 0.7285781, 1.827286", \
-                        "0.05037819, 0.05736638, 0.07532779, 0.1325714, 0.2990194, 0.7285826, 1.827285", \
-                        "0.08180171, 0.09322864, 0.1163492, 0.1619486, 0.3040829, 0.7285869, 1.827292", \
-                        "0.1324684, 0.1512834, 0.1889172, 0.2552004, 0.3741138, 0.7388817, 1.827294", \
-                        "0.2153473, 0.2440512, 0.3042619, 0.413631, 0.5889036, 0.8938831, 1.843478");
+                        "0.02918251, 0.0391908, 0.06478321, 0.1302163, 0.2975431, 0.725497, 1.820092", \
+                        "0.02918429, 0.03919068, 0.06478404, 0.1302169, 0.297543, 0.7254949, 1.820086", \
+                        "0.03207906, 0.04057971, 0.064793, 0.1302172, 0.2975452, 0.7254976, 1.820086", \
+                        "0.05001949, 0.05705296, 0.07485642, 0.1317851, 0.2975456, 0.7255037, 1.820094", \
+                        "0.08126328, 0.09271444, 0.1158525, 0.1613533, 0.3027574, 0.7255079, 1.820089", \
+                        "0.1316927, 0.1505269, 0.1881731, 0.2544363, 0.3731262, 0.7361101, 1.82011", \
+                        "0.2142823, 0.2430141, 0.3031963, 0.4124378, 0.5875154, 0.8918604, 1.836898");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -68,13 +68,13 @@ library ("upduo__tt_025C_1v80") {
 
     cell ("upd_inv_1") {
         area : 5.6304;
-        cell_leakage_power : 0.4322182;
+        cell_leakage_power : 0.4322183;
         leakage_power () {
-            value : 0.003411137;
+            value : 0.003411221;
             when : "!A";
         }
         leakage_power () {
-            value : 0.4322182;
+            value : 0.4322183;
             when : "A";
         }
         pg_pin ("VGND") {
@@ -98,13 +98,13 @@ library ("upduo__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.002985517;
+            capacitance : 0.002545922;
             direction : "input";
-            fall_capacitance : 0.002867;
+            fall_capacitance : 0.002424067;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.002985517;
+            rise_capacitance : 0.002545922;
         }
         pin ("Y") {
             direction : "output";
@@ -114,26 +114,26 @@ library ("upduo__tt_025C_1v80") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.0012789, 0.0032711, 0.0083666, 0.0213997, 0.0547354, 0.14");
                     values ( \
-                        "-0.001991071, -0.003174612, -0.006309737, -0.01449636, -0.03557457, -0.08956301, -0.2276856", \
-                        "-0.00221397, -0.003372124, -0.006451975, -0.01457433, -0.03560987, -0.08957761, -0.2276914", \
-                        "-0.002443427, -0.003609566, -0.006665586, -0.01471773, -0.03568286, -0.08960945, -0.2277044", \
-                        "-0.002526623, -0.00374701, -0.006861944, -0.01491078, -0.03580713, -0.08966982, -0.2277299", \
-                        "-0.00212087, -0.003464434, -0.006764059, -0.01498419, -0.03593067, -0.089752, -0.2277686", \
-                        "-0.0003107022, -0.00187679, -0.005603093, -0.01436693, -0.03572324, -0.08971936, -0.2277682", \
-                        "0.00494535, 0.003096642, -0.001269024, -0.01123636, -0.03398868, -0.08890193, -0.2274062");
+                        "-0.001736108, -0.002918906, -0.006054445, -0.01424248, -0.03532183, -0.08931084, -0.2274337", \
+                        "-0.001969206, -0.003124768, -0.006202104, -0.01432361, -0.03535933, -0.08932733, -0.2274413", \
+                        "-0.002204954, -0.003368596, -0.006420912, -0.01447007, -0.03543406, -0.08936039, -0.2274553", \
+                        "-0.002291152, -0.003509804, -0.006621632, -0.01466661, -0.03556039, -0.08942209, -0.2274819", \
+                        "-0.001887041, -0.003229708, -0.006527206, -0.01474399, -0.03568697, -0.08950631, -0.2275222", \
+                        "-7.02564e-05, -0.001637891, -0.005365587, -0.01412912, -0.03548323, -0.08947692, -0.2275246", \
+                        "0.005207682, 0.003355356, -0.001016214, -0.01099055, -0.03374833, -0.08866297, -0.2271671");
                 }
                 related_pin : "A";
                 rise_power ("upduo_pwr_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.0012789, 0.0032711, 0.0083666, 0.0213997, 0.0547354, 0.14");
                     values ( \
-                        "0.009079628, 0.01045668, 0.0138412, 0.02223253, 0.04342701, 0.09747016, 0.2356199", \
-                        "0.00886712, 0.01022792, 0.01363078, 0.02209123, 0.04335609, 0.09744136, 0.2356091", \
-                        "0.008782358, 0.01009144, 0.01343242, 0.02189089, 0.04322523, 0.09737656, 0.2355839", \
-                        "0.008957732, 0.01020936, 0.0134416, 0.02177083, 0.04306683, 0.09727216, 0.2355317", \
-                        "0.009687092, 0.01087183, 0.01397044, 0.02207395, 0.04311723, 0.09720556, 0.2354741", \
-                        "0.01176665, 0.0128417, 0.0157393, 0.02350855, 0.04405665, 0.09762676, 0.2355965", \
-                        "0.0171788, 0.01806127, 0.0205903, 0.02778931, 0.04751247, 0.09995776, 0.2368097");
+                        "0.008788226, 0.0101692, 0.01355896, 0.02195425, 0.04315089, 0.09719476, 0.2353463", \
+                        "0.008573288, 0.009936266, 0.01334332, 0.02180899, 0.04307745, 0.09716416, 0.2353337", \
+                        "0.008490074, 0.009799484, 0.0131419, 0.02160433, 0.04294299, 0.09709756, 0.2353067", \
+                        "0.008668976, 0.009919976, 0.01315162, 0.02148139, 0.04278045, 0.09698956, 0.2352527", \
+                        "0.009404186, 0.0105874, 0.01368388, 0.02178523, 0.04282779, 0.09691756, 0.2351897", \
+                        "0.01149593, 0.01256803, 0.0154612, 0.02322577, 0.04376901, 0.09733516, 0.2353067", \
+                        "0.0169329, 0.01781125, 0.02033326, 0.02752291, 0.04723617, 0.09966976, 0.2365127");
                 }
             }
             max_capacitance : 0.14;
@@ -145,50 +145,50 @@ library ("upduo__tt_025C_1v80") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.0012789, 0.0032711, 0.0083666, 0.0213997, 0.0547354, 0.14");
                     values ( \
-                        "0.01747792, 0.02068164, 0.02857029, 0.04826264, 0.09821035, 0.2257256, 0.5517687", \
-                        "0.02197907, 0.02521587, 0.03319976, 0.05301658, 0.1030516, 0.2306102, 0.556672", \
-                        "0.03011352, 0.03478195, 0.04428348, 0.06418885, 0.1143267, 0.2419549, 0.5680502", \
-                        "0.03991956, 0.04722304, 0.06214966, 0.08945685, 0.14059, 0.2682236, 0.5943409", \
-                        "0.05027846, 0.06138012, 0.08434133, 0.1268843, 0.1989535, 0.3292214, 0.655124", \
-                        "0.05702987, 0.07365881, 0.1082204, 0.1730626, 0.2847217, 0.4660402, 0.7960826", \
-                        "0.04832497, 0.0727988, 0.1241373, 0.2213412, 0.3910841, 0.6713786, 1.117611");
+                        "0.01739449, 0.02058, 0.02841614, 0.04797189, 0.09757344, 0.224207, 0.5479971", \
+                        "0.02189369, 0.02511509, 0.03305047, 0.05273408, 0.1024241, 0.2291013, 0.5529103", \
+                        "0.02995119, 0.03462679, 0.04412643, 0.06391228, 0.1137061, 0.2404529, 0.564295", \
+                        "0.03964138, 0.04695351, 0.0618762, 0.08913347, 0.1399795, 0.2667312, 0.5905945", \
+                        "0.04981988, 0.06093587, 0.08389385, 0.1263649, 0.1982386, 0.3277503, 0.651396", \
+                        "0.056316, 0.07296755, 0.1075147, 0.1722587, 0.2836263, 0.464371, 0.7924013", \
+                        "0.04729051, 0.07177467, 0.1230769, 0.2201216, 0.3894454, 0.6688863, 1.113615");
                 }
                 cell_rise ("upduo_del_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.0012789, 0.0032711, 0.0083666, 0.0213997, 0.0547354, 0.14");
                     values ( \
-                        "0.02545273, 0.03125872, 0.04552265, 0.08086323, 0.1700681, 0.3974744, 0.9787569", \
-                        "0.02983479, 0.03553944, 0.04981723, 0.08537568, 0.1748276, 0.4023845, 0.983737", \
-                        "0.04097744, 0.04703503, 0.06095142, 0.09638702, 0.1860385, 0.4138257, 0.9953107", \
-                        "0.05732665, 0.06691155, 0.08641174, 0.1232712, 0.2125572, 0.4404396, 1.022092", \
-                        "0.07946423, 0.09395876, 0.1240538, 0.1794712, 0.2756334, 0.5026566, 1.084139", \
-                        "0.1117344, 0.1320196, 0.1756686, 0.2600239, 0.4053129, 0.6489944, 1.228519", \
-                        "0.1638812, 0.1914128, 0.2513075, 0.3713253, 0.5911294, 0.9554938, 1.566439");
+                        "0.02495477, 0.03072754, 0.04489903, 0.07998234, 0.1685069, 0.3941604, 0.9709527", \
+                        "0.02937069, 0.0350322, 0.04920864, 0.084508, 0.1732814, 0.3990866, 0.9759502", \
+                        "0.04049085, 0.04657072, 0.06036776, 0.09553293, 0.1845037, 0.4105402, 0.9875374", \
+                        "0.05669182, 0.06627749, 0.08575442, 0.1224464, 0.2110429, 0.4371728, 1.014338", \
+                        "0.0786386, 0.09312382, 0.1231715, 0.1784479, 0.2741616, 0.4994323, 1.076429", \
+                        "0.1106867, 0.1309473, 0.1745054, 0.2586225, 0.4034255, 0.6458535, 1.220905", \
+                        "0.1625067, 0.190003, 0.2497813, 0.3694524, 0.5884979, 0.9515073, 1.559024");
                 }
                 fall_transition ("upduo_del_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.0012789, 0.0032711, 0.0083666, 0.0213997, 0.0547354, 0.14");
                     values ( \
-                        "0.01121866, 0.01517027, 0.025313, 0.05129844, 0.1177906, 0.2878783, 0.7229263", \
-                        "0.01186725, 0.01541051, 0.02531402, 0.05129872, 0.1177906, 0.2878781, 0.7229298", \
-                        "0.01804522, 0.02122435, 0.02864772, 0.05174666, 0.1177918, 0.287878, 0.7229285", \
-                        "0.02966565, 0.03430476, 0.04393594, 0.06300446, 0.119706, 0.2878812, 0.7229275", \
-                        "0.05016333, 0.05709281, 0.07147198, 0.0984429, 0.147674, 0.2921137, 0.7229307", \
-                        "0.08840487, 0.09854005, 0.1196241, 0.1596727, 0.2300402, 0.35505, 0.7299295", \
-                        "0.1633378, 0.1780213, 0.2089137, 0.2674588, 0.3715515, 0.5481411, 0.8649453");
+                        "0.01106133, 0.01499049, 0.0250724, 0.05089083, 0.1169499, 0.2859226, 0.7181169", \
+                        "0.01174259, 0.0152525, 0.02507618, 0.05089102, 0.1169502, 0.2859248, 0.7181172", \
+                        "0.01793979, 0.02111752, 0.0284717, 0.05136483, 0.1169505, 0.2859223, 0.7181193", \
+                        "0.02951971, 0.03415298, 0.04376169, 0.06272534, 0.1189323, 0.2859242, 0.7181242", \
+                        "0.04994363, 0.05687349, 0.07122756, 0.09810911, 0.1470934, 0.2902998, 0.7181244", \
+                        "0.08807873, 0.09821831, 0.1192613, 0.1591983, 0.2293244, 0.3536568, 0.7254013", \
+                        "0.1628767, 0.1775552, 0.208409, 0.266798, 0.3705428, 0.5464656, 0.8613494");
                 }
                 related_pin : "A";
                 rise_transition ("upduo_del_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2 ("0.0005, 0.0012789, 0.0032711, 0.0083666, 0.0213997, 0.0547354, 0.14");
                     values ( \
-                        "0.02251631, 0.03052819, 0.05100483, 0.1033339, 0.2371251, 0.5792967, 1.454464", \
-                        "0.02256273, 0.03053347, 0.05100539, 0.1033341, 0.2371259, 0.5792977, 1.454463", \
-                        "0.02813891, 0.03420908, 0.05199053, 0.1033351, 0.2371262, 0.5792968, 1.454467", \
-                        "0.04441318, 0.0515716, 0.06609528, 0.1082618, 0.2371298, 0.5792996, 1.454473", \
-                        "0.06968379, 0.08070191, 0.1029733, 0.1440425, 0.2498859, 0.5793045, 1.45448", \
-                        "0.1105611, 0.126849, 0.1614058, 0.2248889, 0.3323768, 0.6059672, 1.454488", \
-                        "0.1869471, 0.2081958, 0.2559404, 0.3522253, 0.5188644, 0.7898363, 1.504316");
+                        "0.02210661, 0.03008334, 0.05047384, 0.1025935, 0.2358579, 0.5766954, 1.448453", \
+                        "0.02214645, 0.03008622, 0.05047406, 0.1025936, 0.2358594, 0.5766934, 1.448453", \
+                        "0.02785885, 0.03386121, 0.0515089, 0.1025949, 0.2358601, 0.5766991, 1.448453", \
+                        "0.04403807, 0.05122249, 0.06573851, 0.1076367, 0.2358625, 0.5766959, 1.448453", \
+                        "0.0691017, 0.08015725, 0.1024517, 0.143576, 0.248862, 0.5767, 1.448466", \
+                        "0.1097881, 0.1260676, 0.1606053, 0.2240607, 0.3315767, 0.6038901, 1.448475", \
+                        "0.1860225, 0.2072467, 0.2548983, 0.3509978, 0.5173422, 0.7881861, 1.49935");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
