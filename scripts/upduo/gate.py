@@ -4,7 +4,8 @@ within(measured, reference, rel, abs_) passes when |measured - reference| is at 
 of rel*|reference| and abs_ (the issue's "within X % or Y, whichever is larger").  Each gate
 has cases just past its limit on each side and of each kind: within() in tests/char/test_gates.py
 (the Liberty gates) and tests/signoff/test_function_gates.py (the tap ties), settled() in
-tests/signoff/test_function_gates.py.
+tests/signoff/test_function_gates.py, ratio_within() (the pin-capacitance gate, spec/pincap.spec)
+in tests/signoff/test_pincap.py.
 """
 
 
@@ -24,3 +25,14 @@ def settled(v, rail_lo, rail_hi, want_high, frac=0.10):
     if want_high:
         return v >= rail_hi - frac * swing
     return v <= rail_lo + frac * swing
+
+
+def ratio_within(measured, reference, lo, hi):
+    """lo <= measured / reference <= hi (the pin-capacitance gate: C_extracted / C_schematic
+    between ratio_min and ratio_max of spec/pincap.spec).  The same 1e-9 epsilon as within()
+    absorbs float noise at a limit; a reference that is not positive never passes (nothing was
+    measured)."""
+    if not reference > 0:
+        return False
+    r = measured / reference
+    return lo * (1 - 1e-9) <= r <= hi * (1 + 1e-9)
