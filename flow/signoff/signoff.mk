@@ -4,6 +4,8 @@
 #   build/signoff/<top>/drc_magic.rpt  drc_mr.rpt  drc_lydrc.rpt  lvs.rpt
 #   build/signoff/<top>/function_tt_025C_1v80.rpt  function_ss_100C_1v60.rpt
 # <top>: row_<cell> for every cell of spec/cells.tsv, and array.  Work folders: build/run/signoff/make/.
+#   build/signoff/<cell>/pincap_tt_025C_1v80.rpt  for every logic cell of spec/cells.tsv (the lone
+#   cell's extracted pin capacitance against its schematic's, limits in spec/pincap.spec)
 
 SO          := flow/signoff
 SO_RUN      := $(B)/run/signoff/make
@@ -14,6 +16,8 @@ SO_EXTRACT  := $(SO)/extract.sh $(SO)/extract.tcl $(SO)/load_top.tcl $(SO)/pin_c
 SO_CORNERS  := tt_025C_1v80 ss_100C_1v60
 SO_REPORTS  := $(foreach t,$(SO_TOPS),$(addprefix $(B)/signoff/$(t)/,drc_magic.rpt drc_mr.rpt drc_lydrc.rpt \
                  lvs.rpt $(SO_CORNERS:%=function_%.rpt)))
+SO_LOGIC    := $(shell awk '!/^\#/ && NF && $$2 == "logic" {print $$1}' spec/cells.tsv)
+SO_REPORTS  += $(SO_LOGIC:%=$(B)/signoff/%/pincap_tt_025C_1v80.rpt)
 
 .PHONY: signoff
 signoff: $(SO_REPORTS)
@@ -55,3 +59,13 @@ $(B)/signoff/%/function_tt_025C_1v80.rpt: $(SO_FUNCTION_DEPS)
 $(B)/signoff/%/function_ss_100C_1v60.rpt: $(SO_FUNCTION_DEPS)
 	@mkdir -p $(@D)
 	$(PYTHON) $(SO)/function.py $* ss_100C_1v60 --gds $< --report $@ --run $(SO_RUN)/$*/function_ss || true
+
+# the pin-capacitance gate of a lone logic cell: its inputs and its deck (pincap.py writes the
+# bench; the corner is parsed from the name; the limits are spec/pincap.spec)
+SO_PINCAP_DEPS = $(B)/gds/%.gds views/cdl/upduo.cdl spec/pincap.spec $(SO)/pincap.py scripts/upduo/gate.py \
+                 scripts/upduo/corner.py scripts/upduo/cdl.py scripts/upduo/tables.py scripts/upduo/runs.py \
+                 scripts/upduo/kit.py $(SO_EXTRACT) $(SO)/rc_sane.py $(SO_KIT)/combined/sky130.lib.spice
+
+$(B)/signoff/%/pincap_tt_025C_1v80.rpt: $(SO_PINCAP_DEPS)
+	@mkdir -p $(@D)
+	$(PYTHON) $(SO)/pincap.py $* tt_025C_1v80 --gds $< --report $@ --run $(SO_RUN)/$*/pincap_tt || true

@@ -13,6 +13,7 @@ missing report is a failure). Reports: DRC ends `total: N`; LVS and function end
 | `lvs.sh` | `GDS TOP SCHEMATIC REPORT RUN_DIR` | `extract.sh ... lvs`, schematic copied to `schematic.spice`, `netgen -batch lvs ... setup.tcl netgen.txt -json` where `setup.tcl` is a run-time copy of the kit's `sky130A_setup.tcl` written by `netgen_setup.py`: only the MOSFET classes' `tolerance` lines differ, `{w 1e-6} {l 1e-6}` (relative) instead of `{w 0.01} {l 0.01}` (ESD: `{w 0.07}`), so W or L one grid step off is a property error (checked: the copy differs from the kit's file in exactly those lines, else exit 2 before extraction); `lvs_check.py`: final `Circuits match uniquely.`, no property error of any form, top pins paired by name on both sides and equal to both netlists' `.subckt TOP` ports, and its own exact device comparison (below) |
 | `netgen_setup.py` | `KIT_SETUP OUT` | writes the tightened run-time setup (run by lvs.sh); exit 2 unless the MOSFET blocks holding nfet_01v8 and pfet_01v8 each had both circuits' tolerance lines changed and nothing else differs |
 | `function.py` | `NAME CORNER [--gds --place --cdl --verilog --report --run]` | see below |
+| `pincap.py` | `CELL CORNER [--gds --cdl --report --run --schematic-only]` | see "Pin capacitance" below: every input pin's C_extracted / C_schematic within spec/pincap.spec |
 | `extract.sh` | `GDS TOP lvs\|rc\|dc OUT RUN_DIR` | Magic extraction; `dc` keeps touching ports apart with 0-ohm resistors (`ext2spice short resistor`) for the tap DC test |
 | `place.py` | `spice PLACE CDL OUT` / `verilog PLACE CDL OUT` | arrangement wrappers (below) |
 | `pin_cover.py` | `GDS TOP` | every `<layer>.pin` of the rule table lies on `<layer>` (run by extract.sh) |
@@ -96,11 +97,47 @@ test below.
   is within 1 mV of its rail and I(VPWR) equals the pull currents within 1 nA.
   Gate tests: `tests/signoff/test_function_gates.py`.
 
+## Pin capacitance (pincap.py)
+
+Issue 6: a pin's wiring may add at most a quarter of its devices' capacitance.  For every input
+pin (`*.PININFO :I`) of a lone logic cell, one ngspice deck (one session, one thread; model
+section, temperature and supply parsed from the corner name) holds two copies of the bench per
+pin: one on the Magic R+C netlist of the lone cell (`extract.sh ... rc`, renamed `ext__CELL`),
+one on the hand-written schematic subckt, devices only (renamed `sch__CELL`).  The pin is ramped
+0 -> VPWR -> 0, 200 ps from 0 to 100 % each way (120 ps 20-80 %, about the Liberty's
+pin-capacitance point); every other input is held at 0 (for a dual-rail cell: the spacer);
+every output carries 1 fF; VPB = VPWR, VNB = VGND.  C = |charge into the pin during the ramp| /
+swing, on the rise and on the fall; the pin's figure is the larger (as flow/char does for
+Liberty).  Pass when `ratio_min <= C_extracted / C_schematic <= ratio_max` (spec/pincap.spec:
+1.25, issue 6; 0.99, since the extracted netlist holds the schematic's devices plus wiring, less
+means a gate was lost), decided by `scripts/upduo/gate.py ratio_within`.  The report gives per
+pin C_schematic, C_extracted (rise and fall), the ratio and the verdict, then `result: PASS|FAIL`.
+`--schematic-only` benches the schematic alone (a cell without layout yet) and ends
+`result: NONE`.  The ramp is slow enough that the output has switched within it: the figure then
+does not depend on the output node's own capacitance (the schematic's devices with and without
+the extracted drain areas give the same figure to 1e-4).
+
+Measured at tt (this bench): upd_inv_1 A: schematic 1.948 fF, extracted 3.159 fF, ratio 1.62
+(the full-height pin strip).  On the Liberty's own point (0.204 ns ramp, 8.4 fF load) the bench
+gives 1.847 / 2.985 fF, the issue's 1.85 / 2.99.  Copies of today's upd_inv_1 with A's li1 cut
+short (made in build/ only, not a committed layout): 1.02 um of strip, ratio 1.35; only the
+contact pad and the label's landing (0.59 um), ratio 1.30 -- the poly from the contact to the gate
+and over the field between the diffusions adds about 0.55 fF by itself.
+
+Tests (tests/signoff/test_pincap.py): `signoff.<cell>.pincap_tt` per logic cell; damaged copies
+`signoff.<cell>.damaged.pin_stub_just_past_limit_fails_pincap` / `..._just_inside_limit_passes_pincap`:
+the li1 of the cell's first input pin gets a stub straight out along its own track (damage.py
+`pin_stub`, found from the layers; Magic DRC of the row must stay clean), its length solved from a
+linear fit of the ratio measured with two stubs so that the ratio lands in (1.25, 1.30] (the gate
+must fail) or [1.20, 1.25) (it must pass), which the case asserts; gate cases just past / just
+inside each limit (`signoff.gate.pincap_ratio_*`), the spec against the issue's figures, bad input.
+
 ## make
 
 `flow/signoff/signoff.mk` (included by the top Makefile) makes
 `build/signoff/<top>/{drc_magic,drc_mr,drc_lydrc,lvs,function_tt_025C_1v80,function_ss_100C_1v60}.rpt`
-for `row_<cell>` of every cell in spec/cells.tsv and for `array`; each report depends on its GDS
+for `row_<cell>` of every cell in spec/cells.tsv and for `array`, and
+`build/signoff/<cell>/pincap_tt_025C_1v80.rpt` for every logic cell; each report depends on its GDS
 (+ .place, CDL, Verilog), its scripts and the kit deck. A failing check keeps its report;
 `make signoff` prints PASS/FAIL per report and fails unless all pass.
 
@@ -136,3 +173,8 @@ for `row_<cell>` of every cell in spec/cells.tsv and for `array`; each report de
 10. The kit's netgen setup passes W or L within 1 % (a transistor one grid step narrower matches),
     and netgen merges parallel devices before comparing (a device split into two of half the width
     matches). Both were silent; see "Exact device sizes and counts".
+11. Magic (8.3.629) makes a port of a label only over a rectangular pin shape: a li1.pin (67/16)
+    shape written as a non-rectangular polygon (e.g. a pin strip merged with its contact pad by a
+    region operation) loses its port in extraction (`.subckt upd_inv_1 VPWR VGND VPB VNB`, A and Y
+    gone), while the same shapes as rectangles, boxes or four-point polygons, keep it.  Write pin
+    shapes as rectangles (pincap.py reports the missing pins and fails).
