@@ -17,7 +17,12 @@ Usage: damage.py KIND IN_GDS TOP OUT_GDS [CELL]
             they meet another cell's implant of the same type corner to corner
   narrow    one transistor 0.005 um (one grid step) narrower: the diffusion under its gate
             shrunk along the gate width at the crossed edge farther from the contacts
-npc_edge* and tap_implants_reach_rails need CELL (the cell whose definition changes).
+  pin_stub  (damage.py pin_stub IN_GDS TOP OUT_GDS CELL PIN LENGTH_UM) the li1 of input PIN
+            extended by a stub li.1 wide and LENGTH_UM long, straight out of the pin along its
+            own track: up or down its column or left or right along its row through the pin's
+            label, whichever leaves the most room (li.3 from every other li1 shape, li.3 / 2 from
+            the cell's left and right edges); exit 2 when the stub does not fit
+npc_edge*, tap_implants_reach_rails and pin_stub need CELL (the cell whose definition changes).
 Without CELL, TOP is flattened in the copy first; with CELL, the damage goes into that cell's own
 definition and the hierarchy stays (Magic's R+C extraction crashes on a flattened row whose body
 pins the taps tie to the rails).  Shapes are found from the layers (tech/<kit>.rules), never
@@ -287,25 +292,113 @@ class Damage:
                         f"from it before)")
         raise LookupError("no diffusion fully crossed by a gate poly")
 
+    # -- g: a pin's li1 made longer ---------------------------------------------------------------
+    DIRECTIONS = ("up", "down", "right", "left")
+
+    def pin_stub_room(self, pin):
+        """{direction: (room_dbu, stub_box_of(length_dbu))} for the li1 of PIN: how far a stub
+        li.1 wide may run straight out of the pin along its track through the label, keeping
+        li.3 from every other li1 shape and li.3 / 2 from the cell's left and right edges."""
+        pts = [db.Point(s.text.x, s.text.y) for s in self.top.shapes(self.idx("li1.label")).each()
+               if s.is_text() and s.text.string == pin]
+        if len(pts) != 1:
+            raise LookupError(f"{len(pts)} li1 labels '{pin}' in {self.top.name} (want one)")
+        p = pts[0]
+        li = self.region("li1")
+        probe = db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
+        mine = li.interacting(probe)
+        if mine.count() != 1:
+            raise LookupError(f"label {pin} is on {mine.count()} li1 shapes")
+        others = li - mine
+        w, sp = self.um(self.rules["li.1"]), self.um(self.rules["li.3"])
+        half = w // 2
+        b = self.cell_box()
+        xlo, xhi = b.left + sp // 2, b.right - sp // 2
+        near = others.sized(sp - 1)          # a stub touching this breaks li.3
+        out = {}
+        for d in self.DIRECTIONS:
+            if d in ("up", "down"):
+                lane = db.Box(p.x - half, b.bottom, p.x + half, b.top)
+            else:
+                lane = db.Box(xlo, p.y - half, xhi, p.y + half)
+            piece = [q for q in (mine & db.Region(lane)).each() if q.bbox().contains(p)]
+            if len(piece) != 1:
+                continue
+            pb = piece[0].bbox()
+            if d == "up":
+                start, end = pb.top, b.top
+                free = db.Box(lane.left, start, lane.right, end)
+                block = [o.bbox().bottom for o in (near & db.Region(free)).each()]
+                room = min(block + [end]) - start
+                box = lambda n, s=start, l=lane: db.Box(l.left, s, l.right, s + n)
+            elif d == "down":
+                start, end = pb.bottom, b.bottom
+                free = db.Box(lane.left, end, lane.right, start)
+                block = [o.bbox().top for o in (near & db.Region(free)).each()]
+                room = start - max(block + [end])
+                box = lambda n, s=start, l=lane: db.Box(l.left, s - n, l.right, s)
+            elif d == "right":
+                start, end = pb.right, xhi
+                free = db.Box(start, lane.bottom, end, lane.top)
+                block = [o.bbox().left for o in (near & db.Region(free)).each()]
+                room = min(block + [end]) - start
+                box = lambda n, s=start, l=lane: db.Box(s, l.bottom, s + n, l.top)
+            else:
+                start, end = pb.left, xlo
+                free = db.Box(end, lane.bottom, start, lane.top)
+                block = [o.bbox().right for o in (near & db.Region(free)).each()]
+                room = start - max(block + [end])
+                box = lambda n, s=start, l=lane: db.Box(s - n, l.bottom, s, l.top)
+            grid = self.um(self.rules["grid"])
+            out[d] = (max(0, room) // grid * grid, box)
+        if not out:
+            raise LookupError(f"pin {pin}: no straight li1 piece through its label")
+        return out
+
+    def pin_stub_best(self, pin):
+        """(direction, room_um) of the direction with the most room (ties in DIRECTIONS order)."""
+        rooms = self.pin_stub_room(pin)
+        d = max(rooms, key=lambda k: (rooms[k][0], -self.DIRECTIONS.index(k)))
+        return d, rooms[d][0] * self.dbu
+
+    def pin_stub(self, pin, length_um):
+        d, room = self.pin_stub_best(pin)
+        n = self.um(length_um)
+        grid = self.um(self.rules["grid"])
+        if n <= 0 or n % grid:
+            raise LookupError(f"stub length {length_um} um is not a positive multiple of the grid")
+        if n * self.dbu > room + 1e-9:
+            raise LookupError(f"pin {pin}: a {length_um} um stub does not fit (room {room:.3f} um, {d})")
+        b = self.pin_stub_room(pin)[d][1](n)
+        self.top.shapes(self.idx("li1")).insert(b)
+        return (f"li1 of pin {pin} in {self.top.name}: stub {length_um:.3f} um {d} "
+                f"({b.left * self.dbu:.3f} {b.bottom * self.dbu:.3f} {b.right * self.dbu:.3f} "
+                f"{b.top * self.dbu:.3f}; room {room:.3f} um)")
+
     def write(self, out):
         os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
         self.ly.write(out)
 
 
 KINDS = ("spacing", "spacing_at_rule", "contact", "drain", "welltie", "narrow", "npc_edge", "npc_edge_at_rule",
-         "tap_implants_reach_rails")
+         "tap_implants_reach_rails", "pin_stub")
 
 
 def main(argv):
-    if len(argv) not in (5, 6) or argv[1] not in KINDS:
-        sys.stderr.write(f"usage: damage.py {'|'.join(KINDS)} IN_GDS TOP OUT_GDS [CELL]\n")
+    stub = len(argv) == 8 and argv[1] == "pin_stub"
+    if not stub and (len(argv) not in (5, 6) or argv[1] not in KINDS or argv[1] == "pin_stub"):
+        sys.stderr.write(f"usage: damage.py {'|'.join(KINDS[:-1])} IN_GDS TOP OUT_GDS [CELL]\n"
+                         f"       damage.py pin_stub IN_GDS TOP OUT_GDS CELL PIN LENGTH_UM\n")
         return 2
     kind, gds, top, out = argv[1:5]
-    cell = argv[5] if len(argv) == 6 else None
+    cell = argv[5] if len(argv) >= 6 else None
     try:
         kit.require()
         d = Damage(gds, top, cell)
-        what = getattr(d, kind)()
+        if stub:
+            what = d.pin_stub(argv[6], float(argv[7]))
+        else:
+            what = getattr(d, kind)()
     except (kit.KitError, ValueError, LookupError, OSError, RuntimeError) as e:
         sys.stderr.write(f"damage.py: {kind} on {top}: {e}\n")
         return 2

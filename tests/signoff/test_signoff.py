@@ -354,6 +354,7 @@ SCRIPTS_NOKIT = [
     ["flow/signoff/lvs.sh", "x.gds", "t", "views/cdl/upduo.cdl", "{run}/r", "{run}"],
     ["flow/signoff/extract.sh", "x.gds", "t", "lvs", "{run}/x.spice", "{run}"],
     [PY, "flow/signoff/function.py", "upd_inv_1", "tt", "--run", "{run}"],
+    [PY, "flow/signoff/pincap.py", "upd_inv_1", "tt", "--run", "{run}"],
     [PY, "flow/signoff/pin_cover.py", "x.gds", "t"],
     [PY, "tests/signoff/damage.py", "spacing", "x.gds", "t", "{run}/x.gds"],
 ]
@@ -374,7 +375,8 @@ def unknown_top_is_named(_top, run):
                 [os.path.join(SO, "drc_klayout.sh"), g, "upd_nosuch", "lydrc", f"{run}/l.rpt", f"{run}/l"],
                 [os.path.join(SO, "lvs.sh"), g, "upd_nosuch", CDL, f"{run}/v.rpt", f"{run}/v"],
                 [os.path.join(SO, "extract.sh"), g, "upd_nosuch", "lvs", f"{run}/x.spice", f"{run}/x"],
-                [PY, os.path.join(SO, "function.py"), "upd_nosuch", "tt", "--run", f"{run}/f"]):
+                [PY, os.path.join(SO, "function.py"), "upd_nosuch", "tt", "--run", f"{run}/f"],
+                [PY, os.path.join(SO, "pincap.py"), "upd_nosuch", "tt", "--run", f"{run}/p"]):
         rc, out = sh(cmd)
         need(rc != 0 and "upd_nosuch" in out, f"{' '.join(cmd[:2])}: rc {rc}: {out}")
     for cmd in ([os.path.join(SO, "drc_klayout.sh"), g, "row_upd_inv_1", "fast", f"{run}/k.rpt", f"{run}/k"],

@@ -8,6 +8,7 @@
 set(SIGNOFF_PY ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_signoff.py)
 set(SIGNOFF_RUN ${UPDUO_ROOT}/build/run/signoff/ctest)
 set(SIGNOFF_CHECKS drc_magic drc_klayout_mr drc_klayout_lydrc lvs function_tt function_ss)
+set(PINCAP_PY ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_pincap.py)
 
 function(signoff_test name stage)
   add_test(NAME signoff.${name} COMMAND ${ARGN} WORKING_DIRECTORY ${UPDUO_ROOT})
@@ -47,6 +48,16 @@ foreach(_row ${_rows})
   foreach(_case ${_cases})
     signoff_test(${_top}.damaged.${_case} ${_stage} ${SIGNOFF_PY} ${_case} ${_top} ${SIGNOFF_RUN}/${_top}.${_case})
   endforeach()
+  # the pin-capacitance gate on the lone logic cell (spec/pincap.spec), a stub on its first input
+  # pin sized from a linear fit so the ratio lands just past / just inside ratio_max, and a gate
+  # contact removed (the ratio falls below ratio_min)
+  if(_kind STREQUAL "logic")
+    signoff_test(${_cell}.pincap_tt ${_stage} ${PINCAP_PY} check ${_cell} ${SIGNOFF_RUN}/${_cell}.pincap_tt)
+    foreach(_case pin_stub_just_past_limit_fails_pincap pin_stub_just_inside_limit_passes_pincap
+            gate_contact_removed_fails_pincap)
+      signoff_test(${_cell}.damaged.${_case} ${_stage} ${PINCAP_PY} ${_case} ${_cell} ${SIGNOFF_RUN}/${_cell}.${_case})
+    endforeach()
+  endif()
 endforeach()
 
 # the abutment array (every cell beside every cell in N, FN, FS and S, each pair over its mirror
@@ -82,6 +93,17 @@ foreach(_id Settle.test_high_just_inside_passes Settle.test_high_just_past_fails
   string(REGEX REPLACE "\\..*" "" _c ${_id})
   string(TOLOWER ${_c} _c)
   signoff_test(gate.${_c}_${_n} 1 ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_function_gates.py ${_id})
+endforeach()
+
+# pin-capacitance gate: just past / just inside each limit (relative), the spec against issue 6,
+# bad input (no generated top needed beyond build/gds/upd_inv_1.gds and upd_tap_1.gds)
+foreach(_case pincap_ratio_just_past_max_fails pincap_ratio_just_inside_max_passes
+        pincap_ratio_just_below_min_fails pincap_ratio_just_above_min_passes pincap_ratio_at_limits_passes
+        pincap_no_schematic_capacitance_fails)
+  signoff_test(gate.${_case} 1 ${PINCAP_PY} ${_case} - ${SIGNOFF_RUN}/gate.${_case})
+endforeach()
+foreach(_case pincap_spec_holds_issue_limits pincap_bad_input_is_named)
+  signoff_test(${_case} 1 ${PINCAP_PY} ${_case} - ${SIGNOFF_RUN}/${_case})
 endforeach()
 
 # R+C sanity gate (extract.sh rc refuses a leaf netlist with a negative capacitor)
