@@ -92,7 +92,7 @@ class Passes(unittest.TestCase):
         self.expect_pass("--template", damaged(TEMPLATE, "height_4.080.spec", r"^(height\s+)4\.08\b", r"\g<1>4.080"))
 
     def test_nfet_w_exactly_0_36(self):
-        self.expect_pass("--cdl", damaged(CDL, "nfet_w_0.36.cdl", r"(nfet_01v8 w=)0\.60", r"\g<1>0.36"))
+        self.expect_pass("--cdl", damaged(CDL, "nfet_w_0.36.cdl", r"(XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=)0\.60", r"\g<1>0.36"))
 
 
 class DamagedCopyFails(unittest.TestCase):
@@ -151,15 +151,15 @@ class DamagedCopyFails(unittest.TestCase):
                    "FAIL rules poly.1a 0.155: definition gate L 0.15")
 
     def test_cdl_nfet_w_0_355(self):
-        self.expect_fail(CDL, "nfet_w_0.355.cdl", r"(nfet_01v8 w=)0\.60", r"\g<1>0.355",
+        self.expect_fail(CDL, "nfet_w_0.355.cdl", r"(XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=)0\.60", r"\g<1>0.355",
                          "FAIL cdl upd_inv_1 XMN0 nfet W 0.355: definition W >= 0.36")
 
     def test_cdl_pfet_l_0_155(self):
-        self.expect_fail(CDL, "pfet_l_0.155.cdl", r"(pfet_01v8 w=\S+ l=)0\.15", r"\g<1>0.155",
+        self.expect_fail(CDL, "pfet_l_0.155.cdl", r"(XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=\S+ l=)0\.15", r"\g<1>0.155",
                          "FAIL cdl upd_inv_1 XMP0 pfet L 0.155: definition L 0.15")
 
     def test_cdl_other_model(self):
-        self.expect_fail(CDL, "special_nfet.cdl", r"sky130_fd_pr__nfet_01v8 w=0\.60", "sky130_fd_pr__special_nfet_01v8 w=0.60",
+        self.expect_fail(CDL, "special_nfet.cdl", r"(?<=XMN0 Y A VGND VNB )sky130_fd_pr__nfet_01v8 w=0\.60", "sky130_fd_pr__special_nfet_01v8 w=0.60",
                          "FAIL cdl upd_inv_1 XMN0: 'XMN0 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.60 l=0.15': "
                          "logic cells use only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8")
 
@@ -197,8 +197,13 @@ class DamagedCopyFails(unittest.TestCase):
             self.assertEqual(len(hits), 1)
             t = hits[0].text
             shapes.replace(hits[0], db.Text(t.string, db.Trans(t.x + 5, t.y)))
-        self.gds("label_off_grid", edit, "FAIL gds upd_inv_1 li1 pin A label (0.235, 1.53): on a track crossing "
-                 "x = 0.23 + 0.46 k, y = 0.17 + 0.34 j inside the cell")
+            moved.append((t.x + 5, t.y))
+        moved = []
+        r = run_checker("--gds-dir", damaged_gds("label_off_grid", edit))
+        self.assertEqual(r.returncode, 1, r.stdout + r.stderr)
+        x, y = moved[0]
+        self.assertIn(f"FAIL gds upd_inv_1 li1 pin A label ({x / 1000:g}, {y / 1000:g}): on a track crossing "
+                      "x = 0.23 + 0.46 k, y = 0.17 + 0.34 j inside the cell\n", r.stdout)
 
     def test_gds_rail_width(self):
         def edit(ly, cell, layers):

@@ -175,7 +175,7 @@ class Damage:
                 if any(grown.contains(p) for p in labels):
                     continue
                 cut = pr & db.Region(band)
-                rest = li - cut
+                rest = pr - cut      # this connection's own li1, cut: its pieces must part the drains
                 # Magic reads li1.pin (67/16) as li1 too: the pin annotation is cut with it.
                 for name in ("li1", "li1.pin"):
                     shapes = self.top.shapes(self.idx(name))

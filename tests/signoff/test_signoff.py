@@ -260,8 +260,12 @@ def schematic_edited(top, run, tag, edit):
     src = schematic(top, run)
     with open(src) as f:
         text = f.read()
-    m = re.search(r"^X\S+ .*\bw=[0-9.]+.*$", text, re.M | re.I)
-    need(m, f"no device with w= in {src}")
+    # the first device of the cell under test (the file also holds the other cells' subckts)
+    cell = top[len("row_"):] if top.startswith("row_") else top
+    sub = re.search(rf"^\.subckt {re.escape(cell)}\b.*?^\.ends", text, re.M | re.I | re.S)
+    need(sub, f"no .subckt {cell} in {src}")
+    m = re.compile(r"^X\S+ .*\bw=[0-9.]+.*$", re.M | re.I).search(text, sub.start(), sub.end())
+    need(m, f"no device with w= in .subckt {cell} of {src}")
     new = edit(m.group(0))
     sch = os.path.join(run, f"schematic_{tag}.spice")
     with open(sch, "w") as f:
@@ -323,8 +327,10 @@ def parallel_split_in_schematic_fails_lvs(top, run):
          f"netgen itself did not match the split device, so this case proves nothing:\n{text}")
     cell = top[len("row_"):] if top.startswith("row_") else top
     model = [t for t in old.split() if "=" not in t][-1]
-    want = f"problem: device count differs in {cell}: {model}: layout 1, schematic 2"
-    need(want in text, f"the report does not say '{want}':\n{text}")
+    m = re.search(rf"^problem: device count differs in {re.escape(cell)}: {re.escape(model)}: layout (\d+), schematic (\d+)$",
+                  text, re.M)
+    need(m and int(m.group(2)) == int(m.group(1)) + 1,
+         f"the report does not say the schematic of {cell} has one {model} more than the layout:\n{text}")
 
 
 def swapped_pin_labels_fail_lvs(top, run):

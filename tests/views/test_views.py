@@ -57,8 +57,12 @@ def lef_pin_one_grid_past_shape_is_caught(run):
 
 
 def lef_pin_landing_one_grid_short_is_caught(run):
-    # just past the landing limit: left edge 0.005 um in, so no 0.17 um landing on x = 0.23 remains
-    rc, out = _check_lef_with_pin_a(run, "short.lef", lambda r: [r[0] + 0.005, r[1], r[2], r[3]])
+    # just past the landing limit: every rect's left edge at least 0.005 um inside the landing on
+    # its nearest vertical track (x = 0.23 + 0.46 k), so no 0.17 um landing remains anywhere
+    def short(r):
+        xt = 0.23 + 0.46 * round(((r[0] + r[2]) / 2 - 0.23) / 0.46)
+        return [max(r[0], round(xt - 0.085 + 0.005, 3)), r[1], r[2], r[3]]
+    rc, out = _check_lef_with_pin_a(run, "short.lef", short)
     need(rc == 1 and "no li1 landing" in out, f"short landing not caught:\n{out}")
 
 
@@ -112,7 +116,7 @@ def tracks_met1_pitch_changed_is_caught(run):
 
 
 def lef_site_other_than_tlef_is_caught(run):
-    path = _damaged(run, LEF, "site.lef", "  SITE upduo_site ;\n  PIN A", "  SITE unithd ;\n  PIN A")
+    path = _damaged(run, LEF, "site.lef", "  SITE upduo_site ;\n  PIN A\n", "  SITE unithd ;\n  PIN A\n")
     rc, out = sh([PY, "scripts/lef_views.py", "check-tech", "--lef", path])
     need(rc == 1 and "SITE unithd is not the tech LEF's upduo_site" in out, f"LEF SITE unithd not caught:\n{out}")
 
