@@ -22,6 +22,7 @@ SO = os.path.join(REPO, "flow", "signoff")
 GDS = os.path.join(REPO, "build", "gds")
 CDL = os.path.join(REPO, "views", "cdl", "upduo.cdl")
 CASES_DIR = os.path.join(REPO, "tests", "cases", "signoff")
+GEN = os.path.join(REPO, "build", "cmake", "upduo-gen")
 
 
 def sh(cmd, env=None):
@@ -353,6 +354,70 @@ def swapped_pin_labels_fail_lvs(top, run):
     need("pin" in text, text)
 
 
+# ----------------------------------------------------------------------------- dual-rail swaps
+def _swap_words(text, a, b):
+    return re.sub(rf"\b({re.escape(a)}|{re.escape(b)})\b", lambda m: b if m.group(1) == a else a, text)
+
+
+def b_rails_swapped_in_layout_fail_lvs(top, run):
+    """B_T and B_F exchanged in the layout alone (every text of the two pins, in the cell and the
+    top): the layout's B_T now reaches the false rail's gates; LVS against the unchanged
+    schematic must fail."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(top_gds(top))
+    n = 0
+    for cell in ly.each_cell():
+        for li in ly.layer_indexes():
+            for s in cell.shapes(li).each():
+                if s.is_text() and s.text_string in ("B_T", "B_F"):
+                    s.text_string = "B_F" if s.text_string == "B_T" else "B_T"
+                    n += 1
+    need(n >= 2, f"{top} has no B_T / B_F texts to exchange")
+    out = os.path.join(run, f"{top}_b_swapped.gds")
+    ly.write(out)
+    print(f"{n} texts of B_T and B_F exchanged in the layout")
+    expect_lvs_mismatch(out, top, run)
+
+
+def b_rails_swapped_in_schematic_layout_follows_passes_lvs_fails_function_tt(top, run):
+    """B_T and B_F exchanged on the cell's devices in a copy of the schematic (its ports stay):
+    the generator reads its devices from that copy, so the layout follows and LVS against the
+    copy passes; the function test (expected values from the Verilog model of the true
+    function) must fail."""
+    cell = top[len("row_"):]
+    text = open(CDL).read()
+    sub = re.search(rf"^\.SUBCKT {re.escape(cell)}\b.*?^\.ENDS", text, re.M | re.S)
+    need(sub, f"no .SUBCKT {cell} in {CDL}")
+    body = sub.group(0)
+    lines = body.split("\n")
+    dev = [k for k, l in enumerate(lines) if l.startswith("X")]
+    for k in dev:
+        lines[k] = _swap_words(lines[k], "B_T", "B_F")
+    need("\n".join(lines) != body, f"no device of {cell} uses B_T or B_F")
+    cdl = os.path.join(run, "swapped.cdl")
+    with open(cdl, "w") as f:
+        f.write(text[:sub.start()] + "\n".join(lines) + text[sub.end():])
+    gds, place = os.path.join(run, f"{top}.gds"), os.path.join(run, f"{top}.place")
+    rc, out = sh([GEN, "--cdl", cdl, "--row", cell, "--gds", gds, "--magdir", os.path.join(run, "mag"), "--place", place])
+    need(rc == 0, f"upduo-gen on the swapped schematic: {out}")
+    sch = os.path.join(run, "schematic_swapped.spice")
+    rc, o = sh([PY, os.path.join(SO, "place.py"), "spice", place, cdl, sch])
+    need(rc == 0, f"place.py spice: {o}")
+    rpt = os.path.join(run, "lvs.rpt")
+    rc, out = sh([os.path.join(SO, "lvs.sh"), gds, top, sch, rpt, os.path.join(run, "lvs")])
+    need(rc == 0 and read(rpt).rstrip().endswith("result: PASS"),
+         f"LVS of the layout that follows the swapped schematic did not pass:\n{out}\n{read(rpt)}")
+    print("LVS against the swapped schematic: PASS (the layout followed it)")
+    rpt = os.path.join(run, "function_tt.rpt")
+    rc, out = sh([PY, os.path.join(SO, "function.py"), top, "tt", "--gds", gds, "--place", place, "--cdl", cdl,
+                  "--report", rpt, "--run", os.path.join(run, "function_tt")])
+    text = read(rpt)
+    print(text)
+    need(rc == 1 and text.rstrip().endswith("result: FAIL") and re.search(r"^step \d+: .*FAIL", text, re.M),
+         f"the function test passed the swapped cell (rc {rc}): {out}")
+
+
 # ----------------------------------------------------------------------------- no generated top
 SCRIPTS_NOKIT = [
     ["flow/signoff/drc_magic.sh", "x.gds", "t", "{run}/r", "{run}"],
@@ -508,7 +573,8 @@ CASES = {f.__name__: f for f in (
     length_one_grid_step_longer_in_schematic_fails_lvs, width_one_grid_step_narrower_in_layout_fails_lvs,
     parallel_split_in_schematic_fails_lvs, netgen_setup_copy_changes_only_mosfet_tolerances,
     device_sizes_are_read_exactly,
-    swapped_pin_labels_fail_lvs, mirrored_npc_edge_caught_by_klayout_mr, mirrored_npc_edge_caught_by_klayout_lydrc,
+    swapped_pin_labels_fail_lvs, b_rails_swapped_in_layout_fail_lvs,
+    b_rails_swapped_in_schematic_layout_follows_passes_lvs_fails_function_tt, mirrored_npc_edge_caught_by_klayout_mr, mirrored_npc_edge_caught_by_klayout_lydrc,
     mirrored_npc_edge_at_rule_passes_magic, mirrored_npc_edge_at_rule_passes_klayout_mr,
     mirrored_npc_edge_at_rule_passes_klayout_lydrc, tap_implants_reaching_rails_caught_by_klayout_mr,
     tap_implants_reaching_rails_caught_by_klayout_lydrc, nokit_stops_every_signoff_script, unknown_top_is_named,

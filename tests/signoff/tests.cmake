@@ -45,6 +45,12 @@ foreach(_row ${_rows})
                width_one_grid_step_narrower_in_layout_fails_lvs parallel_split_in_schematic_fails_lvs
                swapped_pin_labels_fail_lvs)
   endif()
+  # dual-rail cells (docs/conventions.md: upd_<wddl|sabl|ddom>_...): the B rails exchanged in the
+  # layout alone (LVS) and in the schematic with the layout following it (function)
+  if(_cell MATCHES "^upd_(wddl|sabl|ddom)_")
+    list(APPEND _cases b_rails_swapped_in_layout_fail_lvs
+                       b_rails_swapped_in_schematic_layout_follows_passes_lvs_fails_function_tt)
+  endif()
   foreach(_case ${_cases})
     signoff_test(${_top}.damaged.${_case} ${_stage} ${SIGNOFF_PY} ${_case} ${_top} ${SIGNOFF_RUN}/${_top}.${_case})
   endforeach()

@@ -3,10 +3,12 @@
 - Everything is driven by the Makefile: `make` (library + report), `make check` (ctest by stage:
   `-L ^stage1$`, then 2, then 3), `make release` (refuses while spec/unmet.tsv has a row).
 - One generator source per cell: `src/cells/upd_<name>.cpp`, registered with
-  `UPD_REGISTER_CELL`, built in named steps with every distance looked up by rule id
-  (`x.r("li.3")`) or template key. Add the cell to `spec/cells.tsv` (CI stage), its schematic to
-  `views/cdl/upduo.cdl` (ports: inputs, outputs, VPWR VGND VPB VNB; `*.PININFO`), its function
-  and arcs to `flow/char/cells.tsv`; then `make views` rewrites LEF, Liberty and Verilog.
+  `UPD_REGISTER_CELL`, drawn on the layout engine (`docs/engine.md`): the schematic's devices in
+  columns, paths through grid points and device terminals, pins; no coordinate in the generator
+  (a unit test holds every generator to it). Write the schematic first in `views/cdl/upduo.cdl`
+  (ports in the order of `docs/conventions.md`; `*.PININFO`; sizes with the reason in a comment),
+  add the cell to `spec/cells.tsv` (CI stage), its function and arcs to `flow/char/cells.tsv`;
+  then `make views` rewrites LEF, Liberty and Verilog.
 - Sign-off machinery takes a top-cell name: `flow/signoff/*.sh GDS TOP ...`; arrangements come
   from `upduo-gen --row/--array` with a `.place` file (format in flow/signoff/README.md).
 - Pass/fail is decided from report contents, never from a tool's exit code (see the traps in
