@@ -57,6 +57,9 @@ STEP_NS = 2.0       # time per vector step
 EDGE_PS = 50.0      # input rise/fall time
 SAMPLE_NS = 0.1     # outputs sampled this long before the end of each step
 LOAD_FF = 5.0       # load on each output (a few gate inputs)
+TMAX_PS = 50.0      # largest simulator step (the PWL edges are breakpoints, so every edge is
+                    # resolved); with the default (the 5 ps print step) the abutment array's
+                    # deck took over 20 minutes, with 50 ps and KLU under 4
 SETTLE_FRAC = 0.10  # outputs within 10 % of the swing of their rail
 PULL_OHM = 1e6      # DC test: probe pulled to the opposite rail through this
 TIE_V = 1e-3        # DC test: probe within this of its rail
@@ -284,6 +287,7 @@ def simulate_logic(d, rundir, corner, verilog, cdl, gds, report):
             f'.lib "{lib}" {section}',
             '.include "rc.spice"',
             f".temp {temp:g}",
+            ".option klu",
             f"Vvpwr vpwr 0 {vdd:g}",
             "Vvgnd vgnd 0 0",
             f"Xdut {' '.join(nodes)} {d.name}"]
@@ -296,7 +300,7 @@ def simulate_logic(d, rundir, corner, verilog, cdl, gds, report):
         deck.append(f"V_{c} n_{c} 0 PWL({' '.join(pts)})")
     for o in outputs:
         deck.append(f"C_{o} n_{o} vgnd {LOAD_FF:g}f")
-    deck.append(f".tran 5p {len(rows) * T:.6g}")
+    deck.append(f".tran 5p {len(rows) * T:.6g} 0 {TMAX_PS:g}p")
     meas = []
     for j, o in enumerate(outputs):
         for k in range(len(rows)):
@@ -315,7 +319,7 @@ def simulate_logic(d, rundir, corner, verilog, cdl, gds, report):
             if m:
                 got[m.group(1)] = float(m.group(2))
     lines = [f"# function of {d.name} at {corner} (section {section}, {temp:g} C, VPWR {vdd:.2f} V): "
-             f"Magic R+C netlist; {len(rows)} steps of {STEP_NS:g} ns from vectors.txt; "
+             f"Magic R+C netlist; {len(rows)} steps of {STEP_NS:g} ns from vectors.txt (simulator step <= {TMAX_PS:g} ps, KLU); "
              f"expected from {os.path.basename(verilog)}; outputs within {SETTLE_FRAC:.0%} of their rail",
              f"# inputs: {' '.join(columns)}; outputs: {' '.join(outputs)}; load {LOAD_FF:g} fF each"]
     bad = 0

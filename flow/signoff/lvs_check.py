@@ -11,7 +11,8 @@ PASS needs all of:
     on both sides, and that name set equals the .subckt TOP ports of each netlist;
   - our own exact device comparison, independent of netgen's tolerances and of its merging of
     parallel devices (two parallel 0.3 um devices match one 0.6 um device in netgen): for
-    every subckt both netlists define, counted through its hierarchy (m= counts m devices),
+    every subckt both netlists define, counted through its hierarchy (m= counts m devices, nf=
+    counts nf devices of W / nf: the fingers the layout draws),
     the number of devices per model is equal, and the multiset of (model, W, L) is equal, W
     and L compared as whole nm after reading the SPICE numbers with their suffixes (unit: um,
     the kit's scale).  The report lists each cell's multiset on both sides ("sizes ...").
@@ -125,7 +126,18 @@ def flat_devices(cells, top, depth=0):
                 l_ = size_nm(params["l"]) if "l" in params else None
             except ValueError as e:
                 raise ValueError(f"{top}: {name}: {e}") from None
-            out[(what, w, l_)] += int(mult)
+            # nf= fingers (our schematics): drawn as nf devices of W / nf each, which is what the
+            # layout extracts to; anything not a whole number of whole-nm fingers is refused
+            nf = 1
+            if "nf" in params:
+                v = spice_number(params["nf"])
+                if v != v.to_integral_value() or v < 1:
+                    raise ValueError(f"{top}: {name}: nf={params['nf']} is not a whole number >= 1")
+                nf = int(v)
+                if w is None or w % nf:
+                    raise ValueError(f"{top}: {name}: W {w} nm does not split into {nf} whole-nm fingers")
+                w //= nf
+            out[(what, w, l_)] += int(mult) * nf
     return out
 
 

@@ -18,7 +18,7 @@ std::string Half::dev(const std::string& d) const {
   return it == devs_.end() ? d : it->second;
 }
 
-int Half::gate(const std::string& d) const { return L_->rows().gate(dev(d)); }
+int Half::gate(const std::string& d, int f) const { return L_->rows().gate(dev(d), f); }
 int Half::term(const std::string& d, const std::string& n) const { return L_->rows().term(dev(d), net(n)); }
 int Half::row(int j) const { return dual_ ? L_->ctx().tpl.tracks - 1 - j : j; }
 
@@ -31,7 +31,7 @@ GridPt Half::at(const std::string& d, const std::string& n, int j) {
   return {term(d, n), j};
 }
 
-GridPt Half::pad(const std::string& d) const { return {gate(d), row(L_->rows().pad_row(dev(d)))}; }
+GridPt Half::pad(const std::string& d, int f) const { return {gate(d, f), row(L_->rows().pad_row(dev(d), f))}; }
 
 void Half::li(const std::string& n, std::vector<GridPt> pts) {
   for (GridPt& p : pts) p = g(p);

@@ -26,7 +26,7 @@ class Half {
  public:
   std::string net(const std::string& n) const;  // the net this half calls n
   std::string dev(const std::string& d) const;  // the device this half calls d
-  int gate(const std::string& d) const;
+  int gate(const std::string& d, int f = 0) const;
   int term(const std::string& d, const std::string& n) const;
   // p moved k half sites to the right in this half's frame (to the left in a mirrored one).
   int step(int p, int k) const { return mirrored_ ? p - k : p + k; }
@@ -38,8 +38,8 @@ class Half {
 
   // A point on a device terminal's strap at row j (the strap is extended to hold it).
   GridPt at(const std::string& d, const std::string& n, int j);
-  // The point of a gate's pad.
-  GridPt pad(const std::string& d) const;
+  // The point of a gate's pad (finger f, from 0).
+  GridPt pad(const std::string& d, int f = 0) const;
 
   void li(const std::string& n, std::vector<GridPt> pts);
   void m1(const std::string& n, std::vector<GridPt> pts);

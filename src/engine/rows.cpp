@@ -30,13 +30,10 @@ std::vector<Column> DeviceRows::orient(const Schematic& s, const Rules& rules, s
       if (d.pmos != (row == RowKind::P))
         throw std::runtime_error(where + ": a " + (d.pmos ? "pfet" : "nfet") + " placed in the " + row_name(row) + " row");
       if (!seen.insert(sl.device).second) throw std::runtime_error(where + ": placed twice");
-      if (sl.fingers < 1) throw std::runtime_error(where + ": fingers must be at least 1");
-      const Coord wf = d.w / sl.fingers;
-      if (d.w % sl.fingers || wf % rules.grid())
-        throw std::runtime_error(where + ": W " + std::to_string(d.w) + " nm in " + std::to_string(sl.fingers) +
-                                 " fingers is off the grid");
-      if (wf < rules.nm("difftap.2"))
-        throw std::runtime_error(where + ": W per finger " + std::to_string(wf) + " nm below difftap.2");
+      if (sl.fingers != 0 && sl.fingers != d.nf)
+        throw std::runtime_error(where + ": the generator draws " + std::to_string(sl.fingers) +
+                                 " fingers, the schematic says nf=" + std::to_string(d.nf));
+      sl.fingers = d.nf;
       std::string left = sl.left;
       if (!left.empty()) {
         if (!d.has_terminal(left))
@@ -256,7 +253,13 @@ DeviceRows::DeviceRows(const Ctx& x, const Schematic& s, Router& r, const std::v
     for (const Contact& o : contacts_) ext = ext || (&o != &c && o.net == c.net);
     c.contacted = ext;
     if (!ext) continue;
-    for (Coord y : contact_row(c.y0, c.y1, lc, x.r("licon.2"), enc_y, s.name() + " " + c.net + " contacts")) {
+    // A strap that does not go to its row's rail keeps li.3 from that rail's li1.
+    const char kind0 = s.kind(c.net);
+    const Coord keep = t.li_rail_width / 2 + x.r("li.3") + x.r("li.5");
+    Coord y0 = c.y0, y1 = c.y1;
+    if (c.row == RowKind::N && kind0 != 'G') y0 = std::max(y0, keep - enc_y);
+    if (c.row == RowKind::P && kind0 != 'P') y1 = std::min(y1, t.height - keep + enc_y);
+    for (Coord y : contact_row(y0, y1, lc, x.r("licon.2"), enc_y, s.name() + " " + c.net + " contacts")) {
       const Rect l = rect(xo(c.p) - lc / 2, y, xo(c.p) + lc / 2, y + lc);
       c.licons.push_back(l);
       r.cut("licon1", c.net, l);
@@ -308,7 +311,18 @@ const Placed& DeviceRows::first(const std::string& dev) const {
   throw std::runtime_error(s_.name() + ": device " + dev + " is not placed");
 }
 
-int DeviceRows::gate(const std::string& dev) const { return first(dev).gate; }
+int DeviceRows::gate(const std::string& dev, int f) const {
+  const Placed& p0 = first(dev);
+  int k = 0;
+  for (const Placed& p : placed_)
+    if (p.dev == p0.dev && k++ == f) return p.gate;
+  throw std::runtime_error(s_.name() + ": " + dev + " has no finger " + std::to_string(f));
+}
+
+int DeviceRows::pad_row(const std::string& dev, int f) const {
+  const int g = gate(dev, f);
+  return ((g - 1) / 2) % 2 == 0 ? pad_lo_ : pad_hi_;
+}
 
 int DeviceRows::term(const std::string& dev, const std::string& net) const {
   const Placed& f = first(dev);

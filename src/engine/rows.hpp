@@ -8,7 +8,7 @@
 // diffusion break (difftap.3 between the two diffusions) is drawn otherwise, and the columns of
 // both rows move apart together so the n and p gates of a column stay on one track.  A device may
 // be drawn as fingers (W split evenly, terminals alternating); devices of different W share a row
-// (neighbours of different W that share diffusion sit two tracks apart: the wider diffusion keeps
+// Fingers come from the schematic (nf=).  (Neighbours of different W that share diffusion sit two tracks apart: the wider diffusion keeps
 // poly.7 past its own gate and poly.4 from the other gate, and the shared column's contacts stay
 // within the narrower one).
 //
@@ -34,7 +34,7 @@ enum class Join { Auto, Share, Break };
 
 struct Slot {
   Slot() = default;
-  Slot(std::string dev, std::string left_net = "", Join j = Join::Auto, int n_fingers = 1)
+  Slot(std::string dev, std::string left_net = "", Join j = Join::Auto, int n_fingers = 0)
       : device(std::move(dev)), left(std::move(left_net)), join(j), fingers(n_fingers) {}
   Slot(const char* dev) : Slot(std::string(dev)) {}
   std::string device;      // "" = no device of this row in the column
@@ -42,7 +42,8 @@ struct Slot {
                            // the one shared with the right neighbour, else the source
   Join join = Join::Auto;  // with the left neighbour: Auto shares when the nets agree, Share
                            // insists (throws naming both nets when they differ), Break never shares
-  int fingers = 1;         // W / fingers per finger, on the grid and >= difftap.2
+  int fingers = 0;         // 0: the schematic's nf= (the schematic holds every size); any other
+                           // value must equal it (a check that the generator expects the fingers)
 };
 
 struct Column {
@@ -74,9 +75,10 @@ class DeviceRows {
   // exactly once (throws naming the ones left out).
   DeviceRows(const Ctx& x, const Schematic& s, Router& r, const std::vector<Column>& cols);
 
-  // Half-site position of a device's gate (first finger), of the contact column of its terminal on
-  // `net` (first finger that has it).  Contract: throws naming an unknown device or net.
-  int gate(const std::string& dev) const;
+  // Half-site position of a device's gate (finger f, from 0), of the contact column of its terminal on
+  // `net` (first finger that has it).  Contract: throws naming an unknown device, net or finger.
+  int gate(const std::string& dev, int f = 0) const;
+  int pad_row(const std::string& dev, int f) const;
   int term(const std::string& dev, const std::string& net) const;
   // The gate's pad row, and the three rows of an input pin through it (low .. high).
   int pad_row(const std::string& dev) const;

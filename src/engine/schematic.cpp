@@ -116,7 +116,17 @@ Schematic Schematic::read(const std::string& path, const std::string& cell, cons
       auto eq = w[i].find('=');
       if (eq == std::string::npos) throw std::runtime_error(at(ln.no) + "device " + d.name + ": bad parameter '" + w[i] + "'");
       const std::string key = lower(w[i].substr(0, eq)), val = w[i].substr(eq + 1);
-      if (key != "w" && key != "l") continue;
+      if (key == "nf") {
+        char* end = nullptr;
+        const long n = std::strtol(val.c_str(), &end, 10);
+        if (end == val.c_str() || *end != '\0' || n < 1 || n > 64)
+          throw std::runtime_error(at(ln.no) + "device " + d.name + ": nf=" + val + " is not a finger count (1 .. 64)");
+        d.nf = static_cast<int>(n);
+        continue;
+      }
+      if (key != "w" && key != "l")
+        throw std::runtime_error(at(ln.no) + "device " + d.name + ": parameter " + key + "= is not supported (w=, l=, nf=; " +
+                                 "write fingers as nf=)");
       char* end = nullptr;
       const double um = std::strtod(val.c_str(), &end);
       if (end == val.c_str() || *end != '\0' || !(um > 0))
@@ -130,9 +140,12 @@ Schematic Schematic::read(const std::string& path, const std::string& cell, cons
       (key == "w" ? has_w : has_l) = true;
     }
     if (!has_w || !has_l) throw std::runtime_error(at(ln.no) + "device " + d.name + ": w= and l= are both required");
-    if (d.w < rules.nm("difftap.2"))
-      throw std::runtime_error(at(ln.no) + "device " + d.name + ": W " + std::to_string(d.w) +
-                               " nm below difftap.2 " + std::to_string(rules.nm("difftap.2")) +
+    if (d.w % d.nf || (d.w / d.nf) % rules.grid())
+      throw std::runtime_error(at(ln.no) + "device " + d.name + ": W " + std::to_string(d.w) + " nm in nf=" +
+                               std::to_string(d.nf) + " fingers is off the " + std::to_string(rules.grid()) + " nm grid");
+    if (d.w / d.nf < rules.nm("difftap.2"))
+      throw std::runtime_error(at(ln.no) + "device " + d.name + ": W " + std::to_string(d.w / d.nf) + " nm" +
+                               (d.nf > 1 ? " per finger" : "") + " below difftap.2 " + std::to_string(rules.nm("difftap.2")) +
                                " nm (the gate width inside areaid.standardc)");
     if (d.l < rules.nm("poly.1a"))
       throw std::runtime_error(at(ln.no) + "device " + d.name + ": L " + std::to_string(d.l) + " nm below poly.1a " +

@@ -19,7 +19,8 @@ struct Device {
   std::string model;  // sky130_fd_pr__nfet_01v8 | sky130_fd_pr__pfet_01v8
   bool pmos = false;
   std::string d, g, s, b;
-  Coord w = 0, l = 0;  // nm
+  Coord w = 0, l = 0;  // nm; w is the device's whole width
+  int nf = 1;          // fingers (nf=): drawn as nf gates of w / nf each, sharing alternate terminals
   int line = 0;        // line of the device in the file
   // The diffusion terminal that is not `net` (d <-> s).  Contract: `net` is d or s, else throws.
   const std::string& other(const std::string& net) const;
@@ -31,9 +32,10 @@ class Schematic {
   // Reads `.SUBCKT cell` from `path` (continuation lines '+' joined, '*' comments, '*.PININFO'
   // read).  Contract: throws std::runtime_error naming file:line and the device or net for
   //  - a file that cannot be read, or no `.SUBCKT cell` / no matching `.ENDS`;
-  //  - a device with an unknown model (only the two kit devices above), a missing w= or l=, a W or
-  //    L off the rule table's grid, a W below difftap.2 (the gate width inside
-  //    areaid.standardc) or an L below poly.1a;
+  //  - a device with an unknown model (only the two kit devices above), a missing w= or l=, a
+  //    parameter other than w=, l=, nf= (m= and the like: write fingers as nf=), an nf below 1, a W
+  //    or L off the rule table's grid, a W per finger (W / nf) off the grid or below difftap.2 (the
+  //    gate width inside areaid.standardc), or an L below poly.1a;
   //  - a device line with other than four nets before the model, or a duplicate device name;
   //  - a port no device uses (in a cell that has devices), an internal net only one terminal uses,
   //    or a *.PININFO entry that is not a port.

@@ -188,12 +188,20 @@ int main(int argc, char** argv) {
     expect(f[0]->lnet == "VPWR" && f[0]->rnet == "Y" && f[1]->lnet == "Y" && f[1]->rnet == "VPWR", "d s d order");
     expect(f[0]->right == f[1]->left, "fingers share their middle column");
   });
-  run("rows_fingers_below_difftap2_or_off_grid_stop", [&] {
+  run("schematic_fingers_below_difftap2_or_off_grid_stop", [&] {
+    const std::string p = edited("nf_narrow.cdl", "w=1.20 l=0.50 nf=2\nXP1", "w=1.20 l=0.50 nf=4\nXP1");
+    expect_throw([&] { Schematic::read(p, "t_mixed", rules); }, {"nf_narrow.cdl:", "XN1", "per finger", "difftap.2"});
+    const std::string q = edited("nf_grid.cdl", "w=0.84 l=0.15\nXP2", "w=0.84 l=0.15 nf=9\nXP2");
+    expect_throw([&] { Schematic::read(q, "t_mixed", rules); }, {"nf_grid.cdl:", "XN2", "nf=9", "grid"});
+  });
+  run("schematic_parameter_other_than_w_l_nf_stops", [&] {
+    const std::string p = edited("mult.cdl", "w=0.60 l=0.15\nXP Y A", "w=0.60 l=0.15 m=2\nXP Y A");
+    expect_throw([&] { Schematic::read(p, "t_inv", rules); }, {"mult.cdl:7:", "XN", "parameter m= is not supported"});
+  });
+  run("rows_fingers_other_than_the_schematics_nf_stop", [&] {
     const Ctx x = ctx(g_cdl);
     CellLayout L(x, "t_mixed");
-    expect_throw([&] { L.place({{{"XN1", "VGND", Join::Auto, 4}, {"XP1", "VPWR", Join::Auto, 4}}}); }, {"XN1", "difftap.2"});
-    CellLayout M(x, "t_mixed");
-    expect_throw([&] { M.place({{{"XN2", "VGND", Join::Auto, 9}, {"XP2", "VPWR", Join::Auto, 9}}}); }, {"XN2", "grid"});
+    expect_throw([&] { L.place({{{"XN1", "VGND", Join::Auto, 3}, {"XP1", "VPWR"}}}); }, {"XN1", "draws 3 fingers", "nf=2"});
   });
   run("rows_neighbours_of_different_width_keep_poly7_past_own_gate_and_poly4_from_the_other", [&] {
     const Ctx x = ctx(g_cdl);
@@ -208,6 +216,13 @@ int main(int argc, char** argv) {
     const Coord gw = L.router().x_of(wide->gate), gn = L.router().x_of(narrow->gate);
     expect(xh(wide->diff) - (gw + wide->dev->l / 2) >= rules.nm("poly.7"), "poly.7 past the wider gate");
     expect((gn - narrow->dev->l / 2) - xh(wide->diff) >= rules.nm("poly.4"), "poly.4 from the narrower gate");
+  });
+  run("rows_widest_drain_keeps_li3_from_the_rail_its_net_does_not_reach", [&] {
+    // the n drain at the widest W the row holds: its contacts stop where the strap keeps li.3
+    const std::string p = edited("wide.cdl", "XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.60",
+                                 "XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.975");
+    const Cell c = inverter(p, 3, 8);
+    expect(!empty(c.shapes("diff")), "drawn");
   });
   run("rows_device_left_out_is_named", [&] {
     const Ctx x = ctx(g_cdl);

@@ -29,8 +29,8 @@ XP2 Z B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.90 l=0.15
 * a long gate (a keeper's L), a wide device in fingers, and neighbours of different W
 .SUBCKT t_mixed A B Y VPWR VGND VPB VNB
 *.PININFO A:I B:I Y:O VPWR:P VGND:G VPB:P VNB:G
-XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.20 l=0.50
-XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.20 l=0.50
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.20 l=0.50 nf=2
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.20 l=0.50 nf=2
 XN2 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XP2 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.90 l=0.15
 .ENDS t_mixed
