@@ -2,8 +2,9 @@
 """The library report printed by `make`: report.py OUT [REPORT ...]
 
 Cells and their sizes (views/lef/upduo.lef), upd_inv_1 beside the kit's inv_1 on the same FO4
-bench (build/report/fo4.tsv: area, FO4 rise/fall at tt and ss, energy per transition), and one
-line per sign-off report given (PASS / FAIL / MISSING with its last line).
+bench (build/report/fo4.tsv: area, FO4 rise/fall at tt and ss, energy per transition), one
+line per sign-off report given (PASS / FAIL / MISSING with its last line), and at its end every
+figure not yet met (spec/unmet.tsv, read by scripts/upduo/unmet.py).
 """
 import os
 import sys
@@ -12,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "flow", "signoff"))
 
 from lef_views import parse_lef  # noqa: E402
-from upduo import cells, kit  # noqa: E402
+from upduo import cells, kit, unmet  # noqa: E402
 from verdict import verdict  # noqa: E402
 
 FO4 = os.path.join(kit.REPO, "build", "report", "fo4.tsv")
@@ -61,6 +62,11 @@ def main():
                 last = tail[-1] if tail else ""
             lines.append(f"  {v:7s} {os.path.relpath(p, kit.REPO):55s} {last}")
         lines.append(f"  {len(reports) - bad} of {len(reports)} reports pass")
+        lines.append("")
+    rows = unmet.read()
+    lines.append(f"Figures not yet met (spec/unmet.tsv; `make release` refuses while it has a row): {len(rows)}")
+    for r in rows.values():
+        lines.append(f"  {r.figure}: limit {r.limit}, measured {r.measured_text} ({r.where})")
     text = "\n".join(lines) + "\n"
     os.makedirs(os.path.dirname(out), exist_ok=True)
     with open(out, "w") as f:
