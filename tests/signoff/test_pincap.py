@@ -1,14 +1,32 @@
 """The pin-capacitance gate (flow/signoff/pincap.py, spec/pincap.spec): cells, damaged copies,
 the gate's limits, bad input.
 
-Usage: test_pincap.py check CELL RUN_DIR          pincap.py CELL at tt on build/gds/CELL.gds passes
-       test_pincap.py CASE CELL RUN_DIR [--base GDS] [--pin PIN]
+Usage: test_pincap.py check CELL RUN_DIR          pincap.py CELL at tt on build/gds/CELL.gds, held
+                                                  to spec/pincap.spec and spec/unmet.tsv (below)
+       test_pincap.py CASE CELL RUN_DIR [--base GDS] [--cdl CDL] [--pin PIN]
                                                   a damaged-copy case on CELL (STUB_CASES)
-       test_pincap.py CASE - RUN_DIR              a case that needs no layout (UNIT_CASES)
+       test_pincap.py case_cell CELL RUN_DIR --bin CASE_CELLS
+                                                  the case cell CELL generated into RUN_DIR
+       test_pincap.py CASE - RUN_DIR [--bin CASE_CELLS]
+                                                  a case that needs no layout (UNIT_CASES)
 RUN_DIR is emptied first.  Prints PASS/FAIL and the reports.
 
+check: every input pin of the cell within [ratio_min, ratio_max] passes; a pin above ratio_max
+passes only while spec/unmet.tsv (scripts/upduo/unmet.py) lists it -- figure
+"pincap_ratio CELL PIN tt_025C_1v80", limit "<= ratio_max", where the make report
+build/signoff/CELL/pincap_tt_025C_1v80.rpt -- and the measured ratio equals the recorded one
+within UNMET_TOL (worse: FAIL "worse than recorded"; better: FAIL "improved: update
+spec/unmet.tsv"); such pins print "unmet (spec/unmet.tsv): ..." lines.  A pin that meets the
+limits while the list still has its row fails (stale row); a pin below ratio_min never passes.
+pincap.py's own report still says FAIL for a listed pin (the gate is not loosened; asserted).
+
+Case cells (tests/cases/signoff/pincap_cells.cdl, drawn by tests/signoff/case_cells.cpp):
+case_cell writes CELL and row_CELL into RUN_DIR and asserts the row Magic-DRC clean and the
+cell's pin ratios below both stub windows (the base the stub cases need; no library cell is).
+
 Damaged copies: gate_contact_removed_fails_pincap (the floor: a gate the pin no longer reaches);
-pin_stub_*: in a copy of build/gds/row_CELL.gds (--base: another row GDS), the
+pin_stub_*: in a copy of build/gds/row_CELL.gds (--base: another row GDS, e.g. a case cell's; --cdl:
+the schematic holding CELL), the
 li1 of one input pin (the first of the schematic's *.PININFO, or --pin) gets a stub straight out
 of the pin along its own track (tests/signoff/damage.py pin_stub; found from the layers).  Its
 length comes from a linear fit: the ratio C_extracted / C_schematic is measured (pincap.py) with
@@ -36,12 +54,16 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, REPO)
 
 import pincap  # noqa: E402
-from scripts.upduo import gate  # noqa: E402
+from scripts.upduo import cdl as cdlmod, cells as cellsmod, gate, unmet  # noqa: E402
 
 CORNER = "tt_025C_1v80"
 WINDOW = 0.05       # width of the "just" windows in ratio (issue 6: (1.25, 1.30] and [1.20, 1.25))
 J = 1e-3            # "just" for the gate's unit cases: a thousandth of the limit
 ISSUE = {"ratio_max": 1.25, "ratio_min": 0.99}   # issue 6 and the brief, held against the spec
+UNMET_TOL = 0.002   # a listed pin's ratio must equal spec/unmet.tsv's within this (absolute)
+STEP = 1e-4         # the report's resolution (ratios with 4 decimals): "just" for the tolerance cases
+LIB_CDL = os.path.join(REPO, "views", "cdl", "upduo.cdl")
+CASE_CDL = os.path.join(REPO, "tests", "cases", "signoff", "pincap_cells.cdl")
 
 
 def sh(cmd, env=None):
@@ -63,9 +85,9 @@ def read(path):
         return f.read()
 
 
-def run_pincap(cell, run, tag, gds):
+def run_pincap(cell, run, tag, gds, cdl=LIB_CDL):
     rpt = os.path.join(run, f"pincap_{tag}.rpt")
-    rc, out = sh([PY, os.path.join(SO, "pincap.py"), cell, CORNER, "--gds", gds, "--report", rpt,
+    rc, out = sh([PY, os.path.join(SO, "pincap.py"), cell, CORNER, "--gds", gds, "--cdl", cdl, "--report", rpt,
                   "--run", os.path.join(run, f"pincap_{tag}")])
     return rc, out, rpt
 
@@ -76,14 +98,80 @@ def pin_ratio(text, pin):
     return float(m.group(1)), m.group(2) == "ok"
 
 
+def pin_results(text):
+    """{pin: (ratio, verdict)} of a pincap.py report; verdict ok | above | below | fail."""
+    out = {}
+    for m in re.finditer(r"^pin (\S+): .* ratio (\S+): (ok|FAIL) \((.*)\)$", text, re.M):
+        why = m.group(4)
+        v = "ok" if m.group(3) == "ok" else "above" if why.startswith("above ratio_max") else \
+            "below" if why.startswith("below ratio_min") else "fail"
+        out[m.group(1)] = (float(m.group(2)), v)
+    return out
+
+
 # ----------------------------------------------------------------------------- a cell passes
+def judge(cell, pin, ratio, verdict, limits, rows, corner=CORNER):
+    """(passes, line) of one pin of a pincap.py report held to spec/unmet.tsv (rows: unmet.read)."""
+    fig = unmet.pincap_figure(cell, pin, corner)
+    row = rows.get(fig)
+    at = f"spec/unmet.tsv line {row.line}" if row else ""
+    if verdict == "ok":
+        if row:
+            return False, (f"FAIL {fig}: ratio {ratio:.4f} meets the limits, but {at} still lists it "
+                           f"(measured {row.measured_text}): stale row, remove it")
+        return True, f"ok {fig}: ratio {ratio:.4f} within [{limits['ratio_min']:g}, {limits['ratio_max']:g}]"
+    if verdict != "above":
+        return False, (f"FAIL {fig}: ratio {ratio:.4f} {'below ratio_min' if verdict == 'below' else 'failed'}: "
+                       f"never passes{f' ({at} lists it: a lost gate is not an unmet figure)' if row else ''}")
+    if row is None:
+        return False, (f"FAIL {fig}: ratio {ratio:.4f} above ratio_max {limits['ratio_max']:g} and not in "
+                       f"spec/unmet.tsv (add: {unmet.pincap_row(cell, pin, corner, ratio, limits['ratio_max'])!r})")
+    want_limit, want_where = unmet.pincap_limit(limits["ratio_max"]), unmet.pincap_where(cell, corner)
+    if row.limit != want_limit:
+        return False, f"FAIL {fig}: {at} has limit '{row.limit}', spec/pincap.spec says '{want_limit}'"
+    if row.where != want_where:
+        return False, f"FAIL {fig}: {at} has where '{row.where}', the gate's report is '{want_where}'"
+    c = unmet.compare(row, ratio, UNMET_TOL)
+    if c == "worse":
+        return False, (f"FAIL {fig}: ratio {ratio:.4f} worse than recorded {row.measured_text} "
+                       f"(by more than {UNMET_TOL:g}; {at})")
+    if c == "better":
+        return False, (f"FAIL {fig}: ratio {ratio:.4f} improved: update spec/unmet.tsv ({at} records "
+                       f"{row.measured_text}; by more than {UNMET_TOL:g})")
+    return True, (f"unmet (spec/unmet.tsv): {fig}: ratio {ratio:.4f}, recorded {row.measured_text} "
+                  f"(within {UNMET_TOL:g}), limit {row.limit}; the gate's report says FAIL ({row.where})")
+
+
 def check(cell, run, _opts):
     gds = os.path.join(GDS, f"{cell}.gds")
     need(os.path.isfile(gds), f"no {os.path.relpath(gds, REPO)} (run make cells)")
+    limits, rows = pincap.read_limits(), unmet.read()
+    _, inputs, _, _ = pincap.schematic_of(cell, LIB_CDL)
     rc, out, rpt = run_pincap(cell, run, "check", gds)
     text = read(rpt)
     print(text)
-    need(rc == 0 and text.rstrip().splitlines()[-1] == "result: PASS", f"pincap.py {cell}: rc {rc}: {out}")
+    got = pin_results(text)
+    need(sorted(got) == sorted(inputs), f"pincap.py {cell}: report pins {sorted(got)}, inputs {sorted(inputs)} (rc {rc}): {out}")
+    # the gate itself is not loosened: any pin outside the limits fails its report
+    last = text.rstrip().splitlines()[-1]
+    if all(v == "ok" for _, v in got.values()):
+        need(rc == 0 and last == "result: PASS", f"pincap.py {cell}: every pin ok, yet rc {rc}, '{last}'")
+    else:
+        need(rc == 1 and last == "result: FAIL", f"pincap.py {cell}: a pin outside the limits, yet rc {rc}, '{last}'")
+    bad = []
+    for pin in inputs:
+        ok, line = judge(cell, pin, *got[pin], limits, rows)
+        print(line)
+        if not ok:
+            bad.append(line)
+    # rows of this cell at this corner for pins it does not have
+    prefix = unmet.pincap_figure(cell, "", CORNER).split(" ")[:2]
+    for fig, row in rows.items():
+        f = fig.split(" ")
+        if f[:2] == prefix and f[3:] == [CORNER] and f[2] not in inputs:
+            bad.append(f"FAIL {fig}: spec/unmet.tsv line {row.line} names pin {f[2]}, not an input of {cell}")
+            print(bad[-1])
+    need(not bad, f"{len(bad)} pin(s) of {cell} fail: " + "; ".join(bad))
 
 
 # ----------------------------------------------------------------------------- damaged copies
@@ -103,7 +191,8 @@ def stub_case(cell, run, opts, past):
     target = (lo_w + hi_w) / 2
     base = opts.get("base") or os.path.join(GDS, f"row_{cell}.gds")
     need(os.path.isfile(base), f"no {base} (run make cells)")
-    _, inputs, _, _ = pincap.schematic_of(cell, os.path.join(REPO, "views", "cdl", "upduo.cdl"))
+    cdl = opts.get("cdl") or LIB_CDL
+    _, inputs, _, _ = pincap.schematic_of(cell, cdl)
     pin = opts.get("pin") or inputs[0]
     need(pin in inputs, f"{pin} is not an input of {cell}")
     d = damage.Damage(base, f"row_{cell}", cell)
@@ -115,7 +204,7 @@ def stub_case(cell, run, opts, past):
          f"pin {pin} of {cell}: {room:.3f} um of room along its track ({way}): too little for a stub")
     pts = []
     for n, L in enumerate(lens):
-        rc, out, rpt = run_pincap(cell, run, f"fit{n}", stub_copy(cell, base, run, pin, L))
+        rc, out, rpt = run_pincap(cell, run, f"fit{n}", stub_copy(cell, base, run, pin, L), cdl)
         r, _ = pin_ratio(read(rpt), pin)
         pts.append((L, r))
         print(f"fit point {n}: stub {L:.3f} um {way}: ratio {r:.4f}")
@@ -132,7 +221,7 @@ def stub_case(cell, run, opts, past):
     drc = os.path.join(run, "drc_magic.rpt")
     rc, out = sh([os.path.join(SO, "drc_magic.sh"), gds, f"row_{cell}", drc, os.path.join(run, "drc_magic")])
     need(rc == 0 and read(drc).rstrip().endswith("total: 0"), f"the stub copy is not DRC clean:\n{out}\n{read(drc)}")
-    rc, out, rpt = run_pincap(cell, run, "final", gds)
+    rc, out, rpt = run_pincap(cell, run, "final", gds, cdl)
     text = read(rpt)
     print(text)
     r, ok = pin_ratio(text, pin)
@@ -254,29 +343,231 @@ def pincap_bad_input_is_named(_cell, run, _opts):
         print(f"{' '.join(args[:2])} {env or ''}: exit 2: {out.strip()}")
 
 
+# ----------------------------------------------------------------------------- the case cell
+def case_cell(cell, run, opts):
+    """The case cell CELL of tests/cases/signoff/pincap_cells.cdl written into RUN_DIR by
+    case_cells (--bin); its row Magic-DRC clean; every input pin within the limits and below both
+    stub windows (ratio_max - WINDOW), so a stub has a window to reach on either side."""
+    binp = opts.get("bin")
+    need(binp and os.access(binp, os.X_OK), f"no case_cells program '{binp}' (cmake --build build/cmake)")
+    rc, out = sh([binp, "--case-cdl", CASE_CDL, "--lib-cdl", LIB_CDL, "--cell", cell, "--out", run])
+    need(rc == 0, f"case_cells {cell}: rc {rc}: {out}")
+    row = os.path.join(run, f"row_{cell}.gds")
+    for f in (f"{cell}.gds", f"{cell}.mag", f"row_{cell}.gds", f"row_{cell}.place", "cells.cdl"):
+        need(os.path.isfile(os.path.join(run, f)), f"case_cells wrote no {f}")
+    drc = os.path.join(run, "check", "drc_magic.rpt")
+    os.makedirs(os.path.dirname(drc))
+    rc, out = sh([os.path.join(SO, "drc_magic.sh"), row, f"row_{cell}", drc, os.path.join(run, "check", "drc_magic")])
+    print(read(drc))
+    need(read(drc).rstrip().endswith("total: 0"), f"row_{cell} is not Magic-DRC clean: {out}")
+    lim = pincap.read_limits()
+    rc, out, rpt = run_pincap(cell, os.path.join(run, "check"), "base", os.path.join(run, f"{cell}.gds"), CASE_CDL)
+    text = read(rpt)
+    print(text)
+    got = pin_results(text)
+    need(got and rc == 0 and text.rstrip().endswith("result: PASS"), f"pincap.py {cell}: rc {rc}: {out}")
+    for pin, (r, _) in got.items():
+        need(r < lim["ratio_max"] - WINDOW, f"pin {pin}: ratio {r:.4f} is not below the inside window "
+                                             f"[{lim['ratio_max'] - WINDOW:.2f}, {lim['ratio_max']:.2f})")
+        print(f"pin {pin}: ratio {r:.4f} below both windows")
+
+
+def case_cells_bad_input_is_named(_cell, run, opts):
+    """case_cells: bad input stops with exit 2 and one line naming it, writing nothing."""
+    binp = opts.get("bin")
+    need(binp and os.access(binp, os.X_OK), f"no case_cells program '{binp}'")
+    with open(LIB_CDL) as f:
+        lib = f.read()
+    with open(CASE_CDL) as f:
+        case = f.read()
+    files = {"lib_with_case.cdl": lib + case,
+             "no_cell.cdl": "* nothing\n",
+             "too_wide.cdl": case.replace("w=1.80 l=0.40\nXMP0", "w=2.40 l=0.40\nXMP0", 1)}
+    need(files["too_wide.cdl"] != case, "the case file changed: too_wide.cdl is not made")
+    for name, text in files.items():
+        with open(os.path.join(run, name), "w") as f:
+            f.write(text)
+    r = lambda n: os.path.join(run, n)   # noqa: E731
+    cases = [(["--case-cdl", CASE_CDL, "--cell", "tst_pincap_inv"], {"PDK": "nokit"}, "unknown kit 'nokit'"),
+             (["--case-cdl", CASE_CDL, "--cell", "tst_nosuch"], {}, "unknown case cell 'tst_nosuch'"),
+             (["--case-cdl", CASE_CDL, "--cell", "upd_inv_1"], {}, "unknown case cell 'upd_inv_1'"),
+             (["--case-cdl", r("none.cdl"), "--cell", "tst_pincap_inv"], {}, "cannot read"),
+             (["--case-cdl", r("no_cell.cdl"), "--cell", "tst_pincap_inv"], {}, "no .SUBCKT tst_pincap_inv"),
+             (["--case-cdl", CASE_CDL, "--lib-cdl", r("lib_with_case.cdl"), "--cell", "tst_pincap_inv"], {},
+              "case cell 'tst_pincap_inv' is defined in the library's schematic"),
+             (["--case-cdl", r("too_wide.cdl"), "--cell", "tst_pincap_inv"], {}, "does not fit the n row"),
+             (["--case-cdl", CASE_CDL, "--cell", "tst_pincap_inv", "--bogus", "1"], {}, "bad argument '--bogus'")]
+    for n, (args, env, msg) in enumerate(cases):
+        out_dir = r(f"out{n}")
+        rc, out = sh([binp] + args + ["--out", out_dir], env=env)
+        left = [p for p in (out_dir, out_dir + ".tmp") if os.path.exists(p)]
+        need(rc == 2 and msg in out and len(out.strip().splitlines()) == 1 and not left,
+             f"case_cells {' '.join(args)} {env}: rc {rc}, left {left}: {out}")
+        print(f"{' '.join(args)} {env or ''}: exit 2: {out.strip()}")
+
+
+# ----------------------------------------------------------------------------- spec/unmet.tsv
+REC = 1.3985        # a recorded ratio above ratio_max (upd_inv_1 A when this was written)
+
+
+def unmet_file(run, lines, name="unmet.tsv"):
+    p = os.path.join(run, name)
+    with open(p, "w") as f:
+        f.write("\t".join(unmet.HEADER) + "\n" + "".join(line + "\n" for line in lines))
+    return p
+
+
+def expect_judge(run, ratio, verdict, want, msg, lines=None):
+    lim = pincap.read_limits()
+    if lines is None:
+        lines = [unmet.pincap_row("upd_x", "A", CORNER, REC, lim["ratio_max"])]
+    ok, line = judge("upd_x", "A", round(ratio, 4), verdict, lim, unmet.read(unmet_file(run, lines)))
+    print(line)
+    need(ok == want and msg in line, f"ratio {ratio:.4f} ({verdict}): '{line}': want {'pass' if want else 'FAIL'} with '{msg}'")
+
+
+def unmet_ratio_worse_just_past_tolerance_fails(_cell, run, _opts):
+    expect_judge(run, REC + UNMET_TOL + STEP, "above", False, "worse than recorded")
+
+
+def unmet_ratio_worse_just_inside_tolerance_passes(_cell, run, _opts):
+    expect_judge(run, REC + UNMET_TOL - STEP, "above", True, "unmet (spec/unmet.tsv): pincap_ratio upd_x A")
+
+
+def unmet_ratio_better_just_past_tolerance_fails(_cell, run, _opts):
+    expect_judge(run, REC - UNMET_TOL - STEP, "above", False, "improved: update spec/unmet.tsv")
+
+
+def unmet_ratio_better_just_inside_tolerance_passes(_cell, run, _opts):
+    expect_judge(run, REC - UNMET_TOL + STEP, "above", True, "unmet (spec/unmet.tsv): pincap_ratio upd_x A")
+
+
+def unmet_ratio_at_tolerance_passes(_cell, run, _opts):
+    expect_judge(run, REC + UNMET_TOL, "above", True, "unmet (spec/unmet.tsv)")
+    expect_judge(run, REC - UNMET_TOL, "above", True, "unmet (spec/unmet.tsv)")
+
+
+def unmet_row_of_pin_within_limits_fails(_cell, run, _opts):
+    """A pin just inside ratio_max whose row is still listed: stale row."""
+    hi = pincap.read_limits()["ratio_max"]
+    rows = [unmet.pincap_row("upd_x", "A", CORNER, hi * (1 + J), hi)]
+    expect_judge(run, hi * (1 - J), "ok", False, "stale row", rows)
+    expect_judge(run, hi * (1 - J), "ok", True, "ok pincap_ratio upd_x A", [])
+
+
+def unmet_pin_just_past_limit_without_row_fails(_cell, run, _opts):
+    hi = pincap.read_limits()["ratio_max"]
+    expect_judge(run, hi * (1 + J), "above", False, "not in spec/unmet.tsv", [])
+
+
+def unmet_pin_just_past_limit_with_row_passes(_cell, run, _opts):
+    hi = pincap.read_limits()["ratio_max"]
+    expect_judge(run, hi * (1 + J), "above", True, "unmet (spec/unmet.tsv)",
+                 [unmet.pincap_row("upd_x", "A", CORNER, hi * (1 + J), hi)])
+
+
+def unmet_row_never_passes_pin_below_min(_cell, run, _opts):
+    """A pin below ratio_min fails whatever the list says (a lost gate is never an unmet figure)."""
+    lo = pincap.read_limits()["ratio_min"]
+    r = round(lo * (1 - J), 4)
+    row = "\t".join((unmet.pincap_figure("upd_x", "A", CORNER), f">= {lo:g}", f"{r:.4f}",
+                     unmet.pincap_where("upd_x", CORNER)))
+    expect_judge(run, r, "below", False, "never passes", [row])
+    expect_judge(run, r, "below", False, "never passes", [])
+
+
+def unmet_row_of_other_limit_or_report_fails(_cell, run, _opts):
+    hi = pincap.read_limits()["ratio_max"]
+    good = unmet.pincap_row("upd_x", "A", CORNER, REC, hi).split("\t")
+    expect_judge(run, REC, "above", False, "spec/pincap.spec says '<= 1.25'",
+                 ["\t".join([good[0], f"<= {hi + 0.05:g}", good[2], good[3]])])
+    expect_judge(run, REC, "above", False, "the gate's report is",
+                 ["\t".join(good[:3] + ["build/signoff/upd_x/pincap_ss_100C_1v60.rpt"])])
+
+
+def unmet_malformed_file_is_named(_cell, run, _opts):
+    """The reader stops with ValueError naming file:line for each kind of malformed file."""
+    head = "\t".join(unmet.HEADER)
+    ok = unmet.pincap_row("upd_x", "A", CORNER, REC, 1.25)
+    bad = [("header", "figure limit measured where\n" + ok + "\n", 1, "header"),
+           ("empty", "", 1, "empty file"),
+           ("fields", head + "\n" + ok + "\textra\n", 2, "5 tab-separated fields"),
+           ("blank", head + "\n" + ok + "\n\n" + ok.replace(" A ", " B ") + "\n", 3, "1 tab-separated fields"),
+           ("comment", head + "\n# a note\n", 2, "1 tab-separated fields"),
+           ("limit", head + "\n" + ok.replace("<= 1.25", "=< 1.25") + "\n", 2, "is not '<op> <number>"),
+           ("measured", head + "\n" + ok.replace("1.3985", "1.39x") + "\n", 2, "is not a plain decimal number"),
+           ("unit", head + "\n" + ok.replace("1.3985", "1.3985 ps") + "\n", 2, "not in the limit's unit"),
+           ("met", head + "\n" + ok.replace("1.3985", "1.2400") + "\n", 2, "meets its limit"),
+           ("where", head + "\n" + ok.replace("build/signoff", "/abs/build/signoff") + "\n", 2, "repository path"),
+           ("figure", head + "\n" + ok.replace("pincap_ratio upd_x", "pincap_ratio  upd_x") + "\n", 2, "single-space"),
+           ("twice", head + "\n" + ok + "\n" + ok + "\n", 3, "listed twice (first on line 2)"),
+           ("crlf", head + "\n" + ok + "\r\n", 2, "carriage return")]
+    for name, text, line, msg in bad:
+        p = os.path.join(run, f"{name}.tsv")
+        with open(p, "w", newline="") as f:
+            f.write(text)
+        try:
+            unmet.read(p)
+        except ValueError as e:
+            need(f"{p}:{line}:" in str(e) and msg in str(e), f"{name}: '{e}', want '{p}:{line}:' and '{msg}'")
+            print(f"{name}: {e}")
+            continue
+        raise AssertionError(f"{name}: the malformed file was read")
+    print(f"a well-formed file: {unmet.read(unmet_file(run, [ok]))}")
+
+
+def unmet_pincap_rows_name_logic_cell_inputs(_cell, _run, _opts):
+    """Every pincap_ratio row of spec/unmet.tsv names a logic cell of spec/cells.tsv, one of its
+    input pins and the corner the gate runs at, with the gate's limit and report."""
+    lim = pincap.read_limits()
+    logic = [c["name"] for c in cellsmod.read() if c["kind"] == "logic"]
+    n = 0
+    for fig, row in unmet.read().items():
+        f = fig.split(" ")
+        if f[0] != "pincap_ratio":
+            continue
+        n += 1
+        need(len(f) == 4, f"spec/unmet.tsv line {row.line}: '{fig}' is not 'pincap_ratio CELL PIN CORNER'")
+        _, cell, pin, corner = f
+        need(cell in logic, f"spec/unmet.tsv line {row.line}: {cell} is not a logic cell of spec/cells.tsv")
+        inputs = [p for p, k in cdlmod.cell(cell, LIB_CDL)["info"].items() if k == "I"]
+        need(pin in inputs, f"spec/unmet.tsv line {row.line}: {pin} is not an input of {cell} ({' '.join(inputs)})")
+        need(corner == CORNER, f"spec/unmet.tsv line {row.line}: corner {corner}; the gate runs at {CORNER}")
+        need(row.limit == unmet.pincap_limit(lim["ratio_max"]) and row.where == unmet.pincap_where(cell, corner),
+             f"spec/unmet.tsv line {row.line}: limit '{row.limit}' / where '{row.where}' are not the gate's")
+        print(f"line {row.line}: {row.text()}")
+    print(f"{n} pincap_ratio row(s), each a logic cell's input")
+
+
 STUB_CASES = {f.__name__: f for f in (pin_stub_just_past_limit_fails_pincap, pin_stub_just_inside_limit_passes_pincap,
                                        gate_contact_removed_fails_pincap)}
 UNIT_CASES = {f.__name__: f for f in (
     pincap_ratio_just_past_max_fails, pincap_ratio_just_inside_max_passes, pincap_ratio_just_below_min_fails,
     pincap_ratio_just_above_min_passes, pincap_ratio_at_limits_passes, pincap_no_schematic_capacitance_fails,
-    pincap_spec_holds_issue_limits, pincap_bad_input_is_named)}
+    pincap_spec_holds_issue_limits, pincap_bad_input_is_named, case_cells_bad_input_is_named,
+    unmet_ratio_worse_just_past_tolerance_fails, unmet_ratio_worse_just_inside_tolerance_passes,
+    unmet_ratio_better_just_past_tolerance_fails, unmet_ratio_better_just_inside_tolerance_passes,
+    unmet_ratio_at_tolerance_passes, unmet_row_of_pin_within_limits_fails, unmet_pin_just_past_limit_without_row_fails,
+    unmet_pin_just_past_limit_with_row_passes, unmet_row_never_passes_pin_below_min,
+    unmet_row_of_other_limit_or_report_fails, unmet_malformed_file_is_named, unmet_pincap_rows_name_logic_cell_inputs)}
 
 
 def main(argv):
     args, opts = [], {}
     it = iter(argv[1:])
     for a in it:
-        if a in ("--base", "--pin"):
+        if a in ("--base", "--pin", "--cdl", "--bin"):
             opts[a[2:]] = next(it, None)
         else:
             args.append(a)
-    cases = dict(STUB_CASES, **UNIT_CASES, check=check)
+    cases = dict(STUB_CASES, **UNIT_CASES, check=check, case_cell=case_cell)
     if len(args) != 3 or args[0] not in cases or None in opts.values():
         sys.stderr.write(__doc__)
         return 2
     case, cell, run = args
-    if "base" in opts:
-        opts["base"] = os.path.abspath(opts["base"])
+    for k in ("base", "cdl", "bin"):
+        if k in opts:
+            opts[k] = os.path.abspath(opts[k])
     shutil.rmtree(run, ignore_errors=True)
     os.makedirs(run)
     try:

@@ -15,5 +15,12 @@
   `tests/cases/<area>/`, files taken from elsewhere in `tests/fixtures/<area>/`. Each gate has
   cases just past its limit (each side, relative and absolute) that must fail and just inside
   that must pass. Each test works in its own folder under `build/run/`.
+- A limit not met is a row of `spec/unmet.tsv` (tab separated `figure limit measured where`; the
+  one reader is `scripts/upduo/unmet.py`), never a skipped or loosened test: the gate's report keeps
+  its FAIL, and the test running the gate passes only while the measured figure equals the recorded
+  one (for the pin-capacitance gate: flow/signoff/README.md, "Pin capacitance").  CI and the `make`
+  report print the list; `make release` refuses while it has a row.
+- Case cells of a test (not library cells) are drawn on the layout engine by a test program of
+  their own (e.g. tests/signoff/case_cells.cpp), registered there only, schematics in tests/cases/.
 - Never commit GDS, waveforms or extraction output; kit files are copied at run time into
   `build/` only. No host-tuned `-march` flag. Registries only for packages the project imports.

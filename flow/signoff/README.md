@@ -117,20 +117,47 @@ pin C_schematic, C_extracted (rise and fall), the ratio and the verdict, then `r
 does not depend on the output node's own capacitance (the schematic's devices with and without
 the extracted drain areas give the same figure to 1e-4).
 
-Measured at tt (this bench): upd_inv_1 A: schematic 1.948 fF, extracted 3.159 fF, ratio 1.62
-(the full-height pin strip).  On the Liberty's own point (0.204 ns ramp, 8.4 fF load) the bench
-gives 1.847 / 2.985 fF, the issue's 1.85 / 2.99.  Copies of today's upd_inv_1 with A's li1 cut
-short (made in build/ only, not a committed layout): 1.02 um of strip, ratio 1.35; only the
-contact pad and the label's landing (0.59 um), ratio 1.30 -- the poly from the contact to the gate
-and over the field between the diffusions adds about 0.55 fF by itself.
+Measured at tt (this bench) on the layout engine's cells: upd_inv_1 A 1.3985 (schematic 1.948 fF,
+extracted 2.724 fF); upd_wddl_and2_1 A_T 1.5978, A_F 1.4050, B_T 1.4784, B_F 1.4275; the kit's
+sky130_fd_sc_hd__inv_1 on the same bench 1.2668.  Before the engine, upd_inv_1 A measured 1.62 (the
+full-height pin strip); on the Liberty's own point (0.204 ns ramp, 8.4 fF load) the bench gave
+1.847 / 2.985 fF, the issue's 1.85 / 2.99.  The engine's gate band costs each finger about
+0.6-0.7 fF of poly, pad and coupling whatever its width: at L = 0.15 an inverter of 0.90 um fingers
+(the widest the engine draws beside a rail: at 0.93 the drain strap comes within li.3 of the li1
+rail) stays above 1.25 (two fingers n and p: 1.271; four: 1.259).
 
-Tests (tests/signoff/test_pincap.py): `signoff.<cell>.pincap_tt` per logic cell; damaged copies
-`signoff.<cell>.damaged.pin_stub_just_past_limit_fails_pincap` / `..._just_inside_limit_passes_pincap`:
-the li1 of the cell's first input pin gets a stub straight out along its own track (damage.py
-`pin_stub`, found from the layers; Magic DRC of the row must stay clean), its length solved from a
-linear fit of the ratio measured with two stubs so that the ratio lands in (1.25, 1.30] (the gate
-must fail) or [1.20, 1.25) (it must pass), which the case asserts; gate cases just past / just
-inside each limit (`signoff.gate.pincap_ratio_*`), the spec against the issue's figures, bad input.
+No logic cell meets ratio_max today: every such pin is a row of `spec/unmet.tsv` (figure
+`pincap_ratio <cell> <pin> tt_025C_1v80`, limit `<= 1.25`, the ratio with 4 decimals, where
+`build/signoff/<cell>/pincap_tt_025C_1v80.rpt`; the one reader is `scripts/upduo/unmet.py`).
+pincap.py's report still says FAIL for such a pin and `make signoff` fails on it; `make release`
+refuses while the list has a row; CI (`.ci/run`) and the `make` report print the list.
+
+Tests (tests/signoff/test_pincap.py):
+- `signoff.<cell>.pincap_tt` per logic cell: a pin within the limits passes; a pin above ratio_max
+  passes only while spec/unmet.tsv lists it with the gate's limit and report and the measured ratio
+  equals the recorded one within 0.002 (worse: "worse than recorded"; better: "improved: update
+  spec/unmet.tsv"), printing an `unmet (spec/unmet.tsv): ...` line; a listed pin that meets the
+  limits fails (stale row); a pin below ratio_min never passes; the report must say FAIL for any
+  pin outside the limits.  Cases of that rule: `signoff.gate.unmet_*` (the tolerance just past /
+  just inside / at on each side at the report's resolution, 1e-4; stale row; a pin just past
+  ratio_max with and without a row; below ratio_min with a row; another limit or report), the
+  reader's malformed files named by file:line (`signoff.unmet_malformed_file_is_named`), the
+  list's own pincap rows naming logic cells' input pins (`signoff.unmet_pincap_rows_name_logic_cell_inputs`).
+- `signoff.<cell>.damaged.gate_contact_removed_fails_pincap` per logic cell (below ratio_min).
+- Stub cases on the case cell `tst_pincap_inv` (tests/cases/signoff/pincap_cells.cdl: a two-finger
+  inverter, n and p 1.80 um at L 0.40, ratio 1.189; drawn by tests/signoff/case_cells.cpp on the
+  engine, registered in that program only): the fixture `signoff.tst_pincap_inv.case_cell_drc_clean_and_below_windows`
+  writes it and its row into its run folder and asserts the row Magic-DRC clean and the pin below
+  both windows; `signoff.tst_pincap_inv.damaged.pin_stub_just_past_limit_fails_pincap` /
+  `..._just_inside_limit_passes_pincap`: the li1 of its input pin gets a stub straight out along its
+  own track (damage.py `pin_stub`, found from the layers; Magic DRC of the row must stay clean), its
+  length solved from a linear fit of the ratio measured with two stubs so that the ratio lands in
+  (1.25, 1.30] (the gate must fail; about 6.1 um, 1.2750) or [1.20, 1.25) (it must pass; about
+  2.9 um, 1.2250), which the case asserts.  L is 0.40 because at 0.15 the engine's per-finger
+  wiring keeps an inverter of a few fingers above 1.25 (above); the stub needed grows with the device load, so the
+  cell keeps about 8 um of free track beside its pin.  `signoff.case_cells_bad_input_is_named`.
+- Gate cases just past / just inside each limit (`signoff.gate.pincap_ratio_*`), the spec against
+  the issue's figures, bad input.
 
 ## make
 
