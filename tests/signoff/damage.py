@@ -5,6 +5,8 @@ Usage: damage.py KIND IN_GDS TOP OUT_GDS [CELL]
             by at least li.1) brought to li.3 - 0.005 um by extending one of them
   spacing_at_rule   the same pair brought to exactly li.3 (just inside the limit: must pass)
   contact   the only licon of a gate's poly removed (the poly then floats; the input is cut)
+  pin_contact  (damage.py pin_contact IN_GDS TOP OUT_GDS CELL PIN) every licon joining the li1 of
+            input PIN (through its label) to a gate's poly removed: the pin reaches none of its gates
   drain     the li1 joining an n-diffusion contact and a p-diffusion contact (an inverter's
             output node) cut across, away from any li1 label (li1.pin shapes cut alike)
   welltie   every licon on an n-tap removed (the n-well is tied to nothing)
@@ -22,7 +24,7 @@ Usage: damage.py KIND IN_GDS TOP OUT_GDS [CELL]
             own track: up or down its column or left or right along its row through the pin's
             label, whichever leaves the most room (li.3 from every other li1 shape, li.3 / 2 from
             the cell's left and right edges); exit 2 when the stub does not fit
-npc_edge*, tap_implants_reach_rails and pin_stub need CELL (the cell whose definition changes).
+npc_edge*, tap_implants_reach_rails, pin_stub and pin_contact need CELL (the cell whose definition changes).
 Without CELL, TOP is flattened in the copy first; with CELL, the damage goes into that cell's own
 definition and the hierarchy stays (Magic's R+C extraction crashes on a flattened row whose body
 pins the taps tie to the rails).  Shapes are found from the layers (tech/<kit>.rules), never
@@ -139,6 +141,33 @@ class Damage:
         return (f"licon1: removed the only poly contact of a gate at "
                 f"({victim.bbox().center().x * self.dbu:.3f}, {victim.bbox().center().y * self.dbu:.3f}) "
                 f"({gone} shape)")
+
+    def pin_contact(self, pin):
+        """Every licon between the li1 of input PIN (the li1 piece under its one label) and gate
+        poly (poly over diffusion somewhere) removed, so the pin reaches none of its gates."""
+        pts = [db.Point(s.text.x, s.text.y) for s in self.top.shapes(self.idx("li1.label")).each()
+               if s.is_text() and s.text.string == pin]
+        if len(pts) != 1:
+            raise LookupError(f"{len(pts)} li1 labels '{pin}' in {self.top.name} (want one)")
+        p = pts[0]
+        mine = self.region("li1").interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+        if mine.count() != 1:
+            raise LookupError(f"label {pin} is on {mine.count()} li1 shapes")
+        poly, diff, tap = self.region("poly"), self.region("diff"), self.region("tap")
+        gates = poly.interacting(diff)
+        shapes = self.top.shapes(self.idx("licon1"))
+        gone = []
+        for s in list(shapes.each()):
+            r = db.Region(s.polygon)
+            if r.interacting(mine).is_empty() or r.interacting(gates).is_empty() \
+                    or not r.interacting(diff).is_empty() or not r.interacting(tap).is_empty():
+                continue
+            gone.append(s.polygon.bbox().center())
+            shapes.erase(s)
+        if not gone:
+            raise LookupError(f"pin {pin}: no licon between its li1 and a gate's poly")
+        return (f"licon1: removed {len(gone)} poly contact(s) of pin {pin} at " +
+                ", ".join(f"({c.x * self.dbu:.3f}, {c.y * self.dbu:.3f})" for c in gone))
 
     # -- c: the output node between n and p drains --------------------------------------------
     def drain(self):
@@ -381,22 +410,28 @@ class Damage:
 
 
 KINDS = ("spacing", "spacing_at_rule", "contact", "drain", "welltie", "narrow", "npc_edge", "npc_edge_at_rule",
-         "tap_implants_reach_rails", "pin_stub")
+         "tap_implants_reach_rails", "pin_stub", "pin_contact")
+PIN_KINDS = {"pin_stub": 8, "pin_contact": 7}   # kinds with CELL PIN [...]: argv length
 
 
 def main(argv):
-    stub = len(argv) == 8 and argv[1] == "pin_stub"
-    if not stub and (len(argv) not in (5, 6) or argv[1] not in KINDS or argv[1] == "pin_stub"):
-        sys.stderr.write(f"usage: damage.py {'|'.join(KINDS[:-1])} IN_GDS TOP OUT_GDS [CELL]\n"
-                         f"       damage.py pin_stub IN_GDS TOP OUT_GDS CELL PIN LENGTH_UM\n")
+    kind = argv[1] if len(argv) > 1 else None
+    plain = [k for k in KINDS if k not in PIN_KINDS]
+    ok = (kind in PIN_KINDS and len(argv) == PIN_KINDS[kind]) or (kind in plain and len(argv) in (5, 6))
+    if not ok:
+        sys.stderr.write(f"usage: damage.py {'|'.join(plain)} IN_GDS TOP OUT_GDS [CELL]\n"
+                         f"       damage.py pin_stub IN_GDS TOP OUT_GDS CELL PIN LENGTH_UM\n"
+                         f"       damage.py pin_contact IN_GDS TOP OUT_GDS CELL PIN\n")
         return 2
-    kind, gds, top, out = argv[1:5]
+    gds, top, out = argv[2:5]
     cell = argv[5] if len(argv) >= 6 else None
     try:
         kit.require()
         d = Damage(gds, top, cell)
-        if stub:
+        if kind == "pin_stub":
             what = d.pin_stub(argv[6], float(argv[7]))
+        elif kind == "pin_contact":
+            what = d.pin_contact(argv[6])
         else:
             what = getattr(d, kind)()
     except (kit.KitError, ValueError, LookupError, OSError, RuntimeError) as e:

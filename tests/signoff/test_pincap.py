@@ -24,7 +24,8 @@ Case cells (tests/cases/signoff/pincap_cells.cdl, drawn by tests/signoff/case_ce
 case_cell writes CELL and row_CELL into RUN_DIR and asserts the row Magic-DRC clean and the
 cell's pin ratios below both stub windows (the base the stub cases need; no library cell is).
 
-Damaged copies: gate_contact_removed_fails_pincap (the floor: a gate the pin no longer reaches);
+Damaged copies: gate_contact_removed_fails_pincap (the floor: the first input pin, or --pin, no
+longer reaches its gates: damage.py pin_contact);
 pin_stub_*: in a copy of build/gds/row_CELL.gds (--base: another row GDS, e.g. a case cell's; --cdl:
 the schematic holding CELL), the
 li1 of one input pin (the first of the schematic's *.PININFO, or --pin) gets a stub straight out
@@ -238,20 +239,26 @@ def stub_case(cell, run, opts, past):
 
 
 def gate_contact_removed_fails_pincap(cell, run, opts):
-    """The floor: the only licon of a gate poly removed (damage.py contact, in the cell's own
-    definition): the pin no longer reaches that gate, its extracted capacitance falls below the
-    schematic's devices, and the gate must fail that pin below ratio_min."""
+    """The floor: the poly contacts of one input pin's gates removed (damage.py pin_contact, in the
+    cell's own definition; the first input of the schematic, or --pin): the pin no longer reaches
+    its gates, its extracted capacitance falls below the schematic's devices, and the gate must fail
+    that pin below ratio_min."""
     base = opts.get("base") or os.path.join(GDS, f"row_{cell}.gds")
     need(os.path.isfile(base), f"no {base} (run make cells)")
+    cdl = opts.get("cdl") or LIB_CDL
+    _, inputs, _, _ = pincap.schematic_of(cell, cdl)
+    pin = opts.get("pin") or inputs[0]
+    need(pin in inputs, f"{pin} is not an input of {cell}")
     out = os.path.join(run, f"row_{cell}_contact.gds")
-    rc, o = sh([PY, os.path.join(HERE, "damage.py"), "contact", base, f"row_{cell}", out, cell])
-    need(rc == 0, f"damage.py contact: {o}")
+    rc, o = sh([PY, os.path.join(HERE, "damage.py"), "pin_contact", base, f"row_{cell}", out, cell, pin])
+    need(rc == 0, f"damage.py pin_contact: {o}")
     print(o.strip())
-    rc, o, rpt = run_pincap(cell, run, "contact", out)
+    rc, o, rpt = run_pincap(cell, run, "contact", out, cdl)
     text = read(rpt)
     print(text)
     need(rc == 1 and text.rstrip().splitlines()[-1] == "result: FAIL", f"the gate passed a lost gate contact (rc {rc}): {o}")
-    need(re.search(r"^pin \S+: .*: FAIL \(below ratio_min", text, re.M), "no pin failed below ratio_min")
+    got = pin_results(text)
+    need(got.get(pin, (0, ""))[1] == "below", f"pin {pin} did not fail below ratio_min: {got.get(pin)}")
 
 
 def pin_stub_just_past_limit_fails_pincap(cell, run, opts):

@@ -143,7 +143,10 @@ Tests (tests/signoff/test_pincap.py):
   ratio_max with and without a row; below ratio_min with a row; another limit or report), the
   reader's malformed files named by file:line (`signoff.unmet_malformed_file_is_named`), the
   list's own pincap rows naming logic cells' input pins (`signoff.unmet_pincap_rows_name_logic_cell_inputs`).
-- `signoff.<cell>.damaged.gate_contact_removed_fails_pincap` per logic cell (below ratio_min).
+- `signoff.<cell>.damaged.gate_contact_removed_fails_pincap` per logic cell: the poly contacts of
+  the first input pin's gates removed (damage.py `pin_contact`: licons between the li1 under the
+  pin's label and gate poly), that pin must fail below ratio_min.  (damage.py `contact`, the first
+  gate found, hit upd_wddl_and2_1's internal nd_t gate on the engine's layout: no input lost a gate.)
 - Stub cases on the case cell `tst_pincap_inv` (tests/cases/signoff/pincap_cells.cdl: a two-finger
   inverter, n and p 1.80 um at L 0.40, ratio 1.189; drawn by tests/signoff/case_cells.cpp on the
   engine, registered in that program only): the fixture `signoff.tst_pincap_inv.case_cell_drc_clean_and_below_windows`
