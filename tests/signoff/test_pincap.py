@@ -353,7 +353,7 @@ def pincap_bad_input_is_named(_cell, run, _opts):
 # ----------------------------------------------------------------------------- the case cell
 def case_cell(cell, run, opts):
     """The case cell CELL of tests/cases/signoff/pincap_cells.cdl written into RUN_DIR by
-    case_cells (--bin); its row Magic-DRC clean; every input pin within the limits and below both
+    case_cells (--bin); its row Magic-DRC clean and LVS clean (its fingers come from nf=); every input pin within the limits and below both
     stub windows (ratio_max - WINDOW), so a stub has a window to reach on either side."""
     binp = opts.get("bin")
     need(binp and os.access(binp, os.X_OK), f"no case_cells program '{binp}' (cmake --build build/cmake)")
@@ -367,6 +367,15 @@ def case_cell(cell, run, opts):
     rc, out = sh([os.path.join(SO, "drc_magic.sh"), row, f"row_{cell}", drc, os.path.join(run, "check", "drc_magic")])
     print(read(drc))
     need(read(drc).rstrip().endswith("total: 0"), f"row_{cell} is not Magic-DRC clean: {out}")
+    # LVS: the fingers (nf= in the case schematic) extract as nf devices of W / nf and match
+    sch = os.path.join(run, "check", "schematic.spice")
+    rc, out = sh([PY, os.path.join(SO, "place.py"), "spice", os.path.join(run, f"row_{cell}.place"),
+                  os.path.join(run, "cells.cdl"), sch])
+    need(rc == 0, f"place.py spice: {out}")
+    lvs = os.path.join(run, "check", "lvs.rpt")
+    rc, out = sh([os.path.join(SO, "lvs.sh"), row, f"row_{cell}", sch, lvs, os.path.join(run, "check", "lvs")])
+    print(read(lvs))
+    need(rc == 0 and read(lvs).rstrip().endswith("result: PASS"), f"row_{cell} fails LVS: {out}")
     lim = pincap.read_limits()
     rc, out, rpt = run_pincap(cell, os.path.join(run, "check"), "base", os.path.join(run, f"{cell}.gds"), CASE_CDL)
     text = read(rpt)
@@ -389,7 +398,7 @@ def case_cells_bad_input_is_named(_cell, run, opts):
         case = f.read()
     files = {"lib_with_case.cdl": lib + case,
              "no_cell.cdl": "* nothing\n",
-             "too_wide.cdl": case.replace("w=1.80 l=0.40\nXMP0", "w=2.40 l=0.40\nXMP0", 1)}
+             "too_wide.cdl": case.replace("w=1.80 l=0.40 nf=2\nXMP0", "w=2.40 l=0.40 nf=2\nXMP0", 1)}
     need(files["too_wide.cdl"] != case, "the case file changed: too_wide.cdl is not made")
     for name, text in files.items():
         with open(os.path.join(run, name), "w") as f:

@@ -120,9 +120,9 @@ endforeach()
 # fixture test into its own folder (row Magic-DRC clean, its pin below both windows); a stub on
 # its input pin, sized from a linear fit, lands the ratio just past / just inside ratio_max.
 set(PINCAP_CASE_DIR ${SIGNOFF_RUN}/tst_pincap_inv.case_cell)
-signoff_test(tst_pincap_inv.case_cell_drc_clean_and_below_windows 1 ${PINCAP_PY} case_cell tst_pincap_inv
+signoff_test(tst_pincap_inv.case_cell_drc_and_lvs_clean_with_fingers_below_windows 1 ${PINCAP_PY} case_cell tst_pincap_inv
              ${PINCAP_CASE_DIR} --bin $<TARGET_FILE:case_cells>)
-set_tests_properties(signoff.tst_pincap_inv.case_cell_drc_clean_and_below_windows PROPERTIES FIXTURES_SETUP tst_pincap_inv)
+set_tests_properties(signoff.tst_pincap_inv.case_cell_drc_and_lvs_clean_with_fingers_below_windows PROPERTIES FIXTURES_SETUP tst_pincap_inv)
 foreach(_case pin_stub_just_past_limit_fails_pincap pin_stub_just_inside_limit_passes_pincap)
   signoff_test(tst_pincap_inv.damaged.${_case} 1 ${PINCAP_PY} ${_case} tst_pincap_inv ${SIGNOFF_RUN}/tst_pincap_inv.${_case}
                --base ${PINCAP_CASE_DIR}/row_tst_pincap_inv.gds --cdl ${UPDUO_ROOT}/tests/cases/signoff/pincap_cells.cdl)

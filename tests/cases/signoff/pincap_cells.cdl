@@ -10,6 +10,6 @@
 * drawn as two fingers.
 .SUBCKT tst_pincap_inv A Y VPWR VGND VPB VNB
 *.PININFO A:I Y:O VPWR:P VGND:G VPB:P VNB:G
-XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.80 l=0.40
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.80 l=0.40
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.80 l=0.40 nf=2
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.80 l=0.40 nf=2
 .ENDS tst_pincap_inv
