@@ -18,9 +18,11 @@ values of the check against the library's definition (below).
 
 Every cell carries `areaid.standardc` (81/4) and `prBoundary` (235/4) over [0, W] x [0, 4.08].
 
-Signal pins are li1 shapes that hold a 0.17 x 0.17 um landing centred on at least one track
-crossing (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j); the pin's text sits on that crossing. The LEF
-check (`scripts/lef_views.py check`) proves it for every pin.
+Signal pins are li1 shapes that hold a 0.17 x 0.17 um landing centred on at least three track
+crossings (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j), and an input pin no more than three (its
+strip is as short as that asks: `docs/engine.md`); the pin's text sits on one of them. The layout
+engine refuses a pin with fewer (`tests/unit/test_engine.cpp`), and the LEF check
+(`scripts/lef_views.py check`) proves every LEF pin rect lands on a crossing.
 
 ## The definition, and the check against it
 
