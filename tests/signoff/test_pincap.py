@@ -42,7 +42,6 @@ copy (the row only serves the DRC check).
 import os
 import re
 import shutil
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -67,23 +66,7 @@ LIB_CDL = os.path.join(REPO, "views", "cdl", "upduo.cdl")
 CASE_CDL = os.path.join(REPO, "tests", "cases", "signoff", "pincap_cells.cdl")
 
 
-def sh(cmd, env=None):
-    e = dict(os.environ)
-    e.update(env or {})
-    p = subprocess.run(cmd, cwd=REPO, env=e, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True, stdin=subprocess.DEVNULL)
-    return p.returncode, p.stdout
-
-
-def need(cond, msg):
-    if not cond:
-        raise AssertionError(msg)
-
-
-def read(path):
-    need(os.path.isfile(path), f"no report {path}")
-    with open(path) as f:
-        return f.read()
+from test_signoff import need, read, sh  # noqa: E402  (the sign-off harness's helpers)
 
 
 def run_pincap(cell, run, tag, gds, cdl=LIB_CDL):
@@ -184,18 +167,26 @@ def stub_copy(cell, base, run, pin, length):
     return out
 
 
-def stub_case(cell, run, opts, past):
-    import damage
-    limits = pincap.read_limits()
-    hi = limits["ratio_max"]
-    lo_w, hi_w = (hi, hi + WINDOW) if past else (hi - WINDOW, hi)
-    target = (lo_w + hi_w) / 2
+def base_and_pin(cell, opts):
+    """The row GDS a damaged copy starts from (--base, else build/gds/row_CELL.gds) and the input
+    pin it damages (--pin, else the schematic's first input)."""
     base = opts.get("base") or os.path.join(GDS, f"row_{cell}.gds")
     need(os.path.isfile(base), f"no {base} (run make cells)")
     cdl = opts.get("cdl") or LIB_CDL
     _, inputs, _, _ = pincap.schematic_of(cell, cdl)
     pin = opts.get("pin") or inputs[0]
     need(pin in inputs, f"{pin} is not an input of {cell}")
+    return base, pin
+
+
+def stub_case(cell, run, opts, past):
+    import damage
+    limits = pincap.read_limits()
+    hi = limits["ratio_max"]
+    lo_w, hi_w = (hi, hi + WINDOW) if past else (hi - WINDOW, hi)
+    target = (lo_w + hi_w) / 2
+    base, pin = base_and_pin(cell, opts)
+    cdl = opts.get("cdl") or LIB_CDL
     d = damage.Damage(base, f"row_{cell}", cell)
     way, room = d.pin_stub_best(pin)
     grid = d.rules["grid"]
@@ -243,12 +234,8 @@ def gate_contact_removed_fails_pincap(cell, run, opts):
     cell's own definition; the first input of the schematic, or --pin): the pin no longer reaches
     its gates, its extracted capacitance falls below the schematic's devices, and the gate must fail
     that pin below ratio_min."""
-    base = opts.get("base") or os.path.join(GDS, f"row_{cell}.gds")
-    need(os.path.isfile(base), f"no {base} (run make cells)")
+    base, pin = base_and_pin(cell, opts)
     cdl = opts.get("cdl") or LIB_CDL
-    _, inputs, _, _ = pincap.schematic_of(cell, cdl)
-    pin = opts.get("pin") or inputs[0]
-    need(pin in inputs, f"{pin} is not an input of {cell}")
     out = os.path.join(run, f"row_{cell}_contact.gds")
     rc, o = sh([PY, os.path.join(HERE, "damage.py"), "pin_contact", base, f"row_{cell}", out, cell, pin])
     need(rc == 0, f"damage.py pin_contact: {o}")
