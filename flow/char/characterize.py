@@ -82,8 +82,9 @@ def build_deck(corner, targets):
     ctrl_leak = []
     for ci, t in enumerate(targets):
         cell = t.row
-        # leakage: one copy per input state, every source separate
-        for si, st in enumerate(cl.states(cell.inputs)):
+        # leakage: one copy per legal input state (no dual-rail pair at 1/1), every source
+        # separate; every output carries the largest load (no effect on the DC point)
+        for si, st in enumerate(cl.legal_states(cell.inputs)):
             d = f"l{ci}s{si}"
             nets = {"VPWR": f"p{d}", "VPB": f"p{d}", "VGND": "0", "VNB": "0"}
             lines.append(f"Vp{d} p{d} 0 {V:g}")
@@ -95,6 +96,7 @@ def build_deck(corner, targets):
                     terms.append(f"{V:g}*i(vi{d}{pin.lower()})")
             for pin in cell.outputs:
                 nets[pin] = f"o{d}{pin.lower()}"
+                lines.append(f"Cl{d}{pin.lower()} o{d}{pin.lower()} 0 {cell.max_load:g}p")
             ports, _ = cl.bind_ports(t.netlist, t.name, cell, nets)
             lines.append(f"X{d} {' '.join(ports)} {t.name}")
             ctrl_leak.append(f"let lk{d} = -({' + '.join(terms)})")
@@ -103,7 +105,8 @@ def build_deck(corner, targets):
                 else f"let vo{d} = 0")
             wanted += [f"lk{d}", f"vo{d}"]
             leak.append((ci, st, d))
-        # timing: one copy per arc and table point
+        # timing: one copy per arc and table point; the side inputs at the first legal
+        # sensitizing state (charlib.side_states), every output loaded alike
         for ai, (pin, out, sense) in enumerate(cell.arcs):
             side = cl.sensitizing(cell.functions[out], cell.inputs, pin)
             for i, s in enumerate(SLEWS):
@@ -121,6 +124,9 @@ def build_deck(corner, targets):
                                  f"{T2:g}n {V:g} {T2 + r:.7g}n 0)")
                     lines.append(f"X{d} {' '.join(ports)} {t.name}")
                     lines.append(f"Cl{d} y{d} 0 {c:g}p")
+                    for o in cell.outputs:
+                        if o != out:           # the output not measured: the same load
+                            lines.append(f"Cl{d}{o.lower()} n{d}{o.lower()} 0 {c:g}p")
                     up = sense == "positive_unate"     # output edge after the input rises
                     e1, e0 = ("rise", "fall") if up else ("fall", "rise")
                     hv = V / 2
@@ -236,6 +242,14 @@ def liberty(corner, libname, res):
        Internal power (pJ per output transition): energy from VPWR+VPB over the edge's window,
        static current removed, minus 1/2 C_load V^2 (the load's share is switching power).
        Leakage (nW): DC power of all sources per input state; cell_leakage_power = max over states.
+       Dual-rail cells (pins BASE_T / BASE_F, docs/conventions.md): legal states only, never
+       both rails of a pair at 1.  A timing arc's side inputs hold a valid code (exactly one rail
+       of each other pair at 1) and the switching pin's partner rail is 0, so the pin's pair
+       goes spacer <-> code; leakage is given for every legal state (no pair at 1/1; the
+       spacer included).
+       Every output is loaded in every bench: in a timing and power bench the output not
+       measured carries the same capacitor as the measured one; in the leakage benches each
+       output carries the largest load.
        Area: placement boundary width x height.
        max_transition = largest index_1, max_capacitance = largest index_2 (the characterized range). */""")
     o.append('    technology ("cmos");')

@@ -57,6 +57,10 @@ def read_cells(path=CELLS_TSV):
         inputs = [] if ins == "-" else ins.split(",")
         outputs = [] if outs == "-" else outs.split(",")
         functions, arclist, max_load = {}, [], None
+        try:
+            rail_pairs(inputs), rail_pairs(outputs)
+        except ValueError as e:
+            raise ValueError(f"{where}: {e}") from None
         if kind == "logic":
             if not inputs or not outputs:
                 raise ValueError(f"{where}: logic cell '{name}' needs inputs and outputs")
@@ -217,10 +221,65 @@ def states(pins):
         yield dict(zip(pins, bits))
 
 
-def arc_sense(expr, inputs, pin):
-    """positive_unate / negative_unate / non_unate / none for pin -> output of expr."""
-    pos = neg = False
+# ---------------------------------------------------------------- dual-rail pairs
+# docs/conventions.md: a pair is BASE_T / BASE_F; both rails at 1 is never legal, both at 0 is
+# the spacer, exactly one rail at 1 is a valid code.
+
+_RAIL = re.compile(r"(\w+)_([TF])")
+
+
+def rail_pairs(pins):
+    """[(true_pin, false_pin)] of the dual-rail pairs among pins, in pin order; ValueError for a
+    rail without its partner."""
+    out = []
+    for p in pins:
+        m = _RAIL.fullmatch(p)
+        if not m:
+            continue
+        other = f"{m.group(1)}_{'F' if m.group(2) == 'T' else 'T'}"
+        if other not in pins:
+            raise ValueError(f"dual-rail pin '{p}' has no partner '{other}' "
+                             f"(docs/conventions.md: pairs BASE_T / BASE_F)")
+        pair = (p, other) if m.group(2) == "T" else (other, p)
+        if pair not in out:
+            out.append(pair)
+    return out
+
+
+def partner(pin, pins):
+    """The other rail of pin's pair among pins, or None for a single-rail pin."""
+    for t, f in rail_pairs(pins):
+        if pin in (t, f):
+            return f if pin == t else t
+    return None
+
+
+def legal_states(pins):
+    """The input states a bench may apply (fixed order): no pair at 1/1 (spacer included)."""
+    pairs = rail_pairs(pins)
+    for st in states(pins):
+        if not any(st[t] and st[f] for t, f in pairs):
+            yield st
+
+
+def side_states(inputs, pin):
+    """States of the inputs other than pin in which pin may switch: every pair not holding pin
+    at a valid code (exactly one rail 1), pin's partner rail at 0 (pin's pair goes spacer <->
+    code); single-rail side inputs take every value."""
+    mate = partner(pin, inputs)
+    pairs = [pr for pr in rail_pairs(inputs) if pin not in pr]
     for st in states([p for p in inputs if p != pin]):
+        if mate is not None and st[mate]:
+            continue
+        if all(st[t] + st[f] == 1 for t, f in pairs):
+            yield st
+
+
+def arc_sense(expr, inputs, pin):
+    """positive_unate / negative_unate / non_unate / none for pin -> output of expr, over the
+    legal side states (side_states)."""
+    pos = neg = False
+    for st in side_states(inputs, pin):
         lo = evaluate(expr, dict(st, **{pin: 0}))
         hi = evaluate(expr, dict(st, **{pin: 1}))
         pos |= hi and not lo
@@ -231,11 +290,11 @@ def arc_sense(expr, inputs, pin):
 
 
 def sensitizing(expr, inputs, pin):
-    """First state of the other inputs (fixed order) in which pin toggles the output."""
-    for st in states([p for p in inputs if p != pin]):
+    """First legal side state (side_states, fixed order) in which pin toggles the output."""
+    for st in side_states(inputs, pin):
         if evaluate(expr, dict(st, **{pin: 0})) != evaluate(expr, dict(st, **{pin: 1})):
             return st
-    raise ValueError(f"pin '{pin}' never changes '{expr}'")
+    raise ValueError(f"pin '{pin}' never changes '{expr}' in a legal state")
 
 
 def when_string(state):

@@ -4,11 +4,14 @@
 usage: fo4.py OUT.tsv CELL=NETLIST [CELL=NETLIST ...] [--describe CELL=ROW] [--area CELL=FILE]
               [--corner NAME ...] [--run DIR] [--table CELLS.tsv] [--corners CORNERS.tsv]
 
-The same bench for every cell (its first arc from cells.tsv, side inputs at the first
-sensitizing state): a linear ramp (RAMP_2080 ns 20-80 %) drives a shaping copy of the cell; the
+The same bench for every cell (its first arc from cells.tsv, side inputs at the first legal
+sensitizing state, charlib.side_states): a linear ramp (RAMP_2080 ns 20-80 %) drives a shaping copy of the cell; the
 shaper drives the device under test and 3 more copies; the DUT drives 4 copies; every copy that
 the shaper or the DUT drives in turn drives 4 copies, so each switching node sees a fan-out of 4
-copies whose own outputs are loaded alike.  The DUT has its own supply.
+copies whose own outputs are loaded alike.  The DUT has its own supply.  A dual-rail cell's
+pairs travel together: each driver's output pair (the measured output and its partner rail)
+drives the input pair of its loads (the switching pin and its partner), so both outputs of
+every copy carry the same fan-out, and the ramp's partner rail stays 0 (spacer <-> code).
   delay    50 % DUT input to 50 % DUT output; fo4_rise = output rising (tpLH),
            fo4_fall = output falling (tpHL)
   energy   energy drawn from the DUT's supply (VPWR+VPB) over each output edge, static current
@@ -37,15 +40,26 @@ def bench(ci, t, V):
     cell = t.row
     pin, out, sense = cell.arcs[0]
     side = cl.sensitizing(cell.functions[out], cell.inputs, pin)
+    # dual-rail: the partner rails travel with the switching pin and the measured output, so a
+    # driver's output pair drives the copy's input pair (spacer <-> code) and both outputs of
+    # every copy carry the same fan-out
+    pin_mate, out_mate = cl.partner(pin, cell.inputs), cl.partner(out, cell.outputs)
+    if (pin_mate is None) != (out_mate is None):
+        raise ValueError(f"{t.name}: arc {pin}>{out} joins a dual-rail and a single-rail pin: "
+                         f"no FO4 bench")
     b = f"b{ci}"
     lines, n = [], [0]
 
     def copy(inp, outp, supply):
+        """A copy whose switching pin (and its partner rail) sits on node inp (inp + 'p') and
+        whose measured output (and its partner) drives node outp (outp + 'p')."""
         nets = {"VPWR": supply, "VPB": supply, "VGND": "0", "VNB": "0"}
         for p in cell.inputs:
-            nets[p] = inp if p == pin else ("hi" if side[p] else "0")
+            nets[p] = inp if p == pin else inp + "p" if p == pin_mate else \
+                ("hi" if side[p] else "0")
         for o in cell.outputs:
-            nets[o] = outp if o == out else f"{b}nc{n[0]}{o.lower()}"
+            nets[o] = outp if o == out else outp + "p" if o == out_mate else \
+                f"{b}nc{n[0]}{o.lower()}"
         ports, _ = cl.bind_ports(t.netlist, t.name, cell, nets)
         lines.append(f"X{b}u{n[0]} {' '.join(ports)} {t.name}")
         n[0] += 1
@@ -63,6 +77,8 @@ def bench(ci, t, V):
     lines.append(f"V{b}p {b}p 0 {V:g}")
     lines.append(f"V{b}in {b}in 0 PWL(0 0 {T1:g}n 0 {T1 + r:.6g}n {V:g} "
                  f"{T1 + TH:g}n {V:g} {T1 + TH + r:.6g}n 0)")
+    if pin_mate is not None:
+        lines.append(f"V{b}inp {b}inp 0 0")   # the ramp's partner rail stays 0 (spacer <-> code)
     copy(f"{b}in", f"{b}x", f"{b}q")            # shaper
     copy(f"{b}x", f"{b}y", f"{b}p")             # DUT
     fanout(f"{b}x", skip=1)                     # shaper's other 3 loads

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Damaged copies of a Liberty file that the checks must reject (made at test time, by text
-edits on the first logic cell, so the copy differs from its source in exactly one way).
+edits on one logic cell, so the copy differs from its source in exactly one way).
 
-usage: damage.py KIND IN.lib OUT.lib
+usage: damage.py KIND IN.lib OUT.lib [CELL]
+  CELL: the cell damaged (default: the first logic cell of the file); inside it the first
+  timing group, internal_power group, input pin and leakage states are the ones edited.
   halve_delay        cell_rise at the independent bench's point (independent.POINT) halved
   swap_rise_fall     the first timing group's cell_rise and cell_fall tables exchanged
   swap_sense         timing_sense negative_unate <-> positive_unate
@@ -18,6 +20,9 @@ usage: damage.py KIND IN.lib OUT.lib
   double_area        area doubled
   max_cap_min        output max_capacitance = smallest load of the tables
   max_tran_min       input max_transition = smallest input transition of the tables
+ and for dual-rail cells (pins BASE_T / BASE_F):
+  illegal_leak_state the first leakage_power state's 'when' with its first pair at 1/1 (a state
+                     no bench may apply)
 """
 import re
 import sys
@@ -30,7 +35,7 @@ from scripts.upduo import kit  # noqa: E402
 
 KINDS = ("halve_delay", "swap_rise_fall", "swap_sense", "leak_min", "swap_transitions",
          "swap_power", "halve_power", "swap_pin_caps", "cap_min", "double_cap",
-         "swap_leak_states", "double_area", "max_cap_min", "max_tran_min")
+         "swap_leak_states", "double_area", "max_cap_min", "max_tran_min", "illegal_leak_state")
 # the entry a check must name when it rejects each damage
 NAMES = {"halve_delay": "cell_rise", "swap_rise_fall": "cell_rise", "swap_sense": "timing_sense",
          "leak_min": "cell_leakage_power", "swap_transitions": "rise_transition",
@@ -38,7 +43,7 @@ NAMES = {"halve_delay": "cell_rise", "swap_rise_fall": "cell_rise", "swap_sense"
          "swap_pin_caps": "rise_capacitance", "cap_min": "capacitance",
          "double_cap": "rise_capacitance", "swap_leak_states": "leakage_power",
          "double_area": "area", "max_cap_min": "max_capacitance",
-         "max_tran_min": "max_transition"}
+         "max_tran_min": "max_transition", "illegal_leak_state": "leakage"}
 
 
 def group_span(text, start):
@@ -96,9 +101,13 @@ def table_numbers(text, name):
     return nums
 
 
-def damage(kind, text):
+def damage(kind, text, cell=None):
+    if cell is not None:
+        m = first(text, rf'\bcell \("{re.escape(cell)}"\) \{{')
+        c0, c1 = group_span(text, m.start())
+        return text[:c0] + damage(kind, text[c0:c1]) + text[c1:]
     if kind in ("swap_pin_caps", "cap_min", "double_cap", "swap_leak_states", "double_area",
-                "max_cap_min", "max_tran_min", "swap_power", "halve_power"):
+                "max_cap_min", "max_tran_min", "swap_power", "halve_power", "illegal_leak_state"):
         c0, c1 = logic_cell(text)
         cell = text[c0:c1]
         pin = first(cell, r'pin \("\w+"\) \{\s*capacitance')
@@ -119,7 +128,17 @@ def damage(kind, text):
             ptext = set_attr(ptext, "max_transition", lambda v: min(table_numbers(cell, "index_1")))
         if ptext != cell[p0:p1]:
             return text[:c0] + cell[:p0] + ptext + cell[p1:] + text[c1:]
-        if kind == "swap_leak_states":
+        if kind == "illegal_leak_state":
+            w = first(cell, r'leakage_power \(\) \{[^}]*?when : "([^"]*)";')
+            terms = w.group(1).split("&")
+            names = [t.lstrip("!") for t in terms]
+            base = next((n[:-2] for n in names if n.endswith("_T") and n[:-2] + "_F" in names),
+                        None)
+            if base is None:
+                raise ValueError("illegal_leak_state: the cell has no dual-rail pair")
+            terms = [n if n in (base + "_T", base + "_F") else t for t, n in zip(terms, names)]
+            cell = cell[:w.start(1)] + "&".join(terms) + cell[w.end(1):]
+        elif kind == "swap_leak_states":
             vals = list(re.finditer(r"leakage_power \(\) \{\s*value : ([-+\d.eE]+);", cell))
             a, b = vals[0], vals[1]
             cell = (cell[:a.start(1)] + b.group(1) + cell[a.end(1):b.start(1)] + a.group(1)
@@ -169,12 +188,16 @@ def damage(kind, text):
 
 
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) not in (4, 5):
         sys.stderr.write(__doc__)
         return 2
-    kind, src, dst = sys.argv[1:]
-    text = open(src).read()
-    out = damage(kind, text)
+    kind, src, dst = sys.argv[1:4]
+    try:
+        text = open(src).read()
+        out = damage(kind, text, sys.argv[4] if len(sys.argv) == 5 else None)
+    except (OSError, ValueError) as e:
+        sys.stderr.write(f"damage.py: error: {e}\n")
+        return 2
     if out == text:
         sys.stderr.write(f"damage {kind}: nothing changed\n")
         return 1

@@ -21,7 +21,7 @@ a PWL ramp (20-80 % in 50 ps) drives a shaping copy of the cell; the shaper driv
 test and 3 more copies; the cell under test, on its own supply, drives 4 copies; every copy driven
 by the shaper or the cell under test drives 4 open copies.  Delays 50 %-50 % (fo4_rise = output
 rising); energy = supply energy over each output edge (6 ns window, static current removed),
-mean of both edges.  Area: our cells from the GDS placement boundary, the kit's from its LEF SIZE.
+mean of both edges; the static current is the mean over each window's last ns.  Area: our cells from the GDS placement boundary, the kit's from its LEF SIZE.
 Limits: delays 1 % or 0.5 ps, energy 1 % or 0.05 fJ, area 1e-4 um2 (whichever larger).  A rise /
 fall pair closer than its limit could not show a swap: that fails too.
 Ends with "N passed, N failed"; exit 1 on a failure, 2 on bad input.
@@ -40,7 +40,20 @@ from upduo.gate import within  # noqa: E402
 
 REPORT = os.path.join(REPO, "build", "report", "fo4.tsv")
 NETS = {"upd_inv_1": os.path.join(REPO, "build", "char", "net", "upd_inv_1.rc.spice"),
+        "upd_wddl_and2_1": os.path.join(REPO, "build", "char", "net", "upd_wddl_and2_1.rc.spice"),
         "sky130_fd_sc_hd__inv_1": os.path.join(REPO, "build", "char", "kit", "sky130_fd_sc_hd__inv_1.rc.spice")}
+# How each cell is benched, written here from the cells' functions (not read from flow/char):
+# the input driven (and, for a dual-rail cell, its partner rail, which travels with it: a
+# driver's output pair drives its load's input pair), the output measured (and its partner),
+# the other inputs' levels (a dual-rail side pair at a valid code), and whether it inverts.
+#   upd_inv_1 / the kit's inv_1: Y = !A.
+#   upd_wddl_and2_1: X_T = A_T & B_T, X_F = A_F | B_F; arc A_T>X_T with B = 1 (B_T 1, B_F 0) and
+#   A_F 0 (the A pair goes spacer <-> A = 1).
+BENCH = {"upd_inv_1": {"in": ("A", None), "out": ("Y", None), "ties": {}, "invert": True},
+         "sky130_fd_sc_hd__inv_1": {"in": ("A", None), "out": ("Y", None), "ties": {},
+                                    "invert": True},
+         "upd_wddl_and2_1": {"in": ("A_T", "A_F"), "out": ("X_T", "X_F"),
+                             "ties": {"B_T": 1, "B_F": 0}, "invert": False}}
 KIT_AS = {"sky130_fd_sc_hd__inv_1": "upd_inv_1"}     # the description row fo4.py benches it with
 METRIC = re.compile(r"(.+)_(fo4_rise_ps|fo4_fall_ps|energy_fJ)")
 LIMITS = {"ps": (0.01, 0.5), "fJ": (0.01, 0.05), "um2": (0.0, 1e-4)}
@@ -78,18 +91,33 @@ def deck(corner, cells):
            f".temp {temp}", ".option reltol=1e-4"]
     for c in cells:
         out.append(f".include {NETS[c]}")
+    out.append(f"VHI vhi 0 {vdd}")
     inst = [0]
 
     def x(cell, a, y, sup):
-        conn = {"A": a, "Y": y, "VPWR": sup, "VPB": sup, "VGND": "0", "VNB": "0"}
+        """A copy with its driven input (pair) on a (a + '_m') and its measured output (pair)
+        on y (y + '_m'); other outputs open."""
+        d = BENCH[cell]
+        conn = {"VPWR": sup, "VPB": sup, "VGND": "0", "VNB": "0"}
+        conn.update({p: ("vhi" if v else "0") for p, v in d["ties"].items()})
+        for pins, node in ((d["in"], a), (d["out"], y)):
+            conn[pins[0]] = node
+            if pins[1]:
+                conn[pins[1]] = node + "_m"
         inst[0] += 1
-        out.append(f"X{inst[0]} {' '.join(conn[p] for p in ports(NETS[cell], cell))} {cell}")
+        names = ports(NETS[cell], cell)
+        for p in names:
+            if p not in conn:
+                conn[p] = f"open{inst[0]}_{p}"
+        out.append(f"X{inst[0]} {' '.join(conn[p] for p in names)} {cell}")
 
     meas = []
     for k, c in enumerate(cells):
         s, d, i, a, y = f"s{k}", f"d{k}", f"i{k}", f"a{k}", f"y{k}"
         out += [f"V{s} {s} 0 {vdd}", f"V{d} {d} 0 {vdd}",
                 f"V{i} {i} 0 PWL(0 0 {T1}n 0 {T1 + RAMP}n {vdd} {T1 + TH}n {vdd} {T1 + TH + RAMP}n 0)"]
+        if BENCH[c]["in"][1]:
+            out.append(f"V{i}_m {i}_m 0 0")             # the ramp's partner rail: 0
         x(c, i, a, s)                                   # shaper
         x(c, a, y, d)                                   # cell under test
         for node, n in ((a, 3), (y, 4)):                # fan-out of 4 on both switching nodes
@@ -98,11 +126,14 @@ def deck(corner, cells):
                 x(c, node, mid, s)
                 for m in range(4):
                     x(c, mid, f"{mid}_{m}", s)
-        # the shaper inverts: a falls on the first ramp edge, so y rises
-        for tag, ain, yout, t0 in (("r", "fall", "rise", T1), ("f", "rise", "fall", T1 + TH)):
+        # an inverting shaper: a falls on the first ramp edge, so y rises; else both rise
+        a1, a2 = ("fall", "rise") if BENCH[c]["invert"] else ("rise", "fall")
+        for tag, ain, yout, t0 in (("r", a1, "rise", T1), ("f", a2, "fall", T1 + TH)):
             meas.append(f".meas tran {tag}d{k} trig v({a}) val={vdd / 2} {ain}=1 targ v({y}) val={vdd / 2} {yout}=1")
             meas.append(f".meas tran {tag}q{k} integ i(V{d}) from={t0}n to={t0 + TH}n")
-            meas.append(f".meas tran {tag}s{k} find i(V{d}) at={t0 + TH - 0.01}n")
+            # static current: the mean over the window's last ns (a single sample can land on
+            # the trapezoidal method's step-to-step ringing of a source current)
+            meas.append(f".meas tran {tag}s{k} avg i(V{d}) from={t0 + TH - 1}n to={t0 + TH}n")
     out += meas + [f".tran 1p {T1 + 2 * TH}n 0 5p", ".end"]
     return "\n".join(out) + "\n"
 
@@ -215,7 +246,7 @@ def damaged(args):
 
 def check(args):
     head, report = read_report(args.report)
-    missing = [c for c in head if c not in NETS]
+    missing = [c for c in head if c not in NETS or c not in BENCH]
     if missing:
         raise ValueError(f"report column(s) {', '.join(missing)} have no known netlist")
     fresh = fresh_values(head, report, args.run or os.path.join(REPO, "build", "run", "char",

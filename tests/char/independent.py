@@ -17,15 +17,18 @@ operating_conditions name / temperature / voltage / process, nom_process / nom_t
 nom_voltage, voltage_map; tests/char/corners.py lib_labels) to that name, exactly, as numbers.
 
 measure: for each cell of LIB given a netlist, one deck with
-  - a DUT at table point (POINT) of every timing arc: PWL ramp up then down on the arc's input
+  - a DUT at table points POINT and FAR_POINT of every timing arc: PWL ramp up then down on the arc's input
     (the ramp's threshold-to-threshold time = index_1 x slew_derate), the other inputs at a
-    state where the Liberty function says the input matters, a capacitor of index_2 on the
-    output; .meas of 50 % delays, slews between the library's thresholds, the supply charge per
+    state where the Liberty function says the input matters, a capacitor of index_2 on every
+    output (the one measured and the others alike); .meas of 50 % delays, slews between the library's thresholds, the supply charge per
     edge (energy), the output level at the end of each edge (-> timing_sense);
   - a DUT at CAP_POINT whose input charge during the ramp gives the pin capacitance;
   - one DC copy per input state: supply and input currents (-> leakage) and output level (->
     the function), read in the transient at t = 0.2 ns;
   and the area from the GDS prBoundary (235/4) or the LEF SIZE.
+  Dual-rail cells (pins BASE_T / BASE_F): legal states only, never both rails of a pair at 1:
+  leakage at every state without a pair at 1/1 (spacer included); an arc's other pairs at a
+  valid code (exactly one rail 1) and its input's partner rail at 0.
 check: every entry of LIB against FIGURES (also max_transition / max_capacitance against the
   table ranges and capacitance = max(rise, fall), cell_leakage_power = max over states).
 """
@@ -43,6 +46,8 @@ sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(
 from scripts.upduo import kit  # noqa: E402
 
 POINT = (2, 4)        # (index_1, index_2) position checked; asymmetric so a transposed table fails
+FAR_POINT = (2, 6)    # also checked: at the largest load the output edge dominates, so rise and
+                      # fall stay apart where they cross near POINT (upd_wddl_and2_1: within 10 %)
 CAP_POINT = (3, 3)    # where the library states its pin capacitance is measured
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 PG = ("VPWR", "VGND", "VPB", "VNB")
@@ -64,6 +69,43 @@ def input_states(pins):
     n = len(pins)
     for code in range(2 ** n):
         yield {p: (code >> (n - 1 - k)) & 1 for k, p in enumerate(pins)}
+
+
+def dual_pairs(pins):
+    """{base: (base_T, base_F)} for the dual-rail pairs among pins (docs/conventions.md)."""
+    out = {}
+    for p in pins:
+        m = re.fullmatch(r"(\w+)_([TF])", p)
+        if m:
+            t, f = m.group(1) + "_T", m.group(1) + "_F"
+            if t not in pins or f not in pins:
+                raise ValueError(f"pin {p} has no partner rail ({t} / {f})")
+            out[m.group(1)] = (t, f)
+    return out
+
+
+def legal_states(pins):
+    """Input states with no dual-rail pair at 1/1 (the spacer 0/0 is legal)."""
+    pairs = dual_pairs(pins).values()
+    for st in input_states(pins):
+        if all(not (st[t] and st[f]) for t, f in pairs):
+            yield st
+
+
+def arc_side_states(pins, rel):
+    """States of the pins other than rel for an arc from rel: each other pair holds a valid code
+    (one rail 1), rel's partner rail is 0; single-rail pins take any value."""
+    others = [p for p in pins if p != rel]
+    for st in input_states(others):
+        good = True
+        for t, f in dual_pairs(pins).values():
+            if rel in (t, f):
+                if st[f if rel == t else t]:
+                    good = False
+            elif st[t] + st[f] != 1:
+                good = False
+        if good:
+            yield st
 
 
 def when_of(state):
@@ -157,8 +199,8 @@ def deck_for(lib, cond, cells, nets, run):
             L.append(f"X{name} " + " ".join(conn[p] for p in ports) + f" {cname}")
 
         outs = [p.name() for p in cell.find("pin") if p.attrs.get("direction") == "output"]
-        # DC copies, one per input state
-        for k, st in enumerate(input_states(ins)):
+        # DC copies, one per legal input state (no dual-rail pair at 1/1)
+        for k, st in enumerate(legal_states(ins)):
             tag = f"{cname}_L{k}"
             L.append(f"VDD_{tag} sup_{tag} 0 {V}")
             conn = {}
@@ -182,14 +224,14 @@ def deck_for(lib, cond, cells, nets, run):
         for a, (rel, out, func, tg) in enumerate(arcs_of(cell)):
             func = func.strip('"')
             side = None
-            for st in input_states([p for p in ins if p != rel]):
+            for st in arc_side_states(ins, rel):
                 if func_value(func, dict(st, **{rel: 0})) != func_value(func, dict(st, **{rel: 1})):
                     side = st
                     break
             if side is None:
                 raise ValueError(f"{cname}: {rel} never changes {out} = {func}")
             i1, i2, _ = lp.table(tg.one("cell_rise"))
-            for what, (pi, pj) in (("arc", POINT), ("cap", CAP_POINT)):
+            for what, (pi, pj) in (("arc", POINT), ("far", FAR_POINT), ("cap", CAP_POINT)):
                 slew, load = i1[pi], i2[pj]
                 tag = f"{cname}_{what}{a}"
                 ramp_r = slew * lib.derate / (lib.shi["rise"] - lib.slo["rise"])
@@ -206,10 +248,11 @@ def deck_for(lib, cond, cells, nets, run):
                 for o in outs:
                     conn[o] = f"out_{tag}_{o}"
                 inst(tag, conn, f"sup_{tag}")
-                L.append(f"CLOAD_{tag} out_{tag}_{out} 0 {load}p")
+                for o in outs:           # every output loaded alike, measured or not
+                    L.append(f"CLOAD_{tag}_{o} out_{tag}_{o} 0 {load}p")
                 y = f"v(out_{tag}_{out})"
                 n = {"slew": slew, "load": load, "t": (t1, t2, t3), "ramp": (ramp_r, ramp_f)}
-                if what == "arc":
+                if what in ("arc", "far"):
                     for k, (ie, lo_, hi_) in enumerate((("RISE", t1, t2), ("FALL", t2, t3))):
                         e = ie.lower()
                         # output edge direction is found by measuring both; only one exists
@@ -226,7 +269,7 @@ def deck_for(lib, cond, cells, nets, run):
                         meas.append(f".meas tran z{k}_{tag} FIND i(VDD_{tag}) AT={hi_}n")
                         meas.append(f".meas tran y{k}_{tag} FIND {y} AT={hi_}n")
                         meas.append(f".meas tran y{k}s_{tag} FIND {y} AT={lo_}n")
-                    plan.append(("arc", cname, (rel, out), tag, n))
+                    plan.append((what, cname, (rel, out), tag, n))
                 else:
                     meas.append(f".meas tran c0_{tag} INTEG i(VIN_{tag}) FROM={t1}n "
                                 f"TO={t1 + ramp_r:.9g}n")
@@ -277,14 +320,14 @@ def measure(lib_path, corner, cellnets, areas, run):
     fig = {"corner": corner, "section": cond[0], "temp": cond[1], "V": V, "cells": {}}
     for c in sel:
         fig["cells"][c] = {"area": placement_box(areas[c], c), "leak": {}, "out": {},
-                           "arcs": {}, "cap": {}}
+                           "arcs": {}, "far": {}, "cap": {}}
     for kind, c, key, tag, n in plan:
         F = fig["cells"][c]
         if kind == "leak":
             p = -V * get(n["i"]) - sum(V * get(x) for x in n["in"].values())
             F["leak"][key] = p * 1e9                                   # nW
             F["out"][key] = {o: get(x) / V for o, x in n["out"].items()}
-        elif kind == "arc":
+        elif kind in ("arc", "far"):
             rel, out = key
             t1, t2, t3 = n["t"]
             r = {"slew": n["slew"], "load": n["load"]}
@@ -304,7 +347,7 @@ def measure(lib_path, corner, cellnets, areas, run):
                 raise RuntimeError(f"{c}: output moved the same way on both input edges")
             r["timing_sense"] = ("positive_unate" if r["in_rise_out"] == "rise"
                                  else "negative_unate")
-            F["arcs"][f"{rel}>{out}"] = r
+            F["arcs" if kind == "arc" else "far"][f"{rel}>{out}"] = r
         else:
             F["cap"][key] = {"rise": abs(get(f"c0_{tag}")) / V * 1e12,
                              "fall": abs(get(f"c1_{tag}")) / V * 1e12,
@@ -411,34 +454,40 @@ def check(lib_path, fig):
             res.append((tg.attrs.get("timing_sense") == r["timing_sense"],
                         f"{c} {key} timing_sense: Liberty {tg.attrs.get('timing_sense')} vs "
                         f"bench {r['timing_sense']}"))
-            for tname, unit, parent in (("cell_rise", "time", tg), ("cell_fall", "time", tg),
-                                        ("rise_transition", "time", tg),
-                                        ("fall_transition", "time", tg)):
-                i1, i2, vals = lp.table(parent.one(tname))
-                pi, pj = POINT
-                if abs(i1[pi] - r["slew"]) > 1e-9 or abs(i2[pj] - r["load"]) > 1e-12:
-                    res.append((False, f"{c} {key} {tname}: table point ({pi},{pj}) is "
-                                       f"({i1[pi]}, {i2[pj]}), bench measured at "
-                                       f"({r['slew']}, {r['load']})"))
-                    continue
-                gate(unit, f"{c} {key} {tname}[{pi}][{pj}]", vals[pi][pj], r[tname])
             ip = [g for g in cell.one("pin", out).find("internal_power")
                   if g.attrs.get("related_pin") == rel]
             if len(ip) != 1:
                 res.append((False, f"{c} {key}: want one internal_power, found {len(ip)}"))
                 continue
-            for tname in ("rise_power", "fall_power"):
-                i1, i2, vals = lp.table(ip[0].one(tname))
-                pi, pj = POINT
-                gate("energy", f"{c} {key} {tname}[{pi}][{pj}]", vals[pi][pj], r[tname])
-        # the checks can tell rise from fall only where they differ: say how far apart they are
+            # every table entry type at POINT, and at FAR_POINT where it was measured
+            for (pi, pj), rr in ((POINT, r), (FAR_POINT, F.get("far", {}).get(key))):
+                if rr is None:
+                    continue
+                for tname, unit, parent in (("cell_rise", "time", tg), ("cell_fall", "time", tg),
+                                            ("rise_transition", "time", tg),
+                                            ("fall_transition", "time", tg),
+                                            ("rise_power", "energy", ip[0]),
+                                            ("fall_power", "energy", ip[0])):
+                    i1, i2, vals = lp.table(parent.one(tname))
+                    if abs(i1[pi] - rr["slew"]) > 1e-9 or abs(i2[pj] - rr["load"]) > 1e-12:
+                        res.append((False, f"{c} {key} {tname}: table point ({pi},{pj}) is "
+                                           f"({i1[pi]}, {i2[pj]}), bench measured at "
+                                           f"({rr['slew']}, {rr['load']})"))
+                        continue
+                    gate(unit, f"{c} {key} {tname}[{pi}][{pj}]", vals[pi][pj], rr[tname])
+        # the checks can tell rise from fall only where they differ: at one of the points
+        # measured, they must lie apart by more than twice the limit
         for key, r in F["arcs"].items():
+            pts = [(POINT, r)] + ([(FAR_POINT, F["far"][key])] if key in F.get("far", {}) else [])
             for a, b, unit in (("cell_rise", "cell_fall", "time"),
                                ("rise_transition", "fall_transition", "time"),
                                ("rise_power", "fall_power", "energy")):
-                sep = abs(r[a] - r[b]) > 2 * limits.bound("indep", unit, max(abs(r[a]), abs(r[b])))
-                res.append((sep, f"{c} {key} {a} and {b} differ beyond twice the limit "
-                                 f"({r[a]:.5g} / {r[b]:.5g}): a swap is caught"))
+                seps = [(abs(rr[a] - rr[b]) > 2 * limits.bound("indep", unit,
+                                                                max(abs(rr[a]), abs(rr[b]))),
+                         f"[{pi}][{pj}] {rr[a]:.5g} / {rr[b]:.5g}") for (pi, pj), rr in pts]
+                res.append((any(ok for ok, _ in seps),
+                            f"{c} {key} {a} and {b} differ beyond twice the limit at one point "
+                            f"({'; '.join(t for _, t in seps)}): a swap is caught"))
         for name, m in F["cap"].items():
             sep = abs(m["rise"] - m["fall"]) > 2 * limits.bound("indep", "cap", max(m["rise"], m["fall"]))
             res.append((sep, f"{c} {name} rise/fall capacitance differ beyond twice the limit "

@@ -18,6 +18,18 @@ function(char_first_words file out)
   set(${out} ${words} PARENT_SCOPE)
 endfunction()
 char_first_words(${UPDUO_ROOT}/flow/char/cells.tsv CHAR_CELLS)
+# logic cells (kind column 'logic') and, among them, the dual-rail ones (an input named *_T)
+file(STRINGS ${UPDUO_ROOT}/flow/char/cells.tsv _char_rows)
+set(CHAR_LOGIC)
+set(CHAR_DUAL)
+foreach(line IN LISTS _char_rows)
+  if(NOT line MATCHES "^[ \t]*#" AND line MATCHES "^[ \t]*([^ \t]+)[ \t]+logic[ \t]+([^ \t]+)")
+    list(APPEND CHAR_LOGIC ${CMAKE_MATCH_1})
+    if(CMAKE_MATCH_2 MATCHES "_T(,|$)")
+      list(APPEND CHAR_DUAL ${CMAKE_MATCH_1})
+    endif()
+  endif()
+endforeach()
 char_first_words(${UPDUO_ROOT}/flow/char/corners.tsv CHAR_CORNERS)
 # the independent bench takes each cell's area from the LEF (another source than the GDS
 # the characterizer reads)
@@ -70,14 +82,22 @@ foreach(corner IN LISTS CHAR_CORNERS)
   set_tests_properties(char.independent_bench_agrees.${corner} PROPERTIES
     FIXTURES_SETUP char_indep_${corner} FIXTURES_REQUIRED char_nets)
 
-  foreach(kind halve_delay swap_rise_fall swap_sense leak_min swap_transitions swap_power
-               halve_power swap_pin_caps cap_min double_cap swap_leak_states double_area
-               max_cap_min max_tran_min)
-    char_test(char.damaged_${kind}_fails.${corner}
-      COMMAND ${UPDUO_PY} test_damaged.py ${kind} ${lib} ${fresh} ${figs}
-              ${CHAR_RUN}/damaged_${corner})
-    set_tests_properties(char.damaged_${kind}_fails.${corner} PROPERTIES
-      FIXTURES_REQUIRED "char_fresh_${corner};char_indep_${corner}")
+  # the 14 kinds of damaged copies, on every logic cell; a dual-rail cell also with a leakage
+  # state no bench may apply (a pair at 1/1)
+  foreach(cell IN LISTS CHAR_LOGIC)
+    set(kinds halve_delay swap_rise_fall swap_sense leak_min swap_transitions swap_power
+              halve_power swap_pin_caps cap_min double_cap swap_leak_states double_area
+              max_cap_min max_tran_min)
+    if(cell IN_LIST CHAR_DUAL)
+      list(APPEND kinds illegal_leak_state)
+    endif()
+    foreach(kind IN LISTS kinds)
+      char_test(char.damaged_${kind}_fails.${cell}.${corner}
+        COMMAND ${UPDUO_PY} test_damaged.py ${kind} ${lib} ${fresh} ${figs}
+                ${CHAR_RUN}/damaged_${corner} ${cell})
+      set_tests_properties(char.damaged_${kind}_fails.${cell}.${corner} PROPERTIES
+        FIXTURES_REQUIRED "char_fresh_${corner};char_indep_${corner}")
+    endforeach()
   endforeach()
 
   # corner truth: the name is the spec (scripts/upduo/corner.py); the committed library's
