@@ -22,6 +22,8 @@ B      := build
 GEN    := $(B)/cmake/upduo-gen
 RULES  := tech/$(PDK).rules
 TPL    := spec/template.spec
+CDL    := views/cdl/upduo.cdl
+GENARGS = --tech $(RULES) --template $(TPL) --cdl $(CDL)
 export PYTHONPATH := $(CURDIR)/scripts$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # Cells in CI order (spec/cells.tsv): all, and by stage.
@@ -51,14 +53,15 @@ $(GEN): $(B)/cmake/CMakeCache.txt $(CXX_SRC)
 build: deps $(GEN)
 
 # ---- cells and sign-off arrangements ----------------------------------------------------------
-$(B)/gds/%.gds $(B)/mag/%.mag &: $(GEN) $(RULES) $(TPL)
-	$(GEN) --tech $(RULES) --template $(TPL) --cell $* --gds $(B)/gds/$*.gds --mag $(B)/mag/$*.mag
+# The generators read their devices from the hand-written schematic (never write it).
+$(B)/gds/%.gds $(B)/mag/%.mag &: $(GEN) $(RULES) $(TPL) $(CDL)
+	$(GEN) $(GENARGS) --cell $* --gds $(B)/gds/$*.gds --mag $(B)/mag/$*.mag
 
-$(B)/gds/row_%.gds: $(GEN) $(RULES) $(TPL)
-	$(GEN) --tech $(RULES) --template $(TPL) --row $* --gds $@ --magdir $(B)/mag/row_$* --place $(B)/gds/row_$*.place
+$(B)/gds/row_%.gds: $(GEN) $(RULES) $(TPL) $(CDL)
+	$(GEN) $(GENARGS) --row $* --gds $@ --magdir $(B)/mag/row_$* --place $(B)/gds/row_$*.place
 
-$(ARRAY_GDS): $(GEN) $(RULES) $(TPL) spec/cells.tsv
-	$(GEN) --tech $(RULES) --template $(TPL) --array $(subst $(space),$(comma),$(strip $(CELLS))) --top array \
+$(ARRAY_GDS): $(GEN) $(RULES) $(TPL) $(CDL) spec/cells.tsv
+	$(GEN) $(GENARGS) --array $(subst $(space),$(comma),$(strip $(CELLS))) --top array \
 	  --gds $@ --magdir $(B)/mag/array --place $(B)/gds/array.place
 
 cells: $(CELL_GDS) $(CELL_MAG) $(ROW_GDS) $(ARRAY_GDS)
@@ -83,7 +86,8 @@ include $(wildcard flow/signoff/signoff.mk flow/char/char.mk flow/block/block.mk
 # ---- report -----------------------------------------------------------------------------------
 # The report reads the FO4 table (char.mk), the sign-off reports (signoff.mk) and the block's
 # (block.mk); each is a target of its own inputs.
-$(B)/report/library.txt: scripts/report.py views/lef/upduo.lef $(CHAR_REPORT) $(SO_REPORTS) $(BLOCK_REPORTS)
+$(B)/report/library.txt: scripts/report.py scripts/upduo/unmet.py spec/unmet.tsv views/lef/upduo.lef $(CHAR_REPORT) \
+                        $(SO_REPORTS) $(BLOCK_REPORTS)
 	$(PYTHON) scripts/report.py $@ $(SO_REPORTS) $(BLOCK_REPORTS)
 
 report: deps cells views $(B)/report/library.txt

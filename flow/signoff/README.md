@@ -13,6 +13,7 @@ missing report is a failure). Reports: DRC ends `total: N`; LVS and function end
 | `lvs.sh` | `GDS TOP SCHEMATIC REPORT RUN_DIR` | `extract.sh ... lvs`, schematic copied to `schematic.spice`, `netgen -batch lvs ... setup.tcl netgen.txt -json` where `setup.tcl` is a run-time copy of the kit's `sky130A_setup.tcl` written by `netgen_setup.py`: only the MOSFET classes' `tolerance` lines differ, `{w 1e-6} {l 1e-6}` (relative) instead of `{w 0.01} {l 0.01}` (ESD: `{w 0.07}`), so W or L one grid step off is a property error (checked: the copy differs from the kit's file in exactly those lines, else exit 2 before extraction); `lvs_check.py`: final `Circuits match uniquely.`, no property error of any form, top pins paired by name on both sides and equal to both netlists' `.subckt TOP` ports, and its own exact device comparison (below) |
 | `netgen_setup.py` | `KIT_SETUP OUT` | writes the tightened run-time setup (run by lvs.sh); exit 2 unless the MOSFET blocks holding nfet_01v8 and pfet_01v8 each had both circuits' tolerance lines changed and nothing else differs |
 | `function.py` | `NAME CORNER [--gds --place --cdl --verilog --report --run]` | see below |
+| `pincap.py` | `CELL CORNER [--gds --cdl --report --run --schematic-only]` | see "Pin capacitance" below: every input pin's C_extracted / C_schematic within spec/pincap.spec |
 | `extract.sh` | `GDS TOP lvs\|rc\|dc OUT RUN_DIR` | Magic extraction; `dc` keeps touching ports apart with 0-ohm resistors (`ext2spice short resistor`) for the tap DC test |
 | `place.py` | `spice PLACE CDL OUT` / `verilog PLACE CDL OUT` | arrangement wrappers (below) |
 | `pin_cover.py` | `GDS TOP` | every `<layer>.pin` of the rule table lies on `<layer>` (run by extract.sh) |
@@ -96,11 +97,77 @@ test below.
   is within 1 mV of its rail and I(VPWR) equals the pull currents within 1 nA.
   Gate tests: `tests/signoff/test_function_gates.py`.
 
+## Pin capacitance (pincap.py)
+
+Issue 6: a pin's wiring may add at most a quarter of its devices' capacitance.  For every input
+pin (`*.PININFO :I`) of a lone logic cell, one ngspice deck (one session, one thread; model
+section, temperature and supply parsed from the corner name) holds two copies of the bench per
+pin: one on the Magic R+C netlist of the lone cell (`extract.sh ... rc`, renamed `ext__CELL`),
+one on the hand-written schematic subckt, devices only (renamed `sch__CELL`).  The pin is ramped
+0 -> VPWR -> 0, 200 ps from 0 to 100 % each way (120 ps 20-80 %, about the Liberty's
+pin-capacitance point); every other input is held at 0 (for a dual-rail cell: the spacer);
+every output carries 1 fF; VPB = VPWR, VNB = VGND.  C = |charge into the pin during the ramp| /
+swing, on the rise and on the fall; the pin's figure is the larger (as flow/char does for
+Liberty).  Pass when `ratio_min <= C_extracted / C_schematic <= ratio_max` (spec/pincap.spec:
+1.25, issue 6; 0.99, since the extracted netlist holds the schematic's devices plus wiring, less
+means a gate was lost), decided by `scripts/upduo/gate.py ratio_within`.  The report gives per
+pin C_schematic, C_extracted (rise and fall), the ratio and the verdict, then `result: PASS|FAIL`.
+`--schematic-only` benches the schematic alone (a cell without layout yet) and ends
+`result: NONE`.  The ramp is slow enough that the output has switched within it: the figure then
+does not depend on the output node's own capacitance (the schematic's devices with and without
+the extracted drain areas give the same figure to 1e-4).
+
+Measured at tt (this bench) on the layout engine's cells: upd_inv_1 A 1.3985 (schematic 1.948 fF,
+extracted 2.724 fF); upd_wddl_and2_1 A_T 1.5978, A_F 1.4050, B_T 1.4784, B_F 1.4275; the kit's
+sky130_fd_sc_hd__inv_1 on the same bench 1.2668.  Before the engine, upd_inv_1 A measured 1.62 (the
+full-height pin strip); on the Liberty's own point (0.204 ns ramp, 8.4 fF load) the bench gave
+1.847 / 2.985 fF, the issue's 1.85 / 2.99.  The engine's gate band costs each finger about
+0.6-0.7 fF of poly, pad and coupling whatever its width: at L = 0.15 an inverter of 0.90 um fingers
+(the widest the engine draws beside a rail: at 0.93 the drain strap comes within li.3 of the li1
+rail) stays above 1.25 (two fingers n and p: 1.271; four: 1.259).
+
+No logic cell meets ratio_max today: every such pin is a row of `spec/unmet.tsv` (figure
+`pincap_ratio <cell> <pin> tt_025C_1v80`, limit `<= 1.25`, the ratio with 4 decimals, where
+`build/signoff/<cell>/pincap_tt_025C_1v80.rpt`; the one reader is `scripts/upduo/unmet.py`).
+pincap.py's report still says FAIL for such a pin and `make signoff` fails on it; `make release`
+refuses while the list has a row; CI (`.ci/run`) and the `make` report print the list.
+
+Tests (tests/signoff/test_pincap.py):
+- `signoff.<cell>.pincap_tt` per logic cell: a pin within the limits passes; a pin above ratio_max
+  passes only while spec/unmet.tsv lists it with the gate's limit and report and the measured ratio
+  equals the recorded one within 0.002 (worse: "worse than recorded"; better: "improved: update
+  spec/unmet.tsv"), printing an `unmet (spec/unmet.tsv): ...` line; a listed pin that meets the
+  limits fails (stale row); a pin below ratio_min never passes; the report must say FAIL for any
+  pin outside the limits.  Cases of that rule: `signoff.gate.unmet_*` (the tolerance just past /
+  just inside / at on each side at the report's resolution, 1e-4; stale row; a pin just past
+  ratio_max with and without a row; below ratio_min with a row; another limit or report), the
+  reader's malformed files named by file:line (`signoff.unmet_malformed_file_is_named`), the
+  list's own pincap rows naming logic cells' input pins (`signoff.unmet_pincap_rows_name_logic_cell_inputs`).
+- `signoff.<cell>.damaged.gate_contact_removed_fails_pincap` per logic cell: the poly contacts of
+  the first input pin's gates removed (damage.py `pin_contact`: licons between the li1 under the
+  pin's label and gate poly), that pin must fail below ratio_min.  (damage.py `contact`, the first
+  gate found, hit upd_wddl_and2_1's internal nd_t gate on the engine's layout: no input lost a gate.)
+- Stub cases on the case cell `tst_pincap_inv` (tests/cases/signoff/pincap_cells.cdl: a two-finger
+  inverter, n and p 1.80 um at L 0.40, ratio 1.189; drawn by tests/signoff/case_cells.cpp on the
+  engine, registered in that program only): the fixture `signoff.tst_pincap_inv.case_cell_drc_clean_and_below_windows`
+  writes it and its row into its run folder and asserts the row Magic-DRC clean and the pin below
+  both windows; `signoff.tst_pincap_inv.damaged.pin_stub_just_past_limit_fails_pincap` /
+  `..._just_inside_limit_passes_pincap`: the li1 of its input pin gets a stub straight out along its
+  own track (damage.py `pin_stub`, found from the layers; Magic DRC of the row must stay clean), its
+  length solved from a linear fit of the ratio measured with two stubs so that the ratio lands in
+  (1.25, 1.30] (the gate must fail; about 6.1 um, 1.2750) or [1.20, 1.25) (it must pass; about
+  2.9 um, 1.2250), which the case asserts.  L is 0.40 because at 0.15 the engine's per-finger
+  wiring keeps an inverter of a few fingers above 1.25 (above); the stub needed grows with the device load, so the
+  cell keeps about 8 um of free track beside its pin.  `signoff.case_cells_bad_input_is_named`.
+- Gate cases just past / just inside each limit (`signoff.gate.pincap_ratio_*`), the spec against
+  the issue's figures, bad input.
+
 ## make
 
 `flow/signoff/signoff.mk` (included by the top Makefile) makes
 `build/signoff/<top>/{drc_magic,drc_mr,drc_lydrc,lvs,function_tt_025C_1v80,function_ss_100C_1v60}.rpt`
-for `row_<cell>` of every cell in spec/cells.tsv and for `array`; each report depends on its GDS
+for `row_<cell>` of every cell in spec/cells.tsv and for `array`, and
+`build/signoff/<cell>/pincap_tt_025C_1v80.rpt` for every logic cell; each report depends on its GDS
 (+ .place, CDL, Verilog), its scripts and the kit deck. A failing check keeps its report;
 `make signoff` prints PASS/FAIL per report and fails unless all pass.
 
@@ -136,3 +203,8 @@ for `row_<cell>` of every cell in spec/cells.tsv and for `array`; each report de
 10. The kit's netgen setup passes W or L within 1 % (a transistor one grid step narrower matches),
     and netgen merges parallel devices before comparing (a device split into two of half the width
     matches). Both were silent; see "Exact device sizes and counts".
+11. Magic (8.3.629) makes a port of a label only over a rectangular pin shape: a li1.pin (67/16)
+    shape written as a non-rectangular polygon (e.g. a pin strip merged with its contact pad by a
+    region operation) loses its port in extraction (`.subckt upd_inv_1 VPWR VGND VPB VNB`, A and Y
+    gone), while the same shapes as rectangles, boxes or four-point polygons, keep it.  Write pin
+    shapes as rectangles (pincap.py reports the missing pins and fails).
