@@ -177,5 +177,9 @@ char_test(char.fo4_report_damaged_copies_fail
 set_tests_properties(char.fo4_report_agrees_with_independent_bench char.fo4_report_damaged_copies_fail
   PROPERTIES FIXTURES_REQUIRED char_fo4_report)
 char_test(char.fo4_gate_just_past_fails_just_inside_passes COMMAND ${UPDUO_PY} fo4_independent.py gate)
+# issue 6: upd_inv_1's FO4 no worse than before the layout engine redrew it (spec/fo4_baseline.spec)
+char_test(char.fo4_upd_inv_1_not_worse_than_before_the_redraw COMMAND ${UPDUO_PY} fo4_baseline.py check)
+set_tests_properties(char.fo4_upd_inv_1_not_worse_than_before_the_redraw PROPERTIES FIXTURES_REQUIRED char_fo4_report)
+char_test(char.fo4_baseline_gate_just_past_fails_just_inside_passes COMMAND ${UPDUO_PY} fo4_baseline.py gate)
 
 set_tests_properties(${CHAR_ALL} PROPERTIES LABELS stage1)
