@@ -16,10 +16,11 @@ usage: characterize.py CORNER OUT.lib CELL=NETLIST [CELL=NETLIST ...]
   --run DIR            run folder (default build/run/char/characterize_CORNER)
   --corners FILE       another corners table (the tests characterize a mislabelled copy)
 
-One ngspice session (one thread) simulates every table point of every cell at once: one
+ngspice sessions (one thread each, --jobs at a time) simulate the table points: one
 device-under-test copy per (arc, input transition, load), each with its own supply and input
-source, an input ramp rising at T1 and falling at T2 (linear PWL, 20-80 % time = index_1), and
-one .op for the leakage of every input state.  See the header comment of the written file for
+source, an input ramp rising at T1 and falling at T2 (linear PWL, 20-80 % time = index_1); one
+session per (cell, arc, input transition) holds its seven loads, and one .op session the
+leakage of every input state of every cell.  See the header comment of the written file for
 the definitions of each figure.
 """
 import argparse
@@ -63,7 +64,21 @@ class Target:
 
 # ---------------------------------------------------------------- deck
 
-def build_deck(corner, targets):
+def parts_of(targets):
+    """The sessions the table points are split into: the leakage states of every cell in one,
+    then one per (cell, arc, input transition) -- its seven loads.  One session of every point
+    makes the simulator step for the union of all outputs' edges (each copy's step count grows
+    with every other copy's edges): for upd_wddl_and2_1 that took 25 minutes per corner, split
+    it takes a few, the sky130 models loaded once per session."""
+    parts = ["leak"]
+    for ci, t in enumerate(targets):
+        for ai in range(len(t.row.arcs)):
+            parts += [(ci, ai, i) for i in range(len(SLEWS))]
+    return parts
+
+
+def build_deck(corner, targets, part=None):
+    """The deck of one session (part from parts_of; None: every point in one deck)."""
     V = corner.vdd
     ramp_max = max(SLEWS) / (HI - LO)
     TH = ramp_max + SETTLE
@@ -84,7 +99,7 @@ def build_deck(corner, targets):
         cell = t.row
         # leakage: one copy per legal input state (no dual-rail pair at 1/1), every source
         # separate; every output carries the largest load (no effect on the DC point)
-        for si, st in enumerate(cl.legal_states(cell.inputs)):
+        for si, st in enumerate(cl.legal_states(cell.inputs) if part in (None, "leak") else []):
             d = f"l{ci}s{si}"
             nets = {"VPWR": f"p{d}", "VPB": f"p{d}", "VGND": "0", "VNB": "0"}
             lines.append(f"Vp{d} p{d} 0 {V:g}")
@@ -110,6 +125,8 @@ def build_deck(corner, targets):
         for ai, (pin, out, sense) in enumerate(cell.arcs):
             side = cl.sensitizing(cell.functions[out], cell.inputs, pin)
             for i, s in enumerate(SLEWS):
+                if part not in (None, (ci, ai, i)):
+                    continue
                 r = s / (HI - LO)
                 for j, c in enumerate(loads(cell.max_load)):
                     d = f"c{ci}a{ai}x{i}{j}"
@@ -148,13 +165,37 @@ def build_deck(corner, targets):
                             wanted.append(f"q{edge}{d}")
                     plan.append((ci, ai, i, j, c, d))
     lines.append(".control")
-    lines.append("op")
-    lines += ctrl_leak
-    lines += [f"print {w}" for w in wanted if w.startswith(("lk", "vo"))]
-    lines.append(f"tran 1p {TEND + 0.01:g}n 0 {TMAX}")   # a little past the last window
-    lines += meas
+    if leak:
+        lines.append("op")
+        lines += ctrl_leak
+        lines += [f"print {w}" for w in wanted if w.startswith(("lk", "vo"))]
+    if meas:
+        lines.append(f"tran 1p {TEND + 0.01:g}n 0 {TMAX}")   # a little past the last window
+        lines += meas
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", wanted, plan, leak, TH
+
+
+def simulate(corner, targets, run, jobs):
+    """Every session of parts_of, each its own one-thread ngspice run in RUN/pNN, at most JOBS at
+    a time; their measurements merged (names are unique per copy)."""
+    from concurrent.futures import ThreadPoolExecutor
+    decks = []
+    for k, part in enumerate(parts_of(targets)):
+        deck, wanted, plan, leak, TH = build_deck(corner, targets, part)
+        if wanted:
+            decks.append((os.path.join(run, f"p{k:03d}"), deck, wanted, plan, leak))
+    def one(job):
+        folder, deck, wanted, _, _ = job
+        os.makedirs(folder, exist_ok=True)
+        return cl.run_ngspice(folder, f"char_{corner.name}.sp", deck, wanted)
+    vals, plan, leak = {}, [], []
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for job, got in zip(decks, pool.map(one, decks)):
+            vals.update(got)
+            plan += job[3]
+            leak += job[4]
+    return vals, plan, leak, TH
 
 
 # ---------------------------------------------------------------- figures
@@ -389,6 +430,8 @@ def main():
     ap.add_argument("--describe", action="append")
     ap.add_argument("--area", action="append")
     ap.add_argument("--run")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("NUM_CORES", "2")),
+                    help="ngspice sessions at a time, one thread each (default $NUM_CORES or 2)")
     ap.add_argument("--table", default=cl.CELLS_TSV, help="cell table (default flow/char/cells.tsv)")
     ap.add_argument("--library")
     ap.add_argument("--corners", default=cl.CORNERS_TSV,
@@ -420,8 +463,7 @@ def main():
             raise ValueError(f"option names cell '{k}' that is not characterized")
     run = a.run or cl.runs.run_dir("char", f"characterize_{corner.name}")
     os.makedirs(run, exist_ok=True)
-    deck, wanted, plan, leak, TH = build_deck(corner, targets)
-    vals = cl.run_ngspice(run, f"char_{corner.name}.sp", deck, wanted)
+    vals, plan, leak, TH = simulate(corner, targets, run, a.jobs)
     res = figures(corner, targets, vals, plan, leak, TH)
     text = liberty(corner, a.library or f"upduo__{corner.name}", res)
     out = os.path.abspath(a.out)

@@ -69,7 +69,8 @@ foreach(corner IN LISTS CHAR_CORNERS)
   char_test(char.fixture.fresh_${corner}
     COMMAND bash ${CHAR_TESTS}/fresh.sh lib ${corner} ${UPDUO_ROOT} ${CHAR_RUN})
   set_tests_properties(char.fixture.fresh_${corner} PROPERTIES
-    FIXTURES_SETUP char_fresh_${corner} FIXTURES_REQUIRED char_nets)
+    FIXTURES_SETUP char_fresh_${corner} FIXTURES_REQUIRED char_nets
+    ENVIRONMENT NUM_CORES=2 PROCESSORS 2)   # characterize.py runs two ngspice sessions at a time
 
   char_test(char.committed_matches_fresh.${corner}
     COMMAND ${UPDUO_PY} compare_libs.py ${lib} ${fresh})

@@ -4,7 +4,7 @@
 |---|---|
 | `cells.tsv` | per-cell description: kind, pins, function (Liberty syntax), arcs with timing_sense, largest load of the grid |
 | `corners.tsv` | corners: model section of `combined/sky130.lib.spice`, temperature, supply (restating the name, see below) |
-| `characterize.py CORNER OUT.lib CELL=NETLIST ...` | one ngspice session (one thread) per corner for all cells; writes the Liberty (`--corners FILE`: another table) |
+| `characterize.py CORNER OUT.lib CELL=NETLIST ...` | ngspice sessions (one thread each, `--jobs` at a time, default `$NUM_CORES` or 2): one per (cell, arc, input transition) with its seven loads, one for the leakage of every cell; writes the Liberty (`--corners FILE`: another table) |
 | `fo4.py OUT.tsv CELL=NETLIST ...` | FO4 delay and energy per transition, cells side by side, every corner |
 | `charlib.py` | the shared pieces (tables, functions, port binding by name, area, ngspice session) |
 | `char.mk` | `make char` (views/lib/upduo__CORNER.lib), `make char-report` (build/report/fo4.tsv) |
@@ -49,7 +49,10 @@ transitions up to 12 %, leakage 40x against the 5 % limit; at ss: delays 7-13 %)
 - Pins: max_transition = 1.5 ns, max_capacitance = largest load (the characterized range).
 - The deck: one DUT copy per (arc, transition, load) with its own supply and input source;
   a PWL source with breakpoints bounds the simulator's step after each edge (0.5 ps, growing
-  1 % of the time since the edge, at most 20 ps). About 17 s per corner for upd_inv_1 + upd_tap_1.
+  1 % of the time since the edge, at most 20 ps). The points are split into sessions because
+  one session's step follows every copy's edges at once: all points of upd_wddl_and2_1 in one
+  deck took 20 minutes at tt (35 at ss); split, the three cells take 3.5 minutes with two jobs,
+  and the Liberty is the same (tests/char/compare_libs.py: 1934 figures, 0 differences).
 
 ## FO4 bench
 
