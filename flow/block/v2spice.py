@@ -7,9 +7,14 @@ OUT holds the CDL's subcircuits and one subcircuit for the Verilog module: its p
 bit by bit, a[0] a[1] ...) then the supplies VPWR VGND, and one X line per instance with the
 cell's CDL port order.  write_verilog leaves out supply pins; they are connected as the platform's
 pdn.tcl connects them: VPWR and VPB to VPWR, VGND and VNB to VGND.  Cells without a signal pin
-(taps, fillers) are not in the Verilog and have no devices.  Any pin a cell's CDL lacks, a CDL
-port with no connection, or a Verilog construct other than ports, wires and cell instances
-stops the conversion with an error naming it.
+(taps, fillers) are not in the Verilog and have no devices.
+A cell may have several outputs (a dual-rail cell drives X_T and X_F): an output pin (`O` in the
+cell's *.PININFO) that the Verilog leaves open -- written `.X_F()` or not written at all -- gets
+a net of its own, `<instance>/<pin>`, driven by that pin alone (as in the layout, where the
+pin's metal reaches nothing else); a name that some net of the module already has is an error.
+Any pin a cell's CDL lacks, any other CDL port with no connection (an input, or a pin of a cell
+without *.PININFO), or a Verilog construct other than ports, wires and cell instances stops the
+conversion with an error naming it.
 """
 import os
 import re
@@ -27,7 +32,7 @@ class NetlistError(ValueError):
 
 
 def read_cdl(path):
-    """Return (text with continuations joined, {subckt: [ports]})."""
+    """Return (text with continuations joined, {subckt: [ports]}, {subckt: {port: I/O/P/G}})."""
     with open(path) as f:
         raw = f.read().splitlines()
     lines = []
@@ -36,16 +41,26 @@ def read_cdl(path):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    subckts = {}
+    subckts, pininfo, cur = {}, {}, None
     for line in lines:
         tok = line.split()
         if tok and tok[0].upper() == ".SUBCKT":
             if len(tok) < 2:
                 raise NetlistError(f"{path}: .SUBCKT without a name")
-            subckts[tok[1]] = [t for t in tok[2:] if "=" not in t]
+            cur = tok[1]
+            subckts[cur] = [t for t in tok[2:] if "=" not in t]
+            pininfo[cur] = {}
+        elif tok and tok[0].upper() == "*.PININFO" and cur:
+            for item in tok[1:]:
+                pin, _, kind = item.partition(":")
+                if pin not in subckts[cur]:
+                    raise NetlistError(f"{path}: *.PININFO of {cur} names {pin}, not a port")
+                pininfo[cur][pin] = kind
+        elif tok and tok[0].upper() == ".ENDS":
+            cur = None
     if not subckts:
         raise NetlistError(f"{path}: no .SUBCKT")
-    return "\n".join(lines), subckts
+    return "\n".join(lines), subckts, pininfo
 
 
 def ident(tok):
@@ -94,9 +109,9 @@ def read_module(path):
             raise NetlistError(f"{path}: unsupported statement: {stmt.split(chr(10))[0][:60]}")
         conns = {}
         for pin, net in re.findall(r"\.\s*(\w+)\s*\(\s*(.*?)\s*\)\s*(?:,|$)", m.group(3), flags=re.S):
-            if not net:
-                raise NetlistError(f"{path}: instance {ident(m.group(2))} pin {pin} unconnected")
-            conns[pin] = ident(net)
+            if pin in conns:
+                raise NetlistError(f"{path}: instance {ident(m.group(2))} pin {pin} connected twice")
+            conns[pin] = ident(net) if net else None  # None: written open, .PIN()
         insts.append((ident(m.group(1)), ident(m.group(2)), conns))
     ports = []
     for p in order:
@@ -113,11 +128,12 @@ def read_verilog(path):
 
 
 def convert(vpath, cdlpath):
-    cdl_text, subckts = read_cdl(cdlpath)
+    cdl_text, subckts, pininfo = read_cdl(cdlpath)
     top, ports, insts = read_verilog(vpath)
     for s in SUPPLY_PORTS:
         if s in ports:
             raise NetlistError(f"{vpath}: port {s} clashes with the supply of the same name")
+    used = set(ports) | set(SUPPLY_PORTS) | {n for _, _, c in insts for n in c.values() if n}
     out = [f"* {top}: from {os.path.basename(vpath)} by flow/block/v2spice.py; cells from {os.path.basename(cdlpath)}",
            cdl_text, "",
            f".SUBCKT {top} {' '.join(ports + list(SUPPLY_PORTS))}"]
@@ -125,11 +141,20 @@ def convert(vpath, cdlpath):
         if cell not in subckts:
             raise NetlistError(f"{cdlpath}: no subcircuit for cell '{cell}' (instance {inst})")
         nets = []
+        conns = dict(conns)
         for pin in subckts[cell]:
-            if pin in conns:
-                nets.append(conns.pop(pin))
+            net = conns.pop(pin, None)
+            if net is not None:
+                nets.append(net)
             elif pin in SUPPLY:
                 nets.append(SUPPLY[pin])
+            elif pininfo[cell].get(pin) == "O":
+                own = f"{inst}/{pin}"  # an open output: a net of its own
+                if own in used:
+                    raise NetlistError(f"{vpath}: net {own} (open output {pin} of instance {inst}) "
+                                       "is already a net of the module")
+                used.add(own)
+                nets.append(own)
             else:
                 raise NetlistError(f"{vpath}: instance {inst} ({cell}) leaves pin {pin} unconnected")
         if conns:

@@ -76,11 +76,28 @@ foreach(case
 endforeach()
 
 # --- v2spice.py, assemble.py ------------------------------------------------------------------
-block_test(v2spice_matches_golden ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_v2spice.py)
+set(V2SPICE_CASES ${UPDUO_ROOT}/tests/cases/block/v2spice)
+block_test(v2spice_matches_golden ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_v2spice.py chain)
+block_test(v2spice_dual_rail_open_outputs_match_golden ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_v2spice.py dual)
 block_test(v2spice_rejects_cell_missing_from_cdl
   ${BLOCK_EXPECT} 2 --stderr-has upd_buf_1 -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/v2spice.py
-  ${UPDUO_ROOT}/tests/cases/block/v2spice/unknown_cell.v ${UPDUO_ROOT}/tests/cases/block/v2spice/cells.cdl
+  ${V2SPICE_CASES}/unknown_cell.v ${V2SPICE_CASES}/cells.cdl
   ${CMAKE_CURRENT_BINARY_DIR}/block_unknown_cell.spice)
+# an open input rail (written `.B_F()` or left out), an open output whose own net name is taken,
+# an open output of a cell without *.PININFO: each stops, naming the pin or net
+foreach(case
+    "rejects_input_written_open|open_input|pin B_F unconnected"
+    "rejects_input_left_out|missing_input|pin B_F unconnected"
+    "rejects_open_output_net_name_taken|open_output_name_taken|net u0/X_F"
+    "rejects_open_output_without_pininfo|open_output_no_pininfo|pin Y unconnected")
+  string(REPLACE "|" ";" case "${case}")
+  list(GET case 0 name)
+  list(GET case 1 file)
+  list(GET case 2 text)
+  block_test(v2spice_${name} ${BLOCK_EXPECT} 2 --stderr-has "${text}" -- ${UPDUO_PY}
+    ${UPDUO_ROOT}/flow/block/v2spice.py ${V2SPICE_CASES}/${file}.v ${V2SPICE_CASES}/dual.cdl
+    ${CMAKE_CURRENT_BINARY_DIR}/block_v2spice_${file}.spice)
+endforeach()
 block_test(assemble_builds_platform_from_kit_and_template ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_assemble.py)
 
 # --- every entry point stops on an unknown kit, naming it -------------------------------------
