@@ -31,12 +31,16 @@ OR_SEED ?= 42
 BLOCK_TECH_VIEWS = $(UPDUO_VIEWS)/lef/upduo.tlef $(UPDUO_VIEWS)/lef/upduo.tracks
 BLOCK_PLATFORM_SRC = $(wildcard $(addprefix $(UPDUO_ROOT)/flow/platform/upduo/,*.mk *.tcl *.py)) \
 	$(UPDUO_ROOT)/spec/template.spec $(UPDUO_ROOT)/scripts/upduo/template.py $(BLOCK_TECH_VIEWS)
+# The library's cells (spec/cells.tsv, every kind): the block's netlist uses every logic cell,
+# the platform places the tap cell; each needs its GDS.
+BLOCK_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' $(UPDUO_ROOT)/spec/cells.tsv)
 BLOCK_CELL_INPUTS = $(UPDUO_VIEWS)/lef/upduo.lef $(UPDUO_VIEWS)/lib/upduo__tt_025C_1v80.lib \
-	$(UPDUO_VIEWS)/lib/upduo__ss_100C_1v60.lib $(UPDUO_GDS_DIR)/upd_inv_1.gds $(UPDUO_GDS_DIR)/upd_tap_1.gds
+	$(UPDUO_VIEWS)/lib/upduo__ss_100C_1v60.lib $(BLOCK_CELLS:%=$(UPDUO_GDS_DIR)/%.gds)
 # From the top Makefile (it defines GEN and the rule for build/gds/<cell>.gds): make the cells first.
-BLOCK_MADE_INPUTS := $(if $(GEN),$(B)/gds/upd_inv_1.gds $(B)/gds/upd_tap_1.gds)
+BLOCK_MADE_INPUTS := $(if $(GEN),$(BLOCK_CELLS:%=$(B)/gds/%.gds))
 BLOCK_FLOW_INPUTS = $(BLOCK_MADE_INPUTS) $(BLOCK_PLATFORM)/.assembled $(BLOCK_CELL_INPUTS) \
-	$(wildcard $(UPDUO_GDS_DIR)/upd_*.gds) $(BLOCK_DIR)/config.mk $(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/constraint.sdc
+	$(wildcard $(UPDUO_GDS_DIR)/upd_*.gds) $(BLOCK_DIR)/config.mk $(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/constraint.sdc \
+	$(UPDUO_ROOT)/spec/cells.tsv
 BLOCK_ORFS = cd $(BLOCK_WORK) && env TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(BLOCK_DIR)/config.mk PLATFORM_DIR=$(BLOCK_PLATFORM) WORK_HOME=$(BLOCK_WORK) \
 	UPDUO_ROOT=$(UPDUO_ROOT) UPDUO_VIEWS=$(UPDUO_VIEWS) UPDUO_GDS_DIR=$(UPDUO_GDS_DIR) \
@@ -76,19 +80,22 @@ $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final
 
 block-flow: $(BLOCK_RESULTS)/6_final.gds
 
-# The flow's own reports: no error, placement/route DRC/antenna clean, core filled, netlist kept.
-$(BLOCK_SIGNOFF)/flow_checks.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/check_flow.py $(BLOCK_DIR)/upd_block.v
+# The flow's own reports: no error, placement/route DRC/antenna clean, core filled, every cell of
+# spec/cells.tsv in the block, netlist kept.
+$(BLOCK_SIGNOFF)/flow_checks.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/check_flow.py $(BLOCK_DIR)/v2spice.py \
+		$(BLOCK_DIR)/upd_block.v $(UPDUO_ROOT)/spec/cells.tsv
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) $(BLOCK_DIR)/check_flow.py $(BLOCK_WORK) $(BLOCK_DIR)/upd_block.v $@ || true
+	$(PYTHON_EXE) $(BLOCK_DIR)/check_flow.py $(BLOCK_WORK) $(BLOCK_DIR)/upd_block.v $@ $(UPDUO_ROOT)/spec/cells.tsv || true
 
 # Constraints and corners of the input and of the flow's final SDC against spec/block.spec,
-# every port of the netlist covered.
+# every port of the netlist covered, the driving cell a logic cell of spec/cells.tsv.
 $(BLOCK_SIGNOFF)/sdc_check.rpt: $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_DIR)/constraint.sdc $(UPDUO_ROOT)/spec/block.spec \
 		$(UPDUO_ROOT)/tests/block/check_sdc.py $(UPDUO_ROOT)/flow/platform/upduo/config.mk $(BLOCK_DIR)/config.mk \
-		$(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/v2spice.py
+		$(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/v2spice.py $(UPDUO_ROOT)/spec/cells.tsv $(UPDUO_VIEWS)/cdl/upduo.cdl
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $(UPDUO_ROOT)/tests/block/check_sdc.py --verilog $(BLOCK_DIR)/upd_block.v \
-	  --sdc $(BLOCK_DIR)/constraint.sdc --sdc $(BLOCK_RESULTS)/6_final.sdc > $@ || true
+	  --sdc $(BLOCK_DIR)/constraint.sdc --sdc $(BLOCK_RESULTS)/6_final.sdc \
+	  --cells $(UPDUO_ROOT)/spec/cells.tsv --cdl $(UPDUO_VIEWS)/cdl/upduo.cdl > $@ || true
 
 # STA of each corner with its RC set, in the flow's environment (ORFS `run`), then its verdict.
 $(BLOCK_SIGNOFF)/sta_check.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/sta.tcl $(BLOCK_DIR)/check_sta.py \

@@ -1,4 +1,5 @@
-# Upduo spine block: 16 upd_inv_1 in four chains, placed and routed on the upduo platform.
+# Upduo block: a small dual-rail netlist using every logic cell of spec/cells.tsv (upd_block.v),
+# placed and routed on the upduo platform.
 # Run it through flow/block/block.mk (which assembles the platform and sets the paths).
 export DESIGN_NAME = upd_block
 export DESIGN_NICKNAME = upd_block

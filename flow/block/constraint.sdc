@@ -1,4 +1,4 @@
-# Upduo spine block constraints.  Every value here is spec/block.spec's;
+# Upduo block constraints.  Every value here is spec/block.spec's;
 # tests/block/check_sdc.py compares the two and fails on any difference.
 # The block is combinational: a virtual clock (no source pin, so no clock tree) times the
 # input-to-output paths through the IO delays.  Units: ns, pF (the Liberty's).

@@ -1,28 +1,40 @@
-// Upduo spine block: four chains of four upd_inv_1 (16 cells), a gate-level netlist the flow
-// takes as synthesised (SYNTH_NETLIST_FILES), so no yosys/abc pass can merge inverter pairs.
-// Chain c: a[c] -> c<c>_0 -> c<c>_1 -> c<c>_2 -> c<c>_3 -> y[c].
-module upd_block (a, y);
-  input  [3:0] a;
-  output [3:0] y;
-  wire n0_1, n0_2, n0_3;
-  wire n1_1, n1_2, n1_3;
-  wire n2_1, n2_2, n2_3;
-  wire n3_1, n3_2, n3_3;
+// Upduo block: a small dual-rail netlist that uses every logic cell of spec/cells.tsv (11 cells),
+// a gate-level netlist the flow takes as synthesised (SYNTH_NETLIST_FILES), so no yosys/abc pass
+// can merge or re-map cells.  Ports come in dual-rail pairs (docs/conventions.md): a bit v is
+// carried by v_t (true rail) and v_f (false rail); a valid code has exactly one rail at 1, the
+// spacer has both at 0.
+//
+// Function: x = &(a & b), i.e. x = a[0] & b[0] & a[1] & b[1] & a[2] & b[2] & a[3] & b[3]:
+//   x_t = 1, x_f = 0 when every bit of a and b is 1; x_t = 0, x_f = 1 otherwise;
+//   x_t = x_f = 0 (spacer) when the inputs are the spacer.
+// Cells:
+//   and0..and3   upd_wddl_and2_1   y[i] = a[i] & b[i]                  (yi_t, yi_f)
+//   and01, and23 upd_wddl_and2_1   z01 = y[0] & y[1], z23 = y[2] & y[3]
+//   and0123      upd_wddl_and2_1   z = z01 & z23                       (z_t, z_f)
+//   inv_t0, inv_t1 upd_inv_1       x_t = ~~z_t   (two in series: the true rail stays true)
+//   inv_f0, inv_f1 upd_inv_1       x_f = ~~z_f
+// The nets between the two inverters of a rail (zi_t, zi_f) are inverted rails (1 in the
+// spacer); the outputs are the spacer again.  Longest path: three upd_wddl_and2_1 and two upd_inv_1.
+module upd_block (a_t, a_f, b_t, b_f, x_t, x_f);
+  input  [3:0] a_t;
+  input  [3:0] a_f;
+  input  [3:0] b_t;
+  input  [3:0] b_f;
+  output x_t;
+  output x_f;
+  wire y0_t, y0_f, y1_t, y1_f, y2_t, y2_f, y3_t, y3_f;
+  wire z01_t, z01_f, z23_t, z23_f;
+  wire z_t, z_f, zi_t, zi_f;
 
-  upd_inv_1 c0_0 (.A(a[0]), .Y(n0_1));
-  upd_inv_1 c0_1 (.A(n0_1), .Y(n0_2));
-  upd_inv_1 c0_2 (.A(n0_2), .Y(n0_3));
-  upd_inv_1 c0_3 (.A(n0_3), .Y(y[0]));
-  upd_inv_1 c1_0 (.A(a[1]), .Y(n1_1));
-  upd_inv_1 c1_1 (.A(n1_1), .Y(n1_2));
-  upd_inv_1 c1_2 (.A(n1_2), .Y(n1_3));
-  upd_inv_1 c1_3 (.A(n1_3), .Y(y[1]));
-  upd_inv_1 c2_0 (.A(a[2]), .Y(n2_1));
-  upd_inv_1 c2_1 (.A(n2_1), .Y(n2_2));
-  upd_inv_1 c2_2 (.A(n2_2), .Y(n2_3));
-  upd_inv_1 c2_3 (.A(n2_3), .Y(y[2]));
-  upd_inv_1 c3_0 (.A(a[3]), .Y(n3_1));
-  upd_inv_1 c3_1 (.A(n3_1), .Y(n3_2));
-  upd_inv_1 c3_2 (.A(n3_2), .Y(n3_3));
-  upd_inv_1 c3_3 (.A(n3_3), .Y(y[3]));
+  upd_wddl_and2_1 and0 (.A_T(a_t[0]), .A_F(a_f[0]), .B_T(b_t[0]), .B_F(b_f[0]), .X_T(y0_t), .X_F(y0_f));
+  upd_wddl_and2_1 and1 (.A_T(a_t[1]), .A_F(a_f[1]), .B_T(b_t[1]), .B_F(b_f[1]), .X_T(y1_t), .X_F(y1_f));
+  upd_wddl_and2_1 and2 (.A_T(a_t[2]), .A_F(a_f[2]), .B_T(b_t[2]), .B_F(b_f[2]), .X_T(y2_t), .X_F(y2_f));
+  upd_wddl_and2_1 and3 (.A_T(a_t[3]), .A_F(a_f[3]), .B_T(b_t[3]), .B_F(b_f[3]), .X_T(y3_t), .X_F(y3_f));
+  upd_wddl_and2_1 and01 (.A_T(y0_t), .A_F(y0_f), .B_T(y1_t), .B_F(y1_f), .X_T(z01_t), .X_F(z01_f));
+  upd_wddl_and2_1 and23 (.A_T(y2_t), .A_F(y2_f), .B_T(y3_t), .B_F(y3_f), .X_T(z23_t), .X_F(z23_f));
+  upd_wddl_and2_1 and0123 (.A_T(z01_t), .A_F(z01_f), .B_T(z23_t), .B_F(z23_f), .X_T(z_t), .X_F(z_f));
+  upd_inv_1 inv_t0 (.A(z_t), .Y(zi_t));
+  upd_inv_1 inv_t1 (.A(zi_t), .Y(x_t));
+  upd_inv_1 inv_f0 (.A(z_f), .Y(zi_f));
+  upd_inv_1 inv_f1 (.A(zi_f), .Y(x_f));
 endmodule

@@ -2,9 +2,13 @@
 """Compare the block's constraints and flow config with spec/block.spec; fail on any difference.
 
 Usage: check_sdc.py [--spec FILE] [--verilog FILE] [--sdc FILE]... [--config FILE]...
+                    [--cells FILE] [--cdl FILE]
 Defaults: spec/block.spec; flow/block/upd_block.v; flow/block/constraint.sdc;
 flow/platform/upduo/config.mk then flow/block/config.mk (a later file's assignment wins, as in
-the flow).
+the flow); spec/cells.tsv; views/cdl/upduo.cdl.
+
+Driving cell: the spec's driving_cell must be a logic cell of the library's cell list (--cells)
+and its pin an output of that cell (`O` in the cell's *.PININFO of --cdl); else a difference.
 
 SDC (the block's, or the flow's own write_sdc copy such as 6_final.sdc): the clock (name, period,
 virtual, waveform), every set_input_delay / set_output_delay (value and clock), set_driving_cell,
@@ -40,8 +44,8 @@ REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 sys.path.insert(0, os.path.join(REPO, "scripts"))
 sys.path.insert(0, os.path.join(REPO, "flow", "block"))
 
-from upduo import kit  # noqa: E402
-from v2spice import read_module  # noqa: E402
+from upduo import cells as cell_list, kit  # noqa: E402
+from v2spice import read_cdl, read_module  # noqa: E402
 
 NUM = re.compile(r"^-?\d+(\.\d+)?([eE]-?\d+)?$")
 SPEC_KEYS = {  # key -> field kinds (n = number, w = word)
@@ -346,6 +350,20 @@ def check_sdc(path, spec, ports, report):
                     report(True, f"{path}: {direction} {b}: {cmd} once (line {got[0][0]})")
 
 
+def check_driver(spec, cells_path, cdl_path, report):
+    """The spec's driving cell is a logic cell of the cell list, its pin one of the cell's outputs."""
+    cell, pin = spec["driving_cell"]
+    kinds = {c["name"]: c["kind"] for c in cell_list.read(cells_path)}
+    _, subckts, pininfo = read_cdl(cdl_path)
+    kind = kinds.get(cell)
+    report(kind == "logic", f"{cells_path}: driving_cell {cell}: "
+                            + (f"kind {kind}" if kind else "not in the cell list") + " (want a logic cell)")
+    direction = pininfo.get(cell, {}).get(pin)
+    report(direction == "O", f"{cdl_path}: driving_cell {cell} pin {pin}: "
+                             + (f"*.PININFO {direction}" if direction else
+                                "no such pin" if cell in subckts else "no such cell") + " (want O, an output)")
+
+
 def read_config(paths):
     env = {}
     for path in paths:
@@ -400,6 +418,8 @@ def main():
     ap.add_argument("--verilog", default=os.path.join(REPO, "flow", "block", "upd_block.v"))
     ap.add_argument("--sdc", action="append")
     ap.add_argument("--config", action="append")
+    ap.add_argument("--cells", default=os.path.join(REPO, "spec", "cells.tsv"))
+    ap.add_argument("--cdl", default=os.path.join(REPO, "views", "cdl", "upduo.cdl"))
     a = ap.parse_args()
     sdcs = a.sdc or [os.path.join(REPO, "flow", "block", "constraint.sdc")]
     configs = a.config or [os.path.join(REPO, "flow", "platform", "upduo", "config.mk"),
@@ -407,7 +427,7 @@ def main():
     try:
         kit.require()
         spec = read_spec(a.spec)
-        for p in [a.verilog] + sdcs + configs:
+        for p in [a.verilog, a.cells, a.cdl] + sdcs + configs:
             if not os.path.isfile(p):
                 raise FileNotFoundError(f"no file '{p}'")
         ports = Ports(read_module(a.verilog)[1])
@@ -425,6 +445,7 @@ def main():
         for p in sdcs:
             check_sdc(p, spec, ports, report)
         check_config(configs, spec, report)
+        check_driver(spec, a.cells, a.cdl, report)
     except ValueError as e:
         sys.stderr.write(f"check_sdc.py: error: {e}\n")
         return 2

@@ -37,7 +37,8 @@ endforeach()
 set_tests_properties(block.drc_klayout_lydrc_clean PROPERTIES PROCESSORS 2)
 
 # --- check_sdc.py: the live constraint.sdc and the flow-written fixture (tests/fixtures/block/
-# 6_final.sdc) pass; one-edit damaged copies of either fail, naming the port or field ----------
+# 6_final.sdc) pass; one-edit damaged copies of either (or of the spec) fail, naming the port or
+# field; the ports the cases name come from flow/block/upd_block.v ------------------------------
 foreach(case
     accepts_block_constraints accepts_flow_written_sdc accepts_same_values_written_otherwise
     accepts_explicit_default_waveform accepts_get_ports_bus_name accepts_get_ports_glob
@@ -47,6 +48,7 @@ foreach(case
     rejects_missing_derate rejects_derate_on_cell_delay_only rejects_false_path
     rejects_real_clock rejects_changed_input_delay rejects_wrong_corner_liberty
     rejects_derate_tcl_beside_config
+    rejects_driving_cell_not_in_cell_list rejects_driving_cell_tap rejects_driving_pin_an_input
     rejects_output_without_load rejects_input_without_driving_cell rejects_input_without_input_delay
     rejects_output_without_output_delay rejects_get_ports_naming_no_port
     rejects_input_delay_on_output_port rejects_port_covered_twice_with_different_values
