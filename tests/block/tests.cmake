@@ -58,6 +58,30 @@ foreach(case
   block_test(check_sdc.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_check_sdc.py ${case})
 endforeach()
 
+# --- the block's netlist computes its stated function (x = &(a & b), dual-rail) on the cells'
+# Verilog views, spacer and valid code for all 256 inputs; damaged copies of it fail ------------
+foreach(case computes_and_of_all_bits rails_swapped_fails one_inverter_on_true_rail_fails
+        tree_misses_one_bit_fails)
+  block_test(netlist.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_block_function.py ${case})
+endforeach()
+
+# --- check_flow.py on a written ORFS work folder (build/run/block/check_flow/<case>/, from the
+# block's netlist and spec/cells.tsv); one edit each ------------------------------------------
+foreach(case
+    passes_clean_work
+    rejects_logic_cell_never_instanced rejects_tap_cell_never_placed rejects_tap_instanced_in_netlist
+    rejects_master_not_in_cell_list rejects_def_instance_of_another_name
+    rejects_def_count_not_components_listed rejects_unplaced_component
+    rejects_buffer_class rejects_one_logic_instance_more_by_class
+    rejects_one_tap_more_by_class rejects_one_tap_less_by_class
+    rejects_rails_swapped_on_one_instance rejects_extra_instance_in_routed_netlist
+    rejects_output_port_become_input
+    rejects_stage_error rejects_utilization_just_below_one rejects_route_drc_report_not_empty
+    rejects_missing_def
+    stops_on_missing_netlist stops_on_malformed_cell_list)
+  block_test(check_flow.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_check_flow.py ${case})
+endforeach()
+
 # --- check_sta.py on written reports (tests/cases/block/sta/<case>/) -------------------------
 foreach(case
     "passes_clean_reports|0|clean"
