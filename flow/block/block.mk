@@ -99,12 +99,13 @@ $(BLOCK_SIGNOFF)/sdc_check.rpt: $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_DIR)/constr
 
 # STA of each corner with its RC set, in the flow's environment (ORFS `run`), then its verdict.
 $(BLOCK_SIGNOFF)/sta_check.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/sta.tcl $(BLOCK_DIR)/check_sta.py \
-		$(UPDUO_ROOT)/spec/block.spec
+		$(UPDUO_ROOT)/spec/block.spec $(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/v2spice.py
 	rm -rf $(BLOCK_SIGNOFF)/sta
 	mkdir -p $(BLOCK_SIGNOFF)/sta
 	$(BLOCK_ORFS) run RUN_SCRIPT=$(BLOCK_DIR)/sta.tcl RUN_LOG_NAME_STEM=7_sta \
 	  UPDUO_STA_DIR=$(BLOCK_SIGNOFF)/sta > $(BLOCK_SIGNOFF)/sta/sta.log 2>&1 || true
-	$(PYTHON_EXE) $(BLOCK_DIR)/check_sta.py $(BLOCK_SIGNOFF)/sta > $@ || true
+	$(PYTHON_EXE) $(BLOCK_DIR)/check_sta.py $(BLOCK_SIGNOFF)/sta $(UPDUO_ROOT)/spec/block.spec \
+	  $(BLOCK_DIR)/upd_block.v > $@ || true
 
 # Sign-off views of the routed block: GDS with pins also on drawing, SPICE of 6_final.v.
 $(BLOCK_SIGNOFF)/upd_block.gds: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/signoff_gds.py

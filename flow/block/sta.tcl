@@ -4,6 +4,10 @@
 # (CORNERS, <CORNER>_LIB_FILES, PLATFORM_DIR, RESULTS_DIR, ...).  UPDUO_STA_DIR gets:
 #   <corner>.spef, <corner>.rpt   parasitics and timing/limit reports of each corner
 #   sta_summary.txt               one line per corner: worst setup and hold slack (ns)
+#   port_slack.txt                one line per corner and port bit: the worst setup and hold slack
+#                                 of the paths from that input / to that output (ns), "none" when
+#                                 no path reaches it (every rail must be timed: a missing arc of a
+#                                 dual-rail cell leaves its rail without a path)
 #   violators.rpt                 limit violators of all corners and check_setup findings
 # flow/block/check_sta.py decides pass/fail from these files.
 source $::env(SCRIPTS_DIR)/load.tcl
@@ -41,5 +45,25 @@ foreach {corner rcset} $pairs {
   puts $summary "corner $corner rc $rcset setup_slack $setup hold_slack $hold"
 }
 close $summary
+
+set ports [open $out/port_slack.txt w]
+foreach {corner rcset} $pairs {
+  foreach {dir objs from_to} [list input [all_inputs] -from output [all_outputs] -to] {
+    foreach port $objs {
+      set slacks {}
+      foreach delay {max min} {
+        set ends [find_timing_paths $from_to $port -path_delay $delay -scenes $corner]
+        if { [llength $ends] == 0 } {
+          lappend slacks none
+        } else {
+          lappend slacks [sta::format_time [[lindex $ends 0] slack] 4]
+        }
+      }
+      lassign $slacks setup hold
+      puts $ports "corner $corner port [get_full_name $port] dir $dir setup_slack $setup hold_slack $hold"
+    }
+  }
+}
+close $ports
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/violators.rpt
 check_setup -verbose >> $out/violators.rpt

@@ -82,7 +82,8 @@ foreach(case
   block_test(check_flow.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_check_flow.py ${case})
 endforeach()
 
-# --- check_sta.py on written reports (tests/cases/block/sta/<case>/) -------------------------
+# --- check_sta.py on written reports (tests/cases/block/sta/<case>/; the ports of ports.v: a
+# dual-rail bus in, a pair out) ---------------------------------------------------------------
 foreach(case
     "passes_clean_reports|0|clean"
     "accepts_zero_slack|0|zero_slack"
@@ -92,13 +93,22 @@ foreach(case
     "rejects_unconstrained_endpoints|1|unconstrained"
     "rejects_missing_corner|1|missing_corner"
     "rejects_swapped_rc|1|swapped_rc"
-    "rejects_missing_violators_report|1|missing_violators")
+    "rejects_missing_violators_report|1|missing_violators"
+    "rejects_port_without_path|1|port_unreached"
+    "rejects_port_setup_just_below_zero|1|port_setup_just_below_zero"
+    "rejects_port_hold_just_below_zero|1|port_hold_just_below_zero"
+    "rejects_port_bit_missing|1|port_missing"
+    "rejects_port_bit_twice|1|port_twice"
+    "rejects_port_not_in_netlist|1|port_not_in_netlist"
+    "rejects_port_wrong_direction|1|port_wrong_direction"
+    "rejects_missing_port_slack_report|1|missing_port_slack")
   string(REPLACE "|" ";" case "${case}")
   list(GET case 0 name)
   list(GET case 1 code)
   list(GET case 2 dir)
   block_test(check_sta.${name} ${BLOCK_EXPECT} ${code} -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/check_sta.py
-             ${UPDUO_ROOT}/tests/cases/block/sta/${dir})
+             ${UPDUO_ROOT}/tests/cases/block/sta/${dir} ${UPDUO_ROOT}/spec/block.spec
+             ${UPDUO_ROOT}/tests/cases/block/sta/ports.v)
 endforeach()
 
 # --- v2spice.py, assemble.py ------------------------------------------------------------------
