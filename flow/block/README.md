@@ -1,16 +1,21 @@
-# The spine block
+# The block
 
-16 `upd_inv_1` in four chains of four (`upd_block.v`, a gate-level netlist the flow takes as
-synthesised, `SYNTH_NETLIST_FILES`), placed and routed by OpenROAD-flow-scripts on our platform
-(`flow/platform/upduo/`), then signed off.
+A small dual-rail netlist (`upd_block.v`, a gate-level netlist the flow takes as synthesised,
+`SYNTH_NETLIST_FILES`) that uses every logic cell of `spec/cells.tsv`: x = &(a & b) over two
+4-bit dual-rail words (ports `a_t a_f b_t b_f [3:0]`, `x_t x_f`) -- four `upd_wddl_and2_1`
+(y[i] = a[i] & b[i]), an AND tree of three more, and each output rail through two `upd_inv_1` in
+series (true stays true); 11 cells.  Placed and routed by OpenROAD-flow-scripts on our platform
+(`flow/platform/upduo/`), the platform's tap cell (`upd_tap_1`) as well tap and filler, then
+signed off.
 
     make -f flow/block/block.mk block      # about a minute on 2 cores
 
-(or `make block` from the top Makefile, which first makes the cells). Needs `PDK_ROOT`
+(or `make block` from the top Makefile, which first makes the cells of `spec/cells.tsv`). Run
+it without `-j` (ORFS's own make fails under `-j`); `NUM_CORES` sets the tools' threads. Needs `PDK_ROOT`
 (`PDK=sky130A`), `FLOW_HOME`, `PYTHON_EXE`, the cell views (`views/lef/upduo.lef`,
 `views/lib/upduo__{tt_025C_1v80,ss_100C_1v60}.lib`, `views/cdl/upduo.cdl`), our SITE and tracks
-views (`views/lef/upduo.tlef`, `views/lef/upduo.tracks`; docs/template.md) and the cell GDS
-(`build/gds/upd_*.gds`). The platform (`build/platform/upduo/`, `assemble.py --views
+views (`views/lef/upduo.tlef`, `views/lef/upduo.tracks`; docs/template.md) and the GDS of every
+cell of `spec/cells.tsv` (`build/gds/<cell>.gds`). The platform (`build/platform/upduo/`, `assemble.py --views
 $(UPDUO_VIEWS)`) takes its SITE from `upduo.tlef` (merged into the kit's technology LEF in place
 of the kit's sites) and its li1/met1/met2 tracks from `upduo.tracks`. Results: `build/block/results/upduo/upd_block/base/` (`6_final.gds`,
 `6_final.v`, ...) and `build/block/signoff/`: one report per check, written failing or not and
@@ -19,10 +24,15 @@ ending `result: PASS|FAIL` or `total: N`; `flow/signoff/verdict.py` decides (as 
 | target | check |
 |---|---|
 | `block-flow` | platform assembled (`build/platform/upduo/`), flow run from a clean work folder |
-| `block-checks` | `check_flow.py`: no stage error; placement, fill, route DRC and antenna clean; every site filled; `6_final.v` = the given netlist |
-| `block-sdc` | `tests/block/check_sdc.py`: `constraint.sdc`, the flow's `6_final.sdc` and the corner config = `spec/block.spec` (clock period and waveform, IO delays, driving cell, load, derates, limits, corners); in each SDC every port bit of `upd_block.v` has exactly one input delay and driving cell (inputs) or output delay and load (outputs), objects resolved as OpenSTA does (`[all_inputs]`, `[get_ports a*]` ...) and one that names no port is a finding |
-| `block-sta` | `sta.tcl` (through ORFS `run`): each corner extracted with its own kit RC set; `check_sta.py`: setup and hold slack >= 0, no max slew/cap/fanout violator, `check_setup` clean |
-| `block-drc-magic`, `block-drc-mr`, `block-drc-lydrc`, `block-lvs` | `flow/signoff/` wrappers on `signoff/upd_block.gds` (the merged GDS with pin shapes also on drawing, `signoff_gds.py`) and `signoff/upd_block.spice` (`6_final.v` through `v2spice.py` with the CDL) |
+| `block-checks` | `check_flow.py`: no stage error; placement, fill, route DRC and antenna clean; every site filled; the netlist instances every logic cell of `spec/cells.tsv` and nothing else; `6_final.def`: every master a cell of the list, every tap cell placed, the other components exactly the netlist's, all placed; instance classes only those of the list's kinds (logic: inverter, multi_input_combinational_cell; tap: tap_cell), counting the netlist's instances and the DEF's taps; `6_final.v` = the given netlist (instances, cells, every pin's net, port bits and directions -- write_verilog orders ports its own way) |
+| `block-sdc` | `tests/block/check_sdc.py`: `constraint.sdc`, the flow's `6_final.sdc` and the corner config = `spec/block.spec` (clock period and waveform, IO delays, driving cell, load, derates, limits, corners); the driving cell a logic cell of `spec/cells.tsv` and its pin an output (`*.PININFO`); in each SDC every port bit of `upd_block.v` has exactly one input delay and driving cell (inputs) or output delay and load (outputs), objects resolved as OpenSTA does (`[all_inputs]`, `[get_ports a*]` ...) and one that names no port is a finding |
+| `block-sta` | `sta.tcl` (through ORFS `run`): each corner extracted with its own kit RC set; `check_sta.py`: setup and hold slack >= 0, every port bit of `upd_block.v` timed at every corner (`port_slack.txt`: a path from each input rail and to each output rail, slack >= 0; a cell missing an arc leaves a rail without a path, which `check_setup` does not report), no max slew/cap/fanout violator, `check_setup` clean |
+| `block-drc-magic`, `block-drc-mr`, `block-drc-lydrc`, `block-lvs` | `flow/signoff/` wrappers on `signoff/upd_block.gds` (the merged GDS with pin shapes also on drawing, `signoff_gds.py`) and `signoff/upd_block.spice` (`6_final.v` through `v2spice.py` with the CDL: cells in their CDL port order, supplies as pdn.tcl connects them, an output pin left open -- a dual-rail cell with one rail unused -- on a net of its own `<inst>/<pin>`, an open input an error) |
+
+The netlist's function is tested apart from the flow (`tests/block/test_block_function.py`,
+`block.netlist.*`): Icarus Verilog on `upd_block.v` with `views/verilog/upduo.v`, the spacer
+and then each of the 256 valid codes, 512 samples against x = &(a & b); damaged copies (a
+rail pair swapped, one inverter on a rail, a tree input read twice) must fail.
 
 ## How the platform deals with what the library lacks
 
@@ -56,7 +66,8 @@ the first and last rows use P = w * floor(d / w) from P. Each n-well (p-well) ba
 the MX row sharing its well, so has a tap every 13.8 um for d = 14, starting 13.8 um from the
 row start. The farthest diffusion is at a row end: 13.8 + (tap contact offset, 0.145) -
 (diffusion offset from the cell edge, 0.335 in upd_inv_1) = 13.61 um (13.7 um to the contact in
-the other row of the band), against LU.2/LU.3's 15 um. Checked with Magic drc(full) on the worst
+the other row of the band), against LU.2/LU.3's 15 um; any cell whose diffusion starts at or
+inside its edge stays below 13.95 um, upd_wddl_and2_1 included. Checked with Magic drc(full) on the worst
 placement (inverters flush at both ends of every row and between taps, taps from tapcell only,
 a non-tap filler for the wells): d = 14 and 15 clean, d = 16 gives 12 LU.2 + 12 LU.3.
 With `upd_tap_1` as the filler every gap becomes a tap as well, so in a routed block only
