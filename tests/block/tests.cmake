@@ -2,11 +2,13 @@
 # Included by tests/CMakeLists.txt (UPDUO_ROOT, UPDUO_PY).  All stage1.
 #
 # The flow runs once (fixture upduo_block, under a minute on 2 cores; it needs the cell views
-# and `make cells`); the checks of its results share build/block/ and so hold one lock, and
+# and `make cells`, and uses the block's netlist flow/block/upd_block.v, which instances every
+# logic cell of spec/cells.tsv); the checks of its results share build/block/ and so hold one lock, and
 # each passes only when flow/signoff/verdict.py passes its report.  The other tests need no
 # flow run.
 
-set(BLOCK_MK make --no-print-directory -f ${UPDUO_ROOT}/flow/block/block.mk PYTHON_EXE=${UPDUO_PY})
+# NUM_CORES=2: the tools' threads match the flow test's PROCESSORS (and the 2-core machines).
+set(BLOCK_MK make --no-print-directory -f ${UPDUO_ROOT}/flow/block/block.mk PYTHON_EXE=${UPDUO_PY} NUM_CORES=2)
 set(BLOCK_EXPECT ${UPDUO_PY} ${UPDUO_ROOT}/tests/expect_exit.py)
 
 function(block_test name)
