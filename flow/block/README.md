@@ -8,7 +8,7 @@ series (true stays true); 11 cells.  Placed and routed by OpenROAD-flow-scripts 
 (`flow/platform/upduo/`), the platform's tap cell (`upd_tap_1`) as well tap and filler, then
 signed off.
 
-    make -f flow/block/block.mk block      # about a minute on 2 cores
+    make -f flow/block/block.mk block      # under a minute on 2 cores
 
 (or `make block` from the top Makefile, which first makes the cells of `spec/cells.tsv`). Run
 it without `-j` (ORFS's own make fails under `-j`); `NUM_CORES` sets the tools' threads. Needs `PDK_ROOT`
@@ -33,6 +33,17 @@ The netlist's function is tested apart from the flow (`tests/block/test_block_fu
 `block.netlist.*`): Icarus Verilog on `upd_block.v` with `views/verilog/upduo.v`, the spacer
 and then each of the 256 valid codes, 512 samples against x = &(a & b); damaged copies (a
 rail pair swapped, one inverter on a rail, a tree input read twice) must fail.
+
+## Result (OpenROAD 26Q2, OR_SEED 42, NUM_CORES=2)
+
+11 logic cells (7 `upd_wddl_and2_1`, 4 `upd_inv_1`, 153.9 um2) and 398 `upd_tap_1` (taps and
+fill) on a 46.0 x 32.64 um die (1501.4 um2), core 36.8 x 24.48 um (6 rows of 80 sites, 900.9 um2):
+logic 17.1 % of the core, every site filled. Detailed route: 445 um of wire, 110 vias, 0 DRC.
+Magic drc(full), sky130A_mr.drc and sky130A.lydrc: 0; LVS: 92 devices, match, no property error.
+STA (max / min path, x = &(a & b): b_f[3] -> and3 -> and23 -> and0123 -> inv_f0 -> inv_f1 -> x_f):
+tt/nom setup slack 0.592 ns (arrival 1.008 ns), hold 1.190 ns; ss/max setup 0.312 ns (arrival
+1.288 ns), hold 1.362 ns. The false rail is the slow one (the NOR2's series p-stack). About 45 s
+for flow and all checks from a clean folder, 30 s of it the flow.
 
 ## How the platform deals with what the library lacks
 
