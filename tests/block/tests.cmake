@@ -2,11 +2,13 @@
 # Included by tests/CMakeLists.txt (UPDUO_ROOT, UPDUO_PY).  All stage1.
 #
 # The flow runs once (fixture upduo_block, under a minute on 2 cores; it needs the cell views
-# and `make cells`); the checks of its results share build/block/ and so hold one lock, and
+# and `make cells`, and uses the block's netlist flow/block/upd_block.v, which instances every
+# logic cell of spec/cells.tsv); the checks of its results share build/block/ and so hold one lock, and
 # each passes only when flow/signoff/verdict.py passes its report.  The other tests need no
 # flow run.
 
-set(BLOCK_MK make --no-print-directory -f ${UPDUO_ROOT}/flow/block/block.mk PYTHON_EXE=${UPDUO_PY})
+# NUM_CORES=2: the tools' threads match the flow test's PROCESSORS (and the 2-core machines).
+set(BLOCK_MK make --no-print-directory -f ${UPDUO_ROOT}/flow/block/block.mk PYTHON_EXE=${UPDUO_PY} NUM_CORES=2)
 set(BLOCK_EXPECT ${UPDUO_PY} ${UPDUO_ROOT}/tests/expect_exit.py)
 
 function(block_test name)
@@ -37,7 +39,8 @@ endforeach()
 set_tests_properties(block.drc_klayout_lydrc_clean PROPERTIES PROCESSORS 2)
 
 # --- check_sdc.py: the live constraint.sdc and the flow-written fixture (tests/fixtures/block/
-# 6_final.sdc) pass; one-edit damaged copies of either fail, naming the port or field ----------
+# 6_final.sdc) pass; one-edit damaged copies of either (or of the spec) fail, naming the port or
+# field; the ports the cases name come from flow/block/upd_block.v ------------------------------
 foreach(case
     accepts_block_constraints accepts_flow_written_sdc accepts_same_values_written_otherwise
     accepts_explicit_default_waveform accepts_get_ports_bus_name accepts_get_ports_glob
@@ -47,6 +50,7 @@ foreach(case
     rejects_missing_derate rejects_derate_on_cell_delay_only rejects_false_path
     rejects_real_clock rejects_changed_input_delay rejects_wrong_corner_liberty
     rejects_derate_tcl_beside_config
+    rejects_driving_cell_not_in_cell_list rejects_driving_cell_tap rejects_driving_pin_an_input
     rejects_output_without_load rejects_input_without_driving_cell rejects_input_without_input_delay
     rejects_output_without_output_delay rejects_get_ports_naming_no_port
     rejects_input_delay_on_output_port rejects_port_covered_twice_with_different_values
@@ -56,7 +60,32 @@ foreach(case
   block_test(check_sdc.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_check_sdc.py ${case})
 endforeach()
 
-# --- check_sta.py on written reports (tests/cases/block/sta/<case>/) -------------------------
+# --- the block's netlist computes its stated function (x = &(a & b), dual-rail) on the cells'
+# Verilog views, spacer and valid code for all 256 inputs; damaged copies of it fail ------------
+foreach(case computes_and_of_all_bits rails_swapped_fails one_inverter_on_true_rail_fails
+        tree_misses_one_bit_fails)
+  block_test(netlist.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_block_function.py ${case})
+endforeach()
+
+# --- check_flow.py on a written ORFS work folder (build/run/block/check_flow/<case>/, from the
+# block's netlist and spec/cells.tsv); one edit each ------------------------------------------
+foreach(case
+    passes_clean_work
+    rejects_logic_cell_never_instanced rejects_tap_cell_never_placed rejects_tap_instanced_in_netlist
+    rejects_master_not_in_cell_list rejects_def_instance_of_another_name
+    rejects_def_count_not_components_listed rejects_unplaced_component
+    rejects_buffer_class rejects_one_logic_instance_more_by_class
+    rejects_one_tap_more_by_class rejects_one_tap_less_by_class
+    rejects_rails_swapped_on_one_instance rejects_extra_instance_in_routed_netlist
+    rejects_output_port_become_input
+    rejects_stage_error rejects_utilization_just_below_one rejects_route_drc_report_not_empty
+    rejects_missing_def
+    stops_on_missing_netlist stops_on_malformed_cell_list)
+  block_test(check_flow.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_check_flow.py ${case})
+endforeach()
+
+# --- check_sta.py on written reports (tests/cases/block/sta/<case>/; the ports of ports.v: a
+# dual-rail bus in, a pair out) ---------------------------------------------------------------
 foreach(case
     "passes_clean_reports|0|clean"
     "accepts_zero_slack|0|zero_slack"
@@ -66,21 +95,47 @@ foreach(case
     "rejects_unconstrained_endpoints|1|unconstrained"
     "rejects_missing_corner|1|missing_corner"
     "rejects_swapped_rc|1|swapped_rc"
-    "rejects_missing_violators_report|1|missing_violators")
+    "rejects_missing_violators_report|1|missing_violators"
+    "rejects_port_without_path|1|port_unreached"
+    "rejects_port_setup_just_below_zero|1|port_setup_just_below_zero"
+    "rejects_port_hold_just_below_zero|1|port_hold_just_below_zero"
+    "rejects_port_bit_missing|1|port_missing"
+    "rejects_port_bit_twice|1|port_twice"
+    "rejects_port_not_in_netlist|1|port_not_in_netlist"
+    "rejects_port_wrong_direction|1|port_wrong_direction"
+    "rejects_missing_port_slack_report|1|missing_port_slack")
   string(REPLACE "|" ";" case "${case}")
   list(GET case 0 name)
   list(GET case 1 code)
   list(GET case 2 dir)
   block_test(check_sta.${name} ${BLOCK_EXPECT} ${code} -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/check_sta.py
-             ${UPDUO_ROOT}/tests/cases/block/sta/${dir})
+             ${UPDUO_ROOT}/tests/cases/block/sta/${dir} ${UPDUO_ROOT}/spec/block.spec
+             ${UPDUO_ROOT}/tests/cases/block/sta/ports.v)
 endforeach()
 
 # --- v2spice.py, assemble.py ------------------------------------------------------------------
-block_test(v2spice_matches_golden ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_v2spice.py)
+set(V2SPICE_CASES ${UPDUO_ROOT}/tests/cases/block/v2spice)
+block_test(v2spice_matches_golden ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_v2spice.py chain)
+block_test(v2spice_dual_rail_open_outputs_match_golden ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_v2spice.py dual)
 block_test(v2spice_rejects_cell_missing_from_cdl
   ${BLOCK_EXPECT} 2 --stderr-has upd_buf_1 -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/v2spice.py
-  ${UPDUO_ROOT}/tests/cases/block/v2spice/unknown_cell.v ${UPDUO_ROOT}/tests/cases/block/v2spice/cells.cdl
+  ${V2SPICE_CASES}/unknown_cell.v ${V2SPICE_CASES}/cells.cdl
   ${CMAKE_CURRENT_BINARY_DIR}/block_unknown_cell.spice)
+# an open input rail (written `.B_F()` or left out), an open output whose own net name is taken,
+# an open output of a cell without *.PININFO: each stops, naming the pin or net
+foreach(case
+    "rejects_input_written_open|open_input|pin B_F unconnected"
+    "rejects_input_left_out|missing_input|pin B_F unconnected"
+    "rejects_open_output_net_name_taken|open_output_name_taken|net u0/X_F"
+    "rejects_open_output_without_pininfo|open_output_no_pininfo|pin Y unconnected")
+  string(REPLACE "|" ";" case "${case}")
+  list(GET case 0 name)
+  list(GET case 1 file)
+  list(GET case 2 text)
+  block_test(v2spice_${name} ${BLOCK_EXPECT} 2 --stderr-has "${text}" -- ${UPDUO_PY}
+    ${UPDUO_ROOT}/flow/block/v2spice.py ${V2SPICE_CASES}/${file}.v ${V2SPICE_CASES}/dual.cdl
+    ${CMAKE_CURRENT_BINARY_DIR}/block_v2spice_${file}.spice)
+endforeach()
 block_test(assemble_builds_platform_from_kit_and_template ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_assemble.py)
 
 # --- every entry point stops on an unknown kit, naming it -------------------------------------
