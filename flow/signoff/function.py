@@ -1,7 +1,7 @@
 """Function after extraction: a cell or an arrangement, simulated from its Magic netlist.
 
 Usage: function.py NAME CORNER [--gds GDS] [--place PLACE|none] [--cdl CDL] [--verilog V]
-                                [--report REPORT] [--run RUN_DIR]
+                                [--report REPORT] [--run RUN_DIR] [--rc RC_NETLIST]
   NAME    a cell (build/gds/NAME.gds) or an arrangement (build/gds/NAME.gds + NAME.place),
           e.g. upd_inv_1, row_upd_inv_1, array
   CORNER  tt_025C_1v80 (section tt, 25 C, 1.80 V) or ss_100C_1v60 (ss, 100 C, 1.60 V);
@@ -264,7 +264,7 @@ def port_node(port, columns, outputs):
     raise Fail(f"extracted port '{port}' is neither a supply, a body nor a tested input/output")
 
 
-def simulate_logic(d, rundir, corner, verilog, cdl, gds, report):
+def simulate_logic(d, rundir, corner, verilog, cdl, gds, report, rc_given=None):
     section, temp, vdd = CORNERS[corner]
     columns, rows, outputs = make_vectors(d)
     vec_path = os.path.join(rundir, "vectors.txt")
@@ -273,8 +273,15 @@ def simulate_logic(d, rundir, corner, verilog, cdl, gds, report):
     expected = expected_from_verilog(d, rundir, verilog, cdl, columns, outputs, len(rows))
 
     rc = os.path.join(rundir, "rc.spice")
-    run([os.path.join(HERE, "extract.sh"), gds, d.name, "rc", rc, os.path.join(rundir, "extract")],
-        rundir, "extract.log", "extract.sh rc")
+    if rc_given:
+        # the R+C netlist extracted once from this GDS (extract.sh GDS TOP rc) for both corners
+        if os.path.getmtime(rc_given) < os.path.getmtime(gds):
+            raise Fail(f"{rc_given} is older than {gds}: extract it again")
+        with open(rc_given) as f, open(rc, "w") as g:
+            g.write(f.read())
+    else:
+        run([os.path.join(HERE, "extract.sh"), gds, d.name, "rc", rc, os.path.join(rundir, "extract")],
+            rundir, "extract.log", "extract.sh rc")
     ports = subckt_ports(rc, d.name)
     missing = [p for p in columns + outputs if p not in ports]
     if missing:
@@ -491,8 +498,12 @@ def main():
     ap.add_argument("--verilog", default=os.path.join(REPO, "views", "verilog", "upduo.v"))
     ap.add_argument("--report")
     ap.add_argument("--run")
+    ap.add_argument("--rc", help="R+C netlist already extracted from GDS (extract.sh GDS NAME rc): "
+                                 "both corners share one extraction")
     a = ap.parse_args()
     kit.require()
+    if a.rc and not os.path.isfile(a.rc):
+        raise FileNotFoundError(f"no R+C netlist '{a.rc}'")
     corner = corner_of(a.corner)
     gds = os.path.abspath(a.gds or os.path.join(REPO, "build", "gds", f"{a.name}.gds"))
     if not os.path.isfile(gds):
@@ -513,7 +524,8 @@ def main():
     d = Design(a.name, place_path, a.cdl)
     try:
         if d.logic():
-            lines, good = simulate_logic(d, rundir, corner, os.path.abspath(a.verilog), a.cdl, gds, report)
+            lines, good = simulate_logic(d, rundir, corner, os.path.abspath(a.verilog), a.cdl, gds, report,
+                                         os.path.abspath(a.rc) if a.rc else None)
         else:
             lines, good = simulate_ties(d, rundir, corner, gds, report)
     except Fail as e:

@@ -52,13 +52,19 @@ SO_FUNCTION_DEPS = $(B)/gds/%.gds $(B)/gds/%.place views/cdl/upduo.cdl views/ver
                    $(SO)/place.py $(SO)/lvs_check.py scripts/upduo/gate.py $(SO_EXTRACT) \
                    $(SO_KIT)/combined/sky130.lib.spice
 
-$(B)/signoff/%/function_tt_025C_1v80.rpt: $(SO_FUNCTION_DEPS)
+# One R+C extraction of each top serves both corners' function tests.
+$(B)/signoff/%/rc.spice: $(B)/gds/%.gds $(SO_EXTRACT)
 	@mkdir -p $(@D)
-	$(PYTHON) $(SO)/function.py $* tt_025C_1v80 --gds $< --report $@ --run $(SO_RUN)/$*/function_tt || true
+	bash $(SO)/extract.sh $< $* rc $@ $(SO_RUN)/$*/extract_rc
+.PRECIOUS: $(B)/signoff/%/rc.spice
 
-$(B)/signoff/%/function_ss_100C_1v60.rpt: $(SO_FUNCTION_DEPS)
+$(B)/signoff/%/function_tt_025C_1v80.rpt: $(SO_FUNCTION_DEPS) $(B)/signoff/%/rc.spice
 	@mkdir -p $(@D)
-	$(PYTHON) $(SO)/function.py $* ss_100C_1v60 --gds $< --report $@ --run $(SO_RUN)/$*/function_ss || true
+	$(PYTHON) $(SO)/function.py $* tt_025C_1v80 --gds $< --rc $(B)/signoff/$*/rc.spice --report $@ --run $(SO_RUN)/$*/function_tt || true
+
+$(B)/signoff/%/function_ss_100C_1v60.rpt: $(SO_FUNCTION_DEPS) $(B)/signoff/%/rc.spice
+	@mkdir -p $(@D)
+	$(PYTHON) $(SO)/function.py $* ss_100C_1v60 --gds $< --rc $(B)/signoff/$*/rc.spice --report $@ --run $(SO_RUN)/$*/function_ss || true
 
 # the pin-capacitance gate of a lone logic cell: its inputs and its deck (pincap.py writes the
 # bench; the corner is parsed from the name; the limits are spec/pincap.spec)

@@ -73,7 +73,18 @@ endforeach()
 # across both rails, one tap alone; docs/template.md) and the damaged copies only it can show:
 # an npc edge that breaks npc.2 only at a mirrored abutment, and tap implants that touch another
 # cell's corner to corner across a shared rail (Magic sees neither; both KLayout decks do)
-signoff_checks(array 1)
+# the array's checks; its function tests at both corners share one R+C extraction (a fixture)
+foreach(check drc_magic drc_klayout_mr drc_klayout_lydrc lvs)
+  signoff_test(array.${check} 1 ${SIGNOFF_PY} check ${check} array ${SIGNOFF_RUN}/array.${check})
+endforeach()
+set(ARRAY_RC ${SIGNOFF_RUN}/array.fixture.rc/rc.spice)
+signoff_test(array.fixture.rc_netlist 1 bash ${UPDUO_ROOT}/flow/signoff/extract.sh ${UPDUO_ROOT}/build/gds/array.gds array rc
+             ${ARRAY_RC} ${SIGNOFF_RUN}/array.fixture.rc/run)
+set_tests_properties(signoff.array.fixture.rc_netlist PROPERTIES FIXTURES_SETUP array_rc)
+foreach(check function_tt function_ss)
+  signoff_test(array.${check} 1 ${SIGNOFF_PY} check ${check} array ${SIGNOFF_RUN}/array.${check} --rc ${ARRAY_RC})
+  set_tests_properties(signoff.array.${check} PROPERTIES FIXTURES_REQUIRED array_rc)
+endforeach()
 foreach(_case mirrored_npc_edge_caught_by_klayout_mr mirrored_npc_edge_caught_by_klayout_lydrc
         mirrored_npc_edge_at_rule_passes_magic mirrored_npc_edge_at_rule_passes_klayout_mr
         mirrored_npc_edge_at_rule_passes_klayout_lydrc
