@@ -84,10 +84,10 @@ views: views/lef/upduo.lef views/lef/upduo.tlef views/lef/upduo.tracks views/ver
 include $(wildcard flow/signoff/signoff.mk flow/char/char.mk flow/block/block.mk)
 
 # ---- report -----------------------------------------------------------------------------------
-# The report reads the FO4 table (char.mk), the sign-off reports (signoff.mk) and the block's
+# The report reads the FO4 and cycle tables (char.mk), the sign-off reports (signoff.mk) and the block's
 # (block.mk); each is a target of its own inputs.
 $(B)/report/library.txt: scripts/report.py scripts/upduo/unmet.py spec/unmet.tsv views/lef/upduo.lef $(CHAR_REPORT) \
-                        $(SO_REPORTS) $(BLOCK_REPORTS)
+                        $(CYCLE_REPORT) $(SO_REPORTS) $(BLOCK_REPORTS)
 	$(PYTHON) scripts/report.py $@ $(SO_REPORTS) $(BLOCK_REPORTS)
 
 report: deps cells views $(B)/report/library.txt

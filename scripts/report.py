@@ -2,7 +2,9 @@
 """The library report printed by `make`: report.py OUT [REPORT ...]
 
 Cells and their sizes (views/lef/upduo.lef), upd_inv_1 beside the kit's inv_1 on the same FO4
-bench (build/report/fo4.tsv: area, FO4 rise/fall at tt and ss, energy per transition), one
+bench (build/report/fo4.tsv: area, FO4 rise/fall at tt and ss, energy per transition), each
+dual-rail cell beside the kit cells computing its rails on the cycle bench (build/report/cycle.tsv:
+area, evaluate and return delays at FO4, energy per evaluate-precharge cycle), one
 line per sign-off report given (PASS / FAIL / MISSING with its last line), and at its end every
 figure not yet met (spec/unmet.tsv, read by scripts/upduo/unmet.py).
 """
@@ -17,13 +19,14 @@ from upduo import cells, kit, unmet  # noqa: E402
 from verdict import verdict  # noqa: E402
 
 FO4 = os.path.join(kit.REPO, "build", "report", "fo4.tsv")
+CYCLE = os.path.join(kit.REPO, "build", "report", "cycle.tsv")
 LEF = os.path.join(kit.REPO, "views", "lef", "upduo.lef")
 
 
-def fo4_table():
+def fo4_table(path=FO4):
     rows = {}
     head = None
-    with open(FO4) as f:
+    with open(path) as f:
         for line in f:
             if line.startswith("#") or not line.strip():
                 continue
@@ -45,10 +48,22 @@ def main():
         lines.append(f"{c['name']:12s} {c['kind']:6s} {c['stage']:<5d} {w:.2f} x {h:.2f}    {w * h:10.4f}")
     lines.append("")
     names, rows = fo4_table()
-    lines.append("FO4 bench (flow/char/fo4.py; same bench for both cells, R+C extracted):")
+    lines.append("FO4 bench (flow/char/fo4.py; same bench for every cell, R+C extracted):")
     lines.append(f"{'figure':34s}" + "".join(f"{n:>26s}" for n in names))
     for metric, vals in rows.items():
         lines.append(f"{metric:34s}" + "".join(f"{vals[n]:>26s}" for n in names))
+    lines.append("")
+    names, rows = fo4_table(CYCLE)
+    lines.append("Cycle bench (flow/char/cycle.py; each dual-rail cell beside the kit cells that compute "
+                 "its rails, same bench, R+C extracted):")
+    lines.append("  spacer -> code -> spacer for every code and arrival order; FO4 loads on both output "
+                 "rails; delays 50-50 %, the worst over codes, orders and arcs (_worst: which);")
+    lines.append("  energy per cycle from the cell's own supply (VPWR+VPB), whole cycle, static current "
+                 "included (static_fJ: its spacer part)")
+    width = [max(len(n), *(len(rows[m][n]) for m in rows)) + 2 for n in names]
+    lines.append(f"{'figure':34s}" + "".join(f"{n:>{w}s}" for n, w in zip(names, width)))
+    for metric, vals in rows.items():
+        lines.append(f"{metric:34s}" + "".join(f"{vals[n]:>{w}s}" for n, w in zip(names, width)))
     lines.append("")
     if reports:
         bad = 0

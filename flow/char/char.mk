@@ -3,6 +3,8 @@
 #
 #   make char          views/lib/upduo__<corner>.lib for every corner of flow/char/corners.tsv
 #   make char-report   build/report/fo4.tsv (our cells and the kit reference, same bench)
+#   make cycle-report  build/report/cycle.tsv (each dual-rail cell of cycle.tsv beside the kit
+#                      cells that compute its rails, same cycle bench)
 #
 # Each output is a target of its inputs and its deck (the scripts that write the deck).
 # The kit reference cell is extracted at run time into build/ and never committed.
@@ -28,10 +30,20 @@ CHAR_KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CHAR_KIT_REF  := sky130_fd_sc_hd__inv_1
 CHAR_KIT_AS   := upd_inv_1
 CHAR_KIT_NET  := build/char/kit/$(CHAR_KIT_REF).rc.spice
+CHAR_KIT_LEF  := $(CHAR_KIT_LIB)/lef/sky130_fd_sc_hd.lef
 
-.PHONY: char char-report
+# Cycle bench: our dual-rail cells (cycle.tsv) and the kit cells computing their rails.
+CYCLE_TABLE   := $(CHAR_DIR)/cycle.tsv
+CYCLE_REPORT  := build/report/cycle.tsv
+CYCLE_CELLS   := $(sort $(shell awk '!/^\#/ && NF {print $$1}' $(CYCLE_TABLE)))
+CYCLE_REFS    := $(sort $(shell awk '!/^\#/ && NF {print $$3}' $(CYCLE_TABLE)))
+CYCLE_DECK    := $(CHAR_DIR)/cycle.py $(CHAR_DIR)/charlib.py $(CHAR_DIR)/cells.tsv $(CYCLE_TABLE) \
+                 $(CHAR_DIR)/corners.tsv scripts/upduo/kit.py scripts/upduo/runs.py
+
+.PHONY: char char-report cycle-report
 char: $(CHAR_LIBS)
 char-report: $(CHAR_REPORT)
+cycle-report: $(CYCLE_REPORT)
 
 # R+C netlist of one of our cells, from its generated GDS
 $(CHAR_NETDIR)/%.rc.spice: build/gds/%.gds $(CHAR_EXTRACT)
@@ -42,9 +54,9 @@ views/lib/upduo__%.lib: $(CHAR_NETS) $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_DECK
 	$(CHAR_PY) $(CHAR_DIR)/characterize.py $* $@ \
 	  $(foreach c,$(CHAR_CELLS),$(c)=$(CHAR_NETDIR)/$(c).rc.spice)
 
-# the kit reference, extracted at run time (build/ only)
-$(CHAR_KIT_NET): $(CHAR_KIT_LIB)/gds/sky130_fd_sc_hd.gds $(CHAR_EXTRACT)
-	bash flow/signoff/extract.sh $< $(CHAR_KIT_REF) rc $@ build/run/char/extract_$(CHAR_KIT_REF)
+# kit reference cells, extracted from the kit GDS at run time (build/ only)
+build/char/kit/%.rc.spice: $(CHAR_KIT_LIB)/gds/sky130_fd_sc_hd.gds $(CHAR_EXTRACT)
+	bash flow/signoff/extract.sh $< $* rc $@ build/run/char/extract_$*
 
 $(CHAR_REPORT): $(CHAR_LOGIC:%=$(CHAR_NETDIR)/%.rc.spice) $(CHAR_LOGIC:%=build/gds/%.gds) \
                 $(CHAR_KIT_NET) $(CHAR_KIT_LIB)/lef/sky130_fd_sc_hd.lef $(CHAR_FO4_DECK)
@@ -52,3 +64,11 @@ $(CHAR_REPORT): $(CHAR_LOGIC:%=$(CHAR_NETDIR)/%.rc.spice) $(CHAR_LOGIC:%=build/g
 	  $(foreach c,$(CHAR_LOGIC),$(c)=$(CHAR_NETDIR)/$(c).rc.spice) \
 	  $(CHAR_KIT_REF)=$(CHAR_KIT_NET) --describe $(CHAR_KIT_REF)=$(CHAR_KIT_AS) \
 	  --area $(CHAR_KIT_REF)=$(CHAR_KIT_LIB)/lef/sky130_fd_sc_hd.lef
+
+# one ngspice session per corner: each dual-rail cell and its kit cells on the same bench; our
+# areas from views/lef/upduo.lef, the kit's from its LEF
+$(CYCLE_REPORT): $(CYCLE_CELLS:%=$(CHAR_NETDIR)/%.rc.spice) $(CYCLE_REFS:%=build/char/kit/%.rc.spice) \
+                 views/lef/upduo.lef $(CHAR_KIT_LEF) $(CYCLE_DECK)
+	$(CHAR_PY) $(CHAR_DIR)/cycle.py $@ \
+	  $(foreach c,$(CYCLE_CELLS),$(c)=$(CHAR_NETDIR)/$(c).rc.spice) \
+	  $(foreach r,$(CYCLE_REFS),$(r)=build/char/kit/$(r).rc.spice --area $(r)=$(CHAR_KIT_LEF))

@@ -36,7 +36,8 @@ sky130_fd_sc_hd__or2_1 on A_F, B_F).  A "copy" below is one copy of the implemen
             the cell: error).
   Figures   eval_rise_ps: evaluate delay, 50 % of the DUT's input rail to 50 % of the output
             rail rising, the worst (largest) over every code, order and arc (eval_rise_worst
-            names it: arc, code, order); spacer_fall_ps likewise for the return to the spacer
+            names it as "IN>OUT (AB=10, B before A)": the arc, each pair's value (A = 1, B = 0)
+            and the pairs in order of arrival); spacer_fall_ps likewise for the return to the spacer
             (output falling).  energy_fJ: energy drawn from the DUT's supply (VPWR + VPB) over
             the whole cycle window (static current included), mean over the cycles; static_fJ
             states the static part: the DUT's supply current settled in the spacer before each
@@ -355,7 +356,7 @@ def main():
     ap.add_argument("--pairs", default=PAIRS_TSV, help="cycle table (default flow/char/cycle.tsv)")
     ap.add_argument("--corners", default=cl.CORNERS_TSV,
                     help="corners table (default flow/char/corners.tsv)")
-    a = ap.parse_args()
+    a = ap.parse_intermixed_args()
     rows = cl.read_cells(a.table)
     table = read_pairs(a.pairs)
     nets = cl.parse_pairs(a.cells, "cell argument")

@@ -8,6 +8,7 @@ case_=$1 root=$2 run=$3
 rm -rf "$run"; mkdir -p "$run"; cd "$root"
 py=${PYTHON_EXE:-python3}
 char=flow/char/characterize.py
+cyc=flow/char/cycle.py
 out="$run/out.lib"
 echo "sentinel" > "$out"
 fail() { echo "FAIL $case_: $*"; exit 1; }
@@ -61,5 +62,41 @@ case "$case_" in
     echo "ok $case_: $(cat "$run/stdout")" ;;
   corner_truth_malformed_corner)
     expect_error 2 "ss_-40C_1v60" "$py" tests/char/corners.py lib ss_-40C_1v60 "$out" ;;
+  dual_rail_pin_without_partner)
+                    expect_error 2 "A_F" "$py" $char tt_025C_1v80 "$out" upd_wddl_and2_1=x.spice \
+                      --table tests/cases/char/no_partner.tsv ;;
+  nokit_cycle)      expect_error 2 nokit env PDK=nokit "$py" $cyc "$out" upd_wddl_and2_1=x.spice ;;
+  nokit_cycle_independent)
+                    expect_error 2 nokit env PDK=nokit "$py" tests/char/cycle_independent.py check "$out" ;;
+  cycle_cell_without_rows)
+                    expect_error 2 "upd_inv_1" "$py" $cyc "$out" upd_inv_1=tests/cases/char/nobody_inv.spice ;;
+  cycle_no_reference_netlist)
+                    expect_error 2 "sky130_fd_sc_hd__and2_1" "$py" $cyc "$out" \
+                      upd_wddl_and2_1=tests/cases/char/wddl_schematic.spice --area upd_wddl_and2_1=views/lef/upduo.lef ;;
+  cycle_pairs_two_outputs)
+                    expect_error 2 "exactly one output" "$py" $cyc "$out" \
+                      upd_wddl_and2_1=tests/cases/char/wddl_schematic.spice \
+                      sky130_fd_sc_hd__and2_1=tests/cases/char/wddl_schematic.spice \
+                      sky130_fd_sc_hd__or2_1=tests/cases/char/wddl_schematic.spice \
+                      --area sky130_fd_sc_hd__and2_1=views/lef/upduo.lef --area sky130_fd_sc_hd__or2_1=views/lef/upduo.lef \
+                      --pairs tests/cases/char/cycle_two_outputs.tsv ;;
+  cycle_missing_netlist)
+                    expect_error 2 "no_such.spice" "$py" $cyc "$out" upd_wddl_and2_1="$run/no_such.spice" ;;
+  cycle_negative_cap)
+                    expect_error 2 "negative" "$py" $cyc "$out" upd_wddl_and2_1=tests/cases/char/negcap_wddl.spice ;;
+  cycle_swapped_rails)
+    # real netlists (the cycle report's fixture made them); one corner; exit 1 naming the
+    # output that does not follow the function, the output untouched
+    kit_lef=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+    "$py" $cyc "$out" upd_wddl_and2_1=build/char/net/upd_wddl_and2_1.rc.spice \
+      sky130_fd_sc_hd__and2_1=build/char/kit/sky130_fd_sc_hd__and2_1.rc.spice \
+      sky130_fd_sc_hd__or2_1=build/char/kit/sky130_fd_sc_hd__or2_1.rc.spice \
+      --area sky130_fd_sc_hd__and2_1="$kit_lef" --area sky130_fd_sc_hd__or2_1="$kit_lef" \
+      --pairs tests/cases/char/cycle_swapped.tsv --corner tt_025C_1v80 --run "$run/cycle" \
+      >"$run/stdout" 2>"$run/stderr"; rc=$?
+    [ $rc -eq 1 ] || fail "exit $rc, want 1 ($(tail -c 300 "$run/stderr"))"
+    grep -q "does not compute upd_wddl_and2_1's function" "$run/stderr" || fail "no function error in: $(cat "$run/stderr")"
+    [ "$(cat "$out")" = sentinel ] || fail "output file was touched"
+    echo "ok $case_: $(cat "$run/stderr")" ;;
   *) fail "unknown case" ;;
 esac

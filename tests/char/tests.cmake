@@ -24,9 +24,11 @@ set(CHAR_LOGIC)
 set(CHAR_DUAL)
 foreach(line IN LISTS _char_rows)
   if(NOT line MATCHES "^[ \t]*#" AND line MATCHES "^[ \t]*([^ \t]+)[ \t]+logic[ \t]+([^ \t]+)")
-    list(APPEND CHAR_LOGIC ${CMAKE_MATCH_1})
-    if(CMAKE_MATCH_2 MATCHES "_T(,|$)")
-      list(APPEND CHAR_DUAL ${CMAKE_MATCH_1})
+    set(_cell ${CMAKE_MATCH_1})
+    set(_inputs ${CMAKE_MATCH_2})
+    list(APPEND CHAR_LOGIC ${_cell})
+    if(_inputs MATCHES "_T(,|$)")       # (MATCHES resets CMAKE_MATCH_*: copies above)
+      list(APPEND CHAR_DUAL ${_cell})
     endif()
   endif()
 endforeach()
@@ -51,7 +53,10 @@ char_test(char.gates.just_past_fails_just_inside_passes
 # command line: bad input stops with one line naming it and touches nothing
 foreach(case nokit nokit_fo4 nokit_independent unknown_corner unknown_cell missing_netlist
              malformed_sense malformed_columns missing_body_ports fo4_negative_cap
-             independent_malformed_corner independent_no_corner corner_truth_malformed_corner)
+             independent_malformed_corner independent_no_corner corner_truth_malformed_corner
+             dual_rail_pin_without_partner nokit_cycle nokit_cycle_independent cycle_cell_without_rows
+             cycle_no_reference_netlist cycle_pairs_two_outputs cycle_missing_netlist
+             cycle_negative_cap)
   char_test(char.cli.${case}
     COMMAND bash ${CHAR_TESTS}/cli.sh ${case} ${UPDUO_ROOT} ${CHAR_RUN}/cli_${case})
 endforeach()
@@ -177,5 +182,34 @@ char_test(char.fo4_report_damaged_copies_fail
 set_tests_properties(char.fo4_report_agrees_with_independent_bench char.fo4_report_damaged_copies_fail
   PROPERTIES FIXTURES_REQUIRED char_fo4_report)
 char_test(char.fo4_gate_just_past_fails_just_inside_passes COMMAND ${UPDUO_PY} fo4_independent.py gate)
+
+# The cycle report (make cycle-report: each dual-rail cell beside the kit cells computing its
+# rails, same bench): every figure against an independent bench written from the bench's
+# definition (own deck, own crossings and integration); damaged copies must fail on the figure
+# damaged; the kit pair's area is the issue's 12.51 um2.
+char_test(char.cycle.fixture.report COMMAND make -C ${UPDUO_ROOT} --no-print-directory cycle-report)
+set_tests_properties(char.cycle.fixture.report PROPERTIES FIXTURES_SETUP char_cycle_report)
+set(CYCLE_FIGS ${CHAR_RUN}/cycle_independent.json)
+char_test(char.cycle.fixture.independent_figures
+  COMMAND ${UPDUO_PY} cycle_independent.py measure ${CYCLE_FIGS} --run ${CHAR_RUN}/cycle_independent)
+set_tests_properties(char.cycle.fixture.independent_figures PROPERTIES
+  FIXTURES_SETUP char_cycle_indep FIXTURES_REQUIRED char_cycle_report)
+char_test(char.cycle.report_agrees_with_independent_bench
+  COMMAND ${UPDUO_PY} cycle_independent.py check ${CYCLE_FIGS})
+foreach(kind halved_delay rise_fall_swapped energy_doubled best_for_worst)
+  char_test(char.cycle.damaged_${kind}_fails
+    COMMAND ${UPDUO_PY} cycle_independent.py damaged ${kind} ${CYCLE_FIGS})
+  set_tests_properties(char.cycle.damaged_${kind}_fails PROPERTIES FIXTURES_REQUIRED char_cycle_indep)
+endforeach()
+set_tests_properties(char.cycle.report_agrees_with_independent_bench PROPERTIES
+  FIXTURES_REQUIRED char_cycle_indep)
+char_test(char.cycle.gate_just_past_fails_just_inside_passes
+  COMMAND ${UPDUO_PY} cycle_independent.py gate)
+# a cycle table whose kit cells compute the rails swapped (or2_1 on X_T): the bench's function
+# check must stop it (one corner)
+char_test(char.cycle.swapped_reference_rails_fail_the_function_check
+  COMMAND bash ${CHAR_TESTS}/cli.sh cycle_swapped_rails ${UPDUO_ROOT} ${CHAR_RUN}/cli_cycle_swapped_rails)
+set_tests_properties(char.cycle.swapped_reference_rails_fail_the_function_check PROPERTIES
+  FIXTURES_REQUIRED char_cycle_report)
 
 set_tests_properties(${CHAR_ALL} PROPERTIES LABELS stage1)

@@ -6,13 +6,51 @@
 | `corners.tsv` | corners: model section of `combined/sky130.lib.spice`, temperature, supply (restating the name, see below) |
 | `characterize.py CORNER OUT.lib CELL=NETLIST ...` | one ngspice session (one thread) per corner for all cells; writes the Liberty (`--corners FILE`: another table) |
 | `fo4.py OUT.tsv CELL=NETLIST ...` | FO4 delay and energy per transition, cells side by side, every corner |
+| `cycle.py OUT.tsv CELL=NETLIST REF=NETLIST ...` | the cycle bench: a dual-rail cell beside the kit cells that compute its rails (`cycle.tsv`), every corner |
+| `cycle.tsv` | per dual-rail cell: which kit cell computes which output rail, and its pin map |
 | `charlib.py` | the shared pieces (tables, functions, port binding by name, area, ngspice session) |
-| `char.mk` | `make char` (views/lib/upduo__CORNER.lib), `make char-report` (build/report/fo4.tsv) |
+| `char.mk` | `make char` (views/lib/upduo__CORNER.lib), `make char-report` (build/report/fo4.tsv), `make cycle-report` (build/report/cycle.tsv) |
 
 Nothing is inverter-specific: a cell is a row of `cells.tsv` and an extracted netlist whose
 `.subckt` ports are bound by name (inputs, outputs, VPWR VGND, and VPB VNB for cells with devices).
 `--describe CELL=ROW` characterizes or benches another netlist (a kit reference) with a row's
 function and arcs; `--area CELL=FILE` takes the boundary from a GDS (prBoundary 235/4) or a LEF.
+
+## Dual-rail cells
+
+Pins come in pairs `BASE_T` / `BASE_F` (docs/conventions.md), found by name (`charlib.rail_pairs`;
+a rail without its partner is an error).  Every bench applies legal states only, never both
+rails of a pair at 1: a timing arc's side pairs hold a valid code (exactly one rail 1) and the
+switching pin's partner rail is 0, so the pin's pair goes spacer <-> code (`charlib.side_states`;
+the first sensitizing one in a fixed order); leakage is given for every legal state (no pair at
+1/1, the spacer included: 9 states for two pairs).  Every output is loaded in every bench: the
+output not measured carries the same capacitor as the measured one; in the FO4 bench a driver's
+output pair drives its loads' input pair, so both outputs carry the same fan-out.  The Liberty
+header says both.  `upd_wddl_and2_1`: four positive_unate arcs (A_T>X_T, B_T>X_T, A_F>X_F,
+B_F>X_F), max_load 0.14 pF as upd_inv_1 (the same output inverter; cells.tsv says why).
+The characterization of three cells takes about 20 minutes per corner (upd_wddl_and2_1's R+C
+netlist: 196 table points of a 12-device cell in one deck, with the breakpoint grid below).
+
+## Cycle bench (`make cycle-report`)
+
+Each dual-rail cell of `cycle.tsv` beside the kit cells a user would otherwise build, one per
+output rail (upd_wddl_and2_1: sky130_fd_sc_hd__and2_1 computing X_T from A_T, B_T and
+sky130_fd_sc_hd__or2_1 computing X_F from A_F, B_F; their R+C netlists extracted from the kit
+GDS at run time into build/char/kit), on the same bench, one ngspice session (one thread) per
+corner.  Each DUT input pair is driven by a shaping copy (its through pair A driven by 50 ps
+ramps, B held at 1, so X = A), which also drives 3 copies; each DUT output rail drives the
+matching rail of 4 copies (FO4 on both rails), each of which drives 4 copies.  Cycles spacer ->
+code -> spacer for the 4 codes, each pair arriving last once (8 cycles, 2 ns between input
+steps).  Figures: evaluate (output rising) and return-to-spacer (output falling) delay, 50-50 %,
+the worst over codes, orders and arcs, named; the mean energy per cycle from the DUT's own supply
+(VPWR+VPB), whole cycle, static current included (its spacer part stated); area from the LEFs
+(ours views/lef/upduo.lef, the kit's; the pair's is the sum, 2 x 2.30 x 2.72 = 12.51 um2).
+At every step both output rails must sit within 2 % of VDD of the function's value (a wrong
+cycle.tsv row fails there).  No breakpoint grid here: ngspice shortens its step after every
+breakpoint, which cost 7x; a 5 ps largest step agrees with 2 ps to 0.05 %.  About 4-6 minutes
+per corner.  A kit netlist with a negative capacitor is refused, as in fo4.py.
+`tests/char/cycle_independent.py` re-measures every printed figure with its own deck and its own
+crossings and integration (1 % or 0.5 ps, 1 % or 0.05 fJ, static part 5 % or 0.0005 fJ).
 
 ## Corners: the name is the spec
 
@@ -62,7 +100,9 @@ cells is unstable in ngspice).
 ## Checks (tests/char)
 
 committed vs fresh (1 % or floors), an independent bench (tests/char/independent.py, its own
-deck and Liberty reader: 5 % or 2 ps; pin capacitance 1 %), 14 kinds of damaged copies that both
-must reject, the gates just past / just inside their limits, OpenSTA timing a chain; corner
+deck and Liberty reader, legal states and both outputs loaded like the characterizer: 5 % or
+2 ps at two table points (POINT, and FAR_POINT at the largest load, where rise and fall stay
+apart); pin capacitance 0.5 %), 14 kinds of damaged copies on every logic cell (and a leakage
+state with a pair at 1/1 on dual-rail cells) that both must reject, the gates just past / just inside their limits, OpenSTA timing a chain; corner
 truth (above): each label changed alone, each corners.tsv column changed alone, libraries and
 FO4 reports characterized at the wrong temperature under a right name.
