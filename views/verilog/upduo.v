@@ -21,7 +21,7 @@ module upd_inv_1 (
   assign Y_f = (~A);
   buf (Y, Y_f);
   specify
-    (A => Y) = (0.123, 0.089);
+    (A => Y) = (0.122, 0.089);
   endspecify
 endmodule
 `endcelldefine
@@ -37,5 +37,44 @@ module upd_tap_1 (
   inout  VPWR;
   inout  VGND;
 `endif
+endmodule
+`endcelldefine
+
+`celldefine
+module upd_wddl_and2_1 (
+    A_T,
+    A_F,
+    B_T,
+    B_F,
+    X_T,
+    X_F
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  A_T;
+  input  A_F;
+  input  B_T;
+  input  B_F;
+  output X_T;
+  output X_F;
+`ifdef USE_POWER_PINS
+  inout  VPWR;
+  inout  VGND;
+  inout  VPB;
+  inout  VNB;
+`endif
+  wire X_T_f;
+  assign X_T_f = (A_T&B_T);
+  buf (X_T, X_T_f);
+  wire X_F_f;
+  assign X_F_f = (A_F|B_F);
+  buf (X_F, X_F_f);
+  specify
+    (A_T => X_T) = (0.160, 0.141);
+    (B_T => X_T) = (0.161, 0.150);
+    (A_F => X_F) = (0.142, 0.180);
+    (B_F => X_F) = (0.151, 0.192);
+  endspecify
 endmodule
 `endcelldefine
