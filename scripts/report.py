@@ -42,10 +42,11 @@ def main():
     out, reports = sys.argv[1], sys.argv[2:]
     lines = ["Upduo library report", "====================", ""]
     lef = parse_lef(open(LEF).read())
-    lines.append(f"{'cell':12s} {'kind':6s} {'stage':5s} {'size (um)':14s} {'area (um2)':>10s}")
+    cw = max([12] + [len(c["name"]) for c in cells.read()])
+    lines.append(f"{'cell':{cw}s} {'kind':6s} {'stage':5s} {'size (um)':14s} {'area (um2)':>10s}")
     for c in cells.read():
         w, h = lef[c["name"]]["size"]
-        lines.append(f"{c['name']:12s} {c['kind']:6s} {c['stage']:<5d} {w:.2f} x {h:.2f}    {w * h:10.4f}")
+        lines.append(f"{c['name']:{cw}s} {c['kind']:6s} {c['stage']:<5d} {w:.2f} x {h:.2f}    {w * h:10.4f}")
     lines.append("")
     names, rows = fo4_table()
     lines.append("FO4 bench (flow/char/fo4.py; same bench for every cell, R+C extracted):")
