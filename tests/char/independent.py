@@ -49,6 +49,9 @@ POINT = (2, 4)        # (index_1, index_2) position checked; asymmetric so a tra
 FAR_POINT = (2, 6)    # also checked: at the largest load the output edge dominates, so rise and
                       # fall stay apart where they cross near POINT (upd_wddl_and2_1: within 10 %)
 CAP_POINT = (3, 3)    # where the library states its pin capacitance is measured
+TMAX_PS = 5           # largest simulator step; 1 ps took 9 minutes a corner once upd_wddl_and2_1
+                      # joined, and changed no delay, slew, energy or charge by more than 0.2 %
+ZAVG = 1.0            # ns: the static current is averaged over the last ns of each edge window
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 PG = ("VPWR", "VGND", "VPB", "VNB")
 cn = corners.cn          # scripts/upduo/corner.py: the one parser of corner names
@@ -266,7 +269,9 @@ def deck_for(lib, cond, cells, nets, run):
                                         f"{oe.upper()}=1 TARG {y} VAL={b_ * V} {oe.upper()}=1")
                         meas.append(f".meas tran q{k}_{tag} INTEG i(VDD_{tag}) "
                                     f"FROM={lo_}n TO={hi_}n")
-                        meas.append(f".meas tran z{k}_{tag} FIND i(VDD_{tag}) AT={hi_}n")
+                        # the static current: its mean over the window's last ns (the output has
+                        # settled), not one sample, which the simulator's step makes noisy
+                        meas.append(f".meas tran z{k}_{tag} AVG i(VDD_{tag}) FROM={hi_ - ZAVG:.9g}n TO={hi_}n")
                         meas.append(f".meas tran y{k}_{tag} FIND {y} AT={hi_}n")
                         meas.append(f".meas tran y{k}s_{tag} FIND {y} AT={lo_}n")
                     plan.append((what, cname, (rel, out), tag, n))
@@ -277,7 +282,7 @@ def deck_for(lib, cond, cells, nets, run):
                                 f"TO={t2 + ramp_f:.9g}n")
                     plan.append(("cap", cname, rel, tag, n))
     L.append(".options reltol=1e-4")
-    L.append(f".tran 0.1p {tend}n 0 1p")
+    L.append(f".tran 0.1p {tend}n 0 {TMAX_PS:g}p")
     L += meas
     L.append(".end")
     return "\n".join(L) + "\n", plan

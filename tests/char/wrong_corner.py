@@ -4,7 +4,7 @@ the independent bench, which takes its conditions from the name, must reject it 
 
 usage:
   wrong_corner.py make CORNER NETDIR RUN_DIR
-      characterize every cell of flow/char/cells.tsv (NETDIR/<cell>.rc.spice) for CORNER from a
+      characterize the first logic cell of flow/char/cells.tsv (NETDIR/<cell>.rc.spice) for CORNER from a
       run-time copy of flow/char/corners.tsv whose CORNER row says the other end of the
       temperature range (25 <-> 100 C; the committed table is not touched), then relabel the
       result with the name's temperature everywhere (nom_temperature, operating_conditions
@@ -47,8 +47,11 @@ def make(corner, netdir, run):
     with open(tsv, "w") as f:
         f.write(corners.damage_table(open(corners.CORNERS_TSV).read(), corner,
                                      {"temp_C": f"{wrong}"}))
-    cells = [ln.split()[0] for ln in open(os.path.join(REPO, "flow", "char", "cells.tsv"))
-             if ln.split() and not ln.lstrip().startswith("#")]
+    # the first logic cell only: one cell proves the bench takes its conditions from the name
+    # (every cell at the wrong temperature cost a full characterization per corner)
+    rows = [ln.split() for ln in open(os.path.join(REPO, "flow", "char", "cells.tsv"))
+            if ln.split() and not ln.lstrip().startswith("#")]
+    cells = [r[0] for r in rows if r[1] == "logic"][:1]
     raw = os.path.join(run, f"characterized_at_{wrong}C.lib")
     cmd = [sys.executable, os.path.join(REPO, "flow", "char", "characterize.py"), corner, raw]
     cmd += [f"{c}={os.path.join(netdir, c + '.rc.spice')}" for c in cells]
@@ -86,6 +89,11 @@ def check(corner, lib, figs):
         fails.append(f"the labels are not all right ({bad[:2]}): this case needs a right name")
     if fig["corner"] != corner:
         fails.append(f"figures measured at {fig['corner']}, not {corner}")
+    # the wrong library holds the first logic cell only (make): the figures of that cell
+    present = independent.Lib(lib).cells()
+    fig = dict(fig, cells={c: F for c, F in fig["cells"].items() if c in present})
+    if not fig["cells"]:
+        fails.append(f"no cell of {lib} was measured")
     res = independent.check(lib, fig)
     got = [m for ok, m in res if not ok]
     label_fields = tuple(f + ":" for f in corners.LABELS)
