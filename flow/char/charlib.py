@@ -318,14 +318,12 @@ def subckt_ports(netlist, name):
 
 
 def negative_caps(netlist):
-    """Capacitor cards of the netlist with a negative value (an extraction artefact)."""
-    out = []
+    """Capacitor cards of the netlist below the floor of flow/signoff/rc_sane.py (an extraction
+    artefact that makes a node unstable); the one rule of both."""
+    sys.path.insert(0, os.path.join(REPO, "flow", "signoff"))
+    import rc_sane
     with open(netlist) as f:
-        for line in f:
-            t = line.split()
-            if len(t) >= 4 and t[0][:1] in "Cc" and t[3].startswith("-"):
-                out.append(" ".join(t[:4]))
-    return out
+        return rc_sane.negative_capacitors(f.read().splitlines())
 
 
 def bind_ports(netlist, subckt, cell, nets):

@@ -2,9 +2,12 @@
 """rc_sane.py NETLIST: refuse a leaf cell's R+C netlist that holds a negative capacitor.
 
 A negative capacitor to a node makes it unstable in simulation (Magic's extresist produces one
-when it splits a node in some geometries).  Only a netlist with a single .subckt (a leaf cell) is
-judged: in a hierarchical netlist the parent's capacitors are corrections to its children's and
-may be negative.  Exit 0 when sane, 1 naming up to three negative capacitors, 2 on bad input.
+when it splits a node in some geometries: -3.62 fF on upd_inv_1's A with its label on the contact
+pad).  Values down to -FLOOR_FF are accepted: the kit's sky130_fd_sc_hd__and2_1 extracts with
+-0.00306 fF between a VGND sub-node and VNB, three orders below any junction capacitance at such
+a node, and simulates normally.  Only a netlist with a single .subckt (a leaf cell) is judged: in
+a hierarchical netlist the parent's capacitors are corrections to its children's and may be
+negative.  Exit 0 when sane, 1 naming up to three negative capacitors, 2 on bad input.
 """
 import re
 import sys
@@ -14,6 +17,26 @@ sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(
 from scripts.upduo import kit  # noqa: E402
 
 VALUE = re.compile(r"^(-?[0-9.]+(?:e-?[0-9]+)?)([a-zA-Z]*)$")
+FLOOR_FF = 0.01     # a capacitor down to -FLOOR_FF is below the extraction's resolution
+SCALE_FF = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3, "n": 1e6, "u": 1e9}
+
+
+def value_ff(tok):
+    """A capacitor value in fF; ValueError for one that is not a number with a known suffix."""
+    m = VALUE.match(tok)
+    if not m or m.group(2).lower() not in SCALE_FF:
+        raise ValueError(f"unreadable capacitor value '{tok}'")
+    return float(m.group(1)) * SCALE_FF[m.group(2).lower()]
+
+
+def negative_capacitors(lines):
+    """Capacitor cards below -FLOOR_FF (the cards, first four fields)."""
+    out = []
+    for l in lines:
+        f = l.split()
+        if len(f) >= 4 and f[0][:1] in "Cc" and value_ff(f[3]) < -FLOOR_FF:
+            out.append(" ".join(f[:4]))
+    return out
 
 
 def main(argv):
@@ -27,16 +50,11 @@ def main(argv):
         return 2
     if sum(1 for l in lines if l.lower().startswith(".subckt")) != 1:
         return 0
-    bad = []
-    for l in lines:
-        f = l.split()
-        if len(f) >= 4 and f[0][:1] in "Cc":
-            m = VALUE.match(f[3])
-            if not m:
-                sys.stderr.write(f"rc_sane.py: {argv[1]}: unreadable capacitor value '{f[3]}'\n")
-                return 2
-            if float(m.group(1)) < 0:
-                bad.append(" ".join(f[:4]))
+    try:
+        bad = negative_capacitors(lines)
+    except ValueError as e:
+        sys.stderr.write(f"rc_sane.py: {argv[1]}: {e}\n")
+        return 2
     if bad:
         sys.stderr.write(f"negative capacitance: {'; '.join(bad[:3])}\n")
         return 1

@@ -161,5 +161,9 @@ endforeach()
 set(EXPECT ${UPDUO_PY} ${UPDUO_ROOT}/tests/expect_exit.py)
 signoff_test(rc_negative_capacitor_is_refused 1 ${EXPECT} 1 --stderr-has "negative capacitance: C0 A VNB -3.62003f"
   -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/rc_sane.py ${UPDUO_ROOT}/tests/cases/signoff/rc_negative_cap.spice)
+signoff_test(rc_negative_capacitor_just_past_floor_is_refused 1 ${EXPECT} 1 --stderr-has "negative capacitance: C0 VGND.t0 VNB -0.011f"
+  -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/rc_sane.py ${UPDUO_ROOT}/tests/cases/signoff/rc_negative_cap_past_floor.spice)
+signoff_test(rc_negative_capacitor_at_floor_passes 1 ${EXPECT} 0
+  -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/rc_sane.py ${UPDUO_ROOT}/tests/cases/signoff/rc_negative_cap_at_floor.spice)
 signoff_test(rc_positive_capacitors_pass 1 ${EXPECT} 0
   -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/rc_sane.py ${UPDUO_ROOT}/tests/cases/signoff/rc_positive_caps.spice)

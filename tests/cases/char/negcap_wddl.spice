@@ -13,5 +13,5 @@ XN1_F nd_f A_F VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
 XN2_F nd_f B_F VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
 XN3_F X_F nd_f VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
 XP3_F X_F nd_f VPWR VPB sky130_fd_pr__pfet_01v8 w=0.90 l=0.15
-C0 nd_t VGND -0.003f
+C0 nd_t VGND -1f
 .ENDS upd_wddl_and2_1
