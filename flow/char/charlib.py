@@ -406,8 +406,10 @@ def breakpoint_grid(edges, span, h0=0.0005, growth=0.01):
 _MEAS = re.compile(r"^([a-z]\w*)\s+=\s+([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.I)
 
 
-def run_ngspice(folder, deck_name, deck_text, wanted):
-    """Write deck, run one batch ngspice session in folder, return {name: value} for wanted."""
+def run_ngspice(folder, deck_name, deck_text, wanted, required=None):
+    """Write deck, run one batch ngspice session in folder, return {name: value} for wanted.
+    Every name of `required` (default: all of wanted) must have a value; the others are returned
+    when ngspice gave one (a caller checks what it needs first, e.g. the output levels)."""
     runs.write_spiceinit(folder)
     deck = os.path.join(folder, deck_name)
     with open(deck, "w") as f:
@@ -422,8 +424,8 @@ def run_ngspice(folder, deck_name, deck_text, wanted):
             m = _MEAS.match(line.strip())
             if m:
                 vals[m.group(1).lower()] = float(m.group(2))
-    missing = [w for w in wanted if w.lower() not in vals]
+    missing = [w for w in (wanted if required is None else required) if w.lower() not in vals]
     if missing:
         raise RuntimeError(f"ngspice gave no value for {len(missing)} measurement(s) "
                            f"({', '.join(missing[:5])}...); see {log}")
-    return {w: vals[w.lower()] for w in wanted}
+    return {w: vals[w.lower()] for w in wanted if w.lower() in vals}

@@ -309,7 +309,10 @@ def run_corner(c, cell, impls, run):
     lines += [".control", f"tran 1p {tend + 0.01:g}n 0 {TMAX}"] + meas + ["quit", ".endc", ".end"]
     wanted = [w for names in plan for w in names["delay"] + names["energy"] + names["static"]]
     wanted += [w for names in plan for w, *_ in names["level"]]
-    vals = cl.run_ngspice(run, f"cycle_{cell.name}_{c.name}.sp", "\n".join(lines) + "\n", wanted)
+    levels = [w for names in plan for w, *_ in names["level"]]
+    # the levels first: a bench that does not compute the function leaves edges unmeasured
+    vals = cl.run_ngspice(run, f"cycle_{cell.name}_{c.name}.sp", "\n".join(lines) + "\n", wanted,
+                          required=levels)
     tlen = 2 * len(cl.rail_pairs(cell.inputs)) * STEP
     res, detail = [], []
     for im, names in zip(impls, plan):
@@ -320,6 +323,10 @@ def run_corner(c, cell, impls, run):
                     f"{im.label} at {c.name}: {o} = {vals[nm]:.3f} V at the end of step {s} "
                     f"({pin} {'rising' if v else 'falling'}, cycle {describe(cell, cycles, ci)}),"
                     f" not {want * V:g} V: it does not compute {cell.name}'s function")
+    missing = [w for w in wanted if w not in vals]
+    if missing:
+        raise RuntimeError(f"ngspice gave no value for {len(missing)} measurement(s) "
+                           f"({', '.join(missing[:5])}...); see {run}")
         ev = []
         for nm, (ci, t, pin, ie, out, oe) in zip(names["delay"], events):
             d = vals[nm] * 1e12

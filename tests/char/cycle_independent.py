@@ -64,6 +64,8 @@ CELLS = {
                       ("sky130_fd_sc_hd__or2_1", {"A": "A_F", "B": "B_F", "X": "X_F"})]}},
 }
 T0, STEP, RAMP = 1.0, 2.0, 0.05 / 0.6      # ns: first cycle, step spacing, 0-100 % ramp
+TMAX_PS = 5          # largest simulator step (3 ps took 8 minutes a corner in CI; the bench's own
+                     # edges are breakpoints, and its step control follows them)
 METRIC = re.compile(r"(.+)_(eval_rise_ps|eval_rise_worst|spacer_fall_ps|spacer_fall_worst|"
                     r"energy_fJ|static_fJ)")
 LIMITS = {"ps": (0.01, 0.5), "fJ": (0.01, 0.05), "static": (0.05, 0.0005), "um2": (0.0, 1e-4)}
@@ -222,7 +224,7 @@ def deck(corner, cell, impls):
                 thru(mid, None, sup)
         vecs += [f"v({v})" for v in list(dutpins.values()) + list(y)] + [f"i(V{dut})"]
     tend = T0 + len(ncyc) * clen
-    L += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {tend}n 0 3p",
+    L += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {tend}n 0 {TMAX_PS:g}p",
           f"wrdata waves.txt {' '.join(vecs)}", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n", tend
 
