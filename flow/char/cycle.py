@@ -314,7 +314,6 @@ def run_corner(c, cell, impls, run):
     vals = cl.run_ngspice(run, f"cycle_{cell.name}_{c.name}.sp", "\n".join(lines) + "\n", wanted,
                           required=levels)
     tlen = 2 * len(cl.rail_pairs(cell.inputs)) * STEP
-    res, detail = [], []
     for im, names in zip(impls, plan):
         for nm, o, want, s in names["level"]:
             if abs(vals[nm] - want * V) > LEVEL * V:
@@ -327,6 +326,8 @@ def run_corner(c, cell, impls, run):
     if missing:
         raise RuntimeError(f"ngspice gave no value for {len(missing)} measurement(s) "
                            f"({', '.join(missing[:5])}...); see {run}")
+    res, detail = [], []
+    for im, names in zip(impls, plan):
         ev = []
         for nm, (ci, t, pin, ie, out, oe) in zip(names["delay"], events):
             d = vals[nm] * 1e12
