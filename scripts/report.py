@@ -60,7 +60,7 @@ def main():
     lines.append("  spacer -> code -> spacer for every code and arrival order; FO4 loads on both output "
                  "rails; delays 50-50 %, the worst over codes, orders and arcs (_worst: which);")
     lines.append("  energy per cycle from the cell's own supply (VPWR+VPB), whole cycle, static current "
-                 "included (static_fJ: its spacer part)")
+                 "included (static_fJ: its spacer part, the spacer leakage times the cycle length)")
     width = [max(len(n), *(len(rows[m][n]) for m in rows)) + 2 for n in names]
     lines.append(f"{'figure':34s}" + "".join(f"{n:>{w}s}" for n, w in zip(names, width)))
     for metric, vals in rows.items():

@@ -21,11 +21,11 @@ sky130_fd_sc_hd__or2_1 on A_F, B_F).  A "copy" below is one copy of the implemen
             input load hardly depends on its own output load, as its first stage's output swings
             fully either way).
   Loads     each output rail of the DUT drives the matching rail of the through pair of 4 copies
-            (X_T -> A_T, X_F -> A_F: both outputs loaded alike, FO4); each of these copies in
-            turn drives 4 copies with open outputs, so the DUT's outputs see a fan-out of 4
-            copies whose own outputs are loaded alike.  Side pairs of all
-            copies sit at the through code, so the loads switch too.  The DUT has its own supply
-            (VPWR and VPB); every other copy shares another.
+            with open outputs (X_T -> A_T, X_F -> A_F: both outputs loaded alike, FO4), by the
+            shapers' argument: a copy's input load hardly depends on its own output load (with
+            each load copy loaded by 4 more, no delay or energy moved by 0.01 %, at 2.8 times
+            the simulation time).  Side pairs of all copies sit at the through code, so the loads
+            switch too.  The DUT has its own supply (VPWR and VPB); every other copy shares another.
   Cycles    spacer -> valid code -> spacer for every code of the input pairs, once for every
             order of arrival (each pair arriving last once): in a cycle the pairs' rails rise
             one at a time STEP ns apart, then fall in the same order, STEP ns apart; the next
@@ -40,8 +40,11 @@ sky130_fd_sc_hd__or2_1 on A_F, B_F).  A "copy" below is one copy of the implemen
             and the pairs in order of arrival); spacer_fall_ps likewise for the return to the spacer
             (output falling).  energy_fJ: energy drawn from the DUT's supply (VPWR + VPB) over
             the whole cycle window (static current included), mean over the cycles; static_fJ
-            states the static part: the DUT's supply current settled in the spacer before each
-            cycle (mean of the last 0.5 ns) times the cycle length, mean over the cycles.
+            states the static part: the DUT's spacer leakage (its supply current in the 0.5 ns
+            before the first cycle, where the bench still sits at its DC solution in the
+            spacer) times the cycle length.  Not measured before later cycles: there the
+            previous cycle's tail has not died out (the kit pair at ss: 30 nA 1.5 ns after its
+            output falls, against 15 pA of leakage).
             area_um2: the placement boundary, a reference implementation's the sum of its cells.
 One ngspice session (one thread) per corner holds both implementations of every cell.
 """
@@ -57,10 +60,11 @@ T0 = 1.0                  # ns, start of the first cycle (spacer before it)
 STEP = 2.0                # ns between two input steps
 FANOUT = 4
 LEVEL = 0.02              # output level check at each step's end, fraction of VDD
-STATIC_AVG = 0.5          # ns: spacer static current averaged over this before each cycle
-TMAX = os.environ.get("UPD_CYCLE_TMAX", "5p")   # largest simulator step (no breakpoint grid:
+STATIC_AVG = 0.5          # ns: spacer leakage averaged over this before the first cycle
+TMAX = os.environ.get("UPD_CYCLE_TMAX", "10p")  # largest simulator step (no breakpoint grid:
                           # ngspice shortens its step after every breakpoint, so a dense grid
-                          # costs 7x; the ramps' corners are breakpoints of their own)
+                          # costs 7x; the ramps' corners are breakpoints of their own).  Against
+                          # 5 ps: delays and energies within 0.12 %, in half the time
 PAIRS_TSV = os.path.join(cl.HERE, "cycle.tsv")
 OUR_LEF = os.path.join(cl.REPO, "views", "lef", "upduo.lef")
 
@@ -238,14 +242,10 @@ def bench(b, impl, cell, V, cycles, steps, events):
         impl.copy(nets, supply, f"{b}c{n[0]}", lines)
         n[0] += 1
 
-    def fanout(src, count, tag, loaded):
-        """count copies on the pair src; with loaded, each drives FANOUT open copies."""
+    def fanout(src, count):
+        """count copies on the pair src, outputs open."""
         for j in range(count):
-            mid = (f"{tag}f{j}t", f"{tag}f{j}f")
-            copy(src, mid if loaded else None, f"{b}q")
-            if loaded:
-                for m in range(FANOUT):
-                    copy(mid, None, f"{b}q")
+            copy(src, None, f"{b}q")
 
     lines.append(f"V{b}q {b}q 0 {V:g}")
     lines.append(f"V{b}p {b}p 0 {V:g}")
@@ -263,12 +263,12 @@ def bench(b, impl, cell, V, cycles, steps, events):
             lines.append(f"V{src} {src} 0 PWL(" + " ".join(f"{tns(t)}n {x:g}" for t, x in pts)
                          + ")")
         copy(ideal, node, f"{b}q")                  # the shaper of pair k
-        fanout(node, FANOUT - 1, f"{b}i{k}", False)  # its other 3 loads (outputs open)
+        fanout(node, FANOUT - 1)                    # its other 3 loads
     nets = dict(dut_in)
     y = (f"{b}yt", f"{b}yf")
     nets[ot], nets[of] = y
     impl.copy(nets, f"{b}p", f"{b}dut", lines)       # the DUT, on its own supply
-    fanout(y, FANOUT, f"{b}y", True)                # its 4 loads, each loaded by 4
+    fanout(y, FANOUT)                               # its 4 loads
     node_of = dict(dut_in, **{ot: y[0], of: y[1]})
     meas, names = [], {"delay": [], "level": [], "energy": [], "static": []}
     hv = V / 2
@@ -285,9 +285,9 @@ def bench(b, impl, cell, V, cycles, steps, events):
     for ci, (code, order, tc) in enumerate(cycles):
         tlen = 2 * len(pairs) * STEP
         meas.append(f"meas tran {b}e{ci} integ i(v{b}p) from={tc:g}n to={tc + tlen:g}n")
-        meas.append(f"meas tran {b}k{ci} avg i(v{b}p) from={tc - STATIC_AVG:g}n to={tc:g}n")
         names["energy"].append(f"{b}e{ci}")
-        names["static"].append(f"{b}k{ci}")
+    meas.append(f"meas tran {b}k avg i(v{b}p) from={T0 - STATIC_AVG:g}n to={T0:g}n")
+    names["static"].append(f"{b}k")
     return lines, meas, names
 
 

@@ -23,12 +23,13 @@ the model section, temperature and supply parsed from that NAME (scripts/upduo/c
 It shares no code with flow/char: the cells are described here (pins, function, the through
 pair and its code; the kit pair's pin maps from the issue: sky130_fd_sc_hd__and2_1 computes
 X_T from A_T, B_T, sky130_fd_sc_hd__or2_1 X_F from A_F, B_F), the deck is its own (ngspice's
-own step control with a 3 ps largest step, no breakpoints), and the figures are computed here
-from the waveforms (wrdata): 50 % crossings by linear interpolation, the supply energy by the
-trapezoid rule over each cycle, the spacer static current as the mean over the 0.5 ns before
-each cycle.
+own step control with a 10 ps largest step, breakpoints only at the ramps' corners), and the
+figures are computed here from the waveforms (wrdata): 50 % crossings by linear interpolation,
+the supply energy by the trapezoid rule over each cycle, the spacer leakage as the mean current
+over the 0.5 ns before the first cycle (the bench's DC solution).
 Limits (whichever larger): delays 1 % or 0.5 ps, energy 1 % or 0.05 fJ, static part 5 % or
-0.0005 fJ, area 1e-4 um2.  The bench measured 0.05 % apart at 5 ps and 2 ps steps.
+0.0005 fJ, area 1e-4 um2.  The bench measured 0.05 % apart at 5 ps and 2 ps steps, its
+delays and energies 0.12 % apart at 10 ps and 5 ps.
 Ends with "N passed, N failed"; exit 1 on a failure, 2 on bad input.
 """
 import argparse
@@ -64,7 +65,7 @@ CELLS = {
                       ("sky130_fd_sc_hd__or2_1", {"A": "A_F", "B": "B_F", "X": "X_F"})]}},
 }
 T0, STEP, RAMP = 1.0, 2.0, 0.05 / 0.6      # ns: first cycle, step spacing, 0-100 % ramp
-TMAX_PS = 5          # largest simulator step (3 ps took 8 minutes a corner in CI; the bench's own
+TMAX_PS = 10         # largest simulator step (5 ps took 2 times as long; the bench's own
                      # edges are breakpoints, and its step control follows them)
 METRIC = re.compile(r"(.+)_(eval_rise_ps|eval_rise_worst|spacer_fall_ps|spacer_fall_worst|"
                     r"energy_fJ|static_fJ)")
@@ -217,11 +218,8 @@ def deck(corner, cell, impls):
                 thru(node, None, sup)
         y = (f"y{k}t", f"y{k}f")
         inst(dict(dutpins, X_T=y[0], X_F=y[1]), dut)     # the cell under test
-        for j in range(4):                               # 4 loads, each loaded by 4
-            mid = (f"m{k}_{j}t", f"m{k}_{j}f")
-            thru(y, mid, sup)
-            for m in range(4):
-                thru(mid, None, sup)
+        for j in range(4):                               # 4 loads, outputs open
+            thru(y, None, sup)
         vecs += [f"v({v})" for v in list(dutpins.values()) + list(y)] + [f"i(V{dut})"]
     tend = T0 + len(ncyc) * clen
     L += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {tend}n 0 {TMAX_PS:g}p",
@@ -312,7 +310,7 @@ def simulate(corner, cell, impls, run):
                         events.append([label(d, vals, order, pin, o),
                                        "rise" if after[o] else "fall", (to - ti) * 1e3])
             energy.append(-integral(cur, tc, tc + clen) * 1e-9 * vdd * 1e15)
-            static.append(-integral(cur, tc - 0.5, tc) / 0.5 * vdd * clen * 1e-9 * 1e15)
+        static.append(-integral(cur, T0 - 0.5, T0) / 0.5 * vdd * clen * 1e-9 * 1e15)
         out[im] = {"events": events, "energy": energy, "static": static}
     return out
 

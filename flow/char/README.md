@@ -39,16 +39,19 @@ sky130_fd_sc_hd__or2_1 computing X_F from A_F, B_F; their R+C netlists extracted
 GDS at run time into build/char/kit), on the same bench, one ngspice session (one thread) per
 corner.  Each DUT input pair is driven by a shaping copy (its through pair A driven by 50 ps
 ramps, B held at 1, so X = A), which also drives 3 copies; each DUT output rail drives the
-matching rail of 4 copies (FO4 on both rails), each of which drives 4 copies.  Cycles spacer ->
+matching rail of 4 copies with open outputs (FO4 on both rails; loading each of them with 4
+more copies moved no delay or energy by 0.01 % and took 2.8 times as long).  Cycles spacer ->
 code -> spacer for the 4 codes, each pair arriving last once (8 cycles, 2 ns between input
 steps).  Figures: evaluate (output rising) and return-to-spacer (output falling) delay, 50-50 %,
 the worst over codes, orders and arcs, named; the mean energy per cycle from the DUT's own supply
-(VPWR+VPB), whole cycle, static current included (its spacer part stated); area from the LEFs
+(VPWR+VPB), whole cycle, static current included (its spacer part stated: the spacer leakage
+before the first cycle, where the bench sits at its DC solution, times the cycle length; before
+later cycles the kit pair at ss still carries its last edge's tail); area from the LEFs
 (ours views/lef/upduo.lef, the kit's; the pair's is the sum, 2 x 2.30 x 2.72 = 12.51 um2).
 At every step both output rails must sit within 2 % of VDD of the function's value (a wrong
 cycle.tsv row fails there).  No breakpoint grid here: ngspice shortens its step after every
-breakpoint, which cost 7x; a 5 ps largest step agrees with 2 ps to 0.05 %.  About 4-6 minutes
-per corner.  A kit netlist with a negative capacitor is refused, as in fo4.py.
+breakpoint, which cost 7x; a 10 ps largest step agrees with 5 ps to 0.12 %, 5 ps with 2 ps to
+0.05 %.  About 1-2 minutes per corner.  A kit netlist with a negative capacitor is refused, as in fo4.py.
 `tests/char/cycle_independent.py` re-measures every printed figure with its own deck and its own
 crossings and integration (1 % or 0.5 ps, 1 % or 0.05 fJ, static part 5 % or 0.0005 fJ).
 
