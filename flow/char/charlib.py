@@ -424,8 +424,14 @@ def run_ngspice(folder, deck_name, deck_text, wanted, required=None):
             m = _MEAS.match(line.strip())
             if m:
                 vals[m.group(1).lower()] = float(m.group(2))
-    missing = [w for w in (wanted if required is None else required) if w.lower() not in vals]
+    got = {w: vals[w.lower()] for w in wanted if w.lower() in vals}
+    require_measured(got, wanted if required is None else required, log)
+    return got
+
+
+def require_measured(vals, names, log):
+    """Stop naming the measurements of names that ngspice gave no value for (see log)."""
+    missing = [w for w in names if w not in vals]
     if missing:
         raise RuntimeError(f"ngspice gave no value for {len(missing)} measurement(s) "
                            f"({', '.join(missing[:5])}...); see {log}")
-    return {w: vals[w.lower()] for w in wanted if w.lower() in vals}

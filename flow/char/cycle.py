@@ -61,7 +61,7 @@ STEP = 2.0                # ns between two input steps
 FANOUT = 4
 LEVEL = 0.02              # output level check at each step's end, fraction of VDD
 STATIC_AVG = 0.5          # ns: spacer leakage averaged over this before the first cycle
-TMAX = os.environ.get("UPD_CYCLE_TMAX", "10p")  # largest simulator step (no breakpoint grid:
+TMAX = "10p"              # largest simulator step (no breakpoint grid:
                           # ngspice shortens its step after every breakpoint, so a dense grid
                           # costs 7x; the ramps' corners are breakpoints of their own).  Against
                           # 5 ps: delays and energies within 0.12 %, in half the time
@@ -270,7 +270,7 @@ def bench(b, impl, cell, V, cycles, steps, events):
     impl.copy(nets, f"{b}p", f"{b}dut", lines)       # the DUT, on its own supply
     fanout(y, FANOUT)                               # its 4 loads
     node_of = dict(dut_in, **{ot: y[0], of: y[1]})
-    meas, names = [], {"delay": [], "level": [], "energy": [], "static": []}
+    meas, names = [], {"delay": [], "level": [], "energy": [], "static": f"{b}k"}
     hv = V / 2
     for e, (ci, t, pin, ie, out, oe) in enumerate(events):
         nm = f"{b}d{e}"
@@ -286,8 +286,7 @@ def bench(b, impl, cell, V, cycles, steps, events):
         tlen = 2 * len(pairs) * STEP
         meas.append(f"meas tran {b}e{ci} integ i(v{b}p) from={tc:g}n to={tc + tlen:g}n")
         names["energy"].append(f"{b}e{ci}")
-    meas.append(f"meas tran {b}k avg i(v{b}p) from={T0 - STATIC_AVG:g}n to={T0:g}n")
-    names["static"].append(f"{b}k")
+    meas.append(f"meas tran {names['static']} avg i(v{b}p) from={T0 - STATIC_AVG:g}n to={T0:g}n")
     return lines, meas, names
 
 
@@ -305,15 +304,15 @@ def run_corner(c, cell, impls, run):
         lines += bl
         meas += bm
         plan.append(names)
-    tend = cycles[-1][2] + 2 * len(cl.rail_pairs(cell.inputs)) * STEP
-    lines += [".control", f"tran 1p {tend + 0.01:g}n 0 {TMAX}"] + meas + ["quit", ".endc", ".end"]
-    wanted = [w for names in plan for w in names["delay"] + names["energy"] + names["static"]]
-    wanted += [w for names in plan for w, *_ in names["level"]]
-    levels = [w for names in plan for w, *_ in names["level"]]
-    # the levels first: a bench that does not compute the function leaves edges unmeasured
-    vals = cl.run_ngspice(run, f"cycle_{cell.name}_{c.name}.sp", "\n".join(lines) + "\n", wanted,
-                          required=levels)
     tlen = 2 * len(cl.rail_pairs(cell.inputs)) * STEP
+    tend = cycles[-1][2] + tlen
+    lines += [".control", f"tran 1p {tend + 0.01:g}n 0 {TMAX}"] + meas + ["quit", ".endc", ".end"]
+    levels = [w for names in plan for w, *_ in names["level"]]
+    wanted = levels + [w for names in plan for w in names["delay"] + names["energy"]
+                       + [names["static"]]]
+    # the levels first: a bench that does not compute the function leaves edges unmeasured
+    deck = f"cycle_{cell.name}_{c.name}.sp"
+    vals = cl.run_ngspice(run, deck, "\n".join(lines) + "\n", wanted, required=levels)
     for im, names in zip(impls, plan):
         for nm, o, want, s in names["level"]:
             if abs(vals[nm] - want * V) > LEVEL * V:
@@ -322,10 +321,7 @@ def run_corner(c, cell, impls, run):
                     f"{im.label} at {c.name}: {o} = {vals[nm]:.3f} V at the end of step {s} "
                     f"({pin} {'rising' if v else 'falling'}, cycle {describe(cell, cycles, ci)}),"
                     f" not {want * V:g} V: it does not compute {cell.name}'s function")
-    missing = [w for w in wanted if w not in vals]
-    if missing:
-        raise RuntimeError(f"ngspice gave no value for {len(missing)} measurement(s) "
-                           f"({', '.join(missing[:5])}...); see {run}")
+    cl.require_measured(vals, wanted, os.path.join(run, deck + ".log"))
     res, detail = [], []
     for im, names in zip(impls, plan):
         ev = []
@@ -335,14 +331,13 @@ def run_corner(c, cell, impls, run):
             ev.append((oe, d, label))
             detail.append((c.name, im.label, oe, f"{d:.2f}", label))
         energies = [-vals[e] * V * 1e15 for e in names["energy"]]
-        statics = [-vals[k] * V * tlen * 1e-9 * 1e15 for k in names["static"]]
         r = {}
         for edge, key in (("rise", "eval_rise"), ("fall", "spacer_fall")):
             d, label = max((d, label) for oe, d, label in ev if oe == edge)
             r[f"{key}_ps"] = f"{d:.2f}"
             r[f"{key}_worst"] = label
         r["energy_fJ"] = f"{sum(energies) / len(energies):.3f}"
-        r["static_fJ"] = f"{sum(statics) / len(statics):.4f}"
+        r["static_fJ"] = f"{-vals[names['static']] * V * tlen * 1e-9 * 1e15:.4f}"
         for ci, e in enumerate(energies):
             detail.append((c.name, im.label, "energy_fJ", f"{e:.3f}", describe(cell, cycles, ci)))
         res.append(r)

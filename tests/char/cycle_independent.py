@@ -228,7 +228,7 @@ def deck(corner, cell, impls):
 
 
 def simulate(corner, cell, impls, run):
-    """{impl: {"events": [[label, edge, ps]], "energy": [fJ per cycle], "static": [fJ]}}."""
+    """{impl: {"events": [[label, edge, ps]], "energy": [fJ per cycle], "static": fJ}}."""
     os.makedirs(run, exist_ok=True)
     with open(os.path.join(run, ".spiceinit"), "w") as f:
         f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -288,7 +288,7 @@ def simulate(corner, cell, impls, run):
             node[pt], node[pf] = f"v(in{k}{letter}t)", f"v(in{k}{letter}f)"
         node["X_T"], node["X_F"] = f"v(y{k}t)", f"v(y{k}f)"
         cur = wave(f"i(V{'d'}{k})")
-        events, energy, static = [], [], []
+        events, energy = [], []
         for ci, (vals, order) in enumerate(ncyc):
             tc = T0 + ci * clen
             state = {p: 0 for pr in d["pairs"] for p in pr[1:]}
@@ -310,7 +310,7 @@ def simulate(corner, cell, impls, run):
                         events.append([label(d, vals, order, pin, o),
                                        "rise" if after[o] else "fall", (to - ti) * 1e3])
             energy.append(-integral(cur, tc, tc + clen) * 1e-9 * vdd * 1e15)
-        static.append(-integral(cur, T0 - 0.5, T0) / 0.5 * vdd * clen * 1e-9 * 1e15)
+        static = -integral(cur, T0 - 0.5, T0) / 0.5 * vdd * clen * 1e-9 * 1e15
         out[im] = {"events": events, "energy": energy, "static": static}
     return out
 
@@ -389,7 +389,7 @@ def compare(rows, figs):
             gate(f"{col} {corner}_energy_fJ (mean of {len(f['energy'])} cycles)",
                  float(rows[f"{corner}_energy_fJ"][col]), sum(f["energy"]) / len(f["energy"]), "fJ")
             gate(f"{col} {corner}_static_fJ", float(rows[f"{corner}_static_fJ"][col]),
-                 sum(f["static"]) / len(f["static"]), "static")
+                 f["static"], "static")
     return out
 
 
