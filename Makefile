@@ -1,9 +1,27 @@
-# Upduo -- the one driver.  `make` builds the library and prints its report; `make check` runs
-# the tests in CI order.  Each installs what it uses (scripts/install-deps.sh).
+# Upduo -- the one driver of one set of products.
+#
+#   make          builds every product once under build/ (cells, arrangements, extracted netlists,
+#                 Liberty per corner, LEF, Verilog, sign-off reports, FO4 and cycle tables, the
+#                 block, the library report) and prints the report.  It never writes a tracked
+#                 file: the regenerated views land in build/views/ and the report says how they
+#                 differ from the committed views/.
+#   make views    copies the regenerated views of build/views/ into views/ (the one target that
+#                 writes tracked files; run it when a change of the views is meant).
+#   make check    runs `make`, then the tests (ctest by CI stage), which read make's products.
+#   make release  refuses while spec/unmet.tsv has a row.
+# Each installs what it uses (scripts/install-deps.sh).  Both cores (or all that nproc gives) are
+# used: make runs its jobs side by side, ctest its tests.
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
+# A recipe that fails leaves no target behind: no product a check refused survives as up to
+# date.  Nothing is .PRECIOUS, and no file is an intermediate that make would delete after use.
 .DELETE_ON_ERROR:
-MAKEFLAGS += --no-builtin-rules
+.NOTINTERMEDIATE:
+ifeq ($(filter notintermediate grouped-target,$(.FEATURES)),)
+$(error GNU make 4.4 or later is needed (.NOTINTERMEDIATE, grouped targets); this is $(MAKE_VERSION))
+endif
+NPROC  := $(shell nproc)
+MAKEFLAGS += --no-builtin-rules -j$(NPROC) --output-sync=target
 
 PDK ?= sky130A
 export PDK
@@ -17,8 +35,9 @@ endif
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 comma  := ,
 space  := $(subst ,, )
-NPROC  := $(shell nproc)
-B      := build
+# Products under B (absolute, so that the block's flow, which names files by absolute path,
+# and this Makefile name each product alike).
+B      := $(CURDIR)/build
 GEN    := $(B)/cmake/upduo-gen
 RULES  := tech/$(PDK).rules
 TPL    := spec/template.spec
@@ -31,9 +50,25 @@ CELLS      := $(shell awk '!/^\#/ && NF {print $$1}' spec/cells.tsv)
 CELL_GDS   := $(CELLS:%=$(B)/gds/%.gds)
 CELL_MAG   := $(CELLS:%=$(B)/mag/%.mag)
 ROW_GDS    := $(CELLS:%=$(B)/gds/row_%.gds)
+ROW_PLACE  := $(CELLS:%=$(B)/gds/row_%.place)
 ARRAY_GDS  := $(B)/gds/array.gds
-LIBS       := views/lib/upduo__tt_025C_1v80.lib views/lib/upduo__ss_100C_1v60.lib
 CXX_SRC    := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt tests/CMakeLists.txt $(wildcard tests/*/tests.cmake)
+
+# The regenerated views (scripts/upduo/products.py): build/views/ laid out as views/.
+VIEWS_OUT  := $(B)/views
+LEF_OUT    := $(VIEWS_OUT)/lef/upduo.lef
+TLEF_OUT   := $(VIEWS_OUT)/lef/upduo.tlef
+TRACKS_OUT := $(VIEWS_OUT)/lef/upduo.tracks
+VLOG_OUT   := $(VIEWS_OUT)/verilog/upduo.v
+CORNERS    := $(shell awk '!/^\#/ && NF {print $$1}' flow/char/corners.tsv)
+LIBS_OUT   := $(CORNERS:%=$(VIEWS_OUT)/lib/upduo__%.lib)
+VIEW_FILES := lef/upduo.lef lef/upduo.tlef lef/upduo.tracks verilog/upduo.v $(CORNERS:%=lib/upduo__%.lib)
+# The block's flow reads these views and cells (flow/block/block.mk, flow/platform/upduo/config.mk)
+# and works under B.
+UPDUO_VIEWS    := $(VIEWS_OUT)
+UPDUO_GDS_DIR  := $(B)/gds
+BLOCK_WORK     := $(B)/block
+BLOCK_PLATFORM := $(B)/platform/upduo
 
 .PHONY: all deps build cells views report check release clean
 all: report
@@ -42,10 +77,10 @@ deps:
 	@bash scripts/install-deps.sh
 
 # ---- C++ core ---------------------------------------------------------------------------------
-$(B)/cmake/CMakeCache.txt: CMakeLists.txt
+$(B)/cmake/CMakeCache.txt: CMakeLists.txt | deps
 	cmake -S . -B $(B)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
 
-$(GEN): $(B)/cmake/CMakeCache.txt $(CXX_SRC)
+$(GEN): $(B)/cmake/CMakeCache.txt $(CXX_SRC) | deps
 	cmake -S . -B $(B)/cmake >/dev/null
 	cmake --build $(B)/cmake -j$(NPROC)
 	@touch $@
@@ -53,48 +88,62 @@ $(GEN): $(B)/cmake/CMakeCache.txt $(CXX_SRC)
 build: deps $(GEN)
 
 # ---- cells and sign-off arrangements ----------------------------------------------------------
-# The generators read their devices from the hand-written schematic (never write it).
+# The generators read their devices from the hand-written schematic (never write it).  An
+# arrangement's .place file is written with its GDS.
 $(B)/gds/%.gds $(B)/mag/%.mag &: $(GEN) $(RULES) $(TPL) $(CDL)
 	$(GEN) $(GENARGS) --cell $* --gds $(B)/gds/$*.gds --mag $(B)/mag/$*.mag
 
-$(B)/gds/row_%.gds: $(GEN) $(RULES) $(TPL) $(CDL)
-	$(GEN) $(GENARGS) --row $* --gds $@ --magdir $(B)/mag/row_$* --place $(B)/gds/row_$*.place
+$(B)/gds/row_%.gds $(B)/gds/row_%.place &: $(GEN) $(RULES) $(TPL) $(CDL)
+	$(GEN) $(GENARGS) --row $* --gds $(B)/gds/row_$*.gds --magdir $(B)/mag/row_$* --place $(B)/gds/row_$*.place
 
-$(ARRAY_GDS): $(GEN) $(RULES) $(TPL) $(CDL) spec/cells.tsv
+$(ARRAY_GDS) $(B)/gds/array.place &: $(GEN) $(RULES) $(TPL) $(CDL) spec/cells.tsv
 	$(GEN) $(GENARGS) --array $(subst $(space),$(comma),$(strip $(CELLS))) --top array \
-	  --gds $@ --magdir $(B)/mag/array --place $(B)/gds/array.place
+	  --gds $(ARRAY_GDS) --magdir $(B)/mag/array --place $(B)/gds/array.place
 
-cells: $(CELL_GDS) $(CELL_MAG) $(ROW_GDS) $(ARRAY_GDS)
+cells: $(CELL_GDS) $(CELL_MAG) $(ROW_GDS) $(ROW_PLACE) $(ARRAY_GDS) $(B)/gds/array.place
 
-# ---- views ------------------------------------------------------------------------------------
-views/lef/upduo.lef: scripts/lef_views.py $(CELL_GDS) views/cdl/upduo.cdl $(TPL)
+# ---- views, regenerated into build/views/ -----------------------------------------------------
+$(LEF_OUT): scripts/lef_views.py $(CELL_GDS) $(CDL) $(TPL)
+	@mkdir -p $(@D)
 	$(PYTHON) scripts/lef_views.py write --out $@ $(CELLS)
 
 # Our SITE and routing tracks, from the template alone (the kit's layers stay in the kit).
-views/lef/upduo.tlef views/lef/upduo.tracks &: scripts/lef_views.py scripts/upduo/template.py $(TPL)
-	$(PYTHON) scripts/lef_views.py write-tech --tlef views/lef/upduo.tlef --tracks views/lef/upduo.tracks
+$(TLEF_OUT) $(TRACKS_OUT) &: scripts/lef_views.py scripts/upduo/template.py $(TPL)
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/lef_views.py write-tech --tlef $(TLEF_OUT) --tracks $(TRACKS_OUT)
 
-views/verilog/upduo.v: scripts/verilog_views.py $(LIBS) spec/cells.tsv
-	$(PYTHON) scripts/verilog_views.py write --out $@
-
-views: views/lef/upduo.lef views/lef/upduo.tlef views/lef/upduo.tracks views/verilog/upduo.v $(LIBS)
-
+# specify delays from the typical corner's regenerated Liberty (char.mk writes LIBS_OUT)
+$(VLOG_OUT): scripts/verilog_views.py $(VIEWS_OUT)/lib/upduo__tt_025C_1v80.lib spec/cells.tsv $(CDL)
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/verilog_views.py write --lib $(VIEWS_OUT)/lib/upduo__tt_025C_1v80.lib --out $@
 
 # Areas add their own targets (characterization, sign-off, block).
 include $(wildcard flow/signoff/signoff.mk flow/char/char.mk flow/block/block.mk)
 
+# How the regenerated views differ from the committed ones (read by the report and the tests).
+$(B)/report/views.txt: scripts/views_diff.py $(VIEW_FILES:%=$(VIEWS_OUT)/%) $(VIEW_FILES:%=views/%)
+	$(PYTHON) scripts/views_diff.py $@ $(VIEWS_OUT) views $(VIEW_FILES)
+
+# The one target that writes tracked files: take the regenerated views.
+views: $(VIEW_FILES:%=$(VIEWS_OUT)/%)
+	@for f in $(VIEW_FILES); do \
+	  if cmp -s $(VIEWS_OUT)/$$f views/$$f; then echo "views: $$f unchanged"; \
+	  else cp $(VIEWS_OUT)/$$f views/$$f; echo "views: took $$f"; fi; \
+	done
+
 # ---- report -----------------------------------------------------------------------------------
-# The report reads the FO4 and cycle tables (char.mk), the sign-off reports (signoff.mk) and the block's
-# (block.mk); each is a target of its own inputs.
-$(B)/report/library.txt: scripts/report.py scripts/upduo/unmet.py spec/unmet.tsv views/lef/upduo.lef $(CHAR_REPORT) \
-                        $(CYCLE_REPORT) $(SO_REPORTS) $(BLOCK_REPORTS)
+# The report reads the views (above), the FO4 and cycle tables (char.mk), the sign-off reports
+# (signoff.mk) and the block's (block.mk); each is a target of its own inputs.
+$(B)/report/library.txt: scripts/report.py scripts/upduo/unmet.py spec/unmet.tsv $(LEF_OUT) $(B)/report/views.txt \
+                        $(CHAR_REPORT) $(CYCLE_REPORT) $(SO_REPORTS) $(BLOCK_REPORTS)
 	$(PYTHON) scripts/report.py $@ $(SO_REPORTS) $(BLOCK_REPORTS)
 
-report: deps cells views $(B)/report/library.txt
+report: deps cells $(B)/report/library.txt
 	@cat $(B)/report/library.txt
 
 # ---- tests, in CI order; a later stage runs only after the earlier ones pass ------------------
-check: deps cells
+# The tests read what `make` made (above); they run only their own work.
+check: all
 	@for s in 1 2 3; do \
 	  echo "== stage $$s"; \
 	  ctest --test-dir $(B)/cmake -L "^stage$$s$$" -j$(NPROC) --output-on-failure --no-tests=ignore || exit 1; \

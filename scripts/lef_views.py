@@ -1,17 +1,22 @@
 #!/usr/bin/env python3
 """Cell LEF generated from the layout, the SITE and tracks views from the template, and their checks.
 
-  lef_views.py write --out views/lef/upduo.lef CELL...   LEF of the cells from build/gds/<cell>.gds
-  lef_views.py check [--lef F] [--gds-dir D] CELL...     F equals a fresh write, and every pin rect
-                                                         lies on the GDS pin shape of that pin, and
-                                                         each signal pin lands on a track crossing
-  lef_views.py write-tech [--tlef T] [--tracks K]        views/lef/upduo.tlef (our SITE) and
-                                                         views/lef/upduo.tracks from the template
+  lef_views.py write --out OUT CELL...                    LEF of the cells from build/gds/<cell>.gds
+                                                         (make: build/views/lef/upduo.lef)
+  lef_views.py check [--lef F] [--fresh R] [--gds-dir D] CELL...
+                                                         F equals R, the LEF `make` regenerated, and
+                                                         every pin rect of F lies on the GDS pin
+                                                         shape of that pin, and each signal pin
+                                                         lands on a track crossing
+  lef_views.py write-tech --tlef T --tracks K            our SITE (technology LEF) and the tracks
+                                                         from the template (make: build/views/lef/)
   lef_views.py check-tech [--tlef T] [--tracks K] [--lef F]
-                                                         T and K equal a fresh write, and every MACRO
-                                                         of F sits on T's SITE (name, height, whole
-                                                         sites wide)
-All read spec/template.spec (--template to point elsewhere).
+                                                         T and K equal the ones `make` wrote from the
+                                                         template, and every MACRO of F sits on T's
+                                                         SITE (name, height, whole sites wide)
+F, T, K default to the committed views (views/lef/); R and the written ones to make's products
+(build/views/lef/, scripts/upduo/products.py).  All read spec/template.spec (--template to point
+elsewhere).
 Pins come from the <layer>.pin shapes and their labels; directions and uses from the *.PININFO
 lines of views/cdl/upduo.cdl; OBS is every li1/met1 shape that is not a pin.  Exit 1 on a failed
 check, 2 on bad input (unknown cell or kit, missing GDS).
@@ -25,7 +30,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 
 import klayout.db as db  # noqa: E402
 
-from upduo import cdl, cells, kit, template  # noqa: E402
+from upduo import cdl, cells, kit, products, template  # noqa: E402
 from upduo.gds import CellGds  # noqa: E402
 from upduo.tables import read_rules  # noqa: E402
 
@@ -143,11 +148,14 @@ def inside(r, rects):
     return (want - reg).is_empty()
 
 
-def check(lef_path, names, gds_dir):
+def check(lef_path, names, gds_dir, fresh_path):
     fails = []
     with open(lef_path) as f:
         committed = f.read()
-    fresh = library(names, gds_dir)
+    if not os.path.isfile(fresh_path):
+        raise FileNotFoundError(f"no regenerated LEF '{fresh_path}' (run make)")
+    with open(fresh_path) as f:
+        fresh = f.read()
     if committed != fresh:
         diff = "".join(list(difflib.unified_diff(committed.splitlines(True), fresh.splitlines(True),
                                                  "committed", "regenerated"))[:40])
@@ -217,10 +225,13 @@ def site_agreement(macros, site, where):
     return fails
 
 
-def check_tech(tlef_path, tracks_path, lef_path, tpl_path):
-    t = template.load(tpl_path)
+def check_tech(tlef_path, tracks_path, lef_path, fresh_tlef, fresh_tracks):
     fails, checked = [], 0
-    for path, fresh in ((tlef_path, template.tech_lef(t)), (tracks_path, template.tracks(t))):
+    for path, fresh_path in ((tlef_path, fresh_tlef), (tracks_path, fresh_tracks)):
+        if not os.path.isfile(fresh_path):
+            raise FileNotFoundError(f"no view '{fresh_path}' written from the template (run make)")
+        with open(fresh_path) as f:
+            fresh = f.read()
         with open(path) as f:
             committed = f.read()
         checked += 1
@@ -246,7 +257,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("action", choices=["write", "check", "write-tech", "check-tech"])
     ap.add_argument("--out")
-    ap.add_argument("--lef", default=os.path.join(kit.REPO, "views", "lef", "upduo.lef"))
+    ap.add_argument("--lef", default=products.lef(products.COMMITTED))
+    ap.add_argument("--fresh", default=products.lef())
     ap.add_argument("--tlef", default=template.TLEF)
     ap.add_argument("--tracks", default=template.TRACKS)
     ap.add_argument("--template", default=template.SPEC)
@@ -260,13 +272,13 @@ def main():
         write_file(a.tracks, tracks)
         return 0
     if a.action == "check-tech":
-        return check_tech(a.tlef, a.tracks, a.lef, a.template)
+        return check_tech(a.tlef, a.tracks, a.lef, products.tlef(), products.tracks())
     if not a.cells:
         raise ValueError(f"{a.action}: name the cells")
     if a.action == "write":
         write_file(a.out, library(a.cells, a.gds_dir))
         return 0
-    return check(a.lef, a.cells, a.gds_dir)
+    return check(a.lef, a.cells, a.gds_dir, a.fresh)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """The library report printed by `make`: report.py OUT [REPORT ...]
 
-Cells and their sizes (views/lef/upduo.lef), upd_inv_1 beside the kit's inv_1 on the same FO4
+Cells and their sizes (the regenerated LEF, build/views/lef/upduo.lef), upd_inv_1 beside the kit's inv_1 on the same FO4
 bench (build/report/fo4.tsv: area, FO4 rise/fall at tt and ss, energy per transition), each
 dual-rail cell beside the kit cells computing its rails on the cycle bench (build/report/cycle.tsv:
 area, evaluate and return delays at FO4, energy per evaluate-precharge cycle), one
 line per sign-off report given (PASS / FAIL / MISSING with its last line), and at its end every
-figure not yet met (spec/unmet.tsv, read by scripts/upduo/unmet.py).
+figure not yet met (spec/unmet.tsv, read by scripts/upduo/unmet.py); before that list, how the
+regenerated views differ from the committed ones (build/report/views.txt).
 """
 import os
 import sys
@@ -15,12 +16,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "flow", "signoff"))
 
 from lef_views import parse_lef  # noqa: E402
-from upduo import cells, kit, unmet  # noqa: E402
+from upduo import cells, kit, products, unmet  # noqa: E402
 from verdict import verdict  # noqa: E402
 
-FO4 = os.path.join(kit.REPO, "build", "report", "fo4.tsv")
-CYCLE = os.path.join(kit.REPO, "build", "report", "cycle.tsv")
-LEF = os.path.join(kit.REPO, "views", "lef", "upduo.lef")
+FO4 = os.path.join(products.REPORT, "fo4.tsv")
+CYCLE = os.path.join(products.REPORT, "cycle.tsv")
+VIEWS = os.path.join(products.REPORT, "views.txt")
+LEF = products.lef()
 
 
 def fo4_table(path=FO4):
@@ -79,6 +81,11 @@ def main():
             lines.append(f"  {v:7s} {os.path.relpath(p, kit.REPO):55s} {last}")
         lines.append(f"  {len(reports) - bad} of {len(reports)} reports pass")
         lines.append("")
+    with open(VIEWS) as f:
+        diff = [l.rstrip("\n") for l in f if l.strip()]
+    lines.append("Regenerated views (build/views/) against the committed ones (views/):")
+    lines += [f"  {l}" for l in diff]
+    lines.append("")
     rows = unmet.read()
     lines.append(f"Figures not yet met (spec/unmet.tsv; `make release` refuses while it has a row): {len(rows)}")
     for r in rows.values():

@@ -19,7 +19,8 @@ BLOCK_WORK ?= $(UPDUO_ROOT)/build/block
 BLOCK_PLATFORM ?= $(UPDUO_ROOT)/build/platform/upduo
 BLOCK_RESULTS = $(BLOCK_WORK)/results/upduo/upd_block/base
 BLOCK_SIGNOFF = $(BLOCK_WORK)/signoff
-UPDUO_VIEWS ?= $(UPDUO_ROOT)/views
+UPDUO_VIEWS ?= $(UPDUO_ROOT)/build/views
+UPDUO_CDL ?= $(UPDUO_ROOT)/views/cdl/upduo.cdl
 UPDUO_GDS_DIR ?= $(UPDUO_ROOT)/build/gds
 UPDUO_SIGNOFF ?= $(UPDUO_ROOT)/flow/signoff
 PYTHON_EXE ?= python3
@@ -27,7 +28,7 @@ NUM_CORES ?= $(shell nproc)
 # Detailed-route seed (ORFS passes it as -or_seed); the other steps are deterministic.
 OR_SEED ?= 42
 
-# Our SITE and tracks: the platform reads these committed views (assemble.py).
+# Our SITE and tracks: the platform reads these views (assemble.py).
 BLOCK_TECH_VIEWS = $(UPDUO_VIEWS)/lef/upduo.tlef $(UPDUO_VIEWS)/lef/upduo.tracks
 BLOCK_PLATFORM_SRC = $(wildcard $(addprefix $(UPDUO_ROOT)/flow/platform/upduo/,*.mk *.tcl *.py)) \
 	$(UPDUO_ROOT)/spec/template.spec $(UPDUO_ROOT)/scripts/upduo/template.py $(BLOCK_TECH_VIEWS)
@@ -41,9 +42,10 @@ BLOCK_MADE_INPUTS := $(if $(GEN),$(BLOCK_CELLS:%=$(B)/gds/%.gds))
 BLOCK_FLOW_INPUTS = $(BLOCK_MADE_INPUTS) $(BLOCK_PLATFORM)/.assembled $(BLOCK_CELL_INPUTS) \
 	$(wildcard $(UPDUO_GDS_DIR)/upd_*.gds) $(BLOCK_DIR)/config.mk $(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/constraint.sdc \
 	$(UPDUO_ROOT)/spec/cells.tsv
-BLOCK_ORFS = cd $(BLOCK_WORK) && env TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+# The flow runs one step at a time (ORFS fails under make -j): no jobserver is passed on.
+BLOCK_ORFS = cd $(BLOCK_WORK) && env TMPDIR=/tmp MAKEFLAGS= $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(BLOCK_DIR)/config.mk PLATFORM_DIR=$(BLOCK_PLATFORM) WORK_HOME=$(BLOCK_WORK) \
-	UPDUO_ROOT=$(UPDUO_ROOT) UPDUO_VIEWS=$(UPDUO_VIEWS) UPDUO_GDS_DIR=$(UPDUO_GDS_DIR) \
+	UPDUO_ROOT=$(UPDUO_ROOT) UPDUO_VIEWS=$(UPDUO_VIEWS) UPDUO_CDL=$(UPDUO_CDL) UPDUO_GDS_DIR=$(UPDUO_GDS_DIR) \
 	NUM_CORES=$(NUM_CORES) OR_SEED=$(OR_SEED) PYTHON_EXE=$(PYTHON_EXE)
 BLOCK_VERDICT = $(PYTHON_EXE) $(UPDUO_SIGNOFF)/verdict.py
 BLOCK_REPORTS = $(addprefix $(BLOCK_SIGNOFF)/,flow_checks.rpt sdc_check.rpt sta_check.rpt \
@@ -59,8 +61,6 @@ block-kit:
 	@[ "$${PDK:-sky130A}" = sky130A ] || { echo "block.mk: unknown kit '$$PDK' (Upduo supports sky130A)" >&2; exit 2; }
 	@[ -d "$(PDK_ROOT)/sky130A/libs.tech" ] || { echo "block.mk: kit 'sky130A' not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 2; }
 	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "block.mk: no OpenROAD-flow-scripts at FLOW_HOME=$(FLOW_HOME)" >&2; exit 2; }
-	@for f in $(BLOCK_CELL_INPUTS) $(BLOCK_TECH_VIEWS) $(UPDUO_VIEWS)/cdl/upduo.cdl; do \
-	  [ -f $$f ] || { echo "block.mk: missing input $$f" >&2; exit 2; }; done
 
 $(BLOCK_PLATFORM)/.assembled: $(BLOCK_PLATFORM_SRC) | block-kit
 	rm -rf $(BLOCK_PLATFORM)
@@ -91,11 +91,11 @@ $(BLOCK_SIGNOFF)/flow_checks.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/chec
 # every port of the netlist covered, the driving cell a logic cell of spec/cells.tsv.
 $(BLOCK_SIGNOFF)/sdc_check.rpt: $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_DIR)/constraint.sdc $(UPDUO_ROOT)/spec/block.spec \
 		$(UPDUO_ROOT)/tests/block/check_sdc.py $(UPDUO_ROOT)/flow/platform/upduo/config.mk $(BLOCK_DIR)/config.mk \
-		$(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/v2spice.py $(UPDUO_ROOT)/spec/cells.tsv $(UPDUO_VIEWS)/cdl/upduo.cdl
+		$(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/v2spice.py $(UPDUO_ROOT)/spec/cells.tsv $(UPDUO_CDL)
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $(UPDUO_ROOT)/tests/block/check_sdc.py --verilog $(BLOCK_DIR)/upd_block.v \
 	  --sdc $(BLOCK_DIR)/constraint.sdc --sdc $(BLOCK_RESULTS)/6_final.sdc \
-	  --cells $(UPDUO_ROOT)/spec/cells.tsv --cdl $(UPDUO_VIEWS)/cdl/upduo.cdl > $@ || true
+	  --cells $(UPDUO_ROOT)/spec/cells.tsv --cdl $(UPDUO_CDL) > $@ || true
 
 # STA of each corner with its RC set, in the flow's environment (ORFS `run`), then its verdict.
 $(BLOCK_SIGNOFF)/sta_check.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/sta.tcl $(BLOCK_DIR)/check_sta.py \
@@ -112,9 +112,9 @@ $(BLOCK_SIGNOFF)/upd_block.gds: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/signof
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $(BLOCK_DIR)/signoff_gds.py $< $@
 
-$(BLOCK_SIGNOFF)/upd_block.spice: $(BLOCK_RESULTS)/6_final.v $(UPDUO_VIEWS)/cdl/upduo.cdl $(BLOCK_DIR)/v2spice.py
+$(BLOCK_SIGNOFF)/upd_block.spice: $(BLOCK_RESULTS)/6_final.v $(UPDUO_CDL) $(BLOCK_DIR)/v2spice.py
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) $(BLOCK_DIR)/v2spice.py $< $(UPDUO_VIEWS)/cdl/upduo.cdl $@
+	$(PYTHON_EXE) $(BLOCK_DIR)/v2spice.py $< $(UPDUO_CDL) $@
 
 # DRC and LVS with the shared wrappers (flow/signoff/README.md).
 $(BLOCK_SIGNOFF)/drc_magic.rpt: $(BLOCK_SIGNOFF)/upd_block.gds $(UPDUO_SIGNOFF)/drc_magic.sh $(UPDUO_SIGNOFF)/drc_magic.tcl

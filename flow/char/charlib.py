@@ -14,7 +14,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, "..", ".."))
 if REPO not in sys.path:
     sys.path.insert(0, REPO)
-from scripts.upduo import kit, runs, tables  # noqa: E402
+from scripts.upduo import kit, products, runs, tables  # noqa: E402
 
 CELLS_TSV = os.path.join(HERE, "cells.tsv")
 CORNERS_TSV = os.path.join(HERE, "corners.tsv")

@@ -8,7 +8,8 @@ usage: cycle.py OUT.tsv CELL=NETLIST REF=NETLIST ... [--area NAME=LEF|GDS ...] [
   CELL=NETLIST   a dual-rail cell of cells.tsv with rows in cycle.tsv (R+C netlist)
   REF=NETLIST    each reference (kit) cell its rows name (R+C netlist extracted from the kit GDS)
   --area         placement boundary (LEF SIZE or GDS prBoundary); our cells default to
-                 views/lef/upduo.lef, a reference cell needs one (the kit's LEF)
+                 the LEF `make` regenerated (build/views/lef/upduo.lef), a reference cell needs
+                 one (the kit's LEF)
 
 Two implementations of the same dual-rail pins, benched alike: the cell itself, and the
 reference cells together (e.g. X_T from sky130_fd_sc_hd__and2_1 on A_T, B_T and X_F from
@@ -66,7 +67,7 @@ TMAX = "10p"              # largest simulator step (no breakpoint grid:
                           # costs 7x; the ramps' corners are breakpoints of their own).  Against
                           # 5 ps: delays and energies within 0.12 %, in half the time
 PAIRS_TSV = os.path.join(cl.HERE, "cycle.tsv")
-OUR_LEF = os.path.join(cl.REPO, "views", "lef", "upduo.lef")
+OUR_LEF = cl.products.lef()
 
 
 # ---------------------------------------------------------------- table and implementations

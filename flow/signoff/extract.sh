@@ -4,6 +4,8 @@
 #   MODE dc: devices and connectivity with touching ports kept apart by 0-ohm resistors
 #   (for DC continuity checks of probe labels; see extract.tcl).
 # Runs Magic in RUN_DIR (created, must be the caller's own); fails if Magic fails or writes nothing.
+# OUT_SPICE is written only once the netlist is accepted: a refused one never stays behind as
+# OUT_SPICE (it is kept in RUN_DIR as refused.spice to be looked at).
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 source "$here/common.sh"
@@ -14,16 +16,20 @@ gds=$(need_file extract.sh "$1" GDS); top=$2; mode=$3; out=$(realpath -m "$4"); 
 rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 mkdir -p "$run" "$(dirname "$out")"
 rm -f "$out"
+new="$(realpath -m "$run")/netlist_$mode.spice"   # Magic writes here; it becomes OUT_SPICE once accepted
+rm -f "$new" "$run/refused.spice"
 # Magic extracts pin shapes as conductor: refuse a layout whose pins are off the drawn layer.
 "${PYTHON_EXE:-python3}" "$here/pin_cover.py" "$gds" "$top" || {
     echo "extract.sh: $top has pin shapes off their drawn layer (Magic would extract them as metal)" >&2; exit 1; }
-( cd "$run" && UPD_GDS="$gds" UPD_TOP="$top" UPD_MODE="$mode" UPD_OUT="$out" \
+( cd "$run" && UPD_GDS="$gds" UPD_TOP="$top" UPD_MODE="$mode" UPD_OUT="$new" \
     magic -dnull -noconsole -rcfile "$rc" "$here/extract.tcl" </dev/null >extract_$mode.log 2>&1 ) || {
     echo "extract.sh: magic failed for $top ($mode): $(grep -h '^extract.tcl:' "$run/extract_$mode.log" | head -1) (see $run/extract_$mode.log)" >&2; exit 1; }
-[ -s "$out" ] || { echo "extract.sh: magic wrote no netlist for $top ($mode); see $run/extract_$mode.log" >&2; exit 1; }
-grep -q "^\.subckt $top\b\|^\.subckt $top " "$out" || { echo "extract.sh: no subckt '$top' in $out" >&2; exit 1; }
-# A leaf cell's R+C netlist must not hold a negative capacitor (see rc_sane.py).
+[ -s "$new" ] || { echo "extract.sh: magic wrote no netlist for $top ($mode); see $run/extract_$mode.log" >&2; exit 1; }
+grep -q "^\.subckt $top\b\|^\.subckt $top " "$new" || { echo "extract.sh: no subckt '$top' in $new" >&2; exit 1; }
+# An R+C netlist must not hold a negative capacitor (see rc_sane.py).
 if [ "$mode" = rc ]; then
-  why=$("${PYTHON_EXE:-python3}" "$here/rc_sane.py" "$out" 2>&1) || {
-    echo "extract.sh: $top R+C netlist refused: $why" >&2; exit 1; }
+  why=$("${PYTHON_EXE:-python3}" "$here/rc_sane.py" "$new" 2>&1) || {
+    mv "$new" "$run/refused.spice"
+    echo "extract.sh: $top R+C netlist refused: $why (kept as $run/refused.spice)" >&2; exit 1; }
 fi
+mv "$new" "$out"

@@ -6,7 +6,7 @@ Usage: function.py NAME CORNER [--gds GDS] [--place PLACE|none] [--cdl CDL] [--v
           e.g. upd_inv_1, row_upd_inv_1, array
   CORNER  tt_025C_1v80 (section tt, 25 C, 1.80 V) or ss_100C_1v60 (ss, 100 C, 1.60 V);
           'tt' and 'ss' name the same corners.
-Defaults: --cdl views/cdl/upduo.cdl, --verilog views/verilog/upduo.v,
+Defaults: --cdl views/cdl/upduo.cdl, --verilog the model `make` regenerated (build/views/verilog/upduo.v),
           --report build/signoff/NAME/function_CORNER.rpt, --run build/run/signoff/function_NAME_CORNER
 Exit 0 only when the report exists and ends "result: PASS"; 1 on FAIL; 2 on bad input.
 
@@ -15,7 +15,7 @@ A. Logic (any instance whose cell has I/O pins in the schematic's *.PININFO): tr
       of its inputs in Gray-code order and back to the first state (so every input rises and
       falls); instance k starts k states later, so neighbours differ at every step.  One line
       per step, one bit per top-level input port (column order in the file's comment line).
-   2. Expected outputs: Icarus Verilog runs the model (views/verilog/upduo.v; for an
+   2. Expected outputs: Icarus Verilog runs the model (--verilog; for an
       arrangement, the module built by place.py from NAME.place) on that file ($readmemb) and
       writes RUN_DIR/expected.txt, one line per step.  Nothing is retyped.
    3. The SPICE deck is built from the same vectors.txt: Magic R+C netlist (extract.sh ... rc),
@@ -47,7 +47,7 @@ REPO = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, REPO)
 sys.path.insert(0, HERE)
 
-from scripts.upduo import corner as cn, gate, kit, runs  # noqa: E402
+from scripts.upduo import corner as cn, gate, kit, products, runs  # noqa: E402
 import place  # noqa: E402
 
 # name: (combined-library section, temperature C, supply V), parsed from the name (the spec)
@@ -495,7 +495,7 @@ def main():
     ap.add_argument("--gds")
     ap.add_argument("--place")
     ap.add_argument("--cdl", default=os.path.join(REPO, "views", "cdl", "upduo.cdl"))
-    ap.add_argument("--verilog", default=os.path.join(REPO, "views", "verilog", "upduo.v"))
+    ap.add_argument("--verilog", default=products.verilog())
     ap.add_argument("--report")
     ap.add_argument("--run")
     ap.add_argument("--rc", help="R+C netlist already extracted from GDS (extract.sh GDS NAME rc): "

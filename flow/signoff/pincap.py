@@ -1,19 +1,21 @@
 """Pin capacitance after extraction against the schematic's: the pin-capacitance gate.
 
-Usage: pincap.py CELL CORNER [--gds GDS] [--cdl CDL] [--report REPORT] [--run RUN_DIR]
+Usage: pincap.py CELL CORNER [--gds GDS] [--rc RC] [--cdl CDL] [--report REPORT] [--run RUN_DIR]
                              [--schematic-only]
   CELL    a logic cell of the schematic (views/cdl/upduo.cdl) with input pins (*.PININFO :I)
   CORNER  a corner name, e.g. tt_025C_1v80 (model section tt, 25 C, 1.80 V), parsed by
           scripts/upduo/corner.py; 'tt' and 'ss' name tt_025C_1v80 and ss_100C_1v60.
 Defaults: --gds build/gds/CELL.gds, --cdl views/cdl/upduo.cdl,
           --report build/signoff/CELL/pincap_CORNER.rpt, --run build/run/signoff/pincap_CELL_CORNER
+--rc RC:  the lone cell's R+C netlist as `make` extracted it from GDS (build/extract/CELL.rc.spice);
+          without it the GDS is extracted here (extract.sh GDS CELL rc) into the run folder.
 --schematic-only: no layout; the bench on the schematic alone (per-pin C_schematic), report
           build/signoff/CELL/pincap_schematic_CORNER.rpt ending "result: NONE (...)", exit 0.
 Exit 0 only when the report ends "result: PASS"; 1 on FAIL; 2 on bad input (nothing written).
 
 For each input pin of CELL, the same ngspice deck (one session, one thread) measures the pin
 capacitance of
-  (a) the Magic R+C netlist of the lone cell (extract.sh GDS CELL rc, as function.py), and
+  (a) the Magic R+C netlist of the lone cell (extract.sh GDS CELL rc, as function.py; --rc), and
   (b) the hand-written schematic subckt of CELL (its devices only),
 each as its own copy of the bench:
   - the pin under test driven by a linear ramp 0 -> VPWR and back, each RAMP_PS from 0 to 100 %
@@ -240,8 +242,9 @@ def fmt_pair(c):
     return f"rise {c['rise']:.4f}, fall {c['fall']:.4f}"
 
 
-def measure(cell, corner, gds, cdl_path, rundir, schematic_only=False):
-    """Report lines and pass (None for schematic-only)."""
+def measure(cell, corner, gds, cdl_path, rundir, schematic_only=False, rc=None):
+    """Report lines and pass (None for schematic-only).  rc: the lone cell's R+C netlist, else
+    the GDS is extracted here."""
     ports, inputs, outputs, devices = schematic_of(cell, cdl_path)
     name, (section, temp, vdd) = corner_of(corner)
     limits = None if schematic_only else read_limits()
@@ -252,11 +255,12 @@ def measure(cell, corner, gds, cdl_path, rundir, schematic_only=False):
         with open(os.path.join(rundir, "extracted.spice"), "w") as f:
             f.write("* schematic-only run: no extracted netlist\n")
     else:
-        rc = os.path.join(rundir, "rc.spice")
-        if os.path.exists(rc):
-            os.remove(rc)
-        run([os.path.join(HERE, "extract.sh"), gds, cell, "rc", rc, os.path.join(rundir, "extract")],
-            rundir, "extract.log", "extract.sh rc")
+        if rc is None:
+            rc = os.path.join(rundir, "rc.spice")
+            if os.path.exists(rc):
+                os.remove(rc)
+            run([os.path.join(HERE, "extract.sh"), gds, cell, "rc", rc, os.path.join(rundir, "extract")],
+                rundir, "extract.log", "extract.sh rc")
         eports = extracted_copy(rc, cell, os.path.join(rundir, "extracted.spice"))
         missing = [p for p in inputs + outputs if p not in eports]
         if missing:
@@ -297,6 +301,7 @@ def main():
     ap.add_argument("cell")
     ap.add_argument("corner")
     ap.add_argument("--gds")
+    ap.add_argument("--rc")
     ap.add_argument("--cdl", default=os.path.join(REPO, "views", "cdl", "upduo.cdl"))
     ap.add_argument("--report")
     ap.add_argument("--run")
@@ -317,6 +322,13 @@ def main():
         ly.read(gds)
         if ly.cell(a.cell) is None:
             raise ValueError(f"no cell '{a.cell}' in {gds}")
+    rc = None
+    if a.rc:
+        if a.schematic_only:
+            raise ValueError("--rc and --schematic-only exclude each other")
+        rc = os.path.abspath(a.rc)
+        if not os.path.isfile(rc):
+            raise FileNotFoundError(f"no R+C netlist '{rc}' for '{a.cell}'")
     stem = "pincap_schematic" if a.schematic_only else "pincap"
     report = os.path.abspath(a.report or os.path.join(REPO, "build", "signoff", a.cell, f"{stem}_{corner}.rpt"))
     rundir = os.path.abspath(a.run) if a.run else runs.run_dir("signoff", f"{stem}_{a.cell}_{corner}")
@@ -325,7 +337,7 @@ def main():
     if os.path.exists(report):
         os.remove(report)
     try:
-        lines, good = measure(a.cell, corner, gds, cdl_path, rundir, a.schematic_only)
+        lines, good = measure(a.cell, corner, gds, cdl_path, rundir, a.schematic_only, rc)
     except Fail as e:
         lines, good = [f"# pin capacitance of {a.cell} at {corner}", f"problem: {e}", "result: FAIL"], False
     with open(report + ".tmp", "w") as f:

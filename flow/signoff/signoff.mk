@@ -6,6 +6,9 @@
 # <top>: row_<cell> for every cell of spec/cells.tsv, and array.  Work folders: build/run/signoff/make/.
 #   build/signoff/<cell>/pincap_tt_025C_1v80.rpt  for every logic cell of spec/cells.tsv (the lone
 #   cell's extracted pin capacitance against its schematic's, limits in spec/pincap.spec)
+# and the R+C netlists they simulate, one extraction per top (also the lone cells, which the
+# characterization reads, and the kit's reference cells, char.mk):
+#   build/extract/<top>.rc.spice
 
 SO          := flow/signoff
 SO_RUN      := $(B)/run/signoff/make
@@ -18,15 +21,11 @@ SO_REPORTS  := $(foreach t,$(SO_TOPS),$(addprefix $(B)/signoff/$(t)/,drc_magic.r
                  lvs.rpt $(SO_CORNERS:%=function_%.rpt)))
 SO_LOGIC    := $(shell awk '!/^\#/ && NF && $$2 == "logic" {print $$1}' spec/cells.tsv)
 SO_REPORTS  += $(SO_LOGIC:%=$(B)/signoff/%/pincap_tt_025C_1v80.rpt)
+RC_DIR      := $(B)/extract
 
 .PHONY: signoff
 signoff: $(SO_REPORTS)
 	@$(PYTHON) $(SO)/verdict.py $(SO_REPORTS)
-
-# The generator writes <top>.place with <top>.gds.  Neither it nor the wrapper schematic is a
-# disposable intermediate.
-$(B)/gds/%.place: $(B)/gds/%.gds ;
-.PRECIOUS: $(B)/gds/%.place $(B)/signoff/%/schematic.spice
 
 $(B)/signoff/%/drc_magic.rpt: $(B)/gds/%.gds $(SO)/drc_magic.sh $(SO)/drc_magic.tcl $(SO)/load_top.tcl $(SO)/common.sh $(SO_MAGICRC)
 	@mkdir -p $(@D)
@@ -48,30 +47,32 @@ $(B)/signoff/%/lvs.rpt: $(B)/gds/%.gds $(B)/signoff/%/schematic.spice $(SO)/lvs.
                         $(SO_KIT)/netgen/$(PDK)_setup.tcl
 	$(SO)/lvs.sh $< $* $(B)/signoff/$*/schematic.spice $@ $(SO_RUN)/$*/lvs || true
 
-SO_FUNCTION_DEPS = $(B)/gds/%.gds $(B)/gds/%.place views/cdl/upduo.cdl views/verilog/upduo.v $(SO)/function.py \
+SO_FUNCTION_DEPS = $(B)/gds/%.gds $(B)/gds/%.place views/cdl/upduo.cdl $(VLOG_OUT) $(SO)/function.py \
                    $(SO)/place.py $(SO)/lvs_check.py scripts/upduo/gate.py $(SO_EXTRACT) \
                    $(SO_KIT)/combined/sky130.lib.spice
 
-# One R+C extraction of each top serves both corners' function tests.
-$(B)/signoff/%/rc.spice: $(B)/gds/%.gds $(SO_EXTRACT)
+# One R+C extraction of each top serves everything that simulates it: both corners' function
+# tests, the pin-capacitance gate, the characterization, and the tests' own benches.
+# extract.sh refuses a netlist with a negative capacitor (rc_sane.py); a refused netlist never
+# stays behind (.DELETE_ON_ERROR, and extract.sh writes it only once accepted).
+$(RC_DIR)/%.rc.spice: $(B)/gds/%.gds $(SO_EXTRACT) $(SO)/rc_sane.py
 	@mkdir -p $(@D)
-	bash $(SO)/extract.sh $< $* rc $@ $(SO_RUN)/$*/extract_rc
-.PRECIOUS: $(B)/signoff/%/rc.spice
+	bash $(SO)/extract.sh $< $* rc $@ $(B)/run/extract/$*
 
-$(B)/signoff/%/function_tt_025C_1v80.rpt: $(SO_FUNCTION_DEPS) $(B)/signoff/%/rc.spice
+$(B)/signoff/%/function_tt_025C_1v80.rpt: $(SO_FUNCTION_DEPS) $(RC_DIR)/%.rc.spice
 	@mkdir -p $(@D)
-	$(PYTHON) $(SO)/function.py $* tt_025C_1v80 --gds $< --rc $(B)/signoff/$*/rc.spice --report $@ --run $(SO_RUN)/$*/function_tt || true
+	$(PYTHON) $(SO)/function.py $* tt_025C_1v80 --gds $< --rc $(RC_DIR)/$*.rc.spice --verilog $(VLOG_OUT) --report $@ --run $(SO_RUN)/$*/function_tt || true
 
-$(B)/signoff/%/function_ss_100C_1v60.rpt: $(SO_FUNCTION_DEPS) $(B)/signoff/%/rc.spice
+$(B)/signoff/%/function_ss_100C_1v60.rpt: $(SO_FUNCTION_DEPS) $(RC_DIR)/%.rc.spice
 	@mkdir -p $(@D)
-	$(PYTHON) $(SO)/function.py $* ss_100C_1v60 --gds $< --rc $(B)/signoff/$*/rc.spice --report $@ --run $(SO_RUN)/$*/function_ss || true
+	$(PYTHON) $(SO)/function.py $* ss_100C_1v60 --gds $< --rc $(RC_DIR)/$*.rc.spice --verilog $(VLOG_OUT) --report $@ --run $(SO_RUN)/$*/function_ss || true
 
 # the pin-capacitance gate of a lone logic cell: its inputs and its deck (pincap.py writes the
 # bench; the corner is parsed from the name; the limits are spec/pincap.spec)
-SO_PINCAP_DEPS = $(B)/gds/%.gds views/cdl/upduo.cdl spec/pincap.spec $(SO)/pincap.py scripts/upduo/gate.py \
+SO_PINCAP_DEPS = $(B)/gds/%.gds $(RC_DIR)/%.rc.spice views/cdl/upduo.cdl spec/pincap.spec $(SO)/pincap.py scripts/upduo/gate.py \
                  scripts/upduo/corner.py scripts/upduo/cdl.py scripts/upduo/tables.py scripts/upduo/runs.py \
-                 scripts/upduo/kit.py $(SO_EXTRACT) $(SO)/rc_sane.py $(SO_KIT)/combined/sky130.lib.spice
+                 scripts/upduo/kit.py $(SO_KIT)/combined/sky130.lib.spice
 
 $(B)/signoff/%/pincap_tt_025C_1v80.rpt: $(SO_PINCAP_DEPS)
 	@mkdir -p $(@D)
-	$(PYTHON) $(SO)/pincap.py $* tt_025C_1v80 --gds $< --report $@ --run $(SO_RUN)/$*/pincap_tt || true
+	$(PYTHON) $(SO)/pincap.py $* tt_025C_1v80 --gds $< --rc $(RC_DIR)/$*.rc.spice --report $@ --run $(SO_RUN)/$*/pincap_tt || true

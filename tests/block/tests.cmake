@@ -1,42 +1,34 @@
 # Block area: the routed spine block (flow/block/, flow/platform/upduo/) and its checks.
 # Included by tests/CMakeLists.txt (UPDUO_ROOT, UPDUO_PY).  All stage1.
 #
-# The flow runs once (fixture upduo_block, under a minute on 2 cores; it needs the cell views
-# and `make cells`, and uses the block's netlist flow/block/upd_block.v, which instances every
-# logic cell of spec/cells.tsv); the checks of its results share build/block/ and so hold one lock, and
-# each passes only when flow/signoff/verdict.py passes its report.  The other tests need no
-# flow run.
+# `make` runs the flow once (build/block/, on the views and cells it regenerated; the block's
+# netlist flow/block/upd_block.v instances every logic cell of spec/cells.tsv) and writes the
+# reports of its checks to build/block/signoff/; each check's test passes only when
+# flow/signoff/verdict.py passes that report.  The other tests need no flow run.
 
-# NUM_CORES=2: the tools' threads match the flow test's PROCESSORS (and the 2-core machines).
 set(BLOCK_MK make --no-print-directory -f ${UPDUO_ROOT}/flow/block/block.mk PYTHON_EXE=${UPDUO_PY} NUM_CORES=2)
 set(BLOCK_EXPECT ${UPDUO_PY} ${UPDUO_ROOT}/tests/expect_exit.py)
+set(BLOCK_REPORTS ${UPDUO_ROOT}/build/block/signoff)
 
 function(block_test name)
   add_test(NAME block.${name} COMMAND ${ARGN} WORKING_DIRECTORY ${UPDUO_ROOT})
   set_tests_properties(block.${name} PROPERTIES LABELS stage1)
 endfunction()
 
-# --- the flow and the checks of its results -------------------------------------------------
-block_test(flow_runs_to_merged_gds ${BLOCK_MK} block-flow)
-set_tests_properties(block.flow_runs_to_merged_gds PROPERTIES
-  FIXTURES_SETUP upduo_block RESOURCE_LOCK upduo_block PROCESSORS 2)
-
+# --- the checks of the flow's results: the reports `make` wrote ----------------------------
 foreach(check
-    "flow_reports_clean|block-checks"
-    "sdc_and_flow_sdc_match_spec|block-sdc"
-    "sta_meets_spec_both_corners|block-sta"
-    "drc_magic_full_clean|block-drc-magic"
-    "drc_klayout_mr_clean|block-drc-mr"
-    "drc_klayout_lydrc_clean|block-drc-lydrc"
-    "lvs_matches_routed_netlist|block-lvs")
+    "flow_reports_clean|flow_checks.rpt"
+    "sdc_and_flow_sdc_match_spec|sdc_check.rpt"
+    "sta_meets_spec_both_corners|sta_check.rpt"
+    "drc_magic_full_clean|drc_magic.rpt"
+    "drc_klayout_mr_clean|drc_mr.rpt"
+    "drc_klayout_lydrc_clean|drc_lydrc.rpt"
+    "lvs_matches_routed_netlist|lvs.rpt")
   string(REPLACE "|" ";" check "${check}")
   list(GET check 0 name)
-  list(GET check 1 target)
-  block_test(${name} ${BLOCK_MK} ${target})
-  set_tests_properties(block.${name} PROPERTIES FIXTURES_REQUIRED upduo_block RESOURCE_LOCK upduo_block)
+  list(GET check 1 report)
+  block_test(${name} ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/verdict.py ${BLOCK_REPORTS}/${report})
 endforeach()
-# the lydrc deck runs threads(4)
-set_tests_properties(block.drc_klayout_lydrc_clean PROPERTIES PROCESSORS 2)
 
 # --- check_sdc.py: the live constraint.sdc and the flow-written fixture (tests/fixtures/block/
 # 6_final.sdc) pass; one-edit damaged copies of either (or of the spec) fail, naming the port or

@@ -85,12 +85,12 @@ case "$case_" in
   cycle_negative_cap)
                     expect_error 2 "negative" "$py" $cyc "$out" upd_wddl_and2_1=tests/cases/char/negcap_wddl.spice ;;
   cycle_swapped_rails)
-    # real netlists (the cycle report's fixture made them); one corner; exit 1 naming the
+    # real netlists (`make` extracted them); one corner; exit 1 naming the
     # output that does not follow the function, the output untouched
     kit_lef=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
-    "$py" $cyc "$out" upd_wddl_and2_1=build/char/net/upd_wddl_and2_1.rc.spice \
-      sky130_fd_sc_hd__and2_1=build/char/kit/sky130_fd_sc_hd__and2_1.rc.spice \
-      sky130_fd_sc_hd__or2_1=build/char/kit/sky130_fd_sc_hd__or2_1.rc.spice \
+    "$py" $cyc "$out" upd_wddl_and2_1=build/extract/upd_wddl_and2_1.rc.spice \
+      sky130_fd_sc_hd__and2_1=build/extract/kit/sky130_fd_sc_hd__and2_1.rc.spice \
+      sky130_fd_sc_hd__or2_1=build/extract/kit/sky130_fd_sc_hd__or2_1.rc.spice \
       --area sky130_fd_sc_hd__and2_1="$kit_lef" --area sky130_fd_sc_hd__or2_1="$kit_lef" \
       --pairs tests/cases/char/cycle_swapped.tsv --corner tt_025C_1v80 --run "$run/cycle" \
       >"$run/stdout" 2>"$run/stderr"; rc=$?

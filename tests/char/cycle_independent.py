@@ -43,12 +43,12 @@ import sys
 REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "scripts"))
 from upduo import corner as cn  # noqa: E402
-from upduo import kit  # noqa: E402
+from upduo import kit, products  # noqa: E402
 from upduo.gate import within  # noqa: E402
 
-REPORT = os.path.join(REPO, "build", "report", "cycle.tsv")
-NET = os.path.join(REPO, "build", "char", "net")
-KITNET = os.path.join(REPO, "build", "char", "kit")
+REPORT = os.path.join(products.REPORT, "cycle.tsv")
+NET = products.EXTRACT
+KITNET = os.path.dirname(products.kit_rc_netlist("x"))
 OUR_LEF = os.path.join(REPO, "views", "lef", "upduo.lef")
 ISSUE_PAIR_AREA = 12.51          # um2, the issue's figure for and2_1 + or2_1
 
@@ -472,8 +472,8 @@ def main():
     ap.add_argument("rest", nargs="*")
     ap.add_argument("--report", default=REPORT)
     ap.add_argument("--run")
-    ap.add_argument("--nets", default=NET, help="our R+C netlists (default build/char/net)")
-    ap.add_argument("--kit-nets", default=KITNET, help="the kit's (default build/char/kit)")
+    ap.add_argument("--nets", default=NET, help="our R+C netlists (default build/extract)")
+    ap.add_argument("--kit-nets", default=KITNET, help="the kit's (default build/extract/kit)")
     a = ap.parse_args()
     NETDIRS["ours"], NETDIRS["kit"] = os.path.abspath(a.nets), os.path.abspath(a.kit_nets)
     need = {"measure": 1, "check": 1, "damaged": 2, "gate": 0}[a.action]

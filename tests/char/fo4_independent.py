@@ -35,13 +35,13 @@ import sys
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "scripts"))
 from upduo import corner as cn  # noqa: E402
-from upduo import kit  # noqa: E402
+from upduo import kit, products  # noqa: E402
 from upduo.gate import within  # noqa: E402
 
-REPORT = os.path.join(REPO, "build", "report", "fo4.tsv")
-NETS = {"upd_inv_1": os.path.join(REPO, "build", "char", "net", "upd_inv_1.rc.spice"),
-        "upd_wddl_and2_1": os.path.join(REPO, "build", "char", "net", "upd_wddl_and2_1.rc.spice"),
-        "sky130_fd_sc_hd__inv_1": os.path.join(REPO, "build", "char", "kit", "sky130_fd_sc_hd__inv_1.rc.spice")}
+REPORT = os.path.join(products.REPORT, "fo4.tsv")
+NETS = {"upd_inv_1": products.rc_netlist("upd_inv_1"),
+        "upd_wddl_and2_1": products.rc_netlist("upd_wddl_and2_1"),
+        "sky130_fd_sc_hd__inv_1": products.kit_rc_netlist("sky130_fd_sc_hd__inv_1")}
 # How each cell is benched, written here from the cells' functions (not read from flow/char):
 # the input driven (and, for a dual-rail cell, its partner rail, which travels with it: a
 # driver's output pair drives its load's input pair), the output measured (and its partner),

@@ -1,8 +1,10 @@
 # Liberty checks (flow/char): tolerance gates, command line, committed vs fresh
 # characterization, an independent bench, damaged copies that must fail, OpenSTA reading,
 # corner truth (the corner name is the spec: tests/char/corners.py, wrong_corner.py).
-# Cells come from flow/char/cells.tsv and corners from flow/char/corners.tsv; the extracted
-# netlists come from build/gds/<cell>.gds (make cells).
+# Cells come from flow/char/cells.tsv and corners from flow/char/corners.tsv.  The tests read
+# what `make` made: the R+C netlists (build/extract/<cell>.rc.spice), the fresh Liberty per corner
+# (build/views/lib/), the FO4 and cycle tables (build/report/); they run only their own benches,
+# damaged copies and cases.
 set(CHAR_TESTS ${CMAKE_CURRENT_LIST_DIR})
 set(CHAR_RUN ${PROJECT_BINARY_DIR}/run/char/tests)
 file(MAKE_DIRECTORY ${CHAR_RUN})
@@ -35,9 +37,10 @@ endforeach()
 char_first_words(${UPDUO_ROOT}/flow/char/corners.tsv CHAR_CORNERS)
 # the independent bench takes each cell's area from the LEF (another source than the GDS
 # the characterizer reads)
+set(CHAR_NETDIR ${UPDUO_ROOT}/build/extract)
 set(CHAR_NETS)
 foreach(c IN LISTS CHAR_CELLS)
-  list(APPEND CHAR_NETS ${c}=${CHAR_RUN}/net/${c}.rc.spice --area ${c}=${UPDUO_ROOT}/views/lef/upduo.lef)
+  list(APPEND CHAR_NETS ${c}=${CHAR_NETDIR}/${c}.rc.spice --area ${c}=${UPDUO_ROOT}/views/lef/upduo.lef)
 endforeach()
 
 set(CHAR_ALL)
@@ -61,32 +64,19 @@ foreach(case nokit nokit_fo4 nokit_independent unknown_corner unknown_cell missi
     COMMAND bash ${CHAR_TESTS}/cli.sh ${case} ${UPDUO_ROOT} ${CHAR_RUN}/cli_${case})
 endforeach()
 
-# fixtures: extracted netlists, then a fresh characterization per corner
-char_test(char.fixture.extract_netlists
-  COMMAND bash ${CHAR_TESTS}/fresh.sh nets ${UPDUO_ROOT} ${CHAR_RUN})
-set_tests_properties(char.fixture.extract_netlists PROPERTIES FIXTURES_SETUP char_nets)
-
 foreach(corner IN LISTS CHAR_CORNERS)
   set(lib ${UPDUO_ROOT}/views/lib/upduo__${corner}.lib)
-  set(fresh ${CHAR_RUN}/upduo__${corner}.lib)
+  set(fresh ${UPDUO_ROOT}/build/views/lib/upduo__${corner}.lib)   # make's characterization
   set(figs ${CHAR_RUN}/indep_${corner}.json)
-
-  char_test(char.fixture.fresh_${corner}
-    COMMAND bash ${CHAR_TESTS}/fresh.sh lib ${corner} ${UPDUO_ROOT} ${CHAR_RUN})
-  set_tests_properties(char.fixture.fresh_${corner} PROPERTIES
-    FIXTURES_SETUP char_fresh_${corner} FIXTURES_REQUIRED char_nets
-    ENVIRONMENT NUM_CORES=2 PROCESSORS 2)   # characterize.py runs two ngspice sessions at a time
 
   char_test(char.committed_matches_fresh.${corner}
     COMMAND ${UPDUO_PY} compare_libs.py ${lib} ${fresh})
-  set_tests_properties(char.committed_matches_fresh.${corner} PROPERTIES
-    FIXTURES_REQUIRED char_fresh_${corner})
 
   char_test(char.independent_bench_agrees.${corner}
     COMMAND ${UPDUO_PY} independent.py both ${lib} ${figs} --corner ${corner} ${CHAR_NETS}
             --run ${CHAR_RUN}/indep_${corner})
   set_tests_properties(char.independent_bench_agrees.${corner} PROPERTIES
-    FIXTURES_SETUP char_indep_${corner} FIXTURES_REQUIRED char_nets)
+    FIXTURES_SETUP char_indep_${corner})
 
   # the 14 kinds of damaged copies, on every logic cell; a dual-rail cell also with a leakage
   # state no bench may apply (a pair at 1/1)
@@ -102,7 +92,7 @@ foreach(corner IN LISTS CHAR_CORNERS)
         COMMAND ${UPDUO_PY} test_damaged.py ${kind} ${lib} ${fresh} ${figs}
                 ${CHAR_RUN}/damaged_${corner} ${cell})
       set_tests_properties(char.damaged_${kind}_fails.${cell}.${corner} PROPERTIES
-        FIXTURES_REQUIRED "char_fresh_${corner};char_indep_${corner}")
+        FIXTURES_REQUIRED char_indep_${corner})
     endforeach()
   endforeach()
 
@@ -140,24 +130,22 @@ foreach(corner IN LISTS CHAR_CORNERS)
   # labelled with this corner's name: the independent bench (conditions from the name) must
   # reject it on the figures; the FO4 report likewise
   char_test(char.fixture.wrong_temperature_${corner}
-    COMMAND ${UPDUO_PY} wrong_corner.py make ${corner} ${CHAR_RUN}/net ${CHAR_RUN}/wrongtemp_${corner})
+    COMMAND ${UPDUO_PY} wrong_corner.py make ${corner} ${CHAR_NETDIR} ${CHAR_RUN}/wrongtemp_${corner})
   set_tests_properties(char.fixture.wrong_temperature_${corner} PROPERTIES
-    FIXTURES_SETUP char_wrongtemp_${corner} FIXTURES_REQUIRED char_nets)
+    FIXTURES_SETUP char_wrongtemp_${corner})
   char_test(char.corner_truth.wrong_temperature_right_name_fails.${corner}
     COMMAND ${UPDUO_PY} wrong_corner.py check ${corner}
             ${CHAR_RUN}/wrongtemp_${corner}/upduo__${corner}.lib ${figs})
   set_tests_properties(char.corner_truth.wrong_temperature_right_name_fails.${corner} PROPERTIES
     FIXTURES_REQUIRED "char_wrongtemp_${corner};char_indep_${corner}")
   char_test(char.corner_truth.wrong_temperature_labelled_so_fails_on_name.${corner}
-    COMMAND ${UPDUO_PY} wrong_corner.py honest ${corner} ${CHAR_RUN}/net
+    COMMAND ${UPDUO_PY} wrong_corner.py honest ${corner} ${CHAR_NETDIR}
             ${UPDUO_ROOT}/views/lef/upduo.lef ${CHAR_RUN}/wrongtemp_${corner})
   set_tests_properties(char.corner_truth.wrong_temperature_labelled_so_fails_on_name.${corner}
     PROPERTIES FIXTURES_REQUIRED char_wrongtemp_${corner})
   char_test(char.corner_truth.fo4_wrong_temperature_right_name_fails.${corner}
     COMMAND ${UPDUO_PY} fo4_independent.py wrong_temperature ${corner}
             --run ${CHAR_RUN}/fo4_wrongtemp_${corner})
-  set_tests_properties(char.corner_truth.fo4_wrong_temperature_right_name_fails.${corner}
-    PROPERTIES FIXTURES_REQUIRED char_fo4_report)
 
   char_test(char.sta_reads_and_times_chain.${corner}
     COMMAND ${UPDUO_PY} sta_check.py ${lib} ${UPDUO_ROOT}/tests/cases/char/chain.v chain
@@ -172,33 +160,27 @@ char_test(char.corner_truth.kit_liberty_names_agree_with_headers COMMAND ${UPDUO
 char_test(char.corner_truth.corners_rows_agree_with_names COMMAND ${UPDUO_PY} corners.py table)
 char_test(char.corner_truth.one_lib_per_corner COMMAND ${UPDUO_PY} corners.py views)
 
-# The FO4 report (make char-report: our cells beside the kit's inv_1, same bench): every figure
-# against an independent bench written from the bench's definition; damaged copies must fail.
-char_test(char.fixture.fo4_report COMMAND make -C ${UPDUO_ROOT} --no-print-directory char-report)
-set_tests_properties(char.fixture.fo4_report PROPERTIES FIXTURES_SETUP char_fo4_report)
+# The FO4 report (`make` writes build/report/fo4.tsv: our cells beside the kit's inv_1, same
+# bench): every figure against an independent bench written from the bench's definition; damaged
+# copies must fail.
 char_test(char.fo4_report_agrees_with_independent_bench
   COMMAND ${UPDUO_PY} fo4_independent.py check --run ${CHAR_RUN}/fo4_independent)
 char_test(char.fo4_report_damaged_copies_fail
   COMMAND ${UPDUO_PY} fo4_independent.py damaged --run ${CHAR_RUN}/fo4_damaged)
-set_tests_properties(char.fo4_report_agrees_with_independent_bench char.fo4_report_damaged_copies_fail
-  PROPERTIES FIXTURES_REQUIRED char_fo4_report)
 char_test(char.fo4_gate_just_past_fails_just_inside_passes COMMAND ${UPDUO_PY} fo4_independent.py gate)
 # issue 6: upd_inv_1's FO4 no worse than before the layout engine redrew it (spec/fo4_baseline.spec)
 char_test(char.fo4_upd_inv_1_not_worse_than_before_the_redraw COMMAND ${UPDUO_PY} fo4_baseline.py check)
-set_tests_properties(char.fo4_upd_inv_1_not_worse_than_before_the_redraw PROPERTIES FIXTURES_REQUIRED char_fo4_report)
 char_test(char.fo4_baseline_gate_just_past_fails_just_inside_passes COMMAND ${UPDUO_PY} fo4_baseline.py gate)
 
-# The cycle report (make cycle-report: each dual-rail cell beside the kit cells computing its
-# rails, same bench): every figure against an independent bench written from the bench's
-# definition (own deck, own crossings and integration); damaged copies must fail on the figure
-# damaged; the kit pair's area is the issue's 12.51 um2.
-char_test(char.cycle.fixture.report COMMAND make -C ${UPDUO_ROOT} --no-print-directory cycle-report)
-set_tests_properties(char.cycle.fixture.report PROPERTIES FIXTURES_SETUP char_cycle_report)
+# The cycle report (`make` writes build/report/cycle.tsv: each dual-rail cell beside the kit
+# cells computing its rails, same bench): every figure against an independent bench written from
+# the bench's definition (own deck, own crossings and integration); damaged copies must fail on
+# the figure damaged; the kit pair's area is the issue's 12.51 um2.
 set(CYCLE_FIGS ${CHAR_RUN}/cycle_independent.json)
 char_test(char.cycle.fixture.independent_figures
   COMMAND ${UPDUO_PY} cycle_independent.py measure ${CYCLE_FIGS} --run ${CHAR_RUN}/cycle_independent)
 set_tests_properties(char.cycle.fixture.independent_figures PROPERTIES
-  FIXTURES_SETUP char_cycle_indep FIXTURES_REQUIRED char_cycle_report)
+  FIXTURES_SETUP char_cycle_indep)
 char_test(char.cycle.report_agrees_with_independent_bench
   COMMAND ${UPDUO_PY} cycle_independent.py check ${CYCLE_FIGS})
 foreach(kind halved_delay rise_fall_swapped energy_doubled best_for_worst)
@@ -214,7 +196,5 @@ char_test(char.cycle.gate_just_past_fails_just_inside_passes
 # check must stop it (one corner)
 char_test(char.cycle.swapped_reference_rails_fail_the_function_check
   COMMAND bash ${CHAR_TESTS}/cli.sh cycle_swapped_rails ${UPDUO_ROOT} ${CHAR_RUN}/cli_cycle_swapped_rails)
-set_tests_properties(char.cycle.swapped_reference_rails_fail_the_function_check PROPERTIES
-  FIXTURES_REQUIRED char_cycle_report)
 
 set_tests_properties(${CHAR_ALL} PROPERTIES LABELS stage1)

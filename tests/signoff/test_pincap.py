@@ -1,8 +1,9 @@
 """The pin-capacitance gate (flow/signoff/pincap.py, spec/pincap.spec): cells, damaged copies,
 the gate's limits, bad input.
 
-Usage: test_pincap.py check CELL RUN_DIR          pincap.py CELL at tt on build/gds/CELL.gds, held
-                                                  to spec/pincap.spec and spec/unmet.tsv (below)
+Usage: test_pincap.py check CELL RUN_DIR          the report `make` wrote of pincap.py CELL at tt
+                                                  (build/signoff/CELL/pincap_tt_025C_1v80.rpt),
+                                                  held to spec/pincap.spec and spec/unmet.tsv
        test_pincap.py CASE CELL RUN_DIR [--base GDS] [--cdl CDL] [--pin PIN]
                                                   a damaged-copy case on CELL (STUB_CASES)
        test_pincap.py case_cell CELL RUN_DIR --bin CASE_CELLS
@@ -127,21 +128,22 @@ def judge(cell, pin, ratio, verdict, limits, rows, corner=CORNER):
 
 
 def check(cell, run, _opts):
-    gds = os.path.join(GDS, f"{cell}.gds")
-    need(os.path.isfile(gds), f"no {os.path.relpath(gds, REPO)} (run make cells)")
+    """The pin-capacitance report `make` wrote for CELL (build/signoff/CELL/pincap_<corner>.rpt),
+    each pin held to its limits or to its spec/unmet.tsv row."""
+    rpt = os.path.join(REPO, "build", "signoff", cell, f"pincap_{CORNER}.rpt")
+    need(os.path.isfile(rpt), f"no {os.path.relpath(rpt, REPO)} (`make` writes it)")
     limits, rows = pincap.read_limits(), unmet.read()
     _, inputs, _, _ = pincap.schematic_of(cell, LIB_CDL)
-    rc, out, rpt = run_pincap(cell, run, "check", gds)
     text = read(rpt)
     print(text)
     got = pin_results(text)
-    need(sorted(got) == sorted(inputs), f"pincap.py {cell}: report pins {sorted(got)}, inputs {sorted(inputs)} (rc {rc}): {out}")
+    need(sorted(got) == sorted(inputs), f"{rpt}: report pins {sorted(got)}, inputs {sorted(inputs)}")
     # the gate itself is not loosened: any pin outside the limits fails its report
     last = text.rstrip().splitlines()[-1]
     if all(v == "ok" for _, v in got.values()):
-        need(rc == 0 and last == "result: PASS", f"pincap.py {cell}: every pin ok, yet rc {rc}, '{last}'")
+        need(last == "result: PASS", f"{rpt}: every pin ok, yet '{last}'")
     else:
-        need(rc == 1 and last == "result: FAIL", f"pincap.py {cell}: a pin outside the limits, yet rc {rc}, '{last}'")
+        need(last == "result: FAIL", f"{rpt}: a pin outside the limits, yet '{last}'")
     bad = []
     for pin in inputs:
         ok, line = judge(cell, pin, *got[pin], limits, rows)

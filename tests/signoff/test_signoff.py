@@ -1,8 +1,8 @@
 """Sign-off tests: each check on a generated top, damaged copies that must be caught, bad input.
 
-Usage: test_signoff.py check KIND TOP RUN_DIR [--rc RC]   KIND: drc_magic drc_klayout_mr
-                                                         drc_klayout_lydrc lvs function_tt function_ss
-                                                         (--rc: the top's R+C netlist, extracted once)
+Usage: test_signoff.py check KIND TOP RUN_DIR     KIND: drc_magic drc_klayout_mr drc_klayout_lydrc
+                                                 lvs function_tt function_ss: the report `make`
+                                                 wrote (build/signoff/TOP/<report>) passes
        test_signoff.py CASE TOP RUN_DIR            a damaged-copy case on TOP (see CASES)
        test_signoff.py CASE - RUN_DIR              a case that needs no generated top
 Needs `make cells` (build/gds/<top>.gds and .place).  RUN_DIR is emptied first.  A damaged
@@ -63,7 +63,7 @@ def schematic(top, run, gds_dir=GDS):
 
 
 # ----------------------------------------------------------------------------- the checks
-def run_check(kind, top, run, gds=None, place=None, rc=None):
+def run_check(kind, top, run, gds=None, place=None):
     """Run one check; return (rc, output, report path)."""
     gds = gds or top_gds(top)
     if kind == "drc_magic":
@@ -84,19 +84,30 @@ def run_check(kind, top, run, gds=None, place=None, rc=None):
                "--run", os.path.join(run, kind)]
         if place:
             cmd += ["--place", place]
-        if rc:
-            cmd += ["--rc", rc]
         rc, out = sh(cmd)
     else:
         raise SystemExit(f"unknown check '{kind}'")
     return rc, out, rpt
 
 
-def check(kind, top, run, rc_netlist=None):
-    rc, out, rpt = run_check(kind, top, run, rc=rc_netlist)
-    need(rc == 0, f"{kind} on {top} failed (rc {rc}):\n{out}\n{read(rpt) if os.path.isfile(rpt) else '(no report)'}")
+# the report `make` writes for each check (flow/signoff/signoff.mk)
+MAKE_REPORT = {"drc_magic": "drc_magic.rpt", "drc_klayout_mr": "drc_mr.rpt", "drc_klayout_lydrc": "drc_lydrc.rpt",
+               "lvs": "lvs.rpt", "function_tt": "function_tt_025C_1v80.rpt",
+               "function_ss": "function_ss_100C_1v60.rpt"}
+
+
+def check(kind, top, run):
+    """The check's report as `make` wrote it passes (flow/signoff/verdict.py decides); the check
+    is not run again here."""
+    if kind not in MAKE_REPORT:
+        raise SystemExit(f"unknown check '{kind}'")
+    rpt = os.path.join(REPO, "build", "signoff", top, MAKE_REPORT[kind])
+    need(os.path.isfile(rpt), f"no report {os.path.relpath(rpt, REPO)} (`make` writes it)")
     text = read(rpt)
-    need(re.search(r"^(total: 0|result: PASS)$", text, re.M), f"{kind} on {top}: report does not pass:\n{text}")
+    sys.path.insert(0, SO)
+    from verdict import verdict
+    v = verdict(rpt)
+    need(v == "PASS", f"{kind} on {top}: {os.path.relpath(rpt, REPO)} gives {v}:\n{text}")
     print(text)
 
 
@@ -585,9 +596,8 @@ CASES = {f.__name__: f for f in (
 
 
 def main(argv):
-    if len(argv) in (5, 7) and argv[1] == "check" and (len(argv) == 5 or argv[5] == "--rc"):
-        # --rc: the top's R+C netlist, extracted once (signoff.<top>.fixture.rc) for both corners
-        name, fn, args = f"{argv[2]} {argv[3]}", check, (argv[2], argv[3], argv[4], argv[6] if len(argv) == 7 else None)
+    if len(argv) == 5 and argv[1] == "check":
+        name, fn, args = f"{argv[2]} {argv[3]}", check, (argv[2], argv[3], argv[4])
         run = argv[4]
     elif len(argv) == 4 and argv[1] in CASES:
         name, fn, args = f"{argv[1]} {argv[2]}", CASES[argv[1]], (argv[2], argv[3])

@@ -1,6 +1,8 @@
 # Sign-off: every check on each cell's row (tap | cell | tap) and on the abutment array, damaged
 # copies that must be caught, bad input, and the function test's tolerance gates.
-# Needs `make cells` (build/gds/<top>.gds and <top>.place); `make check` runs it before ctest.
+# Reads what `make` made (build/gds/<top>.gds and <top>.place, the sign-off reports of
+# build/signoff/<top>/); `make check` runs `make` before ctest.  A check's test reads its report;
+# only the damaged copies and the cases run the checks here.
 # Cells, kinds and CI stages come from spec/cells.tsv; a row's tests carry its cell's stage.
 # Each test works in build/run/signoff/ctest/<test name>/ (emptied first) so parallel jobs
 # never share a folder.  The lydrc deck runs threads(4): its tests claim 2 processors.
@@ -24,9 +26,11 @@ function(signoff_test name stage)
   set_tests_properties(signoff.${name} PROPERTIES LABELS stage${stage} PROCESSORS ${procs})
 endfunction()
 
+# a check's test reads the report `make` wrote (one processor: it runs no deck)
 function(signoff_checks top stage)
   foreach(check ${SIGNOFF_CHECKS})
     signoff_test(${top}.${check} ${stage} ${SIGNOFF_PY} check ${check} ${top} ${SIGNOFF_RUN}/${top}.${check})
+    set_tests_properties(signoff.${top}.${check} PROPERTIES PROCESSORS 1)
   endforeach()
 endfunction()
 
@@ -73,18 +77,8 @@ endforeach()
 # across both rails, one tap alone; docs/template.md) and the damaged copies only it can show:
 # an npc edge that breaks npc.2 only at a mirrored abutment, and tap implants that touch another
 # cell's corner to corner across a shared rail (Magic sees neither; both KLayout decks do)
-# the array's checks; its function tests at both corners share one R+C extraction (a fixture)
-foreach(check drc_magic drc_klayout_mr drc_klayout_lydrc lvs)
-  signoff_test(array.${check} 1 ${SIGNOFF_PY} check ${check} array ${SIGNOFF_RUN}/array.${check})
-endforeach()
-set(ARRAY_RC ${SIGNOFF_RUN}/array.fixture.rc/rc.spice)
-signoff_test(array.fixture.rc_netlist 1 bash ${UPDUO_ROOT}/flow/signoff/extract.sh ${UPDUO_ROOT}/build/gds/array.gds array rc
-             ${ARRAY_RC} ${SIGNOFF_RUN}/array.fixture.rc/run)
-set_tests_properties(signoff.array.fixture.rc_netlist PROPERTIES FIXTURES_SETUP array_rc)
-foreach(check function_tt function_ss)
-  signoff_test(array.${check} 1 ${SIGNOFF_PY} check ${check} array ${SIGNOFF_RUN}/array.${check} --rc ${ARRAY_RC})
-  set_tests_properties(signoff.array.${check} PROPERTIES FIXTURES_REQUIRED array_rc)
-endforeach()
+# the array's checks (the reports `make` wrote)
+signoff_checks(array 1)
 foreach(_case mirrored_npc_edge_caught_by_klayout_mr mirrored_npc_edge_caught_by_klayout_lydrc
         mirrored_npc_edge_at_rule_passes_magic mirrored_npc_edge_at_rule_passes_klayout_mr
         mirrored_npc_edge_at_rule_passes_klayout_lydrc

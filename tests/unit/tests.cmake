@@ -28,3 +28,14 @@ foreach(case nokit_name nokit_under_pdk_root)
     WORKING_DIRECTORY ${UPDUO_ROOT})
   set_tests_properties(unit.every_entry_point_stops_on_${case} PROPERTIES LABELS stage1)
 endforeach()
+
+# The Makefile keeps no product a check refused: a planted fault (tests/cases/unit/*.patch, applied
+# to a copy of flow/signoff in the run folder) makes the extraction recipe fail; no target is
+# left, and the next make, with the fault taken out, runs the recipe again (needs `make`'s
+# build/gds/upd_inv_1.gds).
+foreach(case refused_netlist_leaves_no_target_and_is_remade target_written_before_refusal_is_deleted_and_remade)
+  add_test(NAME unit.make.${case}
+    COMMAND ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_make.py ${case} ${UNIT_TMP}/make_${case}
+    WORKING_DIRECTORY ${UPDUO_ROOT})
+  set_tests_properties(unit.make.${case} PROPERTIES LABELS stage1)
+endforeach()

@@ -3,7 +3,7 @@
 
 Usage: assemble.py OUT_DIR [--views DIR]
 
-DIR is the committed views folder (default $UPDUO_VIEWS, else views/ of the repository).
+DIR is the views folder (default $UPDUO_VIEWS, else the views `make` regenerated, build/views/).
 OUT_DIR gets:
   - our platform sources from this folder (config.mk, *.tcl);
   - template.tcl: spec/template.spec as Tcl (::upd(key) value), read by the platform scripts;
@@ -28,7 +28,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, "..", "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "scripts"))
 
-from upduo import kit, tables, template  # noqa: E402
+from upduo import kit, products, tables, template  # noqa: E402
 
 SOURCES = ("config.mk", "tapcell.tcl", "pdn.tcl", "make_tracks.tcl", "setRC.tcl", "no_buffers.tcl")
 RC_SETS = ("nom", "min", "max")
@@ -123,7 +123,7 @@ def read_views(views):
     tracks = os.path.join(views, "lef", "upduo.tracks")
     for path in (tlef, tracks):
         if not os.path.isfile(path):
-            raise FileNotFoundError(f"no view '{path}' (run make views)")
+            raise FileNotFoundError(f"no view '{path}' (run make)")
     with open(tlef) as f:
         name, block, _ = template.site_block(f.read(), tlef)
     if name != template.SITE:
@@ -138,7 +138,7 @@ def read_views(views):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("out", metavar="OUT_DIR")
-    ap.add_argument("--views", default=os.environ.get("UPDUO_VIEWS") or os.path.join(REPO, "views"))
+    ap.add_argument("--views", default=os.environ.get("UPDUO_VIEWS") or products.FRESH)
     a = ap.parse_args()
     out = a.out
     _, pdk_dir = kit.require()

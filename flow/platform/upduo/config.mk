@@ -1,11 +1,12 @@
 # Upduo platform for OpenROAD-flow-scripts.
 # The flow reads the copy that assemble.py puts in build/platform/upduo (PLATFORM_DIR), next to
 # the files it derives from the kit (upduo_tech.tlef, layer_rc.tcl, rcx_*.rules, upduo.lyt).
-# UPDUO_ROOT (the repository) comes from flow/block/block.mk; UPDUO_VIEWS and UPDUO_GDS_DIR may
-# point elsewhere (a run folder's stand-in views) for experiments.
+# UPDUO_ROOT (the repository) comes from flow/block/block.mk; the views are the ones `make`
+# regenerated (build/views/); UPDUO_VIEWS and UPDUO_GDS_DIR may point elsewhere (a run folder's
+# stand-in views) for experiments.
 export PROCESS = 130
 
-UPDUO_VIEWS ?= $(UPDUO_ROOT)/views
+UPDUO_VIEWS ?= $(UPDUO_ROOT)/build/views
 UPDUO_GDS_DIR ?= $(UPDUO_ROOT)/build/gds
 
 #-----------------------------------------------------

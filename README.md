@@ -12,11 +12,16 @@ On a fresh machine, from the repository root:
     make
     make check
 
-`make` is the main job: it installs what it uses, builds the generator, generates the cells and
-views and prints the library report. `make check` runs the tests in CI order (stage 1: the central
-cells and the routed block; stage 2: sequential cells and their Liberty arcs; stage 3: the other
-cells); a stage runs only after the earlier ones pass. `make release` refuses while
-`spec/unmet.tsv` has a row.
+`make` is the main job: it installs what it uses, builds the generator and every product once
+under `build/` (cells and arrangements, their extracted netlists, Liberty per corner, LEF, Verilog,
+sign-off reports, the FO4 and cycle tables, the routed block) and prints the library report. It
+never writes a tracked file: the views it regenerates land in `build/views/`, and the report says
+how they differ from the committed `views/`; `make views` copies them into `views/` when a change
+of the views is meant. `make check` runs `make` and then the tests in CI order (stage 1: the
+central cells and the routed block; stage 2: sequential cells and their Liberty arcs; stage 3: the
+other cells), which read what `make` made and run only their own benches, damaged copies and
+cases; a stage runs only after the earlier ones pass. `make release` refuses while
+`spec/unmet.tsv` has a row. CI (`.ci/run`) runs the two commands above, in order.
 
 ## Where things are
 
@@ -28,4 +33,5 @@ cells); a stage runs only after the earlier ones pass. `make release` refuses wh
   `upduo.tracks` our tracks), `lib/`, `verilog/`.
 - `flow/` sign-off, characterization and block flows; `scripts/` view writers and gates.
 - `tests/` the tests (`tests/<area>/tests.cmake`), inputs we wrote in `tests/cases/`.
-- Generated files (GDS, .mag, extraction, runs) go to `build/` and are never committed.
+- Generated files (GDS, .mag, extraction, regenerated views, reports, runs) go to `build/` and are
+  never committed; `scripts/upduo/products.py` names where each product lies.
