@@ -8,16 +8,20 @@ series (true stays true); 11 cells.  Placed and routed by OpenROAD-flow-scripts 
 (`flow/platform/upduo/`), the platform's tap cell (`upd_tap_1`) as well tap and filler, then
 signed off.
 
+`make` runs it (with everything else) and writes its reports; the tests read them (`block.*`).
+On its own, after `make` has made the views and cells:
+
     make -f flow/block/block.mk block      # under a minute on 2 cores
 
-(or `make block` from the top Makefile, which first makes the cells of `spec/cells.tsv`). Run
-it without `-j` (ORFS's own make fails under `-j`); `NUM_CORES` sets the tools' threads. Needs `PDK_ROOT`
-(`PDK=sky130A`), `FLOW_HOME`, `PYTHON_EXE`, the cell views (`views/lef/upduo.lef`,
-`views/lib/upduo__{tt_025C_1v80,ss_100C_1v60}.lib`, `views/cdl/upduo.cdl`), our SITE and tracks
-views (`views/lef/upduo.tlef`, `views/lef/upduo.tracks`; docs/template.md) and the GDS of every
-cell of `spec/cells.tsv` (`build/gds/<cell>.gds`). The platform (`build/platform/upduo/`, `assemble.py --views
-$(UPDUO_VIEWS)`) takes its SITE from `upduo.tlef` (merged into the kit's technology LEF in place
-of the kit's sites) and its li1/met1/met2 tracks from `upduo.tracks`. Results: `build/block/results/upduo/upd_block/base/` (`6_final.gds`,
+The flow itself runs one step at a time (ORFS's own make fails under `-j`: block.mk passes no
+jobserver on); `NUM_CORES` sets the tools' threads. Needs `PDK_ROOT` (`PDK=sky130A`),
+`FLOW_HOME`, `PYTHON_EXE`, the cell views `make` regenerated (`build/views/lef/upduo.lef`,
+`build/views/lib/upduo__{tt_025C_1v80,ss_100C_1v60}.lib`; `UPDUO_VIEWS` points elsewhere), the
+schematic `views/cdl/upduo.cdl` (`UPDUO_CDL`), our SITE and tracks views
+(`build/views/lef/upduo.tlef`, `build/views/lef/upduo.tracks`; docs/template.md) and the GDS of
+every cell of `spec/cells.tsv` (`build/gds/<cell>.gds`). The platform (`build/platform/upduo/`,
+`assemble.py --views $(UPDUO_VIEWS)`) takes its SITE from `upduo.tlef` (merged into the kit's
+technology LEF in place of the kit's sites) and its li1/met1/met2 tracks from `upduo.tracks`. Results: `build/block/results/upduo/upd_block/base/` (`6_final.gds`,
 `6_final.v`, ...) and `build/block/signoff/`: one report per check, written failing or not and
 ending `result: PASS|FAIL` or `total: N`; `flow/signoff/verdict.py` decides (as in flow/signoff).
 

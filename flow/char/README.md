@@ -9,7 +9,7 @@
 | `cycle.py OUT.tsv CELL=NETLIST REF=NETLIST ...` | the cycle bench: a dual-rail cell beside the kit cells that compute its rails (`cycle.tsv`), every corner |
 | `cycle.tsv` | per dual-rail cell: which kit cell computes which output rail, and its pin map |
 | `charlib.py` | the shared pieces (tables, functions, port binding by name, area, ngspice session) |
-| `char.mk` | `make char` (views/lib/upduo__CORNER.lib), `make char-report` (build/report/fo4.tsv), `make cycle-report` (build/report/cycle.tsv) |
+| `char.mk` | `make char` (build/views/lib/upduo__CORNER.lib; `make views` takes them into views/lib/), `make char-report` (build/report/fo4.tsv), `make cycle-report` (build/report/cycle.tsv); `make` builds all three, from the one R+C extraction per cell (build/extract/CELL.rc.spice) |
 
 Nothing is inverter-specific: a cell is a row of `cells.tsv` and an extracted netlist whose
 `.subckt` ports are bound by name (inputs, outputs, VPWR VGND, and VPB VNB for cells with devices).
@@ -36,7 +36,7 @@ netlist: 196 table points of a 12-device cell in one deck, with the breakpoint g
 Each dual-rail cell of `cycle.tsv` beside the kit cells a user would otherwise build, one per
 output rail (upd_wddl_and2_1: sky130_fd_sc_hd__and2_1 computing X_T from A_T, B_T and
 sky130_fd_sc_hd__or2_1 computing X_F from A_F, B_F; their R+C netlists extracted from the kit
-GDS at run time into build/char/kit), on the same bench, one ngspice session (one thread) per
+GDS at run time into build/extract/kit), on the same bench, one ngspice session (one thread) per
 corner.  Each DUT input pair is driven by a shaping copy (its through pair A driven by 50 ps
 ramps, B held at 1, so X = A), which also drives 3 copies; each DUT output rail drives the
 matching rail of 4 copies with open outputs (FO4 on both rails; loading each of them with 4
@@ -47,7 +47,7 @@ the worst over codes, orders and arcs, named; the mean energy per cycle from the
 (VPWR+VPB), whole cycle, static current included (its spacer part stated: the spacer leakage
 before the first cycle, where the bench sits at its DC solution, times the cycle length; before
 later cycles the kit pair at ss still carries its last edge's tail); area from the LEFs
-(ours views/lef/upduo.lef, the kit's; the pair's is the sum, 2 x 2.30 x 2.72 = 12.51 um2).
+(ours the regenerated build/views/lef/upduo.lef, the kit's; the pair's is the sum, 2 x 2.30 x 2.72 = 12.51 um2).
 At every step both output rails must sit within 2 % of VDD of the function's value (a wrong
 cycle.tsv row fails there).  No breakpoint grid here: ngspice shortens its step after every
 breakpoint, which cost 7x; a 10 ps largest step agrees with 5 ps to 0.12 %, 5 ps with 2 ps to

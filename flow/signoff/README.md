@@ -13,8 +13,8 @@ missing report is a failure). Reports: DRC ends `total: N`; LVS and function end
 | `lvs.sh` | `GDS TOP SCHEMATIC REPORT RUN_DIR` | `extract.sh ... lvs`, schematic copied to `schematic.spice`, `netgen -batch lvs ... setup.tcl netgen.txt -json` where `setup.tcl` is a run-time copy of the kit's `sky130A_setup.tcl` written by `netgen_setup.py`: only the MOSFET classes' `tolerance` lines differ, `{w 1e-6} {l 1e-6}` (relative) instead of `{w 0.01} {l 0.01}` (ESD: `{w 0.07}`), so W or L one grid step off is a property error (checked: the copy differs from the kit's file in exactly those lines, else exit 2 before extraction); `lvs_check.py`: final `Circuits match uniquely.`, no property error of any form, top pins paired by name on both sides and equal to both netlists' `.subckt TOP` ports, and its own exact device comparison (below) |
 | `netgen_setup.py` | `KIT_SETUP OUT` | writes the tightened run-time setup (run by lvs.sh); exit 2 unless the MOSFET blocks holding nfet_01v8 and pfet_01v8 each had both circuits' tolerance lines changed and nothing else differs |
 | `function.py` | `NAME CORNER [--gds --place --cdl --verilog --report --run]` | see below |
-| `pincap.py` | `CELL CORNER [--gds --cdl --report --run --schematic-only]` | see "Pin capacitance" below: every input pin's C_extracted / C_schematic within spec/pincap.spec |
-| `extract.sh` | `GDS TOP lvs\|rc\|dc OUT RUN_DIR` | Magic extraction; `dc` keeps touching ports apart with 0-ohm resistors (`ext2spice short resistor`) for the tap DC test |
+| `pincap.py` | `CELL CORNER [--gds --rc --cdl --report --run --schematic-only]` | see "Pin capacitance" below: every input pin's C_extracted / C_schematic within spec/pincap.spec |
+| `extract.sh` | `GDS TOP lvs\|rc\|dc OUT RUN_DIR` | Magic extraction; `dc` keeps touching ports apart with 0-ohm resistors (`ext2spice short resistor`) for the tap DC test; `rc` netlists pass `rc_sane.py` (no capacitor below -0.01 fF) before OUT is written |
 | `place.py` | `spice PLACE CDL OUT` / `verilog PLACE CDL OUT` | arrangement wrappers (below) |
 | `pin_cover.py` | `GDS TOP` | every `<layer>.pin` of the rule table lies on `<layer>` (run by extract.sh) |
 | `verdict.py` | `REPORT...` | every report exists and passes (used by `make signoff`) |
@@ -86,7 +86,7 @@ test below.
 
 - Logic tops: vectors generated once to `RUN_DIR/vectors.txt` (each logic instance walks all
   input states in Gray order and back; instance k starts k states later, so neighbours differ);
-  expected outputs from Icarus Verilog running `views/verilog/upduo.v` (plus the place.py module
+  expected outputs from Icarus Verilog running the regenerated `build/views/verilog/upduo.v` (plus the place.py module
   for an arrangement) on that file with `$readmemb`; the SPICE deck is built from the same file
   over the Magic R+C netlist (`extract.sh ... rc`), 2 ns steps, 50 ps edges, 5 fF on each
   output; each output sampled 0.1 ns before the end of each step must be within 10 % of the
@@ -164,12 +164,18 @@ Tests (tests/signoff/test_pincap.py):
 
 ## make
 
-`flow/signoff/signoff.mk` (included by the top Makefile) makes
+`flow/signoff/signoff.mk` (included by the top Makefile; `make` builds all of it) makes
 `build/signoff/<top>/{drc_magic,drc_mr,drc_lydrc,lvs,function_tt_025C_1v80,function_ss_100C_1v60}.rpt`
 for `row_<cell>` of every cell in spec/cells.tsv and for `array`, and
 `build/signoff/<cell>/pincap_tt_025C_1v80.rpt` for every logic cell; each report depends on its GDS
-(+ .place, CDL, Verilog), its scripts and the kit deck. A failing check keeps its report;
-`make signoff` prints PASS/FAIL per report and fails unless all pass.
+(+ .place, CDL, the regenerated Verilog), its scripts and the kit deck. A failing check keeps its
+report; `make signoff` prints PASS/FAIL per report and fails unless all pass; the tests
+(`signoff.<top>.<check>`, `signoff.<cell>.pincap_tt`) read these reports and run no check again.
+One R+C extraction per top, `build/extract/<top>.rc.spice` (rows, the array, the lone cells, which
+the pin-capacitance gate and the characterization simulate too), serves every bench. A netlist
+that extract.sh refuses is never left as that file (extract.sh writes it only once accepted, and
+the top Makefile has `.DELETE_ON_ERROR` and no `.PRECIOUS`), so the next `make` extracts it again
+(`unit.make.*`).
 
 ## Traps found here (in addition to the shared toolchain notes)
 
