@@ -236,18 +236,19 @@ def ctest_names(ctest_dir=CTEST_DIR):
     if not exe:
         return None, "ctest is not on PATH: the tests the evidence names cannot be listed"
     if not os.path.isfile(os.path.join(ctest_dir, "CTestTestfile.cmake")):
-        return None, (f"{_rel(ctest_dir)} is not a ctest build folder (no CTestTestfile.cmake; "
+        return None, (f"{shown(ctest_dir)} is not a ctest build folder (no CTestTestfile.cmake; "
                       f"cmake -S . -B build/cmake first): the tests the evidence names cannot be listed")
     p = subprocess.run([exe, "--test-dir", ctest_dir, "-N"], capture_output=True, text=True)
     names = re.findall(r"^\s*Test\s+#\d+:\s+(\S+)\s*$", p.stdout, re.M)
     if p.returncode != 0 or not names:
         out = (p.stdout + p.stderr).strip().splitlines()
-        return None, (f"ctest --test-dir {_rel(ctest_dir)} -N: exit {p.returncode}, {len(names)} tests listed"
+        return None, (f"ctest --test-dir {shown(ctest_dir)} -N: exit {p.returncode}, {len(names)} tests listed"
                       f"{': ' + out[-1] if out else ''}")
     return set(names), None
 
 
-def _rel(p):
+def shown(p):
+    """A path as the messages show it: repository-relative inside the repository, else as given."""
     p = os.path.abspath(p)
     return os.path.relpath(p, REPO) if p == REPO or p.startswith(REPO + os.sep) else p
 
@@ -264,14 +265,14 @@ def view_problem(row, root=REPO, views=None, build=None, corner_names=None):
     for n in names:
         p = os.path.join(folder, n)
         if not os.path.isfile(p):
-            return f"{view} view {_rel(p)} does not exist"
+            return f"{view} view {shown(p)} does not exist"
         if pattern is None:
             continue
         with open(p, errors="replace") as f:
             text = f.read()
         flags = re.M | (re.I if view == "cdl" else 0)
         if not re.search(pattern.format(cell=re.escape(cell)), text, flags):
-            return f"{view} view {_rel(p)} does not hold {cell}"
+            return f"{view} view {shown(p)} does not hold {cell}"
     return None
 
 
@@ -279,7 +280,7 @@ def check(scope_path=PATH, unmet_path=unmet.PATH, cells_path=cellsmod.TSV, ctest
           views=None, build=None):
     """Every problem of spec/scope.tsv, as lines (empty: none).  ValueError for a malformed input."""
     rows = read(scope_path)
-    sp, up, cp = _rel(scope_path), _rel(unmet_path), _rel(cells_path)
+    sp, up, cp = shown(scope_path), shown(unmet_path), shown(cells_path)
     problems = []
     names, why = ctest_names(ctest_dir)
     if why:
@@ -290,7 +291,7 @@ def check(scope_path=PATH, unmet_path=unmet.PATH, cells_path=cellsmod.TSV, ctest
         if names is not None:
             for t in r.tests():
                 if t not in names:
-                    problems.append(f"{at}: test:{t}: ctest does not list a test '{t}' ({_rel(ctest_dir)})")
+                    problems.append(f"{at}: test:{t}: ctest does not list a test '{t}' ({shown(ctest_dir)})")
         for p in r.files():
             if not os.path.isfile(os.path.join(root, p)):
                 problems.append(f"{at}: file:{p}: no such file")
