@@ -102,7 +102,7 @@ check: deps cells
 
 release:
 	@rows=$$(awk 'NR > 1 && NF' spec/unmet.tsv | wc -l); \
-	if [ $$rows -gt 0 ]; then echo "release refused: spec/unmet.tsv has $$rows figure(s) not yet met:"; cat spec/unmet.tsv; exit 1; fi
+	if [ $$rows -gt 0 ]; then echo "release refused: spec/unmet.tsv has $$rows row(s) not yet met or built:"; cat spec/unmet.tsv; exit 1; fi
 	$(MAKE) check
 	@echo "release: every figure met"
 

@@ -6,7 +6,8 @@ bench (build/report/fo4.tsv: area, FO4 rise/fall at tt and ss, energy per transi
 dual-rail cell beside the kit cells computing its rails on the cycle bench (build/report/cycle.tsv:
 area, evaluate and return delays at FO4, energy per evaluate-precharge cycle), one
 line per sign-off report given (PASS / FAIL / MISSING with its last line), and at its end every
-figure not yet met (spec/unmet.tsv, read by scripts/upduo/unmet.py).
+figure not yet met and every promised item not yet built (spec/unmet.tsv, read by
+scripts/upduo/unmet.py; the items of spec/scope.tsv grouped by kind and name).
 """
 import os
 import sys
@@ -36,6 +37,29 @@ def fo4_table(path=FO4):
             else:
                 rows[f_[0]] = dict(zip(head[1:], f_[1:]))
     return head[1:], rows
+
+
+def scope_lines(items, width=110):
+    """The items of spec/scope.tsv not yet built, grouped by kind and name (their first two words),
+    the kinds in spec/scope.tsv's order: "cell upd_inv_2 (7): gds, mag, ...", "check drc (18):
+    upd_inv_2, ...", lines wrapped between entries."""
+    groups = {}
+    for item in items:
+        w = item.split(" ")
+        groups.setdefault(" ".join(w[:2]), []).append(" ".join(w[2:]))
+    kinds = {k: n for n, k in enumerate(("cell", "check", "block", "figure", "damaged", "phase2"))}
+    out = [f"  promised and not yet built (spec/scope.tsv, one row each): {len(items)}"]
+    for key in sorted(groups, key=lambda k: kinds.get(k.split(" ")[0], len(kinds))):
+        rest = [r for r in groups[key] if r]
+        line = f"    {key}" + (f" ({len(rest)}): " if len(rest) > 1 else ": " if rest else "")
+        for n, r in enumerate(rest):
+            entry = r + ("," if n < len(rest) - 1 else "")
+            if len(line) + len(entry) > width and not line.endswith(": "):
+                out.append(line.rstrip())
+                line = " " * 8
+            line += entry + " "
+        out.append(line.rstrip())
+    return out
 
 
 def main():
@@ -80,9 +104,12 @@ def main():
         lines.append(f"  {len(reports) - bad} of {len(reports)} reports pass")
         lines.append("")
     rows = unmet.read()
-    lines.append(f"Figures not yet met (spec/unmet.tsv; `make release` refuses while it has a row): {len(rows)}")
-    for r in rows.values():
-        lines.append(f"  {r.figure}: limit {r.limit}, measured {r.measured_text} ({r.where})")
+    figures = [r for r in rows.values() if r.scope is None]
+    lines.append(f"Not yet met or built (spec/unmet.tsv; `make release` refuses while it has a row): {len(rows)} rows")
+    lines.append(f"  figures not yet met: {len(figures)}")
+    for r in figures:
+        lines.append(f"    {r.figure}: limit {r.limit}, measured {r.measured_text} ({r.where})")
+    lines += scope_lines(list(unmet.scope_items(rows)))
     text = "\n".join(lines) + "\n"
     os.makedirs(os.path.dirname(out), exist_ok=True)
     with open(out, "w") as f:

@@ -326,6 +326,23 @@ def release_refuses_with_only_a_scope_row(run, ctest):
     need(rc != 0 and "release refused" in out and "scope cell upd_inv_1 datasheet" in out, f"make release: exit {rc}:\n{out}")
 
 
+def report_prints_every_unbuilt_item(run, ctest):
+    """scripts/report.py's list of the items not built (grouped by kind and name) holds each item of
+    the committed spec/unmet.tsv, and each line stays readable (at most 110 characters)."""
+    sys.path.insert(0, os.path.join(REPO, "scripts"))
+    import report
+    items = list(unmet.scope_items(unmet.read()))
+    out = report.scope_lines(items)
+    print("\n".join(out))
+    text = " ".join(l.strip() for l in out)
+    for item in items:
+        w = item.split(" ")
+        need(" ".join(w[:2]) in text and " ".join(w[2:]) in text, f"'{item}' is not in the report's list")
+    need(str(len(items)) in out[0], f"the count {len(items)} is not in '{out[0]}'")
+    long = [l for l in out if len(l) > 110]
+    need(not long, f"lines over 110 characters: {long}")
+
+
 def check_fails_without_build_folder(run, ctest):
     rc, out = run_check(os.path.join(run, "no_build"))
     expect_fail(rc, out, "is not a ctest build folder", "not verified")
@@ -350,7 +367,7 @@ CASES = {f.__name__: f for f in (
     row_naming_test_ctest_does_not_list_fails_naming_it, row_naming_missing_file_fails_naming_it,
     built_cell_view_without_its_cell_fails, cell_of_cells_tsv_without_its_view_rows_fails,
     unbuilt_item_absent_from_unmet_fails, built_item_still_in_unmet_fails, malformed_scope_row_of_unmet_is_named,
-    release_refuses_with_only_a_scope_row, check_fails_without_build_folder, check_fails_without_ctest)}
+    release_refuses_with_only_a_scope_row, report_prints_every_unbuilt_item, check_fails_without_build_folder, check_fails_without_ctest)}
 for _k in READER_CASES:
     CASES[f"reader_names_file_line_of_{_k}"] = (lambda k: lambda run, ctest: reader_names_file_line(run, ctest, k))(_k)
 

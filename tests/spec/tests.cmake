@@ -1,9 +1,9 @@
 # The library's promise and its list of what is not met: spec/scope.tsv (scripts/upduo/scope.py)
 # against the tests ctest lists, the files, the views and spec/unmet.tsv (scripts/upduo/unmet.py);
 # the readers on copies of the committed files with one edit each; `make release` with only a
-# scope row.  The committed scope's check reads the cells' GDS and .mag under build/ (`make check`
-# makes them first) and this build folder's test list.  Each test works in
-# build/cmake/run/spec/<case>/ (emptied first).
+# scope row; the report's list of the items not built.  The committed scope's check reads the
+# cells' GDS and .mag under build/ (`make check` makes them first) and this build folder's test
+# list.  Each test works in build/cmake/run/spec/<case>/ (emptied first).
 set(SPEC_PY ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_scope.py)
 foreach(case committed_scope_passes_the_check unbuilt_lists_the_items_with_evidence_dash_in_file_order
         reader_reads_the_committed_file_with_its_comment_block
@@ -17,7 +17,7 @@ foreach(case committed_scope_passes_the_check unbuilt_lists_the_items_with_evide
         row_naming_test_ctest_does_not_list_fails_naming_it row_naming_missing_file_fails_naming_it
         built_cell_view_without_its_cell_fails cell_of_cells_tsv_without_its_view_rows_fails
         unbuilt_item_absent_from_unmet_fails built_item_still_in_unmet_fails
-        malformed_scope_row_of_unmet_is_named release_refuses_with_only_a_scope_row
+        malformed_scope_row_of_unmet_is_named release_refuses_with_only_a_scope_row report_prints_every_unbuilt_item
         check_fails_without_build_folder check_fails_without_ctest)
   add_test(NAME spec.${case}
     COMMAND ${SPEC_PY} ${case} ${PROJECT_BINARY_DIR}/run/spec/${case} ${PROJECT_BINARY_DIR}
