@@ -16,13 +16,15 @@ On a fresh machine, from the repository root:
 views and prints the library report. `make check` runs the tests in CI order (stage 1: the central
 cells and the routed block; stage 2: sequential cells and their Liberty arcs; stage 3: the other
 cells); a stage runs only after the earlier ones pass. `make release` refuses while
-`spec/unmet.tsv` has a row.
+`spec/unmet.tsv` has a row: a figure not met, or an item of `spec/scope.tsv` (what the library
+promises) not yet built.
 
 ## Where things are
 
 - `tech/sky130A.rules` rule table (layers, rule values); `spec/template.spec` the template
   (see `docs/template.md`); `docs/conventions.md` the dual-rail pin names, codes and cell names;
-  `docs/working.md` how to add a cell and run things; `spec/cells.tsv` the cells; `spec/unmet.tsv` figures not yet met.
+  `docs/working.md` how to add a cell and run things; `spec/cells.tsv` the cells; `spec/scope.tsv`
+  what the library promises; `spec/unmet.tsv` figures not yet met and promises not yet built.
 - `src/` the C++ core (`geom/`, `tech/`) and one generator per cell (`src/cells/upd_*.cpp`).
 - `views/` committed views: `cdl/` hand-written schematics, `lef/` (cells; `upduo.tlef` our SITE,
   `upduo.tracks` our tracks), `lib/`, `verilog/`.

@@ -22,6 +22,29 @@
   its FAIL, and the test running the gate passes only while the measured figure equals the recorded
   one (for the pin-capacitance gate: flow/signoff/README.md, "Pin capacitance").  CI and the `make`
   report print the list; `make release` refuses while it has a row.
+
+## What the library promises: spec/scope.tsv and spec/unmet.tsv
+
+- `spec/scope.tsv` writes the promise down once: one row per deliverable (each cell in each of its
+  7 views, each acceptance check, figure, routed block, damaged copy a gate must catch, phase-2
+  item), tab separated `item evidence promised_by`; the one reader is `scripts/upduo/scope.py`
+  (item grammar in its docstring). `evidence` is `-` while the item is not built, else the
+  `test:<ctest name>` and `file:<path>` tokens that show it built; `promised_by` names the document
+  and section that promise it (a title, never a file name).
+- `spec/unmet.tsv` holds, after the figures not met, one row per item not built:
+  `scope <item>`, `built`, `not built`, `spec/scope.tsv`. The list is empty only when every item is
+  built and every figure met.
+- `python3 scripts/upduo/scope.py check` (the test `spec.committed_scope_passes_the_check`, after
+  `make cells` and the cmake build) fails on a test ctest does not list, a missing file, a built
+  view that does not hold its cell, a cell of `spec/cells.tsv` without its 7 view rows, and any
+  difference between the items with `-` and the `scope` rows of `spec/unmet.tsv`, both ways; it
+  fails, never passes, when it cannot list the tests. `scope.py unbuilt [--unmet-rows]` prints
+  the items not built (as unmet rows).
+- To mark an item built: write its evidence in its `spec/scope.tsv` row (the tests that prove it,
+  in a `tests.cmake`) and delete its `scope` row from `spec/unmet.tsv`, in the same commit. A new
+  promise (a cell added to `spec/cells.tsv` gets its 7 `cell` rows) is a row with `-` and its
+  `scope` row in `spec/unmet.tsv`. A built item whose figure then misses its limit stays built
+  here and gets a figure row in `spec/unmet.tsv`.
 - Case cells of a test (not library cells) are drawn on the layout engine by a test program of
   their own (e.g. tests/signoff/case_cells.cpp), registered there only, schematics in tests/cases/.
 - Never commit GDS, waveforms or extraction output; kit files are copied at run time into
