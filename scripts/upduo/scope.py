@@ -347,9 +347,9 @@ def main(argv):
             return 0
         o = _args(argv[1:], ("--scope", "--unmet", "--cells", "--ctest-dir", "--root", "--views", "--build"))
         scope_path = o.get("--scope", PATH)
+        rows = read(scope_path)
         problems = check(scope_path, o.get("--unmet", unmet.PATH), o.get("--cells", cellsmod.TSV),
                          o.get("--ctest-dir", CTEST_DIR), o.get("--root", REPO), o.get("--views"), o.get("--build"))
-        rows = read(scope_path)
     except (ValueError, OSError) as e:
         sys.stderr.write(f"scope.py: error: {e}\n")
         return 2

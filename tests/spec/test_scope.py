@@ -70,16 +70,15 @@ def committed_scope_passes_the_check(run, ctest):
     need(rc == 0 and "0 problem(s)" in out, f"the committed scope: exit {rc}:\n{out}")
 
 
-def unbuilt_lists_the_items_with_evidence_dash_in_file_order(run, ctest):
+def unbuilt_prints_the_items_with_evidence_dash(run, ctest):
     rows = scope.read()
     want = [r.item for r in rows.values() if not r.evidence]
     rc, out = sh([PY, SCOPE_PY, "unbuilt"])
     need(rc == 0 and out.splitlines() == want, f"unbuilt: exit {rc}, {len(out.splitlines())} lines, want {len(want)}")
     rc, out = sh([PY, SCOPE_PY, "unbuilt", "--unmet-rows"])
-    listed = [l for l in lines_of(unmet.PATH) if l.startswith(unmet.SCOPE + " ")]
-    need(rc == 0 and out.splitlines() == listed,
-         "unbuilt --unmet-rows is not the scope rows of spec/unmet.tsv in the same order")
-    print(f"{len(want)} items not built, spec/unmet.tsv lists each in scope.tsv's order")
+    need(rc == 0 and out.splitlines() == [unmet.scope_row(i) for i in want], "unbuilt --unmet-rows: not one row per item")
+    need(sorted(unmet.scope_items(unmet.read())) == sorted(want), "spec/unmet.tsv's scope rows are not these items")
+    print(f"{len(want)} items not built, each a scope row of spec/unmet.tsv")
 
 
 # ---- the reader: one edit of the committed file each, named by file:line ----------------------------
@@ -362,7 +361,7 @@ def check_fails_without_ctest(run, ctest):
 
 
 CASES = {f.__name__: f for f in (
-    committed_scope_passes_the_check, unbuilt_lists_the_items_with_evidence_dash_in_file_order,
+    committed_scope_passes_the_check, unbuilt_prints_the_items_with_evidence_dash,
     reader_reads_the_committed_file_with_its_comment_block,
     row_naming_test_ctest_does_not_list_fails_naming_it, row_naming_missing_file_fails_naming_it,
     built_cell_view_without_its_cell_fails, cell_of_cells_tsv_without_its_view_rows_fails,

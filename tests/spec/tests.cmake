@@ -5,7 +5,7 @@
 # cells' GDS and .mag under build/ (`make check` makes them first) and this build folder's test
 # list.  Each test works in build/cmake/run/spec/<case>/ (emptied first).
 set(SPEC_PY ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_scope.py)
-foreach(case committed_scope_passes_the_check unbuilt_lists_the_items_with_evidence_dash_in_file_order
+foreach(case committed_scope_passes_the_check unbuilt_prints_the_items_with_evidence_dash
         reader_reads_the_committed_file_with_its_comment_block
         reader_names_file_line_of_malformed_header reader_names_file_line_of_wrong_field_count
         reader_names_file_line_of_duplicate_item reader_names_file_line_of_unknown_kind
