@@ -26,8 +26,12 @@ rm -f "$new" "$run/refused.spice"
     echo "extract.sh: magic failed for $top ($mode): $(grep -h '^extract.tcl:' "$run/extract_$mode.log" | head -1) (see $run/extract_$mode.log)" >&2; exit 1; }
 [ -s "$new" ] || { echo "extract.sh: magic wrote no netlist for $top ($mode); see $run/extract_$mode.log" >&2; exit 1; }
 grep -q "^\.subckt $top\b\|^\.subckt $top " "$new" || { echo "extract.sh: no subckt '$top' in $new" >&2; exit 1; }
-# An R+C netlist must not hold a negative capacitor (see rc_sane.py).
+# An R+C netlist is flat (extract.tcl extracts a flat copy of TOP: one .subckt) and holds no
+# negative capacitor (see rc_sane.py).
 if [ "$mode" = rc ]; then
+  n=$(grep -ci '^\.subckt' "$new" || true)
+  [ "$n" -eq 1 ] || { mv "$new" "$run/refused.spice"
+    echo "extract.sh: $top R+C netlist refused: $n .subckt blocks, expected one (kept as $run/refused.spice)" >&2; exit 1; }
   why=$("${PYTHON_EXE:-python3}" "$here/rc_sane.py" "$new" 2>&1) || {
     mv "$new" "$run/refused.spice"
     echo "extract.sh: $top R+C netlist refused: $why (kept as $run/refused.spice)" >&2; exit 1; }

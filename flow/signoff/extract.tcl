@@ -17,6 +17,16 @@ if {[catch {
         ext2spice lvs
         ext2spice -o $out
     } elseif {$mode eq "rc"} {
+        # Extracted from a flat copy of the top, renamed back to TOP.  Hierarchically, ext2spice
+        # drops the capacitance of a subcell without devices (a tap) while the parent's merge
+        # adjustments against it stay: a row of taps gave C VPWR VGND -0.45 fF.  Magic's
+        # extresist also misreads hierarchy (the parent repeats a child's pin network).
+        set flat ${top}__rcflat
+        flatten $flat
+        load $flat -dereference
+        cellname delete $top
+        cellname rename $flat $top
+        select top cell
         extract do local
         extract do capacitance
         extract do coupling

@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""rc_sane.py NETLIST: refuse a leaf cell's R+C netlist that holds a negative capacitor.
+"""rc_sane.py NETLIST: refuse an R+C netlist that holds a negative capacitor.
 
 A negative capacitor to a node makes it unstable in simulation (Magic's extresist produces one
 when it splits a node in some geometries: -3.62 fF on upd_inv_1's A with its label on the contact
-pad).  Values down to -FLOOR_FF are accepted: the kit's sky130_fd_sc_hd__and2_1 extracts with
--0.00306 fF between a VGND sub-node and VNB, three orders below any junction capacitance at such
-a node, and simulates normally.  Only a netlist with a single .subckt (a leaf cell) is judged: in
-a hierarchical netlist the parent's capacitors are corrections to its children's and may be
-negative.  Exit 0 when sane, 1 naming up to three negative capacitors, 2 on bad input.
+pad), and one between nets that share no device is a lost capacitance (a hierarchical
+extraction dropped a device-free subcell's and kept the parent's corrections against it: a row of
+taps gave -0.45 fF between VPWR and VGND; flow/signoff/README.md, trap 12).  Values down to
+-FLOOR_FF are accepted: the kit's sky130_fd_sc_hd__and2_1 extracts with -0.00306 fF between a
+VGND sub-node and VNB, three orders below any junction capacitance at such a node, and simulates
+normally.  Every capacitor card of the file is judged, whatever the number of .subckt blocks
+(extract.sh writes R+C netlists flat, one .subckt, and refuses another).  Exit 0 when sane, 1
+naming up to three negative capacitors, 2 on bad input.
 """
 import re
 import sys
@@ -48,8 +51,6 @@ def main(argv):
     except OSError as e:
         sys.stderr.write(f"rc_sane.py: {e}\n")
         return 2
-    if sum(1 for l in lines if l.lower().startswith(".subckt")) != 1:
-        return 0
     try:
         bad = negative_capacitors(lines)
     except ValueError as e:

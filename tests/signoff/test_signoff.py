@@ -579,7 +579,35 @@ def device_sizes_are_read_exactly(_top, run):
         print(f"{name}: {problems or 'same devices'}")
 
 
+def _hierarchical_rc_refused(top, run, reason_re):
+    """The planted extract_rc_hierarchical.patch extracts TOP's R+C netlist without flattening it
+    (the flow before flow/signoff/README.md trap 12): extract.sh must refuse the netlist for the
+    reason reason_re and write no output."""
+    sys.path.insert(0, os.path.join(REPO, "tests"))
+    import planted
+    so = planted.copy_tree(run, os.path.join("flow", "signoff"))
+    planted.apply(run, os.path.join(CASES_DIR, "extract_rc_hierarchical.patch"))
+    out = os.path.join(run, f"{top}.rc.spice")
+    rc, o = sh(["bash", os.path.join(so, "extract.sh"), top_gds(top), top, "rc", out, os.path.join(run, "extract")])
+    print(o)
+    need(rc == 1, f"extract.sh passed a hierarchical R+C netlist of {top} (rc {rc})")
+    need(re.search(r"R\+C netlist refused: " + reason_re, o), f"refused, but not for /{reason_re}/")
+    need(not os.path.exists(out), f"the refused netlist was written to {out}")
+
+
+def hierarchical_rc_netlist_is_refused(top, run):
+    """A row holding a cell with devices: one .subckt per cell, refused for that."""
+    _hierarchical_rc_refused(top, run, r"[2-9]\d* \.subckt blocks, expected one")
+
+
+def hierarchical_rc_netlist_of_taps_is_refused_for_its_negative_capacitor(top, run):
+    """A row of taps alone: the device-free taps vanish (one .subckt), their capacitance with them,
+    and the parent's correction against it is left negative between VPWR and VGND."""
+    _hierarchical_rc_refused(top, run, r"negative capacitance: C\d+ VPWR VGND -")
+
+
 CASES = {f.__name__: f for f in (
+    hierarchical_rc_netlist_is_refused, hierarchical_rc_netlist_of_taps_is_refused_for_its_negative_capacitor,
     li_spacing_caught_by_magic, li_spacing_caught_by_klayout_mr, li_spacing_caught_by_klayout_lydrc,
     li_spacing_at_rule_passes_magic, li_spacing_at_rule_passes_klayout_mr,
     li_spacing_at_rule_passes_klayout_lydrc, gate_contact_removed_fails_lvs, drain_cut_fails_lvs, drain_cut_fails_function_tt,

@@ -151,7 +151,7 @@ foreach(_case unmet_malformed_file_is_named unmet_pincap_rows_name_logic_cell_in
   signoff_test(${_case} 1 ${PINCAP_PY} ${_case} - ${SIGNOFF_RUN}/${_case})
 endforeach()
 
-# R+C sanity gate (extract.sh rc refuses a leaf netlist with a negative capacitor)
+# R+C sanity gate (extract.sh rc refuses a netlist with a negative capacitor, in any .subckt)
 set(EXPECT ${UPDUO_PY} ${UPDUO_ROOT}/tests/expect_exit.py)
 signoff_test(rc_negative_capacitor_is_refused 1 ${EXPECT} 1 --stderr-has "negative capacitance: C0 A VNB -3.62003f"
   -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/rc_sane.py ${UPDUO_ROOT}/tests/cases/signoff/rc_negative_cap.spice)
@@ -159,5 +159,15 @@ signoff_test(rc_negative_capacitor_just_past_floor_is_refused 1 ${EXPECT} 1 --st
   -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/rc_sane.py ${UPDUO_ROOT}/tests/cases/signoff/rc_negative_cap_past_floor.spice)
 signoff_test(rc_negative_capacitor_at_floor_passes 1 ${EXPECT} 0
   -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/rc_sane.py ${UPDUO_ROOT}/tests/cases/signoff/rc_negative_cap_at_floor.spice)
+signoff_test(rc_negative_capacitor_in_hierarchical_netlist_is_refused 1 ${EXPECT} 1 --stderr-has "negative capacitance: C2 VPWR VGND -0.42165f"
+  -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/rc_sane.py ${UPDUO_ROOT}/tests/cases/signoff/rc_negative_cap_in_parent.spice)
+# extract.sh refuses a hierarchical R+C netlist (planted: extract.tcl without its flat copy; trap
+# 12 of flow/signoff/README.md): a row with a logic cell for its .subckt blocks, the row of taps
+# for the negative capacitor that hierarchy leaves between VPWR and VGND
+signoff_test(row_upd_inv_1.damaged.hierarchical_rc_netlist_is_refused 1 ${SIGNOFF_PY}
+             hierarchical_rc_netlist_is_refused row_upd_inv_1 ${SIGNOFF_RUN}/row_upd_inv_1.hierarchical_rc)
+signoff_test(row_upd_tap_1.damaged.hierarchical_rc_netlist_of_taps_is_refused_for_its_negative_capacitor 1 ${SIGNOFF_PY}
+             hierarchical_rc_netlist_of_taps_is_refused_for_its_negative_capacitor row_upd_tap_1
+             ${SIGNOFF_RUN}/row_upd_tap_1.hierarchical_rc)
 signoff_test(rc_positive_capacitors_pass 1 ${EXPECT} 0
   -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/rc_sane.py ${UPDUO_ROOT}/tests/cases/signoff/rc_positive_caps.spice)

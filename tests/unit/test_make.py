@@ -23,13 +23,14 @@ import subprocess
 import sys
 
 REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, os.path.join(REPO, "tests"))
+import planted  # noqa: E402
+
 CASES_DIR = os.path.join(REPO, "tests", "cases", "unit")
 CELL = "upd_inv_1"
 
 
-def need(ok, what):
-    if not ok:
-        raise AssertionError(what)
+need = planted.need
 
 
 def sh(args, cwd=REPO):
@@ -38,21 +39,13 @@ def sh(args, cwd=REPO):
 
 
 def setup(run):
-    so = os.path.join(run, "flow", "signoff")
-    shutil.copytree(os.path.join(REPO, "flow", "signoff"), so, ignore=shutil.ignore_patterns("__pycache__"))
-    # the copied scripts import scripts/upduo from two folders up, as in the repository
-    os.symlink(os.path.join(REPO, "scripts"), os.path.join(run, "scripts"))
+    so = planted.copy_tree(run, os.path.join("flow", "signoff"))
     gds = os.path.join(REPO, "build", "gds", f"{CELL}.gds")
     need(os.path.isfile(gds), f"no {os.path.relpath(gds, REPO)} (`make` builds it)")
     b = os.path.join(run, "build")
     os.makedirs(os.path.join(b, "gds"))
     shutil.copy(gds, os.path.join(b, "gds"))
     return so, b
-
-
-def apply(run, patch, reverse=False):
-    rc, out = sh(["patch", "-p1", "-d", run, "--no-backup-if-mismatch", "-i", patch] + (["-R"] if reverse else []))
-    need(rc == 0, f"patch {'-R ' if reverse else ''}{os.path.basename(patch)}: {out}")
 
 
 def make(b, so, *args):
@@ -62,11 +55,9 @@ def make(b, so, *args):
 
 def refused_then_remade(run, patch_name, deleted):
     patch = os.path.join(CASES_DIR, patch_name)
-    with open(patch) as f:
-        need(f.readline().startswith("DELIBERATE TEST BUG"), f"{patch_name} does not say it is a deliberate test bug")
     so, b = setup(run)
     target = os.path.join(b, "extract", f"{CELL}.rc.spice")
-    apply(run, patch)
+    planted.apply(run, patch)
     rc, out = make(b, so, target)
     print(out)
     need(rc != 0, f"make passed with the planted fault (rc {rc})")
@@ -76,7 +67,7 @@ def refused_then_remade(run, patch_name, deleted):
     need(not os.path.exists(target), f"the refused netlist is left as {target}")
     rc, out = make(b, so, "-q", target)
     need(rc == 1, f"make -q says the refused product is up to date (rc {rc}): {out}")
-    apply(run, patch, reverse=True)
+    planted.apply(run, patch, reverse=True)
     rc, out = make(b, so, target)
     print(out)
     need(rc == 0 and os.path.isfile(target), f"the next make did not extract it again (rc {rc})")

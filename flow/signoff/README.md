@@ -14,7 +14,7 @@ missing report is a failure). Reports: DRC ends `total: N`; LVS and function end
 | `netgen_setup.py` | `KIT_SETUP OUT` | writes the tightened run-time setup (run by lvs.sh); exit 2 unless the MOSFET blocks holding nfet_01v8 and pfet_01v8 each had both circuits' tolerance lines changed and nothing else differs |
 | `function.py` | `NAME CORNER [--gds --place --cdl --verilog --report --run]` | see below |
 | `pincap.py` | `CELL CORNER [--gds --rc --cdl --report --run --schematic-only]` | see "Pin capacitance" below: every input pin's C_extracted / C_schematic within spec/pincap.spec |
-| `extract.sh` | `GDS TOP lvs\|rc\|dc OUT RUN_DIR` | Magic extraction; `dc` keeps touching ports apart with 0-ohm resistors (`ext2spice short resistor`) for the tap DC test; `rc` netlists pass `rc_sane.py` (no capacitor below -0.01 fF) before OUT is written |
+| `extract.sh` | `GDS TOP lvs\|rc\|dc OUT RUN_DIR` | Magic extraction; `dc` keeps touching ports apart with 0-ohm resistors (`ext2spice short resistor`) for the tap DC test; `rc` is extracted from a flat copy of TOP (Magic `flatten`, renamed back to TOP: one `.subckt`, refused otherwise) and passes `rc_sane.py` (no capacitor below -0.01 fF) before OUT is written |
 | `place.py` | `spice PLACE CDL OUT` / `verilog PLACE CDL OUT` | arrangement wrappers (below) |
 | `pin_cover.py` | `GDS TOP` | every `<layer>.pin` of the rule table lies on `<layer>` (run by extract.sh) |
 | `verdict.py` | `REPORT...` | every report exists and passes (used by `make signoff`) |
@@ -201,8 +201,8 @@ the top Makefile has `.DELETE_ON_ERROR` and no `.PRECIOUS`), so the next `make` 
    for upd_inv_1 when the A label sat on the li1 pad over the poly contact (with the pin strip
    running past it); the same cell with the label one track lower extracts sanely. A negative
    capacitor makes a chain of cells unstable in ngspice ("Timestep too small"). The generator
-   keeps signal labels off contact pads, and extract.sh refuses a leaf R+C netlist with a
-   negative capacitor (rc_sane.py; hierarchical netlists carry negative parent corrections).
+   keeps signal labels off contact pads, and extract.sh refuses an R+C netlist with a
+   negative capacitor (rc_sane.py; R+C netlists are flat, trap 12).
 9. A flattened row of a cell with VPB/VNB pins hits trap 3 (the taps tie the body pins to the
    rails inside the flat cell): damaged copies of a cell are made inside the cell's own
    definition, hierarchy kept (damage.py CELL argument).
@@ -214,3 +214,16 @@ the top Makefile has `.DELETE_ON_ERROR` and no `.PRECIOUS`), so the next `make` 
     region operation) loses its port in extraction (`.subckt upd_inv_1 VPWR VGND VPB VNB`, A and Y
     gone), while the same shapes as rectangles, boxes or four-point polygons, keep it.  Write pin
     shapes as rectangles (pincap.py reports the missing pins and fails).
+12. Hierarchical R+C (Magic 8.3.629; `ext2spice lvs` sets `hierarchy on`): ext2spice absorbs a
+    subcell without devices (upd_tap_1) into its parent with its node capacitance zeroed
+    (ext2hier/EFflat: efFlatNodesDeviceless adds its nodes as stdcell, capacitance 0), while the
+    parent's merge adjustments against that capacitance stay.  Row of taps: the children's
+    3 x 405.4 aF VPWR-to-substrate (VGND) dropped, the parent's 150.4 - 588.0 - 25.1 aF kept:
+    `C VPWR VGND -0.45179f` (flat: +0.7535 fF).  The same error was in tap|inv|tap (-0.42 fF),
+    tap|wddl|tap (-0.47 fF) and the array (-972.7 fF; 489 capacitors below -0.01 fF), unseen
+    because those netlists held more than one .subckt.  The parent's extresist also repeated a
+    child's pin network (row_upd_inv_1 A 0.572 fF, flat 0.704 fF, lone cell 0.703 fF).
+    extract.tcl therefore flattens TOP (Magic `flatten`, renamed back) before an R+C extraction:
+    every R+C netlist is one .subckt (extract.sh refuses another), and a lone cell's netlist keeps
+    the same elements.  Magic's `flatten` keeps subcell labels as plain labels, not ports, so
+    trap 9 does not arise.  The flat array takes about 3x as long (588 s against 184 s).
