@@ -52,7 +52,8 @@ CELL_MAG   := $(CELLS:%=$(B)/mag/%.mag)
 ROW_GDS    := $(CELLS:%=$(B)/gds/row_%.gds)
 ROW_PLACE  := $(CELLS:%=$(B)/gds/row_%.place)
 ARRAY_GDS  := $(B)/gds/array.gds
-CXX_SRC    := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt tests/CMakeLists.txt $(wildcard tests/*/tests.cmake)
+# the generator's sources (the tests' programs and lists are built by `make check`, below)
+CXX_SRC    := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 
 # The regenerated views (scripts/upduo/products.py): build/views/ laid out as views/.
 VIEWS_OUT  := $(B)/views
@@ -142,8 +143,10 @@ report: deps cells $(B)/report/library.txt
 	@cat $(B)/report/library.txt
 
 # ---- tests, in CI order; a later stage runs only after the earlier ones pass ------------------
-# The tests read what `make` made (above); they run only their own work.
+# The tests read what `make` made (above); they run only their own work.  The cmake build first
+# brings the test programs and ctest's list up to date (it reconfigures when a tests.cmake changed).
 check: all
+	cmake --build $(B)/cmake -j$(NPROC)
 	@for s in 1 2 3; do \
 	  echo "== stage $$s"; \
 	  ctest --test-dir $(B)/cmake -L "^stage$$s$$" -j$(NPROC) --output-on-failure --no-tests=ignore || exit 1; \

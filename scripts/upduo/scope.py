@@ -66,7 +66,8 @@ NOT_BUILT = "-"
 
 # Where each view of a cell is held: (folder, file, the cell's line in it or None when the file is
 # the cell's own).  folder "build" is the products folder (--build), "views" the views folder
-# (--views; today the committed views/, later make's regenerated copies under build/views/);
+# (--views; the committed views/, what a library user takes: the tests hold them to the views
+# `make` regenerates under build/views/);
 # {corner}: every corner of flow/char/corners.tsv.  A datasheet is the file its row names.
 VIEW_FILES = {
     "gds": ("build", "gds/{cell}.gds", None),

@@ -1,14 +1,22 @@
 # Working on Upduo
 
-- Everything is driven by the Makefile: `make` (library + report), `make check` (ctest by stage:
-  `-L ^stage1$`, then 2, then 3), `make release` (refuses while spec/unmet.tsv has a row).
+- One pipeline, driven by the Makefile: `make` builds every product once under `build/` and
+  prints the report (`scripts/upduo/products.py` says where each product lies: cells, the one R+C
+  extraction per top in `build/extract/`, sign-off reports, regenerated views in `build/views/`,
+  tables in `build/report/`, the block in `build/block/`); it never writes a tracked file.
+  `make check` runs `make`, then ctest by stage (`-L ^stage1$`, then 2, then 3); a test reads
+  what `make` made and runs only its own work (independent benches, damaged copies, gate cases),
+  never a product of `make` again. `make views` takes the regenerated views into `views/`;
+  `make release` refuses while spec/unmet.tsv has a row. A recipe that fails leaves no target
+  (`.DELETE_ON_ERROR`, nothing `.PRECIOUS`), so the next `make` runs it again.
 - One generator source per cell: `src/cells/upd_<name>.cpp`, registered with
   `UPD_REGISTER_CELL`, drawn on the layout engine (`docs/engine.md`): the schematic's devices in
   columns, paths through grid points and device terminals, pins; no coordinate in the generator
   (a unit test holds every generator to it). Write the schematic first in `views/cdl/upduo.cdl`
   (ports in the order of `docs/conventions.md`; `*.PININFO`; sizes with the reason in a comment),
   add the cell to `spec/cells.tsv` (CI stage), its function and arcs to `flow/char/cells.tsv`;
-  then `make views` rewrites LEF, Liberty and Verilog.
+  then `make` regenerates LEF, Liberty and Verilog into `build/views/` and `make views` takes
+  them into `views/`.
 - Sign-off machinery takes a top-cell name: `flow/signoff/*.sh GDS TOP ...`; arrangements come
   from `upduo-gen --row/--array` with a `.place` file (format in flow/signoff/README.md).
 - Pass/fail is decided from report contents, never from a tool's exit code (see the traps in
@@ -16,7 +24,9 @@
 - Tests: `tests/<area>/tests.cmake`, names that say the case; inputs we write in
   `tests/cases/<area>/`, files taken from elsewhere in `tests/fixtures/<area>/`. Each gate has
   cases just past its limit (each side, relative and absolute) that must fail and just inside
-  that must pass. Each test works in its own folder under `build/run/`.
+  that must pass. Each test works in its own folder under `build/run/` or `build/cmake/run/`.
+  A planted fault is a patch in `tests/cases/<area>/` whose first line says it is a deliberate
+  test bug, applied by the test to a copy in its run folder (`tests/planted.py`).
 - A limit not met is a row of `spec/unmet.tsv` (tab separated `figure limit measured where`; the
   one reader is `scripts/upduo/unmet.py`), never a skipped or loosened test: the gate's report keeps
   its FAIL, and the test running the gate passes only while the measured figure equals the recorded
