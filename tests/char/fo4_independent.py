@@ -1,15 +1,21 @@
 #!/usr/bin/env python3
 """Independent check of the FO4 report (build/report/fo4.tsv): every figure it prints.
 
-usage: fo4_independent.py check [--report F] [--run DIR]    re-simulate and compare
-       fo4_independent.py damaged [--run DIR]      damaged copies of the report must each fail:
+usage: fo4_independent.py measure FIGS.json [--report F] [--run DIR]
+                                                   simulate every figure of the report (the cells
+                                                   and corners it names) into FIGS.json, once
+       fo4_independent.py check FIGS.json [--report F]
+                                                   compare the report with those figures
+       fo4_independent.py damaged FIGS.json [--report F]
+                                                   damaged copies of the report must each fail:
                                                    a delay halved, rise/fall swapped, energy
                                                    doubled, area halved
-       fo4_independent.py wrong_temperature CORNER [--run DIR]
-                                                   fo4.py run for CORNER from a run-time copy of
-                                                   corners.tsv whose row says the other end of
-                                                   the temperature range (25 <-> 100 C): the
-                                                   report, labelled CORNER, must fail on delays
+       fo4_independent.py wrong_temperature CORNER FIGS.json [--report F] [--run DIR]
+                                                   fo4.py run for CORNER on the report's first
+                                                   cell from a run-time copy of corners.tsv whose
+                                                   row says the other end of the temperature
+                                                   range (25 <-> 100 C): that report, labelled
+                                                   CORNER, must fail on its delays
        fo4_independent.py gate                     the tolerance gate's own cases
 
 The corners are the ones the report's rows name (<corner>_fo4_rise_ps ...), and each is
@@ -27,6 +33,7 @@ fall pair closer than its limit could not show a swap: that fails too.
 Ends with "N passed, N failed"; exit 1 on a failure, 2 on bad input.
 """
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -214,10 +221,34 @@ def fresh_values(head, report, run):
     return fresh
 
 
+def load_figures(path, report):
+    """The figures `measure` wrote: {cell: {metric: value}}; ValueError unless they hold every
+    cell and figure of the report."""
+    with open(path) as f:
+        fresh = json.load(f)
+    missing = [f"{c} {m}" for m, cols in report.items() for c in cols if m not in fresh.get(c, {})]
+    if missing:
+        raise ValueError(f"{path} lacks {len(missing)} figure(s) of the report, e.g. {missing[0]}")
+    return fresh
+
+
+def measure(args):
+    head, report = read_report(args.report)
+    missing = [c for c in head if c not in NETS or c not in BENCH]
+    if missing:
+        raise ValueError(f"report column(s) {', '.join(missing)} have no known netlist")
+    fresh = fresh_values(head, report, args.run or os.path.join(REPO, "build", "run", "char",
+                                                                "fo4_independent"))
+    with open(args.figures + ".tmp", "w") as f:
+        json.dump(fresh, f, indent=1, sort_keys=True)
+    os.replace(args.figures + ".tmp", args.figures)
+    print(f"{sum(len(v) for v in fresh.values())} figures of {len(head)} cells -> {args.figures}")
+    return 0
+
+
 def damaged(args):
     head, report = read_report(args.report)
-    fresh = fresh_values(head, report, args.run or os.path.join(REPO, "build", "run", "char",
-                                                                "fo4_damaged"))
+    fresh = load_figures(args.figures, report)
     c, tt, ss = head[0], corners(report)[0][0], corners(report)[-1][0]
 
     def edit(fn):
@@ -246,11 +277,7 @@ def damaged(args):
 
 def check(args):
     head, report = read_report(args.report)
-    missing = [c for c in head if c not in NETS or c not in BENCH]
-    if missing:
-        raise ValueError(f"report column(s) {', '.join(missing)} have no known netlist")
-    fresh = fresh_values(head, report, args.run or os.path.join(REPO, "build", "run", "char",
-                                                                "fo4_independent"))
+    fresh = load_figures(args.figures, report)
     res = compare(report, fresh)
     for ok, text in res:
         print("PASS" if ok else "FAIL", text)
@@ -260,7 +287,8 @@ def check(args):
 
 
 def wrong_temperature(args):
-    """A report made at the wrong temperature for a right corner name must fail on its delays."""
+    """A report made at the wrong temperature for a right corner name must fail on its delays.
+    One cell shows it (the report's first): the bench takes its conditions from the name."""
     import corners as ct                      # tests/char/corners.py: the table copy
     name = args.corner
     section, temp, vdd = cn.parse(name)
@@ -270,22 +298,22 @@ def wrong_temperature(args):
     tsv = os.path.join(run, f"corners_{name}_at_{wrong}C.tsv")
     with open(tsv, "w") as f:
         f.write(ct.damage_table(open(ct.CORNERS_TSV).read(), name, {"temp_C": f"{wrong}"}))
-    head, _ = read_report(args.report)
+    head, report = read_report(args.report)
+    fresh = load_figures(args.figures, report)
+    c = head[0]
     bad_rep = os.path.join(run, f"fo4_{name}_at_{wrong}C.tsv")
-    cmd = [sys.executable, os.path.join(REPO, "flow", "char", "fo4.py"), bad_rep]
-    cmd += [f"{c}={NETS[c]}" for c in head]
-    for c in head:
-        if c in KIT_AS:
-            lef = os.path.join(kit.require()[1], "libs.ref", "sky130_fd_sc_hd", "lef",
-                               "sky130_fd_sc_hd.lef")
-            cmd += ["--describe", f"{c}={KIT_AS[c]}", "--area", f"{c}={lef}"]
+    cmd = [sys.executable, os.path.join(REPO, "flow", "char", "fo4.py"), bad_rep, f"{c}={NETS[c]}"]
+    if c in KIT_AS:
+        lef = os.path.join(kit.require()[1], "libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+        cmd += ["--describe", f"{c}={KIT_AS[c]}", "--area", f"{c}={lef}"]
     cmd += ["--corner", name, "--corners", tsv, "--run", os.path.join(run, "fo4")]
     r = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True)
     if r.returncode:
         raise RuntimeError(f"fo4.py exited {r.returncode}: {r.stderr.strip()[-300:]}")
     h2, rep = read_report(bad_rep)
-    fresh = fresh_values(h2, rep, os.path.join(run, "independent"))
-    res = compare(rep, fresh)
+    if h2 != [c]:
+        raise ValueError(f"{bad_rep}: columns {h2}, want [{c}]")
+    res = compare(rep, {c: {m: fresh[c][m] for m in rep}})
     got = [t for ok, t in res if not ok]
     for ok, t in res:
         print("PASS" if ok else "FAIL", t)
@@ -327,14 +355,19 @@ def gate(args):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("action", choices=["check", "damaged", "wrong_temperature", "gate"])
-    ap.add_argument("corner", nargs="?", help="wrong_temperature: the corner name")
+    ap.add_argument("action", choices=["measure", "check", "damaged", "wrong_temperature", "gate"])
+    ap.add_argument("args", nargs="*", help="FIGS.json; wrong_temperature: CORNER FIGS.json")
     ap.add_argument("--report", default=REPORT)
     ap.add_argument("--run")
     a = ap.parse_args()
-    if (a.action == "wrong_temperature") != (a.corner is not None):
-        ap.error("a corner name goes with wrong_temperature only")
-    return {"check": check, "damaged": damaged, "wrong_temperature": wrong_temperature,
+    want = {"measure": 1, "check": 1, "damaged": 1, "wrong_temperature": 2, "gate": 0}[a.action]
+    if len(a.args) != want:
+        ap.error(f"{a.action} takes {want} argument(s): {' '.join(a.args) or 'none given'}")
+    if a.action == "wrong_temperature":
+        a.corner = a.args[0]
+    if want:
+        a.figures = a.args[-1]
+    return {"measure": measure, "check": check, "damaged": damaged, "wrong_temperature": wrong_temperature,
             "gate": gate}[a.action](a)
 
 

@@ -43,6 +43,7 @@ foreach(c IN LISTS CHAR_CELLS)
   list(APPEND CHAR_NETS ${c}=${CHAR_NETDIR}/${c}.rc.spice --area ${c}=${UPDUO_ROOT}/views/lef/upduo.lef)
 endforeach()
 
+set(FO4_FIGS ${CHAR_RUN}/fo4_independent.json)   # the independent FO4 figures (fixture below)
 set(CHAR_ALL)
 macro(char_test name)
   add_test(NAME ${name} ${ARGN} WORKING_DIRECTORY ${CHAR_TESTS})
@@ -144,8 +145,10 @@ foreach(corner IN LISTS CHAR_CORNERS)
   set_tests_properties(char.corner_truth.wrong_temperature_labelled_so_fails_on_name.${corner}
     PROPERTIES FIXTURES_REQUIRED char_wrongtemp_${corner})
   char_test(char.corner_truth.fo4_wrong_temperature_right_name_fails.${corner}
-    COMMAND ${UPDUO_PY} fo4_independent.py wrong_temperature ${corner}
+    COMMAND ${UPDUO_PY} fo4_independent.py wrong_temperature ${corner} ${FO4_FIGS}
             --run ${CHAR_RUN}/fo4_wrongtemp_${corner})
+  set_tests_properties(char.corner_truth.fo4_wrong_temperature_right_name_fails.${corner}
+    PROPERTIES FIXTURES_REQUIRED char_fo4_indep)
 
   char_test(char.sta_reads_and_times_chain.${corner}
     COMMAND ${UPDUO_PY} sta_check.py ${lib} ${UPDUO_ROOT}/tests/cases/char/chain.v chain
@@ -163,10 +166,17 @@ char_test(char.corner_truth.one_lib_per_corner COMMAND ${UPDUO_PY} corners.py vi
 # The FO4 report (`make` writes build/report/fo4.tsv: our cells beside the kit's inv_1, same
 # bench): every figure against an independent bench written from the bench's definition; damaged
 # copies must fail.
+# The independent bench simulates the report's figures once (a fixture); the check, the damaged
+# copies and the wrong-temperature cases compare with those figures.
+char_test(char.fo4.fixture.independent_figures
+  COMMAND ${UPDUO_PY} fo4_independent.py measure ${FO4_FIGS} --run ${CHAR_RUN}/fo4_independent)
+set_tests_properties(char.fo4.fixture.independent_figures PROPERTIES FIXTURES_SETUP char_fo4_indep)
 char_test(char.fo4_report_agrees_with_independent_bench
-  COMMAND ${UPDUO_PY} fo4_independent.py check --run ${CHAR_RUN}/fo4_independent)
+  COMMAND ${UPDUO_PY} fo4_independent.py check ${FO4_FIGS})
 char_test(char.fo4_report_damaged_copies_fail
-  COMMAND ${UPDUO_PY} fo4_independent.py damaged --run ${CHAR_RUN}/fo4_damaged)
+  COMMAND ${UPDUO_PY} fo4_independent.py damaged ${FO4_FIGS})
+set_tests_properties(char.fo4_report_agrees_with_independent_bench char.fo4_report_damaged_copies_fail
+  PROPERTIES FIXTURES_REQUIRED char_fo4_indep)
 char_test(char.fo4_gate_just_past_fails_just_inside_passes COMMAND ${UPDUO_PY} fo4_independent.py gate)
 # issue 6: upd_inv_1's FO4 no worse than before the layout engine redrew it (spec/fo4_baseline.spec)
 char_test(char.fo4_upd_inv_1_not_worse_than_before_the_redraw COMMAND ${UPDUO_PY} fo4_baseline.py check)
