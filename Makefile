@@ -21,7 +21,7 @@ ifeq ($(filter notintermediate grouped-target,$(.FEATURES)),)
 $(error GNU make 4.4 or later is needed (.NOTINTERMEDIATE, grouped targets); this is $(MAKE_VERSION))
 endif
 NPROC  := $(shell nproc)
-MAKEFLAGS += --no-builtin-rules -j$(NPROC) --output-sync=target
+MAKEFLAGS += --no-builtin-rules -j$(NPROC)
 
 PDK ?= sky130A
 export PDK

@@ -149,6 +149,8 @@ def inside(r, rects):
 
 
 def check(lef_path, names, gds_dir, fresh_path):
+    for c in names:
+        cells.get(c)            # an unknown cell is bad input, named (ValueError)
     fails = []
     with open(lef_path) as f:
         committed = f.read()

@@ -17,14 +17,19 @@ if {[catch {
         ext2spice lvs
         ext2spice -o $out
     } elseif {$mode eq "rc"} {
-        # Extracted from a flat copy of the top, renamed back to TOP.  Hierarchically, ext2spice
-        # drops the capacitance of a subcell without devices (a tap) while the parent's merge
-        # adjustments against it stay: a row of taps gave C VPWR VGND -0.45 fF.  Magic's
-        # extresist also misreads hierarchy (the parent repeats a child's pin network).
+        # Extracted from a flat copy of the top, named TOP (flow/signoff/README.md, trap 12):
+        # hierarchically, ext2spice drops the capacitance of a subcell without devices (a tap)
+        # while the parent's merge adjustments against it stay (a row of taps gave C VPWR VGND
+        # -0.45 fF), and extresist misreads the hierarchy (the parent repeats a child's pin
+        # network).  Only TOP's own labels name nets (-nolabels -dotoplabels): a subcell's labels
+        # are not TOP's ports.  Every other cell is deleted (top cells first) so that the copy
+        # can take TOP's name, also when TOP is a subcell of the GDS's top.
         set flat ${top}__rcflat
-        flatten $flat
+        flatten -nolabels -dotoplabels $flat
         load $flat -dereference
-        cellname delete $top
+        while {[set others [lsearch -all -inline -not -exact [cellname list topcells] $flat]] ne ""} {
+            foreach c $others { cellname delete $c }
+        }
         cellname rename $flat $top
         select top cell
         extract do local

@@ -8,7 +8,8 @@ Usage: damage.py KIND IN_GDS TOP OUT_GDS [CELL]
   pin_contact  (damage.py pin_contact IN_GDS TOP OUT_GDS CELL PIN) every licon joining the li1 of
             input PIN (through its label) to a gate's poly removed: the pin reaches none of its gates
   drain     the li1 joining an n-diffusion contact and a p-diffusion contact (an inverter's
-            output node) cut across, away from any li1 label (li1.pin shapes cut alike)
+            output node) cut across, away from any li1 label (li1.pin shapes cut alike, and with
+            CELL the top's own copies of them over each instance of CELL)
   welltie   every licon on an n-tap removed (the n-well is tied to nothing)
   npc_edge  the npc shape nearest the cell's left edge extended to npc.2/2 - 0.005 um from it, so
             only a mirrored abutment (left edge to left edge) brings two npc closer than npc.2
@@ -49,6 +50,8 @@ class Damage:
         for name in (top, cell):
             if name and self.ly.cell(name) is None:
                 raise ValueError(f"no cell '{name}' in {gds}")
+        # the cell damaged and the arrangement holding it (None when TOP itself is damaged)
+        self.parent = self.ly.cell(top) if cell and cell != top else None
         if cell:
             self.top = self.ly.cell(cell)   # damage the cell's own definition, keep the hierarchy
         else:
@@ -205,12 +208,24 @@ class Damage:
                     continue
                 cut = pr & db.Region(band)
                 rest = pr - cut      # this connection's own li1, cut: its pieces must part the drains
-                # Magic reads li1.pin (67/16) as li1 too: the pin annotation is cut with it.
+                # Magic reads li1.pin (67/16) as li1 too: the pin annotation is cut with it; and
+                # an arrangement's own copy of the cell's pin shapes (li1 and li1.pin in the top
+                # cell over each instance) is cut alike, or it would bridge the cut in the flat
+                # geometry (the R+C extraction is flat: flow/signoff/README.md trap 12).
                 for name in ("li1", "li1.pin"):
                     shapes = self.top.shapes(self.idx(name))
                     kept = db.Region(shapes) - cut
                     shapes.clear()
                     shapes.insert(kept)
+                    if self.parent is not None:
+                        pshapes = self.parent.shapes(self.idx(name))
+                        pcut = db.Region()
+                        for inst in self.parent.each_inst():
+                            if inst.cell_index == self.top.cell_index():
+                                pcut += cut.transformed(inst.cplx_trans)
+                        kept = db.Region(pshapes) - pcut
+                        pshapes.clear()
+                        pshapes.insert(kept)
                 joined = [q for q in rest.each()
                           if not n_con.inside(db.Region(q)).is_empty() and not p_con.inside(db.Region(q)).is_empty()]
                 if joined:

@@ -223,7 +223,8 @@ the top Makefile has `.DELETE_ON_ERROR` and no `.PRECIOUS`), so the next `make` 
     tap|wddl|tap (-0.47 fF) and the array (-972.7 fF; 489 capacitors below -0.01 fF), unseen
     because those netlists held more than one .subckt.  The parent's extresist also repeated a
     child's pin network (row_upd_inv_1 A 0.572 fF, flat 0.704 fF, lone cell 0.703 fF).
-    extract.tcl therefore flattens TOP (Magic `flatten`, renamed back) before an R+C extraction:
+    extract.tcl therefore extracts R+C from a flat copy of TOP (Magic `flatten -nolabels
+    -dotoplabels`: only TOP's own labels name nets, a subcell's are not TOP's ports; every other
+    cell deleted, the copy renamed TOP, which also works when TOP is a subcell of the GDS's top):
     every R+C netlist is one .subckt (extract.sh refuses another), and a lone cell's netlist keeps
-    the same elements.  Magic's `flatten` keeps subcell labels as plain labels, not ports, so
-    trap 9 does not arise.  The flat array takes about 3x as long (588 s against 184 s).
+    the same elements.  The flat copy keeps no subcell ports, so trap 9 does not arise.  The flat array takes about 3x as long (588 s against 184 s).
