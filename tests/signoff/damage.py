@@ -218,14 +218,11 @@ class Damage:
                     shapes.clear()
                     shapes.insert(kept)
                     if self.parent is not None:
-                        pshapes = self.parent.shapes(self.idx(name))
                         pcut = db.Region()
                         for inst in self.parent.each_inst():
                             if inst.cell_index == self.top.cell_index():
                                 pcut += cut.transformed(inst.cplx_trans)
-                        kept = db.Region(pshapes) - pcut
-                        pshapes.clear()
-                        pshapes.insert(kept)
+                        self.subtract(self.parent.shapes(self.idx(name)), pcut)
                 joined = [q for q in rest.each()
                           if not n_con.inside(db.Region(q)).is_empty() and not p_con.inside(db.Region(q)).is_empty()]
                 if joined:
@@ -234,6 +231,20 @@ class Damage:
                         f"{axis} = {s * self.dbu:.3f}..{(s + h) * self.dbu:.3f} um "
                         f"(li1 from {bb})")
         raise LookupError("no li1 shape joining n- and p-diffusion contacts with room for a cut")
+
+    def subtract(self, shapes, cut):
+        """Each shape of SHAPES that CUT touches replaced by what is left of it, as rectangles (a
+        top cell's pin shapes keep their port in Magic only as rectangles: flow/signoff/README.md
+        trap 11); the other shapes stay as they are."""
+        for sh in list(shapes.each()):
+            r = db.Region(sh.polygon)
+            if (r & cut).is_empty():
+                continue
+            shapes.erase(sh)
+            for q in (r - cut).decompose_trapezoids_to_region(db.TrapezoidDecompositionMode.TD_htrapezoids).each():
+                if not q.is_box():
+                    raise LookupError(f"the rest of {sh.polygon} after the cut is not rectangles")
+                shapes.insert(q.bbox())
 
     # -- d: the n-well ties ---------------------------------------------------------------------
     def welltie(self):
