@@ -241,7 +241,7 @@ class Damage:
             if (r & cut).is_empty():
                 continue
             shapes.erase(sh)
-            for q in (r - cut).decompose_trapezoids_to_region(db.TrapezoidDecompositionMode.TD_htrapezoids).each():
+            for q in (r - cut).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
                 if not q.is_box():
                     raise LookupError(f"the rest of {sh.polygon} after the cut is not rectangles")
                 shapes.insert(q.bbox())
