@@ -76,7 +76,11 @@ library per row.  The independent benches (`tests/char/independent.py --corner N
 the name, never at what the file under test says, and the Liberty bench fails a file whose
 labels disagree with the name.  A library characterized at the other end of the temperature
 range and labelled with the right name is rejected on its figures (at tt: delays about 8 %,
-transitions up to 12 %, leakage 40x against the 5 % limit; at ss: delays 7-13 %).
+transitions up to 12 %, leakage 40x against the 5 % limit; at ss: delays 7-13 %).  The FO4
+report's independent figures are simulated once (`fo4_independent.py measure`, the ctest fixture
+`char.fo4.fixture.independent_figures`); the check, its damaged copies and the wrong-temperature
+cases (fo4.py at the other temperature on the report's first cell, which shows the fault) compare
+with them.
 
 ## Definitions (also in the header of every written Liberty file)
 
