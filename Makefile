@@ -62,7 +62,6 @@ TLEF_OUT   := $(VIEWS_OUT)/lef/upduo.tlef
 TRACKS_OUT := $(VIEWS_OUT)/lef/upduo.tracks
 VLOG_OUT   := $(VIEWS_OUT)/verilog/upduo.v
 CORNERS    := $(shell awk '!/^\#/ && NF {print $$1}' flow/char/corners.tsv)
-LIBS_OUT   := $(CORNERS:%=$(VIEWS_OUT)/lib/upduo__%.lib)
 VIEW_FILES := lef/upduo.lef lef/upduo.tlef lef/upduo.tracks verilog/upduo.v $(CORNERS:%=lib/upduo__%.lib)
 # The block's flow reads these views and cells (flow/block/block.mk, flow/platform/upduo/config.mk)
 # and works under B.
@@ -113,7 +112,7 @@ $(TLEF_OUT) $(TRACKS_OUT) &: scripts/lef_views.py scripts/upduo/template.py $(TP
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/lef_views.py write-tech --tlef $(TLEF_OUT) --tracks $(TRACKS_OUT)
 
-# specify delays from the typical corner's regenerated Liberty (char.mk writes LIBS_OUT)
+# specify delays from the typical corner's regenerated Liberty (char.mk writes it)
 $(VLOG_OUT): scripts/verilog_views.py $(VIEWS_OUT)/lib/upduo__tt_025C_1v80.lib spec/cells.tsv $(CDL)
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/verilog_views.py write --lib $(VIEWS_OUT)/lib/upduo__tt_025C_1v80.lib --out $@
@@ -121,7 +120,8 @@ $(VLOG_OUT): scripts/verilog_views.py $(VIEWS_OUT)/lib/upduo__tt_025C_1v80.lib s
 # Areas add their own targets (characterization, sign-off, block).
 include $(wildcard flow/signoff/signoff.mk flow/char/char.mk flow/block/block.mk)
 
-# How the regenerated views differ from the committed ones (read by the report and the tests).
+# How the regenerated views differ from the committed ones (the report prints it; the tests judge
+# the committed views against the regenerated ones themselves).
 $(B)/report/views.txt: scripts/views_diff.py $(VIEW_FILES:%=$(VIEWS_OUT)/%) $(VIEW_FILES:%=views/%)
 	$(PYTHON) scripts/views_diff.py $@ $(VIEWS_OUT) views $(VIEW_FILES)
 
