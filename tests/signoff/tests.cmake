@@ -151,8 +151,31 @@ foreach(_case unmet_malformed_file_is_named unmet_pincap_rows_name_logic_cell_in
   signoff_test(${_case} 1 ${PINCAP_PY} ${_case} - ${SIGNOFF_RUN}/${_case})
 endforeach()
 
-# R+C sanity gate (extract.sh rc refuses a netlist with a negative capacitor, in any .subckt)
 set(EXPECT ${UPDUO_PY} ${UPDUO_ROOT}/tests/expect_exit.py)
+# verdict.py, which the tests of make's reports go by: a report passes only when it exists and its
+# last line is "total: 0" or "result: PASS"; one failing, missing, empty, cut short or garbled
+# report among passing ones fails the lot, in either order (tests/cases/signoff/verdict/)
+set(VERDICT ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/verdict.py)
+set(VCASES ${UPDUO_ROOT}/tests/cases/signoff/verdict)
+foreach(_case
+    "verdict_passes_clean_drc_and_lvs_reports|0|drc_clean.rpt;lvs_pass.rpt"
+    "verdict_fails_drc_report_with_one_error|1|drc_clean.rpt;drc_one_error.rpt"
+    "verdict_fails_drc_report_with_one_error_listed_first|1|drc_one_error.rpt;drc_clean.rpt"
+    "verdict_fails_lvs_report_result_fail|1|lvs_pass.rpt;lvs_fail.rpt"
+    "verdict_fails_report_whose_total_is_not_its_last_line|1|drc_total_not_last.rpt"
+    "verdict_fails_report_cut_short_before_its_result|1|function_cut_short.rpt"
+    "verdict_fails_empty_report|1|empty.rpt"
+    "verdict_fails_misspelt_result|1|result_misspelt.rpt"
+    "verdict_fails_missing_report|1|drc_clean.rpt;no_such_report.rpt")
+  string(REPLACE "|" ";" _case "${_case}")
+  list(GET _case 0 _name)
+  list(GET _case 1 _code)
+  list(SUBLIST _case 2 -1 _files)
+  list(TRANSFORM _files PREPEND ${VCASES}/)
+  signoff_test(gate.${_name} 1 ${EXPECT} ${_code} -- ${VERDICT} ${_files})
+endforeach()
+
+# R+C sanity gate (extract.sh rc refuses a netlist with a negative capacitor, in any .subckt)
 signoff_test(rc_negative_capacitor_is_refused 1 ${EXPECT} 1 --stderr-has "negative capacitance: C0 A VNB -3.62003f"
   -- ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/rc_sane.py ${UPDUO_ROOT}/tests/cases/signoff/rc_negative_cap.spice)
 signoff_test(rc_negative_capacitor_just_past_floor_is_refused 1 ${EXPECT} 1 --stderr-has "negative capacitance: C0 VGND.t0 VNB -0.011f"
