@@ -144,20 +144,26 @@ READER_CASES = {
 }
 
 
+def _malformed_is_named(ctest, name, reader, option, p, line, msg):
+    """The reader stops on the malformed file P with a ValueError naming P:LINE and MSG, and
+    `scope.py check OPTION P` exits 2 naming P:LINE."""
+    try:
+        reader(p)
+    except ValueError as e:
+        need(f"{p}:{line}:" in str(e) and msg in str(e), f"{name}: '{e}', want '{p}:{line}:' and '{msg}'")
+        print(f"{name}: {e}")
+    else:
+        raise AssertionError(f"{name}: the malformed file was read")
+    rc, out = run_check(ctest, option, p)
+    need(rc == 2 and f"{p}:{line}:" in out, f"{name}: scope.py check exit {rc}, want 2 naming {p}:{line}:\n{out}")
+
+
 def reader_names_file_line(run, ctest, kind):
     """One edit of the committed scope.tsv of the given kind: the reader stops with ValueError naming
     file:line, and `scope.py check` exits 2 with the same line."""
     edit, msg = READER_CASES[kind]
     p, n = _one_edit(run, kind, edit)
-    try:
-        scope.read(p)
-    except ValueError as e:
-        need(f"{p}:{n}:" in str(e) and msg in str(e), f"{kind}: '{e}', want '{p}:{n}:' and '{msg}'")
-        print(f"{kind}: {e}")
-    else:
-        raise AssertionError(f"{kind}: the malformed file was read")
-    rc, out = run_check(ctest, "--scope", p)
-    need(rc == 2 and f"{p}:{n}:" in out, f"{kind}: scope.py check exit {rc}, want 2 naming {p}:{n}:\n{out}")
+    _malformed_is_named(ctest, kind, scope.read, "--scope", p, n, msg)
 
 
 def reader_reads_the_committed_file_with_its_comment_block(run, ctest):
@@ -299,15 +305,7 @@ def malformed_scope_row_of_unmet_is_named(run, ctest):
             lines[i] = text
             at = n
         p = write(run, f"unmet_{name}.tsv", lines)
-        try:
-            unmet.read(p)
-        except ValueError as e:
-            need(f"{p}:{at}:" in str(e) and msg in str(e), f"{name}: '{e}', want '{p}:{at}:' and '{msg}'")
-            print(f"{name}: {e}")
-        else:
-            raise AssertionError(f"{name}: the malformed file was read")
-        rc, out = run_check(ctest, "--unmet", p)
-        need(rc == 2 and f"{p}:{at}:" in out, f"{name}: scope.py check exit {rc}, want 2 naming {p}:{at}:\n{out}")
+        _malformed_is_named(ctest, name, unmet.read, "--unmet", p, at, msg)
     rows = unmet.read()
     pin = [r for r in rows.values() if r.scope is None]
     need(pin and all(r.measured is not None for r in pin), "the committed pincap rows lost their measured figure")
