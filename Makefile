@@ -80,9 +80,10 @@ deps:
 $(B)/cmake/CMakeCache.txt: CMakeLists.txt | deps
 	cmake -S . -B $(B)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
 
+# (+: cmake's own make takes its jobs from this make's job slots)
 $(GEN): $(B)/cmake/CMakeCache.txt $(CXX_SRC) | deps
 	cmake -S . -B $(B)/cmake >/dev/null
-	cmake --build $(B)/cmake -j$(NPROC)
+	+cmake --build $(B)/cmake
 	@touch $@
 
 build: deps $(GEN)
