@@ -227,4 +227,10 @@ the top Makefile has `.DELETE_ON_ERROR` and no `.PRECIOUS`), so the next `make` 
     -dotoplabels`: only TOP's own labels name nets, a subcell's are not TOP's ports; every other
     cell deleted, the copy renamed TOP, which also works when TOP is a subcell of the GDS's top):
     every R+C netlist is one .subckt (extract.sh refuses another), and a lone cell's netlist keeps
-    the same elements.  The flat copy keeps no subcell ports, so trap 9 does not arise.  The flat array takes about 3x as long (588 s against 184 s).
+    the same elements.  The flat copy keeps no subcell ports, so trap 9 does not arise.  The flat array takes about 3x as long
+    (`extract.sh build/gds/array.gds array rc` alone on one core: 588 s flat against 184 s
+    hierarchical, 8a00549 with and without the flat copy; 686 CPU s within `make` on 2 cores at
+    a97e05e).  An arrangement's top cell carries its own copy of each cell's pin shapes (li1 and li1.pin,
+    under its port labels): in the flat geometry that copy bridges an open inside a cell under a
+    pin, which only the hierarchical LVS sees; damage.py's drain cut cuts the copy too, so that
+    the function test sees the open.
