@@ -140,7 +140,13 @@ $(B)/report/library.txt: scripts/report.py scripts/upduo/unmet.py spec/unmet.tsv
                         $(CHAR_REPORT) $(CYCLE_REPORT) $(SO_REPORTS) $(BLOCK_REPORTS)
 	$(PYTHON) scripts/report.py $@ $(SO_REPORTS) $(BLOCK_REPORTS)
 
-report: deps cells $(B)/report/library.txt
+# The order of work under make -j: first the quick inputs that the long simulations read (the
+# cells, the lone cells' and the kit cells' netlists, the LEF), then (.WAIT) the longest jobs at
+# once -- the array's R+C extraction, the characterization per corner, the FO4 and cycle tables --
+# and the rest as job slots free up.
+FIRST   := cells $(LEF_OUT) $(CHAR_NETS) $(CHAR_KIT_NET) $(CYCLE_REFS:%=$(RC_DIR)/kit/%.rc.spice)
+LONGEST := $(RC_DIR)/array.rc.spice $(CHAR_LIBS) $(CHAR_REPORT) $(CYCLE_REPORT)
+report: deps $(FIRST) .WAIT $(LONGEST) $(B)/report/library.txt
 	@cat $(B)/report/library.txt
 
 # ---- tests, in CI order; a later stage runs only after the earlier ones pass ------------------

@@ -208,3 +208,12 @@ char_test(char.cycle.swapped_reference_rails_fail_the_function_check
   COMMAND bash ${CHAR_TESTS}/cli.sh cycle_swapped_rails ${UPDUO_ROOT} ${CHAR_RUN}/cli_cycle_swapped_rails)
 
 set_tests_properties(${CHAR_ALL} PROPERTIES LABELS stage1)
+# ctest starts the costliest tests first (a fresh clone has no timing record): the benches that
+# the most tests wait on, then the long ones (the order only, never a limit)
+set_tests_properties(char.fo4.fixture.independent_figures char.cycle.fixture.independent_figures
+  PROPERTIES COST 300)
+set(_long char.cycle.swapped_reference_rails_fail_the_function_check)
+foreach(corner IN LISTS CHAR_CORNERS)
+  list(APPEND _long char.independent_bench_agrees.${corner} char.fixture.wrong_temperature_${corner})
+endforeach()
+set_tests_properties(${_long} PROPERTIES COST 200)

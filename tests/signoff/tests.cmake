@@ -84,6 +84,8 @@ foreach(_case mirrored_npc_edge_caught_by_klayout_mr mirrored_npc_edge_caught_by
         mirrored_npc_edge_at_rule_passes_klayout_lydrc
         tap_implants_reaching_rails_caught_by_klayout_mr tap_implants_reaching_rails_caught_by_klayout_lydrc)
   signoff_test(array.damaged.${_case} 1 ${SIGNOFF_PY} ${_case} array ${SIGNOFF_RUN}/array.${_case})
+  # the DRC decks on the whole array are the long sign-off tests: ctest starts them early
+  set_tests_properties(signoff.array.damaged.${_case} PROPERTIES COST 100)
 endforeach()
 
 # no generated top needed (unknown_top_is_named and netgen_setup_copy_changes_only_mosfet_tolerances
