@@ -5,7 +5,9 @@
 # only the damaged copies and the cases run the checks here.
 # Cells, kinds and CI stages come from spec/cells.tsv; a row's tests carry its cell's stage.
 # Each test works in build/run/signoff/ctest/<test name>/ (emptied first) so parallel jobs
-# never share a folder.  The lydrc deck runs threads(4): its tests claim 2 processors.
+# never share a folder.  Every test claims one processor: the lydrc deck says threads(4), but in
+# its deep mode it runs on one core (the array: 74.1 s wall, 73.6 s user + 1.3 s sys on two cores
+# free, `time drc_klayout.sh build/gds/array.gds array lydrc`, at d43066d).
 
 set(SIGNOFF_PY ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_signoff.py)
 set(SIGNOFF_RUN ${UPDUO_ROOT}/build/run/signoff/ctest)
@@ -19,18 +21,13 @@ target_link_libraries(case_cells PRIVATE upduo_core)
 
 function(signoff_test name stage)
   add_test(NAME signoff.${name} COMMAND ${ARGN} WORKING_DIRECTORY ${UPDUO_ROOT})
-  set(procs 1)
-  if(name MATCHES "lydrc")
-    set(procs 2)
-  endif()
-  set_tests_properties(signoff.${name} PROPERTIES LABELS stage${stage} PROCESSORS ${procs})
+  set_tests_properties(signoff.${name} PROPERTIES LABELS stage${stage})
 endfunction()
 
-# a check's test reads the report `make` wrote (one processor: it runs no deck)
+# a check's test reads the report `make` wrote
 function(signoff_checks top stage)
   foreach(check ${SIGNOFF_CHECKS})
     signoff_test(${top}.${check} ${stage} ${SIGNOFF_PY} check ${check} ${top} ${SIGNOFF_RUN}/${top}.${check})
-    set_tests_properties(signoff.${top}.${check} PROPERTIES PROCESSORS 1)
   endforeach()
 endfunction()
 

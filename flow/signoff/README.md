@@ -195,8 +195,9 @@ the top Makefile has `.DELETE_ON_ERROR` and no `.PRECIOUS`), so the next `make` 
    reading (read 0 A for 3.6 uA); the DC bench simulates those shorts as 1 mohm.
 6. Magic `load` of an unknown name creates an empty cell (0 DRC errors, empty netlist); the
    Tcl scripts refuse a TOP not in the GDS.
-7. sky130A.lydrc reads the GDS's own top cell and runs threads(4); drc_klayout.sh requires TOP
-   to be the only top cell for it, and its ctest entries claim 2 processors.
+7. sky130A.lydrc reads the GDS's own top cell and says threads(4); drc_klayout.sh requires TOP
+   to be the only top cell for it.  In its deep mode the deck runs on one core (the array: 74.1 s
+   wall, 73.6 s user, two cores free, at d43066d), so its ctest entries claim one processor.
 8. Magic's `extresist` wrote a negative capacitance (A -3.62 fF to VNB, its sub-nodes +4.3 fF)
    for upd_inv_1 when the A label sat on the li1 pad over the poly contact (with the pin strip
    running past it); the same cell with the label one track lower extracts sanely. A negative
