@@ -153,7 +153,7 @@ report: deps $(FIRST) .WAIT $(LONGEST) $(B)/report/library.txt
 # The tests read what `make` made (above); they run only their own work.  The cmake build first
 # brings the test programs and ctest's list up to date (it reconfigures when a tests.cmake changed).
 check: all
-	cmake --build $(B)/cmake -j$(NPROC)
+	+cmake --build $(B)/cmake
 	@for s in 1 2 3; do \
 	  echo "== stage $$s"; \
 	  ctest --test-dir $(B)/cmake -L "^stage$$s$$" -j$(NPROC) --output-on-failure --no-tests=ignore || exit 1; \

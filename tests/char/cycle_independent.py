@@ -48,7 +48,7 @@ from upduo.gate import within  # noqa: E402
 
 REPORT = os.path.join(products.REPORT, "cycle.tsv")
 NET = products.EXTRACT
-KITNET = os.path.dirname(products.kit_rc_netlist("x"))
+KITNET = products.KIT_EXTRACT
 OUR_LEF = os.path.join(REPO, "views", "lef", "upduo.lef")
 ISSUE_PAIR_AREA = 12.51          # um2, the issue's figure for and2_1 + or2_1
 
