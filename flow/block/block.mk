@@ -1,8 +1,10 @@
 # Upduo spine block: OpenROAD-flow-scripts with our platform, then the block's checks.
 #
 #   make -f flow/block/block.mk block        # everything below; PASS/FAIL per report
-#   make -f flow/block/block.mk block-flow   # platform + flow: 6_final.{gds,v,def,odb,sdc}
-#   one check (runs verdict.py on its report): block-checks block-sdc block-sta
+#   make -f flow/block/block.mk block-netlist  # the netlist against spec/block.spec (before routing)
+#   make -f flow/block/block.mk block-flow   # platform + flow: 6_final.{gds,v,def,odb,sdc}; only
+#                                            # after block-netlist passes
+#   one check (runs verdict.py on its report): block-checks block-sdc block-sta block-taps
 #                                              block-drc-magic block-drc-mr block-drc-lydrc block-lvs
 #
 # Included by the top Makefile (which then makes the cell GDS on demand).  Environment: PDK_ROOT
@@ -48,11 +50,15 @@ BLOCK_ORFS = cd $(BLOCK_WORK) && env TMPDIR=/tmp MAKEFLAGS= $(MAKE) --no-print-d
 	UPDUO_ROOT=$(UPDUO_ROOT) UPDUO_VIEWS=$(UPDUO_VIEWS) UPDUO_CDL=$(UPDUO_CDL) UPDUO_GDS_DIR=$(UPDUO_GDS_DIR) \
 	NUM_CORES=$(NUM_CORES) OR_SEED=$(OR_SEED) PYTHON_EXE=$(PYTHON_EXE)
 BLOCK_VERDICT = $(PYTHON_EXE) $(UPDUO_SIGNOFF)/verdict.py
-BLOCK_REPORTS = $(addprefix $(BLOCK_SIGNOFF)/,flow_checks.rpt sdc_check.rpt sta_check.rpt \
+# The netlist's check before routing (check_netlist.py); outside signoff/, which the flow's rule
+# clears.  Its stamp exists only while the report's verdict is PASS.
+BLOCK_NETLIST_RPT = $(BLOCK_WORK)/netlist_check.rpt
+BLOCK_NETLIST_OK = $(BLOCK_WORK)/netlist_check.pass
+BLOCK_REPORTS = $(BLOCK_NETLIST_RPT) $(addprefix $(BLOCK_SIGNOFF)/,flow_checks.rpt sdc_check.rpt sta_check.rpt taps.rpt \
 	drc_magic.rpt drc_mr.rpt drc_lydrc.rpt lvs.rpt)
 
-.PHONY: block block-kit block-platform block-flow block-checks block-sdc block-sta \
-	block-drc-magic block-drc-mr block-drc-lydrc block-lvs block-clean
+.PHONY: block block-kit block-platform block-netlist block-flow block-checks block-sdc block-sta \
+	block-taps block-drc-magic block-drc-mr block-drc-lydrc block-lvs block-clean
 
 block: $(BLOCK_REPORTS)
 	@$(BLOCK_VERDICT) $(BLOCK_REPORTS)
@@ -69,13 +75,33 @@ $(BLOCK_PLATFORM)/.assembled: $(BLOCK_PLATFORM_SRC) | block-kit
 
 block-platform: $(BLOCK_PLATFORM)/.assembled
 
+# The netlist against the function spec/block.spec states, before routing (the routed block's LVS
+# compares the layout with the netlist that was routed, so it cannot see a netlist damaged before):
+# drivers, floating inputs, rail pairs, and the function over every code, with the cells'
+# functions from the Liberty the flow reads.  The flow starts only when the verdict is PASS.
+$(BLOCK_NETLIST_RPT): $(BLOCK_DIR)/upd_block.v $(UPDUO_ROOT)/spec/block.spec $(UPDUO_ROOT)/spec/cells.tsv \
+		$(UPDUO_VIEWS)/lib/upduo__tt_025C_1v80.lib $(BLOCK_DIR)/check_netlist.py $(BLOCK_DIR)/v2spice.py \
+		$(addprefix $(UPDUO_ROOT)/scripts/upduo/,blockspec.py cells.py liberty.py) $(UPDUO_ROOT)/flow/char/charlib.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $(BLOCK_DIR)/check_netlist.py $@ --netlist $(BLOCK_DIR)/upd_block.v \
+	  --spec $(UPDUO_ROOT)/spec/block.spec --cells $(UPDUO_ROOT)/spec/cells.tsv \
+	  --lib $(UPDUO_VIEWS)/lib/upduo__tt_025C_1v80.lib > /dev/null || true
+
+$(BLOCK_NETLIST_OK): $(BLOCK_NETLIST_RPT)
+	@rm -f $@
+	@$(BLOCK_VERDICT) $< || { echo "block.mk: the netlist fails its check before routing ($<): the flow does not start" >&2; exit 1; }
+	@touch $@
+
+block-netlist: $(BLOCK_NETLIST_OK)
+
 # The whole flow, from the netlist as given to the merged GDS, from a clean work folder
 # whenever any input changed (ORFS does not track its config or the platform scripts).
-$(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.sdc &: $(BLOCK_FLOW_INPUTS) | block-kit
+$(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_RESULTS)/6_final.def &: \
+		$(BLOCK_FLOW_INPUTS) | block-kit $(BLOCK_NETLIST_OK)
 	rm -rf $(BLOCK_WORK)/results $(BLOCK_WORK)/logs $(BLOCK_WORK)/reports $(BLOCK_WORK)/objects $(BLOCK_SIGNOFF)
 	mkdir -p $(BLOCK_WORK)
 	$(BLOCK_ORFS) finish
-	@for f in 6_final.gds 6_final.v 6_final.sdc 6_final.odb; do \
+	@for f in 6_final.gds 6_final.v 6_final.sdc 6_final.def 6_final.odb; do \
 	  [ -s $(BLOCK_RESULTS)/$$f ] || { echo "block.mk: the flow wrote no $$f" >&2; exit 1; }; done
 
 block-flow: $(BLOCK_RESULTS)/6_final.gds
@@ -83,7 +109,7 @@ block-flow: $(BLOCK_RESULTS)/6_final.gds
 # The flow's own reports: no error, placement/route DRC/antenna clean, core filled, every cell of
 # spec/cells.tsv in the block, netlist kept.
 $(BLOCK_SIGNOFF)/flow_checks.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/check_flow.py $(BLOCK_DIR)/v2spice.py \
-		$(BLOCK_DIR)/upd_block.v $(UPDUO_ROOT)/spec/cells.tsv
+		$(BLOCK_DIR)/upd_block.v $(UPDUO_ROOT)/spec/cells.tsv $(UPDUO_ROOT)/scripts/upduo/deffile.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $(BLOCK_DIR)/check_flow.py $(BLOCK_WORK) $(BLOCK_DIR)/upd_block.v $@ $(UPDUO_ROOT)/spec/cells.tsv || true
 
@@ -91,7 +117,8 @@ $(BLOCK_SIGNOFF)/flow_checks.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/chec
 # every port of the netlist covered, the driving cell a logic cell of spec/cells.tsv.
 $(BLOCK_SIGNOFF)/sdc_check.rpt: $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_DIR)/constraint.sdc $(UPDUO_ROOT)/spec/block.spec \
 		$(UPDUO_ROOT)/tests/block/check_sdc.py $(UPDUO_ROOT)/flow/platform/upduo/config.mk $(BLOCK_DIR)/config.mk \
-		$(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/v2spice.py $(UPDUO_ROOT)/spec/cells.tsv $(UPDUO_CDL)
+		$(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/v2spice.py $(UPDUO_ROOT)/spec/cells.tsv $(UPDUO_CDL) \
+		$(UPDUO_ROOT)/scripts/upduo/blockspec.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $(UPDUO_ROOT)/tests/block/check_sdc.py --verilog $(BLOCK_DIR)/upd_block.v \
 	  --sdc $(BLOCK_DIR)/constraint.sdc --sdc $(BLOCK_RESULTS)/6_final.sdc \
@@ -99,13 +126,21 @@ $(BLOCK_SIGNOFF)/sdc_check.rpt: $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_DIR)/constr
 
 # STA of each corner with its RC set, in the flow's environment (ORFS `run`), then its verdict.
 $(BLOCK_SIGNOFF)/sta_check.rpt: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/sta.tcl $(BLOCK_DIR)/check_sta.py \
-		$(UPDUO_ROOT)/spec/block.spec $(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/v2spice.py
+		$(UPDUO_ROOT)/spec/block.spec $(BLOCK_DIR)/upd_block.v $(BLOCK_DIR)/v2spice.py \
+		$(UPDUO_ROOT)/scripts/upduo/blockspec.py
 	rm -rf $(BLOCK_SIGNOFF)/sta
 	mkdir -p $(BLOCK_SIGNOFF)/sta
 	$(BLOCK_ORFS) run RUN_SCRIPT=$(BLOCK_DIR)/sta.tcl RUN_LOG_NAME_STEM=7_sta \
 	  UPDUO_STA_DIR=$(BLOCK_SIGNOFF)/sta > $(BLOCK_SIGNOFF)/sta/sta.log 2>&1 || true
 	$(PYTHON_EXE) $(BLOCK_DIR)/check_sta.py $(BLOCK_SIGNOFF)/sta $(UPDUO_ROOT)/spec/block.spec \
 	  $(BLOCK_DIR)/upd_block.v > $@ || true
+
+# Latch-up tap distance on the placed rows: every n (p) diffusion within LU.2 (LU.3) of the rule
+# table of a p-tap (n-tap) contact of its well band, from the DEF and the cells' GDS.
+$(BLOCK_SIGNOFF)/taps.rpt: $(BLOCK_RESULTS)/6_final.def $(BLOCK_DIR)/check_taps.py $(UPDUO_ROOT)/scripts/upduo/deffile.py \
+		$(UPDUO_ROOT)/tech/sky130A.rules $(UPDUO_ROOT)/spec/cells.tsv $(BLOCK_CELLS:%=$(UPDUO_GDS_DIR)/%.gds)
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $(BLOCK_DIR)/check_taps.py $< $(UPDUO_GDS_DIR) $@ $(UPDUO_ROOT)/spec/cells.tsv || true
 
 # Sign-off views of the routed block: GDS with pins also on drawing, SPICE of 6_final.v.
 $(BLOCK_SIGNOFF)/upd_block.gds: $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/signoff_gds.py
@@ -132,6 +167,8 @@ block-checks: $(BLOCK_SIGNOFF)/flow_checks.rpt
 block-sdc: $(BLOCK_SIGNOFF)/sdc_check.rpt
 	@$(BLOCK_VERDICT) $<
 block-sta: $(BLOCK_SIGNOFF)/sta_check.rpt
+	@$(BLOCK_VERDICT) $<
+block-taps: $(BLOCK_SIGNOFF)/taps.rpt
 	@$(BLOCK_VERDICT) $<
 block-drc-magic: $(BLOCK_SIGNOFF)/drc_magic.rpt
 	@$(BLOCK_VERDICT) $<

@@ -29,7 +29,6 @@ A missing metrics file, report or result is a failure.  The report ends "result:
 """
 import json
 import os
-import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -37,6 +36,7 @@ sys.path.insert(0, HERE)
 
 from v2spice import NetlistError, kit, read_module  # noqa: E402
 from upduo import cells as cell_list  # noqa: E402  (scripts/ is on the path through v2spice)
+from upduo import deffile  # noqa: E402
 
 STAGE = os.path.join("upduo", "upd_block", "base")
 STAGES = ("1_synth", "2_1_floorplan", "2_3_floorplan_tapcell", "2_4_floorplan_pdn",
@@ -49,24 +49,11 @@ LOGIC_KINDS = ("logic", "sequential")
 
 
 def read_def_components(path):
-    """[(name, master, placed)] of a DEF's COMPONENTS section."""
-    with open(path) as f:
-        text = f.read()
-    m = re.search(r"^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END\s+COMPONENTS", text, flags=re.S | re.M)
-    if not m:
-        raise NetlistError(f"{path}: no COMPONENTS section")
-    comps = []
-    for stmt in m.group(2).split(";"):
-        tok = stmt.split()
-        if not tok:
-            continue
-        if tok[0] != "-" or len(tok) < 3:
-            raise NetlistError(f"{path}: unreadable component: {' '.join(tok)[:60]}")
-        name = tok[1][1:] if tok[1].startswith("\\") else tok[1]
-        comps.append((name.replace("\\", ""), tok[2], any(t in ("PLACED", "FIXED") for t in tok)))
-    if len(comps) != int(m.group(1)):
-        raise NetlistError(f"{path}: COMPONENTS {m.group(1)} but {len(comps)} listed")
-    return comps
+    """[(name, master, placed)] of a DEF's COMPONENTS section (scripts/upduo/deffile.py)."""
+    try:
+        return [(c.name, c.master, c.placed) for c in deffile.read(path).components]
+    except ValueError as e:
+        raise NetlistError(str(e))
 
 
 def main():

@@ -25,7 +25,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "scripts"))
 
-from upduo import kit  # noqa: E402
+from upduo import blockspec, kit  # noqa: E402
 
 sys.path.insert(0, HERE)
 from v2spice import read_module  # noqa: E402
@@ -35,17 +35,8 @@ PORT_LINE = re.compile(r"^corner (\S+) port (\S+) dir (input|output) setup_slack
 
 
 def spec_pairs(path):
-    pairs = []
-    with open(path) as f:
-        for n, raw in enumerate(f, 1):
-            tok = raw.split("#", 1)[0].split()
-            if tok and tok[0] == "corner_rc":
-                if len(tok) != 3:
-                    raise ValueError(f"{path}:{n}: malformed corner_rc record")
-                pairs.append((tok[1], tok[2]))
-    if not pairs:
-        raise ValueError(f"{path}: no corner_rc record")
-    return sorted(pairs)
+    """The spec's corner_rc pairs, sorted (spec/block.spec through its one reader)."""
+    return sorted(blockspec.read(path)["corner_rc"])
 
 
 def main():

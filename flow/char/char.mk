@@ -23,9 +23,10 @@ CHAR_LIBS     := $(CHAR_CORNERS:%=$(VIEWS_OUT)/lib/upduo__%.lib)
 CHAR_REPORT   := $(B)/report/fo4.tsv
 CHAR_DECK     := $(CHAR_DIR)/characterize.py $(CHAR_DIR)/charlib.py $(CHAR_DIR)/cells.tsv \
                  $(CHAR_DIR)/corners.tsv spec/template.spec scripts/upduo/kit.py \
-                 scripts/upduo/runs.py
+                 scripts/upduo/runs.py scripts/upduo/spice.py
 CHAR_FO4_DECK := $(CHAR_DIR)/fo4.py $(CHAR_DIR)/charlib.py $(CHAR_DIR)/cells.tsv \
-                 $(CHAR_DIR)/corners.tsv scripts/upduo/kit.py scripts/upduo/runs.py
+                 $(CHAR_DIR)/corners.tsv scripts/upduo/kit.py scripts/upduo/runs.py \
+                 scripts/upduo/spice.py
 
 # Kit reference for the FO4 comparison: the kit's inv_1, benched with upd_inv_1's description.
 CHAR_KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -40,7 +41,8 @@ CYCLE_REPORT  := $(B)/report/cycle.tsv
 CYCLE_CELLS   := $(sort $(shell awk '!/^\#/ && NF {print $$1}' $(CYCLE_TABLE)))
 CYCLE_REFS    := $(sort $(shell awk '!/^\#/ && NF {print $$3}' $(CYCLE_TABLE)))
 CYCLE_DECK    := $(CHAR_DIR)/cycle.py $(CHAR_DIR)/charlib.py $(CHAR_DIR)/cells.tsv $(CYCLE_TABLE) \
-                 $(CHAR_DIR)/corners.tsv scripts/upduo/kit.py scripts/upduo/runs.py
+                 $(CHAR_DIR)/corners.tsv scripts/upduo/kit.py scripts/upduo/runs.py \
+                 scripts/upduo/spice.py
 
 .PHONY: char char-report cycle-report
 char: $(CHAR_LIBS)

@@ -24,6 +24,7 @@ leakage of every input state of every cell.  See the header comment of the writt
 the definitions of each figure.
 """
 import argparse
+import math
 import os
 import sys
 
@@ -256,6 +257,68 @@ def idx(vals):
     return '"' + ", ".join(fmt(v) for v in vals) + '"'
 
 
+def floor_digits(v):
+    """v rounded down to the 7 significant digits fmt writes (never up past it)."""
+    s = fmt(v)
+    w = float(s)
+    if w <= v:
+        return s
+    e = math.floor(math.log10(abs(v))) - 6
+    return fmt(math.floor(v / 10.0 ** e) * 10.0 ** e)
+
+
+def interp(lds, row, c):
+    """The transition a row of a table gives at load c, as STA tools read an NLDM table: linear
+    between the two index_2 points around c (at input transition = index_1[i] bilinear
+    interpolation is linear in load along row i)."""
+    for j in range(len(lds) - 1):
+        if c <= lds[j + 1] or j == len(lds) - 2:
+            a, b = lds[j], lds[j + 1]
+            return row[j] + (row[j + 1] - row[j]) * (c - a) / (b - a)
+    raise ValueError("table with fewer than two loads")
+
+
+def max_capacitance(name, out, arcs, limit):
+    """The output pin's max_capacitance (text, crossing): the load at which its slowest output
+    transition -- over every arc of the pin, both edges (rise_transition, fall_transition),
+    every input transition of the tables, all of them <= max_transition -- reaches max_transition
+    (limit), read from the tables as written (7 digits) and interpolated as STA tools do:
+    linear in load between index_2 points along each index_1 row (bilinear interpolation at an
+    input transition between rows gives a value between the two rows', so the worst row
+    bounds it).  The first load where any row reaches the limit, rounded down to the digits
+    written; the largest index_2 when no row reaches it within the table (the characterized
+    range).  Also returned: (the unrounded crossing, (arc, edge, row) or None when capped)."""
+    lds = [float(fmt(c)) for c in arcs[0][4]]
+    best = (lds[-1], None)
+    for pin, _, _, tab, lds_a in arcs:
+        if [float(fmt(c)) for c in lds_a] != lds:
+            raise RuntimeError(f"{name} {out}: arcs with different load grids")
+        for kind in ("rise_transition", "fall_transition"):
+            for i, row in enumerate(tab[kind]):
+                row = [float(fmt(v)) for v in row]
+                if row[0] >= limit:
+                    raise RuntimeError(
+                        f"{name} {pin}>{out} {kind} at input transition {fmt(SLEWS[i])} ns: "
+                        f"{fmt(row[0])} ns at the smallest load {fmt(lds[0])} pF already reaches "
+                        f"max_transition {fmt(limit)} ns (the grid starts past the limit)")
+                for j in range(len(lds) - 1):
+                    if row[j + 1] >= limit:
+                        c = lds[j] + (limit - row[j]) * (lds[j + 1] - lds[j]) / (row[j + 1] - row[j])
+                        if c < best[0]:
+                            best = (c, (pin, kind, i))
+                        break
+    c, where = best
+    if where is None:
+        return fmt(lds[-1]), best
+    text = floor_digits(c)
+    # the tables at the written load must not pass the limit (float noise in the last digit)
+    while any(interp(lds, [float(fmt(v)) for v in row], float(text)) > limit
+              for _, _, _, tab, _ in arcs for k in ("rise_transition", "fall_transition")
+              for row in tab[k]):
+        text = floor_digits(float(text) * (1 - 1e-7))
+    return text, best
+
+
 def table(name, tmpl, tab, lds, ind):
     s = [f"{ind}{name} (\"{tmpl}\") {{",
          f"{ind}    index_1 ({idx(SLEWS)});",
@@ -292,7 +355,11 @@ def liberty(corner, libname, res):
        measured carries the same capacitor as the measured one; in the leakage benches each
        output carries the largest load.
        Area: placement boundary width x height.
-       max_transition = largest index_1, max_capacitance = largest index_2 (the characterized range). */""")
+       max_transition = largest index_1.  max_capacitance (per output pin, this corner): the load
+       at which the pin's slowest output transition (every arc, rise and fall, every index_1 row)
+       reaches max_transition, read from this file's own tables as STA tools read them (linear
+       in load between index_2 points along a row; at the largest index_1 that is the
+       bilinear value), written rounded down; the largest index_2 when no row reaches it. */""")
     o.append('    technology ("cmos");')
     o.append('    delay_model : "table_lookup";')
     o.append('    bus_naming_style : "%s[%d]";')
@@ -401,7 +468,8 @@ def cell_text(r):
             o.append(f'{J}related_pin : "{pin}";')
             o += table("rise_power", "upduo_pwr_7x7", tab["rise_power"], lds, J)
             o.append(f"{I}    }}")
-        o.append(f"{I}    max_capacitance : {fmt(max(arcs[0][4]))};")
+        mc, _ = max_capacitance(t.name, out, arcs, max(SLEWS))
+        o.append(f"{I}    max_capacitance : {mc};")
         o.append(f"{I}    max_transition : {fmt(max(SLEWS))};")
         o += rel
         for pin, _, sense, tab, lds in arcs:
@@ -447,6 +515,7 @@ def main():
             raise ValueError(f"malformed cell argument '{item}' (want CELL=NETLIST)")
         name, net = item.split("=", 1)
         row = cl.cell_row(rows, desc.get(name, name))
+        cl.require_extraction(net, name, row)     # the netlist first: no element class lost
         af = area.get(name, os.path.join(cl.REPO, "build", "gds", f"{name}.gds"))
         t = Target(name, net, row, af)
         if name in rows and name not in desc and abs(t.height - cl.template_height()) > 1e-6:

@@ -14,7 +14,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, "..", ".."))
 if REPO not in sys.path:
     sys.path.insert(0, REPO)
-from scripts.upduo import kit, products, runs, tables  # noqa: E402
+from scripts.upduo import kit, products, runs, spice, tables  # noqa: E402
 
 CELLS_TSV = os.path.join(HERE, "cells.tsv")
 CORNERS_TSV = os.path.join(HERE, "corners.tsv")
@@ -315,6 +315,14 @@ def subckt_ports(netlist, name):
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
             return [p for p in fields[2:] if "=" not in p]
     raise ValueError(f"netlist '{netlist}' has no .subckt {name}")
+
+
+def require_extraction(netlist, name, cell):
+    """The first judgement of a netlist a bench reads: as an R+C extraction of NAME (described by
+    the cells.tsv row CELL) it holds every class of elements it must (scripts/upduo/spice.py):
+    its devices (a logic cell), its capacitors, and with devices its resistors.  Raises
+    spice.LostClass (a ValueError: one line naming the class lost) otherwise."""
+    spice.require_classes(netlist, "rc", cell.kind == "logic", name)
 
 
 def negative_caps(netlist):

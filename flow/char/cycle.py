@@ -45,7 +45,9 @@ sky130_fd_sc_hd__or2_1 on A_F, B_F).  A "copy" below is one copy of the implemen
             before the first cycle, where the bench still sits at its DC solution in the
             spacer) times the cycle length.  Not measured before later cycles: there the
             previous cycle's tail has not died out (the kit pair at ss: 30 nA 1.5 ns after its
-            output falls, against 15 pA of leakage).
+            output falls, against 15 pA of leakage).  Written to 1e-6 fJ: the kit pair's
+            static part is about 0.0002 fJ (12 pA x 1.8 V x 8 ns at tt), which 4 decimals
+            would give to one digit (15 % off).
             area_um2: the placement boundary, a reference implementation's the sum of its cells.
 One ngspice session (one thread) per corner holds both implementations of every cell.
 """
@@ -114,7 +116,9 @@ class Impl:
 
 
 def check_part(cell, subckt, netlist, pm):
-    """The netlist's .subckt must have the mapped pins, the supplies and the bodies, nothing else."""
+    """The netlist holds every element class of an R+C extraction (charlib.require_extraction:
+    judged first), and its .subckt has the mapped pins, the supplies and the bodies, nothing else."""
+    cl.require_extraction(netlist, subckt, cell)
     ports = cl.subckt_ports(netlist, subckt)
     missing = (set(cl.SUPPLY_PINS) | set(pm)) - set(ports)
     if missing:
@@ -338,7 +342,7 @@ def run_corner(c, cell, impls, run):
             r[f"{key}_ps"] = f"{d:.2f}"
             r[f"{key}_worst"] = label
         r["energy_fJ"] = f"{sum(energies) / len(energies):.3f}"
-        r["static_fJ"] = f"{-vals[names['static']] * V * tlen * 1e-9 * 1e15:.4f}"
+        r["static_fJ"] = f"{-vals[names['static']] * V * tlen * 1e-9 * 1e15:.6f}"
         for ci, e in enumerate(energies):
             detail.append((c.name, im.label, "energy_fJ", f"{e:.3f}", describe(cell, cycles, ci)))
         res.append(r)

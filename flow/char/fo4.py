@@ -155,6 +155,7 @@ def main():
         row = cl.cell_row(rows, desc.get(name, name))
         if row.kind != "logic":
             raise ValueError(f"cell '{name}' has no arc (kind {row.kind}): no FO4")
+        cl.require_extraction(net, name, row)     # the netlist first: no element class lost
         cl.bind_ports(net, name, row, {p: p for p in row.inputs + row.outputs + list(cl.SUPPLY_PINS)})
         neg = cl.negative_caps(net)
         if neg:

@@ -11,6 +11,8 @@ Defaults: --cdl views/cdl/upduo.cdl, --verilog the model `make` regenerated (bui
 Exit 0 only when the report exists and ends "result: PASS"; 1 on FAIL; 2 on bad input.
 
 A. Logic (any instance whose cell has I/O pins in the schematic's *.PININFO): transient test.
+   0. The R+C netlist is judged first (scripts/upduo/spice.py): one that lost a class of
+      elements (no capacitor, no resistor, no device) fails naming it, before anything else.
    1. Vectors are generated once to RUN_DIR/vectors.txt: each logic instance walks every state
       of its inputs in Gray-code order and back to the first state (so every input rises and
       falls); instance k starts k states later, so neighbours differ at every step.  One line
@@ -47,7 +49,7 @@ REPO = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, REPO)
 sys.path.insert(0, HERE)
 
-from scripts.upduo import corner as cn, gate, kit, products, runs  # noqa: E402
+from scripts.upduo import corner as cn, gate, kit, products, runs, spice  # noqa: E402
 import place  # noqa: E402
 
 # name: (combined-library section, temperature C, supply V), parsed from the name (the spec)
@@ -62,6 +64,10 @@ TMAX_PS = 50.0      # largest simulator step (the PWL edges are breakpoints, so 
                     # deck took over 20 minutes, with 50 ps and KLU under 4
 SETTLE_FRAC = 0.10  # outputs within 10 % of the swing of their rail
 PULL_OHM = 1e6      # DC test: probe pulled to the opposite rail through this
+# The DC test's two absolute limits, each below the smallest figure it is held to (tests/floors.py
+# ties, on the tie reports): TIE_V against the 1.6 V rail at ss (the substrate probe's rail is 0 V,
+# a zero figure: TIE_V is its own limit there, the tie resistance above); LEAK_A against the
+# 3.2 uA of two pulls at ss.
 TIE_V = 1e-3        # DC test: probe within this of its rail
 LEAK_A = 1e-9       # DC test: supply current within this of the pull currents
 SHORT_OHM = 1e-3    # DC test: Magic's 0-ohm port shorts, as simulated
@@ -264,17 +270,25 @@ def port_node(port, columns, outputs):
     raise Fail(f"extracted port '{port}' is neither a supply, a body nor a tested input/output")
 
 
+def extraction_whole(path, top):
+    """The R+C netlist of a top with logic holds every class of elements it must (its devices,
+    capacitors and resistors: scripts/upduo/spice.py); else Fail naming the class lost."""
+    try:
+        lost = spice.lost_classes(path, "rc", True, top)
+    except ValueError as e:
+        raise Fail(str(e)) from None
+    if lost:
+        raise Fail(lost)
+
+
 def simulate_logic(d, rundir, corner, verilog, cdl, gds, report, rc_given=None):
     section, temp, vdd = CORNERS[corner]
-    columns, rows, outputs = make_vectors(d)
-    vec_path = os.path.join(rundir, "vectors.txt")
-    write_vectors(vec_path, d.name, columns, rows)
-    columns, rows = read_vectors(vec_path)
-    expected = expected_from_verilog(d, rundir, verilog, cdl, columns, outputs, len(rows))
-
+    # the extraction first: one that lost a class of elements is named before anything is
+    # judged or simulated on it
     rc = os.path.join(rundir, "rc.spice")
     if rc_given:
         # the R+C netlist extracted once from this GDS (extract.sh GDS TOP rc) for both corners
+        extraction_whole(rc_given, d.name)
         if os.path.getmtime(rc_given) < os.path.getmtime(gds):
             raise Fail(f"{rc_given} is older than {gds}: extract it again")
         with open(rc_given) as f, open(rc, "w") as g:
@@ -282,6 +296,13 @@ def simulate_logic(d, rundir, corner, verilog, cdl, gds, report, rc_given=None):
     else:
         run([os.path.join(HERE, "extract.sh"), gds, d.name, "rc", rc, os.path.join(rundir, "extract")],
             rundir, "extract.log", "extract.sh rc")
+        extraction_whole(rc, d.name)
+    columns, rows, outputs = make_vectors(d)
+    vec_path = os.path.join(rundir, "vectors.txt")
+    write_vectors(vec_path, d.name, columns, rows)
+    columns, rows = read_vectors(vec_path)
+    expected = expected_from_verilog(d, rundir, verilog, cdl, columns, outputs, len(rows))
+
     ports = subckt_ports(rc, d.name)
     missing = [p for p in columns + outputs if p not in ports]
     if missing:
@@ -418,6 +439,42 @@ def tie_verdicts(v, vdd, probes, i_vpwr):
     return res
 
 
+TIE_HEAD = re.compile(r"^# DC tie test of (\S+) at (\S+) \(VPWR ([0-9.]+) V, VGND 0\)")
+TIE_LINE = re.compile(r"^(\S+) \((n-well|substrate) at [-0-9.]+ [-0-9.]+ um\): ([-+0-9.eE]+) V, "
+                      r"want (VPWR|VGND) within [0-9.eE+-]+ mV: (ok|FAIL)$")
+LEAK_LINE = re.compile(r"^I\(VPWR\): ([-+0-9.eE]+) uA, want the pull currents ([-+0-9.eE]+) uA "
+                       r"within [0-9.eE+-]+ nA: (ok|FAIL)$")
+
+
+def read_ties(path):
+    """The figures of a DC tie report (the lines tie_verdicts wrote, simulate_ties's report):
+    {"top", "corner", "ties": [(probe, volts, rail volts)], "leak": (amps, pull amps)}, each
+    figure with the reference it was held to.  ValueError naming the line for a report that is
+    not a tie report or has a line of another form before its result."""
+    with open(path) as f:
+        lines = f.read().splitlines()
+    m = TIE_HEAD.match(lines[0]) if lines else None
+    if not m:
+        raise ValueError(f"{path}:1: not a DC tie report (no '# DC tie test of ...' line)")
+    vdd = float(m.group(3))
+    out = {"top": m.group(1), "corner": m.group(2), "ties": [], "leak": None}
+    for n, line in enumerate(lines[1:], 2):
+        t, k = TIE_LINE.match(line), LEAK_LINE.match(line)
+        if t:
+            out["ties"].append((t.group(1), float(t.group(3)), vdd if t.group(4) == "VPWR" else 0.0))
+        elif k and out["leak"] is None:
+            out["leak"] = (float(k.group(1)) * 1e-6, float(k.group(2)) * 1e-6)
+        elif re.fullmatch(r"result: (PASS|FAIL)", line) and n == len(lines):
+            break
+        else:
+            raise ValueError(f"{path}:{n}: not a line of a DC tie report: {line}")
+    else:
+        raise ValueError(f"{path}: no result line (cut short)")
+    if not out["ties"] or out["leak"] is None:
+        raise ValueError(f"{path}: no probe or no I(VPWR) line")
+    return out
+
+
 def simulate_ties(d, rundir, corner, gds, report):
     section, temp, vdd = CORNERS[corner]
     probe_gds = os.path.join(rundir, "probe.gds")
@@ -530,6 +587,7 @@ def main():
             lines, good = simulate_ties(d, rundir, corner, gds, report)
     except Fail as e:
         lines, good = [f"# function of {a.name} at {corner}", f"problem: {e}", "result: FAIL"], False
+        print(f"function.py: {a.name}: {e}", file=sys.stderr)
     with open(report + ".tmp", "w") as f:
         f.write("\n".join(lines) + "\n")
     os.replace(report + ".tmp", report)

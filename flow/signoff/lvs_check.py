@@ -21,16 +21,14 @@ Writes REPORT (short text, last line "result: PASS" or "result: FAIL"); exit 0 o
 """
 import json
 import os
-import re
 import sys
 from collections import Counter
 from decimal import Decimal
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from place import spice_lines  # noqa: E402
-
 sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
-from scripts.upduo import kit  # noqa: E402
+from scripts.upduo import kit, spice  # noqa: E402
+# the one SPICE reader (scripts/upduo/spice.py): logical lines, numbers with suffixes, elements
+from scripts.upduo.spice import logical_lines as spice_lines, number as spice_number, read as read_netlist  # noqa: E402,F401
 
 
 PROPERTY_MARKS = ("Property errors were found.", "with property errors",
@@ -48,23 +46,6 @@ def subckt_ports(path, top):
     return None
 
 
-# SPICE scale suffixes (case-insensitive; "meg" before "m"); letters after one are ignored, as
-# SPICE does ("0.6um").
-SUFFIX = {"t": Decimal("1e12"), "g": Decimal("1e9"), "meg": Decimal("1e6"), "k": Decimal("1e3"),
-          "m": Decimal("1e-3"), "u": Decimal("1e-6"), "n": Decimal("1e-9"), "p": Decimal("1e-12"),
-          "f": Decimal("1e-15")}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
-
-
-def spice_number(tok):
-    """A SPICE number with its scale suffix, exactly (Decimal); ValueError if it is none."""
-    m = NUMBER.match(tok)
-    if not m:
-        raise ValueError(f"'{tok}' is not a number")
-    v = Decimal(m.group(1))
-    return v * SUFFIX[m.group(2).lower()] if m.group(2) else v
-
-
 def size_nm(tok):
     """W or L in whole nm.  The kit's unit is the micrometre (its models set scale=1u; Magic and
     the CDL write w=0.6 for 0.6 um), so the number with its suffix applied is in um."""
@@ -72,36 +53,6 @@ def size_nm(tok):
     if nm != nm.to_integral_value():
         raise ValueError(f"{tok} is {nm.normalize():f} nm (bare numbers are um), not a whole number of nm")
     return int(nm)
-
-
-def read_netlist(path):
-    """{subckt: [element]} of a SPICE file, '+' lines joined; an element is (name, callee or
-    model, {param: value}).  X lines keep their callee (the last token without '='); M lines
-    give their model (6th token); other elements are named by their letter (R, C, D, ...)."""
-    cells, cur = {}, None
-    with open(path) as f:
-        lines = spice_lines(f.read())
-    for line in lines:
-        f_ = line.split()
-        if not f_ or f_[0].startswith("*"):
-            continue
-        key = f_[0].lower()
-        if key == ".subckt" and len(f_) >= 2:
-            cur = f_[1]
-            cells[cur] = []
-        elif key == ".ends":
-            cur = None
-        elif cur is not None and not key.startswith("."):
-            pos = [t for t in f_ if "=" not in t]
-            params = dict(t.lower().split("=", 1) for t in f_ if "=" in t)
-            if key[0] == "x":
-                what = pos[-1]
-            elif key[0] == "m" and len(pos) >= 6:
-                what = pos[5]
-            else:
-                what = key[0].upper()
-            cells[cur].append((f_[0], what, params))
-    return cells
 
 
 def flat_devices(cells, top, depth=0):
@@ -226,11 +177,26 @@ def text_pin_table(text, top):
     return pairs, verdict
 
 
+def extraction_lost(top, layout, schematic):
+    """The line naming the element classes the layout netlist (Magic's devices-only extraction)
+    lost (scripts/upduo/spice.py; its devices, when the schematic of TOP has any), or None; None
+    too when a netlist cannot be read (the checks below name that)."""
+    try:
+        ns = device_count(schematic, top)
+        return spice.lost_classes(layout, "lvs", bool(ns), top)
+    except (OSError, ValueError, IndexError):
+        return None
+
+
 def check(top, layout, schematic, txt, js):
     problems, lines = [], []
+    # the extraction first: a layout netlist without its devices explains every difference below
+    lost = extraction_lost(top, layout, schematic)
+    if lost:
+        problems.append(lost)
     for p, what in ((txt, "netgen report"), (js, "netgen JSON report")):
         if not os.path.isfile(p) or os.path.getsize(p) == 0:
-            return [f"missing {what} '{p}'"], lines
+            return problems + [f"missing {what} '{p}'"], lines
     with open(txt, errors="replace") as f:
         text = f.read()
     finals = [l.strip() for l in text.splitlines() if l.startswith("Final result:")]

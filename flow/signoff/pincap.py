@@ -12,6 +12,9 @@ Defaults: --gds build/gds/CELL.gds, --cdl views/cdl/upduo.cdl,
 --schematic-only: no layout; the bench on the schematic alone (per-pin C_schematic), report
           build/signoff/CELL/pincap_schematic_CORNER.rpt ending "result: NONE (...)", exit 0.
 Exit 0 only when the report ends "result: PASS"; 1 on FAIL; 2 on bad input (nothing written).
+The R+C netlist is judged first (scripts/upduo/spice.py): one that lost a class of elements (no
+capacitor, no resistor, no device) fails with a report whose first finding names the class, and
+nothing is measured on it.
 
 For each input pin of CELL, the same ngspice deck (one session, one thread) measures the pin
 capacitance of
@@ -37,7 +40,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, REPO)
 
-from scripts.upduo import cdl as cdlmod, corner as cn, gate, kit, runs, tables  # noqa: E402
+from scripts.upduo import cdl as cdlmod, corner as cn, gate, kit, runs, spice, tables  # noqa: E402
 
 SPEC = os.path.join(REPO, "spec", "pincap.spec")
 SPEC_KEYS = ("ratio_max", "ratio_min")
@@ -62,7 +65,7 @@ def read_limits(path=SPEC):
     """{"ratio_max", "ratio_min"} of the spec file; ValueError naming the file otherwise."""
     if not os.path.isfile(path):
         raise FileNotFoundError(f"no pin-capacitance spec '{path}'")
-    t = tables.read_template(path)
+    t = tables.read_records(path)
     if sorted(t) != sorted(SPEC_KEYS):
         raise ValueError(f"{path}: want exactly the keys {', '.join(SPEC_KEYS)}, got {', '.join(sorted(t)) or 'none'}")
     if not 0 < t["ratio_min"] <= t["ratio_max"]:
@@ -261,6 +264,14 @@ def measure(cell, corner, gds, cdl_path, rundir, schematic_only=False, rc=None):
                 os.remove(rc)
             run([os.path.join(HERE, "extract.sh"), gds, cell, "rc", rc, os.path.join(rundir, "extract")],
                 rundir, "extract.log", "extract.sh rc")
+        # the extraction first: an R+C netlist that lost a class of elements (its capacitors, its
+        # resistors, its devices) says so before any pin is measured on it (scripts/upduo/spice.py)
+        try:
+            lost = spice.lost_classes(rc, "rc", bool(devices), cell)
+        except ValueError as e:
+            raise Fail(str(e)) from None
+        if lost:
+            raise Fail(lost)
         eports = extracted_copy(rc, cell, os.path.join(rundir, "extracted.spice"))
         missing = [p for p in inputs + outputs if p not in eports]
         if missing:
@@ -340,6 +351,7 @@ def main():
         lines, good = measure(a.cell, corner, gds, cdl_path, rundir, a.schematic_only, rc)
     except Fail as e:
         lines, good = [f"# pin capacitance of {a.cell} at {corner}", f"problem: {e}", "result: FAIL"], False
+        print(f"pincap.py: {a.cell}: {e}", file=sys.stderr)
     with open(report + ".tmp", "w") as f:
         f.write("\n".join(lines) + "\n")
     os.replace(report + ".tmp", report)

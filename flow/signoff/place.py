@@ -21,6 +21,7 @@ import sys
 
 sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
 from scripts.upduo import kit  # noqa: E402
+from scripts.upduo.spice import logical_lines as spice_lines  # noqa: E402  (the one SPICE reader)
 
 ORIENTS = ("N", "S", "FN", "FS", "E", "W", "FE", "FW")
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -107,17 +108,6 @@ class Placement:
 
     def instances_of(self, cell):
         return [i for i in self.insts if i[1] == cell]
-
-
-def spice_lines(text):
-    """SPICE/CDL text as logical lines: '+' continuation lines joined to the line before."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
 
 
 def read_cdl(path):

@@ -20,7 +20,15 @@ sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(
 from scripts.upduo import kit  # noqa: E402
 
 VALUE = re.compile(r"^(-?[0-9.]+(?:e-?[0-9]+)?)([a-zA-Z]*)$")
-FLOOR_FF = 0.01     # a capacitor down to -FLOOR_FF is below the extraction's resolution
+# FLOOR_FF is the sign test's margin, not a tolerance between a figure and its reference: it is
+# applied to the value of every capacitor card of every R+C netlist (extract.sh on each cell, row,
+# array and kit cell; the benches through charlib.negative_caps), against zero.  Its place is set
+# by what must pass and what must fail: above the kit's sky130_fd_sc_hd__and2_1's -0.00306 fF
+# (the cycle bench's reference pair reads that netlist) and far below the negative capacitors
+# that break a netlist (-0.45 fF lost between VPWR and VGND, -3.62 fF on a split node).  It is not
+# below the smallest cards (positive coupling pieces from 0.0021 fF): a card that small turned
+# negative passes, as the kit's does; no figure is compared with a reference here.
+FLOOR_FF = 0.01     # fF
 SCALE_FF = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3, "n": 1e6, "u": 1e9}
 
 

@@ -39,16 +39,16 @@ $(B)/signoff/%/drc_lydrc.rpt: $(B)/gds/%.gds $(SO)/drc_klayout.sh $(SO)/lyrdb_su
 	@mkdir -p $(@D)
 	$(SO)/drc_klayout.sh $< $* lydrc $@ $(SO_RUN)/$*/drc_lydrc || true
 
-$(B)/signoff/%/schematic.spice: $(B)/gds/%.place views/cdl/upduo.cdl $(SO)/place.py
+$(B)/signoff/%/schematic.spice: $(B)/gds/%.place views/cdl/upduo.cdl $(SO)/place.py scripts/upduo/spice.py
 	@mkdir -p $(@D)
 	$(PYTHON) $(SO)/place.py spice $< views/cdl/upduo.cdl $@
 
-$(B)/signoff/%/lvs.rpt: $(B)/gds/%.gds $(B)/signoff/%/schematic.spice $(SO)/lvs.sh $(SO)/lvs_check.py $(SO)/netgen_setup.py $(SO_EXTRACT) \
+$(B)/signoff/%/lvs.rpt: $(B)/gds/%.gds $(B)/signoff/%/schematic.spice $(SO)/lvs.sh $(SO)/lvs_check.py $(SO)/netgen_setup.py scripts/upduo/spice.py $(SO_EXTRACT) \
                         $(SO_KIT)/netgen/$(PDK)_setup.tcl
 	$(SO)/lvs.sh $< $* $(B)/signoff/$*/schematic.spice $@ $(SO_RUN)/$*/lvs || true
 
 SO_FUNCTION_DEPS = $(B)/gds/%.gds $(B)/gds/%.place views/cdl/upduo.cdl $(VLOG_OUT) $(SO)/function.py \
-                   $(SO)/place.py $(SO)/lvs_check.py scripts/upduo/gate.py $(SO_EXTRACT) \
+                   $(SO)/place.py $(SO)/lvs_check.py scripts/upduo/gate.py scripts/upduo/spice.py $(SO_EXTRACT) \
                    $(SO_KIT)/combined/sky130.lib.spice
 
 # One R+C extraction of each top serves everything that simulates it: both corners' function
@@ -71,7 +71,7 @@ $(B)/signoff/%/function_ss_100C_1v60.rpt: $(SO_FUNCTION_DEPS) $(RC_DIR)/%.rc.spi
 # bench; the corner is parsed from the name; the limits are spec/pincap.spec)
 SO_PINCAP_DEPS = $(B)/gds/%.gds $(RC_DIR)/%.rc.spice views/cdl/upduo.cdl spec/pincap.spec $(SO)/pincap.py scripts/upduo/gate.py \
                  scripts/upduo/corner.py scripts/upduo/cdl.py scripts/upduo/tables.py scripts/upduo/runs.py \
-                 scripts/upduo/kit.py $(SO_KIT)/combined/sky130.lib.spice
+                 scripts/upduo/kit.py scripts/upduo/spice.py $(SO_KIT)/combined/sky130.lib.spice
 
 $(B)/signoff/%/pincap_tt_025C_1v80.rpt: $(SO_PINCAP_DEPS)
 	@mkdir -p $(@D)

@@ -5,7 +5,10 @@ of rel*|reference| and abs_ (the issue's "within X % or Y, whichever is larger")
 has cases just past its limit on each side and of each kind: within() in tests/char/test_gates.py
 (the Liberty gates) and tests/signoff/test_function_gates.py (the tap ties), settled() in
 tests/signoff/test_function_gates.py, ratio_within() (the pin-capacitance gate, spec/pincap.spec)
-in tests/signoff/test_pincap.py.
+in tests/signoff/test_pincap.py.  Every caller's absolute floor abs_ lies below half the smallest
+non-zero figure it is applied to (else the gate passes anything from zero to twice a figure; a
+figure of exactly zero is held within the floor): tests/floors.py proves it for each comparison
+on the figures it compares.
 """
 
 

@@ -3,6 +3,7 @@
 #include "cells/draw.hpp"
 
 #include <algorithm>
+#include <cstdio>
 #include <set>
 #include <stdexcept>
 
@@ -102,12 +103,12 @@ void CellLayout::well_taps(int p) {
   const double area = std::max(x_.rules.nm2("nsd.10b"), x_.rules.nm2("psd.10b"));
   while (static_cast<double>(tw) * th < area) th += 2 * x_.rules.grid();
   // Implants: the tap's own psdm (p-tap) and nsdm (n-tap) between the rail bands, each
-  // tap_implant_gap clear of implant_y; the bands themselves come with the frame.
-  const Coord xr = t.width(1) * ((p + 1) / 2);
-  const Rect psdm = rect(0, band, xr, t.implant_y - t.tap_implant_gap);
-  const Rect nsdm = rect(0, t.implant_y + t.tap_implant_gap, xr, h - band);
-  c_.add("psdm", psdm);
-  c_.add("nsdm", nsdm);
+  // tap_implant_gap clear of implant_y, over the cell's width (finish draws them once the width is
+  // known); the bands themselves come with the frame.
+  tap_psdm_y_ = {band, t.implant_y - t.tap_implant_gap};
+  tap_nsdm_y_ = {t.implant_y + t.tap_implant_gap, h - band};
+  const Rect psdm = rect(0, tap_psdm_y_.first, 1, tap_psdm_y_.second);  // (x: unused here)
+  const Rect nsdm = rect(0, tap_nsdm_y_.first, 1, tap_nsdm_y_.second);
   // Each tap on the track row nearest its rail that its implant encloses by psd.5a / nsd.5a.
   int jp = 0, jn = t.tracks - 1;
   while (jp < t.tracks && t.track_y(jp) - th / 2 - yl(psdm) < x_.r("psd.5a")) ++jp;
@@ -119,6 +120,17 @@ void CellLayout::well_taps(int p) {
   need(yh(psdm) - yh(ptap) >= x_.r("psd.5a"), "psdm does not enclose the p-tap");
   need(yl(ntap) - yl(nsdm) >= x_.r("nsd.5a") && yl(ntap) - t.nwell_y >= x_.r("difftap.10"), "n-tap enclosure");
   need(t.nwell_y - yh(ptap) >= x_.r("difftap.11"), "p-tap too close to the n-well");
+  // Edge keep-out (docs/template.md, "Edge keep-outs"): the taps keep difftap.3 / 2 from the left
+  // edge (the generator names the track: refused when closer) and from the right edge (finish
+  // makes the width cover them plus it).
+  const Coord keep = r_.edge_keep("tap");
+  if (xl(ptap) < keep) {
+    char b[160];
+    std::snprintf(b, sizeof b, "the taps on half site %d start at x %.3f um, closer than difftap.3 / 2 = %.3f um to the left edge",
+                  p, xl(ptap) / 1000.0, keep / 1000.0);
+    throw std::runtime_error(s_.name() + ": " + b);
+  }
+  tap_right_ = xh(ptap) + keep;
   c_.add("tap", ptap);
   c_.add("tap", ntap);
   // One licon centred in each tap; an li1 strap into the rail (li.5 past the licon on the far side).
@@ -132,7 +144,7 @@ void CellLayout::well_taps(int p) {
 
 Cell CellLayout::finish() {
   const Template& t = x_.tpl;
-  Coord need = r_.right_need();
+  Coord need = std::max(r_.right_need(), tap_right_);
   if (rows_) need = std::max(need, rows_->commit(c_));
   int sites = static_cast<int>((need + t.site - 1) / t.site);
   if (mirror_axis_) {
@@ -145,6 +157,8 @@ Cell CellLayout::finish() {
   const Coord w = t.width(sites), h = t.height;
   draw_frame(c_, x_, sites, /*logic_implants=*/!taps_);
   if (taps_) {
+    c_.add("psdm", rect(0, tap_psdm_y_.first, w, tap_psdm_y_.second));
+    c_.add("nsdm", rect(0, tap_nsdm_y_.first, w, tap_nsdm_y_.second));
     c_.add("nsdm", rect(0, 0, w, t.rail_implant_band));
     c_.add("psdm", rect(0, h - t.rail_implant_band, w, h));
   }

@@ -45,7 +45,9 @@ class CellLayout {
 
   // The tap cell's taps on track p: a p-tap to VGND and an n-tap to VPWR (docs/template.md,
   // "Taps"), one licon each on the track rows nearest their rails that their implants enclose,
-  // li1 straps into the rails, the tap implants between the rail bands.
+  // li1 straps into the rails, the tap implants between the rail bands.  Contract: throws when the
+  // taps come closer than their edge keep-out (difftap.3 / 2) to the left edge; finish() makes
+  // the width keep it from the right edge.
   void well_taps(int p);
 
   // Contract: throws as Router::finish, and when the cell needs more sites than `max_sites`
@@ -61,6 +63,8 @@ class CellLayout {
   Cell c_;
   int mirror_axis_ = 0;  // half sites; 0 = none
   bool taps_ = false;
+  std::pair<Coord, Coord> tap_psdm_y_, tap_nsdm_y_;  // the taps' own implants in y (in x: the cell's width)
+  Coord tap_right_ = 0;  // the largest x the taps need, their keep-out included
 };
 
 }  // namespace upd

@@ -239,21 +239,28 @@ void Router::check_connected() const {
   }
 }
 
+Coord Router::edge_keep(const std::string& layer) const {
+  static const std::map<std::string, std::string> rule = {{"li1", "li.3"},     {"met1", "m1.2"},   {"poly", "poly.2"},
+                                                          {"licon1", "licon.2"}, {"mcon", "ct.2"},  {"diff", "difftap.3"},
+                                                          {"tap", "difftap.3"}, {"npc", "npc.2"}};
+  auto it = rule.find(layer);
+  if (it == rule.end()) throw std::logic_error("layout engine: no edge keep-out for layer '" + layer + "'");
+  return x_.r(it->second) / 2;
+}
+
 void Router::check_edges(const Rect& b) const {
-  auto keep = [&](const std::string& layer) -> std::pair<Coord, bool> {
-    if (layer == "li1") return {x_.r("li.3") / 2, false};
-    if (layer == "met1") return {x_.r("m1.2") / 2, false};
-    if (layer == "poly") return {x_.r("poly.2") / 2, true};
-    if (layer == "licon1") return {x_.r("licon.2") / 2, false};
-    return {x_.r("ct.2") / 2, false};  // mcon
-  };
   auto test = [&](const Shape& s) {
     if (xl(s.r) <= xl(b) && xh(s.r) >= xh(b)) return;  // a rail: crosses both edges, abuts its own copy
-    const auto [k, ys] = keep(s.layer);
-    const bool bad = xl(s.r) - xl(b) < k || xh(b) - xh(s.r) < k || (ys && (yl(s.r) - yl(b) < k || yh(b) - yh(s.r) < k));
-    if (bad)
+    const Coord k = edge_keep(s.layer);
+    const bool ys = s.layer == "poly";  // poly keeps out of every edge; the rest of the top and bottom by spacing to the rails
+    std::string edge;
+    if (xl(s.r) - xl(b) < k) edge = "left";
+    else if (xh(b) - xh(s.r) < k) edge = "right";
+    else if (ys && yl(s.r) - yl(b) < k) edge = "bottom";
+    else if (ys && yh(b) - yh(s.r) < k) edge = "top";
+    if (!edge.empty())
       throw std::runtime_error(s_.name() + ": " + s.layer + " of net " + s.net + " " + where(cx(s.r), cy(s.r)) +
-                               " is closer than " + um(k) + " um to the cell edge (half its spacing rule)");
+                               " is closer than " + um(k) + " um to the cell's " + edge + " edge (half its spacing rule)");
   };
   for (const Shape& s : shapes_) test(s);
   for (const Shape& s : cuts_) test(s);
@@ -309,15 +316,8 @@ void Router::finish(Cell& c, const Rect& boundary) {
 
 Coord Router::right_need() const {
   Coord need = 0;
-  auto keep = [&](const std::string& layer) {
-    if (layer == "li1") return x_.r("li.3") / 2;
-    if (layer == "met1") return x_.r("m1.2") / 2;
-    if (layer == "poly") return x_.r("poly.2") / 2;
-    if (layer == "licon1") return x_.r("licon.2") / 2;
-    return x_.r("ct.2") / 2;
-  };
-  for (const Shape& s : shapes_) need = std::max(need, xh(s.r) + keep(s.layer));
-  for (const Shape& s : cuts_) need = std::max(need, xh(s.r) + keep(s.layer));
+  for (const Shape& s : shapes_) need = std::max(need, xh(s.r) + edge_keep(s.layer));
+  for (const Shape& s : cuts_) need = std::max(need, xh(s.r) + edge_keep(s.layer));
   return need;
 }
 

@@ -71,6 +71,13 @@ class Router {
   std::vector<std::string> nets() const;
   // The largest x a recorded shape needs, its edge keep-out included (the cell is at least this wide).
   Coord right_need() const;
+  // A layer's edge keep-out (docs/template.md, "Edge keep-outs"): half its spacing rule -- li1
+  // li.3, met1 m1.2, poly poly.2, licon1 licon.2, mcon ct.2, diff and tap difftap.3, npc npc.2.
+  // The one table of them: the engine applies each value at the left edge (the placement starts
+  // the first shape that far from x = 0, finish() refuses one closer) and at the right edge (the
+  // width covers every shape's extent plus it), poly at the bottom and top edges too.  Contract:
+  // throws naming a layer without one.
+  Coord edge_keep(const std::string& layer) const;
 
  private:
   struct Shape {

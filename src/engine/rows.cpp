@@ -145,6 +145,22 @@ DeviceRows::DeviceRows(const Ctx& x, const Schematic& s, Router& r, const std::v
   };
   const Coord enc_x = x.r("licon.5c"), enc_y = x.r("licon.5a");
   auto clear = [&](Coord L) { return L / 2 + x.r("licon.11") + lc / 2; };
+  // A gate pad's half widths along x: poly (licon.8 around the licon, at least the gate), npc
+  // (licon.15 around it), li1 (li.5 past it).
+  auto pad_poly = [&](Coord L) { return std::max(L / 2, lc / 2 + x.r("licon.8")); };
+  const Coord pad_npc = lc / 2 + x.r("licon.15"), pad_li = lc / 2 + x.r("li.5");
+  // Left edge keep-outs (docs/template.md, "Edge keep-outs"; the values: Router::edge_keep).  The
+  // first contact column and the first gate column start far enough from x = 0 that each layer
+  // they draw keeps its keep-out from the left edge, whatever the other rules put there; commit()
+  // makes the width keep the same values from the right edge.  A contact column: its diffusion
+  // (licon.5c past the licon), licon, li1 strap (the licon's width).
+  const Coord contact_left = std::max({r.edge_keep("diff") + enc_x + lc / 2, r.edge_keep("licon1") + lc / 2,
+                                       r.edge_keep("li1") + lc / 2});
+  // A gate column: its pad (poly, licon, npc, li1).
+  auto gate_left = [&](Coord L) {
+    return std::max({r.edge_keep("poly") + pad_poly(L), r.edge_keep("licon1") + lc / 2, r.edge_keep("npc") + pad_npc,
+                     r.edge_keep("li1") + pad_li});
+  };
 
   int last[2] = {-1, -1};  // index into placed_ of the last finger in each row
   int prev_gate = -1;
@@ -178,12 +194,13 @@ DeviceRows::DeviceRows(const Ctx& x, const Schematic& s, Router& r, const std::v
           c = even_at_least(end + x.r("difftap.3") + enc_x + lc / 2);
         }
       } else {
-        c = even_at_least(x.r("difftap.3") / 2 + enc_x + lc / 2);
+        c = even_at_least(contact_left);
       }
       lcont[k] = c;
       need = std::max(need, xo(c) + cl);
     }
     if (prev_gate >= 0 && L > 0) need = std::max(need, xo(prev_gate) + (L + prev_L) / 2 + x.r("poly.2"));
+    if (L > 0) need = std::max(need, gate_left(L));
     const int g = odd_at_least(need);
     if (fins[0]->d || fins[1]->d) {
       prev_gate = g;
@@ -283,16 +300,15 @@ DeviceRows::DeviceRows(const Ctx& x, const Schematic& s, Router& r, const std::v
     const int row = k % 2 == 0 ? pad_lo_ : pad_hi_;
     const Coord yp = t.track_y(row), xg = xo(g), L = dv.l;
     const Rect lic = rect(xg - lc / 2, yp - lc / 2, xg + lc / 2, yp + lc / 2);
-    const Coord hx = std::max(L / 2, lc / 2 + x.r("licon.8")), hy = lc / 2 + x.r("licon.8a");
+    const Coord hx = pad_poly(L), hy = lc / 2 + x.r("licon.8a");
     const Rect pad = rect(xg - hx, yp - hy, xg + hx, yp + hy);
     const Coord y0 = n ? yl(n->diff) - x.r("poly.8") : yl(pad);
     const Coord y1 = p ? yh(p->diff) + x.r("poly.8") : yh(pad);
     r.shape("poly", dv.g, rect(xg - L / 2, y0, xg + L / 2, y1));
     r.shape("poly", dv.g, pad);
     r.cut("licon1", dv.g, lic);
-    npc_.push_back(bloat(lic, x.r("licon.15")));
-    const Coord le = lc / 2 + x.r("li.5");
-    r.shape("li1", dv.g, rect(xg - le, yp - lc / 2, xg + le, yp + lc / 2));
+    npc_.push_back(rect(xg - pad_npc, yl(lic) - x.r("licon.15"), xg + pad_npc, yh(lic) + x.r("licon.15")));
+    r.shape("li1", dv.g, rect(xg - pad_li, yp - lc / 2, xg + pad_li, yp + lc / 2));
     for (const Placed* d : ds)
       if (!pad_.count(d->dev->name)) pad_[d->dev->name] = row;
   }
@@ -358,21 +374,23 @@ void DeviceRows::reach(const std::string& dev, const std::string& net, int j) {
 
 Coord DeviceRows::commit(Cell& c) {
   const Coord lc = x_.r("licon.1");
-  Coord right = 0;
   for (const Contact& k : contacts_) {
     if (!k.contacted) continue;
     const Coord x0 = r_.x_of(k.p) - lc / 2;
     r_.shape("li1", k.net, rect(x0, k.reach_lo, x0 + lc, k.reach_hi));
   }
+  // Right edge keep-outs of the non-conductors (the conductors and cuts: Router::right_need), the
+  // same values the placement keeps from the left edge.
+  Coord right = 0;
   for (const Placed& p : placed_) {
     c.add("diff", p.diff);
-    right = std::max(right, xh(p.diff) + x_.r("difftap.3") / 2);
+    right = std::max(right, xh(p.diff) + r_.edge_keep("diff"));
   }
   PolySet npc;
   for (const Rect& n : npc_) add(npc, n);
   c.add("npc", npc);
   Rect e;
-  if (extents(npc, e)) right = std::max(right, xh(e) + x_.r("npc.2") / 2);
+  if (extents(npc, e)) right = std::max(right, xh(e) + r_.edge_keep("npc"));
   return right;
 }
 

@@ -16,10 +16,13 @@ struct Template {
   double tap_distance_um = 0;
 
   // Reads the spec.  Contract: throws std::runtime_error naming file:line for a malformed row,
-  // an unknown or missing key, or a length off the rule table's grid; and naming the key when the
-  // implant frame breaks its rules: rail_implant_band below nsd.1 / psd.1 or its one-site area below
-  // nsd.10a / psd.10a, or the band reaching
-  // the tap implants (tap_implant_gap) or past implant_y.
+  // an unknown or missing key, or a length off the rule table's grid; and naming file:line of the
+  // key, the key, its value, the rule ids or definition and the bound when a key breaks the rule or
+  // definition that binds it (docs/template.md, "What binds each key": tracks x track_pitch_y =
+  // height, the tracks mid-site and symmetric, the rails' widths against the edge tracks, the rail
+  // mcon pitch, the implant edge against the n-well edge, the lone tap's well (nwell.1) and
+  // implants (nsd.1, nsd.10a), the tap implants' gap and room for the taps, and tapcell's pitch
+  // against LU.2 / LU.3).  scripts/upduo/tables.py read_template checks the same, in the same words.
   static Template load(const std::string& path, const Rules& rules);
 
   // Track coordinates: x of vertical track k, y of horizontal track j.

@@ -44,42 +44,18 @@ REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 sys.path.insert(0, os.path.join(REPO, "scripts"))
 sys.path.insert(0, os.path.join(REPO, "flow", "block"))
 
-from upduo import cells as cell_list, kit  # noqa: E402
+from upduo import blockspec, cells as cell_list, kit  # noqa: E402
 from v2spice import read_cdl, read_module  # noqa: E402
 
 NUM = re.compile(r"^-?\d+(\.\d+)?([eE]-?\d+)?$")
-SPEC_KEYS = {  # key -> field kinds (n = number, w = word)
-    "clock": "wnw", "clock_waveform": "nn", "input_delay": "n", "output_delay": "n", "driving_cell": "ww",
-    "output_load": "n", "derate_early": "n", "derate_late": "n", "max_transition": "n",
-    "max_capacitance": "n", "corner_rc": "ww",
-}
 ALLOWED = {"create_clock", "set_input_delay", "set_output_delay", "set_driving_cell", "set_load",
            "set_timing_derate", "set_max_transition", "set_max_capacitance", "current_design"}
 
 
 def read_spec(path):
-    spec = {"corner_rc": []}
-    with open(path) as f:
-        for n, raw in enumerate(f, 1):
-            line = raw.split("#", 1)[0].strip()
-            if not line:
-                continue
-            key, *vals = line.split()
-            kinds = SPEC_KEYS.get(key)
-            if kinds is None:
-                raise ValueError(f"{path}:{n}: unknown record '{key}'")
-            if len(vals) != len(kinds) or any(k == "n" and not NUM.match(v) for k, v in zip(kinds, vals)):
-                raise ValueError(f"{path}:{n}: malformed {key} record: {line}")
-            vals = [float(v) if k == "n" else v for k, v in zip(kinds, vals)]
-            if key == "corner_rc":
-                spec["corner_rc"].append(tuple(vals))
-            elif key in spec:
-                raise ValueError(f"{path}:{n}: record '{key}' given twice")
-            else:
-                spec[key] = vals if len(vals) > 1 else vals[0]
-    missing = [k for k in SPEC_KEYS if k not in spec or spec[k] == []]
-    if missing:
-        raise ValueError(f"{path}: missing record(s) {', '.join(missing)}")
+    """spec/block.spec through its one reader (scripts/upduo/blockspec.py), then what this check
+    describes: a virtual clock and a waveform within the period."""
+    spec = blockspec.read(path)
     if spec["clock"][2] != "virtual":
         raise ValueError(f"{path}: clock source '{spec['clock'][2]}': only 'virtual' is described")
     rise, fall = spec["clock_waveform"]

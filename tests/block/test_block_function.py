@@ -34,6 +34,10 @@ CASES = {
     # the true output rail through one inverter instead of two
     "one_inverter_on_true_rail_fails": (r"upd_inv_1 inv_t1 \(\.A\(zi_t\), \.Y\(x_t\)\);",
                                         "assign x_t = zi_t;"),
+    # the output rail x_f left undriven (inv_f1's output connection deleted): check_flow.py and
+    # the LVS reference take it as it is (tests/block/test_check_netlist.py); the outputs show it
+    "output_rail_undriven_fails": (r"upd_inv_1 inv_f1 \(\.A\(zi_f\), \.Y\(x_f\)\);",
+                                   "upd_inv_1 inv_f1 (.A(zi_f));"),
     # the AND tree reads y[2] twice and never y[3]: wrong on 3 of the 256 codes only
     "tree_misses_one_bit_fails": (r"\.B_T\(y3_t\), \.B_F\(y3_f\)", ".B_T(y2_t), .B_F(y2_f)"),
 }

@@ -20,6 +20,7 @@ foreach(check
     "flow_reports_clean|flow_checks.rpt"
     "sdc_and_flow_sdc_match_spec|sdc_check.rpt"
     "sta_meets_spec_both_corners|sta_check.rpt"
+    "taps_within_lu2_lu3_on_placed_rows|taps.rpt"
     "drc_magic_full_clean|drc_magic.rpt"
     "drc_klayout_mr_clean|drc_mr.rpt"
     "drc_klayout_lydrc_clean|drc_lydrc.rpt"
@@ -55,8 +56,35 @@ endforeach()
 # --- the block's netlist computes its stated function (x = &(a & b), dual-rail) on the cells'
 # Verilog views, spacer and valid code for all 256 inputs; damaged copies of it fail ------------
 foreach(case computes_and_of_all_bits rails_swapped_fails one_inverter_on_true_rail_fails
-        tree_misses_one_bit_fails)
+        tree_misses_one_bit_fails output_rail_undriven_fails)
   block_test(netlist.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_block_function.py ${case})
+endforeach()
+
+# --- check_netlist.py: the block's netlist against the function spec/block.spec states, before
+# routing.  `make` wrote its report (build/block/netlist_check.rpt) and started the flow only on
+# PASS; damaged copies of the netlist or the spec (build/run/block/check_netlist/<case>/) fail,
+# each FAIL line the case names and no other; the output rail left undriven passes the LVS
+# reference, check_flow.py and check_sdc.py; block.mk's flow does not start on it -----------------
+block_test(netlist_matches_spec_function_before_routing ${UPDUO_PY} ${UPDUO_ROOT}/flow/signoff/verdict.py
+  ${UPDUO_ROOT}/build/block/netlist_check.rpt)
+foreach(case
+    passes_block_netlist
+    rejects_output_rail_undriven output_rail_undriven_passes_flow_own_checks
+    mk_flow_does_not_start_on_output_rail_undriven mk_flow_starts_on_block_netlist
+    rejects_cell_input_left_out rejects_dual_rail_input_written_open rejects_net_driven_twice
+    rejects_top_input_pair_unused rejects_lone_port rejects_combinational_loop
+    rejects_output_pair_from_two_cells rejects_rail_made_by_inverting_the_other_rail
+    rejects_false_rails_crossed_between_pairs rejects_rails_through_unequal_chains
+    rejects_inverted_rails_right_at_every_code
+    rejects_output_rails_swapped rejects_input_pair_swapped_at_one_cell
+    rejects_spec_function_changed rejects_spec_function_of_another_pair rejects_spec_function_naming_no_input
+    rejects_unknown_cell rejects_tap_cell_instanced rejects_pin_the_cell_lacks rejects_bus_bit_out_of_range
+    rejects_lost_comma
+    evaluates_ten_input_pair_bits stops_past_ten_input_pair_bits
+    stops_on_lost_semicolon stops_on_truncated_netlist stops_on_statement_not_described
+    stops_on_missing_netlist stops_on_missing_function_record stops_on_garbled_function_expression
+    stops_on_malformed_cell_list stops_on_missing_liberty)
+  block_test(check_netlist.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_check_netlist.py ${case})
 endforeach()
 
 # --- check_flow.py on a written ORFS work folder (build/run/block/check_flow/<case>/, from the
@@ -75,6 +103,32 @@ foreach(case
     stops_on_missing_netlist stops_on_malformed_cell_list)
   block_test(check_flow.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_check_flow.py ${case})
 endforeach()
+
+# --- check_taps.py (LU.2 / LU.3 on the placed rows) on DEFs written in build/run/block/check_taps/
+# <case>/: rows of the library's cells moved in 1 nm steps so the far diffusion of one kind lies
+# one step past or within the limit from its one tap contact (the distance computed from the
+# cells' GDS, which the report must give), the placed cells' or, with filler taps between, the
+# well taps' alone; the routed block's DEF with the taps of two rows sharing a well band removed,
+# or their well taps made fillers; garbled, truncated or incomplete inputs ---------------------
+foreach(case
+    passes_n_diffusion_just_inside_lu2 fails_n_diffusion_just_past_lu2
+    passes_p_diffusion_just_inside_lu3 fails_p_diffusion_just_past_lu3
+    passes_well_taps_just_inside_lu2_fillers_between fails_well_taps_just_past_lu2_fillers_between
+    passes_well_taps_just_inside_lu3_fillers_between fails_well_taps_just_past_lu3_fillers_between
+    fails_one_row_just_past_lu2_rest_pass
+    fails_routed_block_pwell_band_taps_removed fails_routed_block_nwell_band_taps_removed
+    fails_routed_block_pwell_band_well_taps_made_fillers fails_no_tap_in_block fails_truncated_def fails_garbled_units fails_units_missing
+    fails_unknown_cell fails_orientation_e fails_unplaced_component fails_missing_gds)
+  block_test(check_taps.${case} ${UPDUO_PY} ${UPDUO_ROOT}/tests/block/test_check_taps.py ${case})
+endforeach()
+# Floors below figures (tests/floors.py taps): check_taps.py's TOL_UM lies below the smallest
+# farthest-point distance its search settles on the routed block (make's DEF and cells' GDS; the
+# distances of make's taps.rpt among them); that distance at twice and at half fails
+block_test(floors.taps_below_smallest_figure_twice_and_half_fail ${UPDUO_PY} ${UPDUO_ROOT}/tests/floors.py taps
+  ${UPDUO_ROOT}/build/block/results/upduo/upd_block/base/6_final.def ${UPDUO_ROOT}/build/gds ${BLOCK_REPORTS}/taps.rpt)
+# ... and test_check_taps.py's DIST_TOL below the smallest distance its distance cases compare
+block_test(floors.taps_cases_below_smallest_figure_twice_and_half_fail ${UPDUO_PY} ${UPDUO_ROOT}/tests/floors.py
+  taps_cases ${UPDUO_ROOT}/build/run/block/floors_taps_cases)
 
 # --- check_sta.py on written reports (tests/cases/block/sta/<case>/; the ports of ports.v: a
 # dual-rail bus in, a pair out) ---------------------------------------------------------------
@@ -137,6 +191,11 @@ block_test(assemble_stops_on_nokit ${BLOCK_NOKIT} ${UPDUO_PY} ${UPDUO_ROOT}/flow
   ${CMAKE_CURRENT_BINARY_DIR}/block_nokit_platform)
 block_test(check_sta_stops_on_nokit ${BLOCK_NOKIT} ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/check_sta.py
   ${UPDUO_ROOT}/tests/cases/block/sta/clean)
+block_test(check_taps_stops_on_nokit ${BLOCK_NOKIT} ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/check_taps.py
+  ${UPDUO_ROOT}/build/block/results/upduo/upd_block/base/6_final.def ${UPDUO_ROOT}/build/gds
+  ${CMAKE_CURRENT_BINARY_DIR}/block_nokit_taps.rpt)
+block_test(check_netlist_stops_on_nokit ${BLOCK_NOKIT} ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/check_netlist.py
+  ${CMAKE_CURRENT_BINARY_DIR}/block_nokit_netlist.rpt)
 block_test(check_flow_stops_on_nokit ${BLOCK_NOKIT} ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/check_flow.py build
   ${UPDUO_ROOT}/flow/block/upd_block.v ${CMAKE_CURRENT_BINARY_DIR}/block_nokit_flow.rpt)
 block_test(v2spice_stops_on_nokit ${BLOCK_NOKIT} ${UPDUO_PY} ${UPDUO_ROOT}/flow/block/v2spice.py

@@ -51,7 +51,7 @@ def compare(ref, new):
     def figure(where, unit, r, n):
         count[0] += 1
         # the fresh run is the reference; the committed figure is the one under test
-        if not limits.ok("fresh", unit, r, n):
+        if not limits.ok("fresh", unit, r, n, where):
             diffs.append(f"{where}: committed {r:.7g} vs fresh {n:.7g} "
                          f"(limit {limits.bound('fresh', unit, n):.3g} {unit})")
 

@@ -5,7 +5,9 @@ usage: cycle_independent.py measure FIGS.json [--report F] [--run DIR] [--nets D
                                    [--kit-nets DIR]
            simulate every corner the report's rows name, both columns, with a deck written here
            from the bench's stated definition (flow/char/cycle.py docstring), and store every
-           event's delay and every cycle's energy in FIGS.json
+           event's delay and every cycle's energy in FIGS.json; each netlist first holds every
+           element class of an R+C extraction (scripts/upduo/spice.py), else exit 2 naming the
+           class lost, nothing simulated
        cycle_independent.py check FIGS.json [--report F]
            every figure of the report against FIGS (LIMITS), the named worst events, the areas
            against the LEFs (the kit pair: the issue's 12.51 um2), and that each damage below
@@ -28,8 +30,14 @@ figures are computed here from the waveforms (wrdata): 50 % crossings by linear 
 the supply energy by the trapezoid rule over each cycle, the spacer leakage as the mean current
 over the 0.5 ns before the first cycle (the bench's DC solution).
 Limits (whichever larger): delays 1 % or 0.5 ps, energy 1 % or 0.05 fJ, static part 5 % or
-0.0005 fJ, area 1e-4 um2.  The bench measured 0.05 % apart at 5 ps and 2 ps steps, its
-delays and energies 0.12 % apart at 10 ps and 5 ps.
+1e-6 fJ, area 1e-4 um2.  The bench measured 0.05 % apart at 5 ps and 2 ps steps, its
+delays and energies 0.12 % apart at 10 ps and 5 ps.  Each floor lies below half the smallest
+figure it is applied to (tests/floors.py cycle, on the report and these figures): delays from
+170 ps, energies from 32 fJ, areas from 12.5 um2 (the floor: the report's 4 decimals), and the
+static part from 0.000174 fJ (the kit pair at tt: 12 pA x 1.8 V x 8 ns); its floor is the
+report's resolution, 1e-6 fJ (flow/char/cycle.py writes 6 decimals; the two benches gave the
+kit pair 1.741055e-4 fJ alike to 7 digits).  The floor was 0.0005 fJ, above the kit pair's figure:
+anything from zero to twice it passed.
 Ends with "N passed, N failed"; exit 1 on a failure, 2 on bad input.
 """
 import argparse
@@ -43,7 +51,7 @@ import sys
 REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "scripts"))
 from upduo import corner as cn  # noqa: E402
-from upduo import kit, products  # noqa: E402
+from upduo import kit, products, spice  # noqa: E402
 from upduo.gate import within  # noqa: E402
 
 REPORT = os.path.join(products.REPORT, "cycle.tsv")
@@ -69,7 +77,7 @@ TMAX_PS = 10         # largest simulator step (5 ps took 2 times as long; the be
                      # edges are breakpoints, and its step control follows them)
 METRIC = re.compile(r"(.+)_(eval_rise_ps|eval_rise_worst|spacer_fall_ps|spacer_fall_worst|"
                     r"energy_fJ|static_fJ)")
-LIMITS = {"ps": (0.01, 0.5), "fJ": (0.01, 0.05), "static": (0.05, 0.0005), "um2": (0.0, 1e-4)}
+LIMITS = {"ps": (0.01, 0.5), "fJ": (0.01, 0.05), "static": (0.05, 1e-6), "um2": (0.0, 1e-4)}
 KINDS = ("halved_delay", "rise_fall_swapped", "energy_doubled", "best_for_worst")
 
 
@@ -326,6 +334,10 @@ def lef_area(path, cell):
 def measure(args):
     head, rows = read_report(args.report)
     cols = columns(head)
+    # the netlists first: an R+C extraction that lost a class of elements (its devices, capacitors
+    # or resistors) is named before anything is simulated on it
+    for sub in dict.fromkeys(s for _, cell, im in cols for s, _ in CELLS[cell]["parts"][im]):
+        spice.require_classes(netlist_of(sub), "rc", True, sub)
     figs = {"corners": {}, "area": {}}
     kit_lef = os.path.join(kit.require()[1], "libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
     for col, cell, im in cols:
@@ -351,13 +363,17 @@ def measure(args):
 
 # ------------------------------------------------------------------ check
 
-def compare(rows, figs):
-    """[(ok, text)] for every figure of the report against the independent figures."""
+def compare(rows, figs, seen=None):
+    """[(ok, text)] for every figure of the report against the independent figures.  seen, a
+    list, gets (unit, what, report, independent) of every figure held to LIMITS (tests/floors.py
+    reads it)."""
     out = []
 
     def gate(what, got, ref, unit):
+        if seen is not None:
+            seen.append((unit, what, got, ref))
         rel, ab = LIMITS[unit]
-        out.append((within(got, ref, rel, ab), f"{what}: report {got:.4f}, independent {ref:.4f} "
+        out.append((within(got, ref, rel, ab), f"{what}: report {got:.7g}, independent {ref:.7g} "
                                                f"(limit {rel:.0%} or {ab} {unit})"))
 
     for col, a in rows.get("area_um2", {}).items():
@@ -373,6 +389,8 @@ def compare(rows, figs):
                 name = rows[f"{corner}_{key}_worst"][col]
                 named = [e for e in ev if e[0] == name]
                 rel, ab = LIMITS["ps"]
+                if seen is not None and named:
+                    seen.append(("ps", f"{col} {corner}_{key}_worst", named[0][2], worst[2]))
                 out.append((bool(named) and within(named[0][2], worst[2], rel, ab),
                             f"{col} {corner}_{key}_worst '{name}' is a worst event "
                             f"(independent: {named[0][2] if named else float('nan'):.2f} ps, "

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Independent check of the FO4 report (build/report/fo4.tsv): every figure it prints.
 
-usage: fo4_independent.py measure FIGS.json [--report F] [--run DIR]
+usage: fo4_independent.py measure FIGS.json [--report F] [--run DIR] [--net CELL=NETLIST ...]
                                                    simulate every figure of the report (the cells
-                                                   and corners it names) into FIGS.json, once
+                                                   and corners it names) into FIGS.json, once;
+                                                   each netlist first holds every element class
+                                                   of an R+C extraction (scripts/upduo/spice.py),
+                                                   else exit 2 naming the class lost
        fo4_independent.py check FIGS.json [--report F]
                                                    compare the report with those figures
        fo4_independent.py damaged FIGS.json [--report F]
@@ -29,7 +32,9 @@ by the shaper or the cell under test drives 4 open copies.  Delays 50 %-50 % (fo
 rising); energy = supply energy over each output edge (6 ns window, static current removed),
 mean of both edges; the static current is the mean over each window's last ns.  Area: our cells from the GDS placement boundary, the kit's from its LEF SIZE.
 Limits: delays 1 % or 0.5 ps, energy 1 % or 0.05 fJ, area 1e-4 um2 (whichever larger).  A rise /
-fall pair closer than its limit could not show a swap: that fails too.
+fall pair closer than its limit could not show a swap: that fails too.  Each floor lies below half
+the smallest figure it is applied to (tests/floors.py fo4): delays from 91 ps, energies from
+16 fJ, areas from 3.75 um2 (the area floor: the report's 4 decimals).
 Ends with "N passed, N failed"; exit 1 on a failure, 2 on bad input.
 """
 import argparse
@@ -42,7 +47,7 @@ import sys
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "scripts"))
 from upduo import corner as cn  # noqa: E402
-from upduo import kit, products  # noqa: E402
+from upduo import kit, products, spice  # noqa: E402
 from upduo.gate import within  # noqa: E402
 
 REPORT = os.path.join(products.REPORT, "fo4.tsv")
@@ -192,14 +197,17 @@ def read_report(path):
     return head, rows
 
 
-def compare(report, fresh):
-    """[(ok, text)] for every figure of the report against the fresh values."""
+def compare(report, fresh, seen=None):
+    """[(ok, text)] for every figure of the report against the fresh values.  seen, a list, gets
+    (unit, what, report, independent) of every figure held to LIMITS (tests/floors.py reads it)."""
     out = []
     for metric, cols in report.items():
         unit = metric.rsplit("_", 1)[1]
         rel, ab = LIMITS[unit]
         for cell, got in cols.items():
             ref = fresh[cell][metric]
+            if seen is not None:
+                seen.append((unit, f"{cell} {metric}", got, ref))
             ok = within(got, ref, rel, ab)
             out.append((ok, f"{cell} {metric}: report {got:.4f}, independent {ref:.4f} (limit {rel:.0%} or {ab} {unit})"))
     for cell in fresh:
@@ -237,6 +245,10 @@ def measure(args):
     missing = [c for c in head if c not in NETS or c not in BENCH]
     if missing:
         raise ValueError(f"report column(s) {', '.join(missing)} have no known netlist")
+    # the netlists first: an R+C extraction that lost a class of elements (its devices, capacitors
+    # or resistors) is named before anything is simulated on it
+    for c in head:
+        spice.require_classes(NETS[c], "rc", True, c)
     fresh = fresh_values(head, report, args.run or os.path.join(REPO, "build", "run", "char",
                                                                 "fo4_independent"))
     with open(args.figures + ".tmp", "w") as f:
@@ -359,7 +371,14 @@ def main():
     ap.add_argument("args", nargs="*", help="FIGS.json; wrong_temperature: CORNER FIGS.json")
     ap.add_argument("--report", default=REPORT)
     ap.add_argument("--run")
+    ap.add_argument("--net", action="append", default=[], metavar="CELL=NETLIST",
+                    help="another R+C netlist for a cell of the report (the tests' damaged copies)")
     a = ap.parse_args()
+    for item in a.net:
+        c, sep, path = item.partition("=")
+        if not sep or c not in NETS:
+            raise ValueError(f"--net '{item}': want CELL=NETLIST, CELL one of {', '.join(NETS)}")
+        NETS[c] = os.path.abspath(path)
     want = {"measure": 1, "check": 1, "damaged": 1, "wrong_temperature": 2, "gate": 0}[a.action]
     if len(a.args) != want:
         ap.error(f"{a.action} takes {want} argument(s): {' '.join(a.args) or 'none given'}")

@@ -16,7 +16,9 @@ then holds the Liberty's own labels (library name <lib>__NAME, default_operating
 operating_conditions name / temperature / voltage / process, nom_process / nom_temperature /
 nom_voltage, voltage_map; tests/char/corners.py lib_labels) to that name, exactly, as numbers.
 
-measure: for each cell of LIB given a netlist, one deck with
+measure: each netlist first holds every element class of an R+C extraction (its capacitors, with
+  devices its resistors, a cell with pins its devices: scripts/upduo/spice.py; else FAIL naming
+  the class lost, nothing simulated); then for each cell of LIB given a netlist, one deck with
   - a DUT at table points POINT and FAR_POINT of every timing arc: PWL ramp up then down on the arc's input
     (the ramp's threshold-to-threshold time = index_1 x slew_derate), the other inputs at a
     state where the Liberty function says the input matters, a capacitor of index_2 on every
@@ -29,8 +31,12 @@ measure: for each cell of LIB given a netlist, one deck with
   Dual-rail cells (pins BASE_T / BASE_F): legal states only, never both rails of a pair at 1:
   leakage at every state without a pair at 1/1 (spacer included); an arc's other pairs at a
   valid code (exactly one rail 1) and its input's partner rail at 0.
-check: every entry of LIB against FIGURES (also max_transition / max_capacitance against the
-  table ranges and capacitance = max(rise, fall), cell_leakage_power = max over states).
+  - per timing arc, a DUT at input transition = the input pin's max_transition and load = the
+    output pin's max_capacitance on every output (both edges' output transitions);
+check: every entry of LIB against FIGURES (also max_transition = largest index_1,
+  capacitance = max(rise, fall), cell_leakage_power = max over states, and per output pin the
+  slowest output transition at max_capacitance: = max_transition, or at most it where
+  max_capacitance is the largest index_2; limit_checks).
 """
 import json
 import os
@@ -43,7 +49,7 @@ import libparse as lp
 import limits
 
 sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
-from scripts.upduo import kit  # noqa: E402
+from scripts.upduo import kit, spice  # noqa: E402
 
 POINT = (2, 4)        # (index_1, index_2) position checked; asymmetric so a transposed table fails
 FAR_POINT = (2, 6)    # also checked: at the largest load the output edge dominates, so rise and
@@ -234,8 +240,14 @@ def deck_for(lib, cond, cells, nets, run):
             if side is None:
                 raise ValueError(f"{cname}: {rel} never changes {out} = {func}")
             i1, i2, _ = lp.table(tg.one("cell_rise"))
-            for what, (pi, pj) in (("arc", POINT), ("far", FAR_POINT), ("cap", CAP_POINT)):
-                slew, load = i1[pi], i2[pj]
+            points = [(what, i1[pi], i2[pj]) for what, (pi, pj) in
+                      (("arc", POINT), ("far", FAR_POINT), ("cap", CAP_POINT))]
+            # the pin's limits: input transition at the input pin's max_transition, load at the
+            # output pin's max_capacitance (where the slowest output edge must reach the
+            # output's max_transition); a Liberty without them cannot be checked (ValueError)
+            points.append(("lim", cell.one("pin", rel).num("max_transition"),
+                           cell.one("pin", out).num("max_capacitance")))
+            for what, slew, load in points:
                 tag = f"{cname}_{what}{a}"
                 ramp_r = slew * lib.derate / (lib.shi["rise"] - lib.slo["rise"])
                 ramp_f = slew * lib.derate / (lib.shi["fall"] - lib.slo["fall"])
@@ -255,7 +267,7 @@ def deck_for(lib, cond, cells, nets, run):
                     L.append(f"CLOAD_{tag}_{o} out_{tag}_{o} 0 {load}p")
                 y = f"v(out_{tag}_{out})"
                 n = {"slew": slew, "load": load, "t": (t1, t2, t3), "ramp": (ramp_r, ramp_f)}
-                if what in ("arc", "far"):
+                if what in ("arc", "far", "lim"):
                     for k, (ie, lo_, hi_) in enumerate((("RISE", t1, t2), ("FALL", t2, t3))):
                         e = ie.lower()
                         # output edge direction is found by measuring both; only one exists
@@ -313,6 +325,10 @@ def measure(lib_path, corner, cellnets, areas, run):
     for c in cellnets:
         if c not in cells:
             raise ValueError(f"cell {c} is not in {lib_path}")
+    # the netlists first: an R+C extraction that lost a class of elements (its capacitors, its
+    # resistors, a cell with pins its devices) is named before anything is measured on it
+    for c, nl in cellnets.items():
+        spice.require_classes(nl, "rc", bool(inputs_of(cells[c])), c)
     sel = {c: cells[c] for c in cellnets}
     text, plan = deck_for(lib, cond, sel, cellnets, run)
     vals = run_deck(run, text)
@@ -325,14 +341,14 @@ def measure(lib_path, corner, cellnets, areas, run):
     fig = {"corner": corner, "section": cond[0], "temp": cond[1], "V": V, "cells": {}}
     for c in sel:
         fig["cells"][c] = {"area": placement_box(areas[c], c), "leak": {}, "out": {},
-                           "arcs": {}, "far": {}, "cap": {}}
+                           "arcs": {}, "far": {}, "lim": {}, "cap": {}}
     for kind, c, key, tag, n in plan:
         F = fig["cells"][c]
         if kind == "leak":
             p = -V * get(n["i"]) - sum(V * get(x) for x in n["in"].values())
             F["leak"][key] = p * 1e9                                   # nW
             F["out"][key] = {o: get(x) / V for o, x in n["out"].items()}
-        elif kind in ("arc", "far"):
+        elif kind in ("arc", "far", "lim"):
             rel, out = key
             t1, t2, t3 = n["t"]
             r = {"slew": n["slew"], "load": n["load"]}
@@ -352,7 +368,7 @@ def measure(lib_path, corner, cellnets, areas, run):
                 raise RuntimeError(f"{c}: output moved the same way on both input edges")
             r["timing_sense"] = ("positive_unate" if r["in_rise_out"] == "rise"
                                  else "negative_unate")
-            F["arcs" if kind == "arc" else "far"][f"{rel}>{out}"] = r
+            F[{"arc": "arcs", "far": "far", "lim": "lim"}[kind]][f"{rel}>{out}"] = r
         else:
             F["cap"][key] = {"rise": abs(get(f"c0_{tag}")) / V * 1e12,
                              "fall": abs(get(f"c1_{tag}")) / V * 1e12,
@@ -368,12 +384,14 @@ def check(lib_path, fig):
     res = []
 
     def gate(unit, what, got, want):
-        good = limits.ok("indep", unit, got, want)
+        good = limits.ok("indep", unit, got, want, what)
         res.append((good, f"{what}: Liberty {got:.6g} vs bench {want:.6g} "
                           f"(limit {limits.bound('indep', unit, want):.3g})"))
 
-    def same(what, got, want, tol=1e-9):
-        good = abs(got - want) <= tol * max(1.0, abs(want))
+    def same(what, got, want):
+        # figures written from the same numbers: relative float noise only, no floor
+        # (limits.equal)
+        good = limits.equal(got, want, what)
         res.append((good, f"{what}: {got:.7g} vs {want:.7g}"))
 
     # the corner name is the spec: the figures were measured at it, the labels must say it
@@ -418,8 +436,8 @@ def check(lib_path, fig):
                     st[term.lstrip("!")] = 0 if term.startswith("!") else 1
                 want = func_value(f, st)
                 got = outs[pin.name()]
-                res.append((abs(got - want) < 0.05, f"{c} {pin.name()} = {f} at {w}: "
-                                                    f"output {got:.3f} of VDD"))
+                res.append((limits.level(got, want, f"{c} {pin.name()} at {w}"),
+                            f"{c} {pin.name()} = {f} at {w}: output {got:.3f} of VDD"))
         # pins: capacitance and ranges
         idx1, idx2 = set(), set()
         for rel, out, func, tg in arcs_of(cell):
@@ -445,10 +463,9 @@ def check(lib_path, fig):
                     same(f"{c} {name} max_transition = largest index_1",
                          pin.num("max_transition"), max(idx1))
             elif pin.attrs.get("direction") == "output" and idx2:
-                same(f"{c} {name} max_capacitance = largest index_2",
-                     pin.num("max_capacitance"), max(idx2))
                 same(f"{c} {name} max_transition = largest index_1",
                      pin.num("max_transition"), max(idx1))
+                res += limit_checks(c, cell, pin, F.get("lim", {}), max(idx2))
         # arcs
         for rel, out, func, tg in arcs_of(cell):
             key = f"{rel}>{out}"
@@ -474,7 +491,7 @@ def check(lib_path, fig):
                                             ("rise_power", "energy", ip[0]),
                                             ("fall_power", "energy", ip[0])):
                     i1, i2, vals = lp.table(parent.one(tname))
-                    if abs(i1[pi] - rr["slew"]) > 1e-9 or abs(i2[pj] - rr["load"]) > 1e-12:
+                    if not (limits.equal(i1[pi], rr["slew"]) and limits.equal(i2[pj], rr["load"])):
                         res.append((False, f"{c} {key} {tname}: table point ({pi},{pj}) is "
                                            f"({i1[pi]}, {i2[pj]}), bench measured at "
                                            f"({rr['slew']}, {rr['load']})"))
@@ -502,6 +519,56 @@ def check(lib_path, fig):
             sep = lk[-1] - lk[0] > 2 * limits.bound("indep", "leakage", lk[-1])
             res.append((sep, f"{c} leakage max and min differ beyond twice the limit "
                              f"({lk[-1]:.5g} / {lk[0]:.5g}): min-for-max is caught"))
+    return res
+
+
+def limit_checks(c, cell, pin, lim, top):
+    """The output pin's max_capacitance against the bench: at load = max_capacitance and input
+    transition = the input pin's max_transition, the slowest output transition the bench measured
+    (every arc of the pin, rise and fall) must equal the pin's max_transition (limits.INDEP
+    time) when max_capacitance lies below the largest index_2 (top), and be at most it (or
+    within that limit of it: the two benches agree on a transition to that limit, no closer)
+    when max_capacitance is top (max_transition not reached in the characterized range).
+    A max_capacitance the bench did not simulate at, or past top, fails."""
+    name = pin.name()
+    if "max_capacitance" not in pin.attrs:
+        return [(False, f"{c} {name} max_capacitance: missing")]
+    mc, mt = pin.num("max_capacitance"), pin.num("max_transition")
+    keys = [f"{rel}>{out}" for rel, out, _, _ in arcs_of(cell) if out == name]
+    res, slow = [], []
+    for key in keys:
+        r = lim.get(key)
+        if r is None:
+            res.append((False, f"{c} {name} max_capacitance: arc {key} not simulated at the "
+                               f"pin's limits"))
+            continue
+        want = cell.one("pin", key.split(">")[0]).num("max_transition")
+        if not (limits.equal(mc, r["load"], f"{c} {name} max_capacitance")
+                and limits.equal(want, r["slew"], f"{c} {key} input max_transition")):
+            res.append((False, f"{c} {name} max_capacitance {mc:.7g} pF / input max_transition "
+                               f"{want:.7g} ns: the bench simulated {key} at {r['load']:.7g} pF / "
+                               f"{r['slew']:.7g} ns"))
+            continue
+        slow += [(r[f"{e}_transition"], f"{key} {e}", want) for e in ("rise", "fall")]
+    if not keys:
+        res.append((False, f"{c} {name} max_capacitance: the pin has no timing arc"))
+    if res:
+        return res
+    got, where, tin = max(slow)
+    what = (f"{c} {name} max_capacitance {mc:.7g} pF: slowest output transition there "
+            f"({where}, input transition {tin:.7g} ns)")
+    if mc > top * (1 + 1e-9):
+        res.append((False, f"{c} {name} max_capacitance {mc:.7g} pF lies past the largest "
+                           f"index_2 {top:.7g} pF (the characterized range)"))
+    elif mc >= top * (1 - 1e-9):
+        good = got <= mt or limits.ok("indep", "time", mt, got, what)
+        res.append((good, f"{what}: bench {got:.6g} ns at most max_transition {mt:.6g} ns "
+                          f"(max_capacitance = largest index_2; limit "
+                          f"{limits.bound('indep', 'time', got):.3g})"))
+    else:
+        good = limits.ok("indep", "time", mt, got, what)
+        res.append((good, f"{what}: bench {got:.6g} ns = max_transition {mt:.6g} ns "
+                          f"(limit {limits.bound('indep', 'time', got):.3g})"))
     return res
 
 

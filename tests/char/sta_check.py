@@ -77,12 +77,14 @@ def expected(lib, insts, slew, load, in_edge):
     return t, path
 
 
-def main():
-    if len(sys.argv) not in (5, 7):
+def main(argv=None):
+    """argv as sys.argv (tests/floors.py runs it with limits.RECORD set)."""
+    argv = sys.argv if argv is None else argv
+    if len(argv) not in (5, 7):
         sys.stderr.write(__doc__)
         return 2
-    lib_path, verilog, top, run = sys.argv[1:5]
-    slew, load = (sys.argv[5], sys.argv[6]) if len(sys.argv) == 7 else ("0.05", "0.01")
+    lib_path, verilog, top, run = argv[1:5]
+    slew, load = (argv[5], argv[6]) if len(argv) == 7 else ("0.05", "0.01")
     os.makedirs(run, exist_ok=True)
     env = dict(os.environ, UPD_LIB=os.path.abspath(lib_path), UPD_VERILOG=os.path.abspath(verilog),
                UPD_TOP=top, UPD_SLEW=slew, UPD_LOAD=load)
@@ -114,7 +116,7 @@ def main():
             missing = [s for s in stages if not re.search(rf"\b{s}/", block)]
             if missing:
                 fails.append(f"{kind} path misses stage(s) {missing}")
-            ok = limits.ok("fresh", "time", t, want[kind]) and 0.001 < t < 10
+            ok = limits.ok("fresh", "time", t, want[kind], f"{kind} path arrival") and 0.001 < t < 10
             print(f"{'PASS' if ok else 'FAIL'} {kind} path arrival {t:.6f} ns through "
                   f"{len(stages)} stages; table lookup here {want[kind]:.6f} ns")
             if not ok:

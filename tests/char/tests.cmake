@@ -155,6 +155,33 @@ foreach(corner IN LISTS CHAR_CORNERS)
             ${CHAR_RUN}/sta_${corner})
 endforeach()
 
+# Every output pin's max_capacitance against its own tables (tests/char/maxcap.py): where the
+# pin's slowest output transition at max_transition input transition reaches max_transition
+# (within 0.5 ps, never past it), or the largest index_2 when the tables never reach it; the
+# committed and the fresh Liberty of every corner.  Damaged copies of the committed files (one
+# pin edited, the rest correct) must fail on that pin alone; the issue's case: the ss library
+# with max_capacitance put back to 0.14 pF on one pin.
+set(_maxcap_libs)
+foreach(corner IN LISTS CHAR_CORNERS)
+  list(APPEND _maxcap_libs ${UPDUO_ROOT}/views/lib/upduo__${corner}.lib
+                           ${UPDUO_ROOT}/build/views/lib/upduo__${corner}.lib)
+endforeach()
+char_test(char.max_capacitance_reaches_max_transition_every_pin_corner
+  COMMAND ${UPDUO_PY} maxcap.py check ${_maxcap_libs})
+char_test(char.damaged_liberty_max_capacitance_contradicts_max_transition_ss_fails
+  COMMAND ${UPDUO_PY} maxcap.py damaged contradicts_max_transition
+          ${UPDUO_ROOT}/views/lib/upduo__ss_100C_1v60.lib ${CHAR_RUN}/maxcap_contradicts_ss)
+foreach(corner IN LISTS CHAR_CORNERS)
+  foreach(kind half_the_limit missing past_table_range garbled)
+    char_test(char.max_capacitance_damaged_${kind}_fails.${corner}
+      COMMAND ${UPDUO_PY} maxcap.py damaged ${kind} ${UPDUO_ROOT}/views/lib/upduo__${corner}.lib
+              ${CHAR_RUN}/maxcap_${kind}_${corner})
+  endforeach()
+  char_test(char.max_capacitance_gate_just_past_fails_just_inside_passes.${corner}
+    COMMAND ${UPDUO_PY} maxcap.py gate ${UPDUO_ROOT}/views/lib/upduo__${corner}.lib
+            ${CHAR_RUN}/maxcap_gate_${corner})
+endforeach()
+
 # corner truth without a library: the parser's unit cases, the parser and the label checks on
 # the kit's own Liberty files (nom_process 1.0 at every corner), the committed corners table,
 # and one committed library per corners.tsv row
@@ -206,6 +233,57 @@ char_test(char.cycle.gate_just_past_fails_just_inside_passes
 # check must stop it (one corner)
 char_test(char.cycle.swapped_reference_rails_fail_the_function_check
   COMMAND bash ${CHAR_TESTS}/cli.sh cycle_swapped_rails ${UPDUO_ROOT} ${CHAR_RUN}/cli_cycle_swapped_rails)
+
+# Floors below figures (tests/floors.py): each comparison's absolute floor lies below the smallest
+# figure it is applied to, in every unit; that figure at twice and at half its value fails, as it
+# is passes; a zero figure fails at the smallest non-zero one.  The figures are the ones each check
+# compares: make's Liberty, FO4 and cycle tables, the benches' figures of the fixtures above.
+set(FLOORS ${UPDUO_PY} ${UPDUO_ROOT}/tests/floors.py)
+foreach(corner IN LISTS CHAR_CORNERS)
+  set(lib ${UPDUO_ROOT}/views/lib/upduo__${corner}.lib)
+  char_test(char.floors.fresh_below_smallest_figure_twice_and_half_fail.${corner}
+    COMMAND ${FLOORS} fresh ${lib} ${UPDUO_ROOT}/build/views/lib/upduo__${corner}.lib)
+  char_test(char.floors.indep_below_smallest_figure_twice_and_half_fail.${corner}
+    COMMAND ${FLOORS} indep ${lib} ${CHAR_RUN}/indep_${corner}.json)
+  set_tests_properties(char.floors.indep_below_smallest_figure_twice_and_half_fail.${corner}
+    PROPERTIES FIXTURES_REQUIRED char_indep_${corner})
+  char_test(char.floors.sta_below_smallest_figure_twice_and_half_fail.${corner}
+    COMMAND ${FLOORS} sta ${lib} ${UPDUO_ROOT}/tests/cases/char/chain.v chain
+            ${CHAR_RUN}/floors_sta_${corner})
+endforeach()
+char_test(char.floors.fo4_below_smallest_figure_twice_and_half_fail COMMAND ${FLOORS} fo4 ${FO4_FIGS})
+set_tests_properties(char.floors.fo4_below_smallest_figure_twice_and_half_fail PROPERTIES
+  FIXTURES_REQUIRED char_fo4_indep)
+char_test(char.floors.cycle_below_smallest_figure_twice_and_half_fail COMMAND ${FLOORS} cycle ${CYCLE_FIGS})
+set_tests_properties(char.floors.cycle_below_smallest_figure_twice_and_half_fail PROPERTIES
+  FIXTURES_REQUIRED char_cycle_indep)
+# maxcap.py's window (limits.MAXCAP_TIME below max_transition) on the libraries it checks
+char_test(char.floors.maxcap_below_smallest_figure_twice_and_half_fail
+  COMMAND ${FLOORS} maxcap ${_maxcap_libs})
+# characterize.py's boundary height check (its main(), stopped before simulating) on every cell
+char_test(char.floors.heights_below_smallest_figure_twice_and_half_fail
+  COMMAND ${FLOORS} heights ${CHAR_RUN}/floors_heights)
+
+# An R+C netlist that lost a whole class of elements (tests/rc_damage.py): every bench that reads
+# one (characterize.py at each corner, fo4.py, cycle.py and the independent benches) stops before
+# simulating, with the class lost named in its first line; one cell's netlist damaged among whole
+# ones names that cell alone
+set(LOST_PY ${UPDUO_PY} test_lost_elements.py)
+foreach(corner IN LISTS CHAR_CORNERS)
+  foreach(case characterize_names_rc_netlist_without_capacitors_first
+               characterize_names_rc_netlist_without_resistors_first
+               characterize_fails_only_the_cell_whose_rc_netlist_lost_its_capacitors
+               independent_bench_names_rc_netlist_without_capacitors_first)
+    char_test(char.lost_elements.${case}.${corner}
+      COMMAND ${LOST_PY} ${case} ${CHAR_RUN}/lost_${case}_${corner} ${corner})
+  endforeach()
+endforeach()
+foreach(case fo4_names_rc_netlist_without_capacitors_first cycle_names_rc_netlist_without_capacitors_first
+             cycle_names_kit_rc_netlist_without_capacitors_first
+             fo4_independent_names_rc_netlist_without_capacitors_first
+             cycle_independent_names_rc_netlist_without_capacitors_first)
+  char_test(char.lost_elements.${case} COMMAND ${LOST_PY} ${case} ${CHAR_RUN}/lost_${case})
+endforeach()
 
 set_tests_properties(${CHAR_ALL} PROPERTIES LABELS stage1)
 # ctest starts the costliest tests first (a fresh clone has no timing record): the benches that

@@ -479,8 +479,13 @@ def load_kit(libs_tech):
 
 
 # ---------------------------------------------------------------------------------------------
+SAME_REL = 1e-9     # same(): float noise of unit conversions (lambda, um, nm), relative
+
+
 def same(a, b):
-    return abs(a - b) <= 1e-9 * max(1.0, abs(b))
+    """The kit's value a equals the table's b up to float noise: relative only, no absolute
+    floor, so a table value of 0 (ct.4) equals only a kit value of 0 (tests/floors.py rules)."""
+    return abs(a - b) <= SAME_REL * abs(b)
 
 
 def check_layer(name, ld, layers):

@@ -7,8 +7,8 @@
 The definition (DEFINITION below) is the library's, from the developers' guide; it is written here
 once, as this check's expected values.  Everything else is read from the files:
   - spec/template.spec: height, tracks, track pitches and offsets, site_width, rail_width equal the
-    definition, and tracks x track_pitch_y = height (keys the definition does not name are not
-    looked at);
+    definition, and tracks x track_pitch_y = height; and every key within the bound the template
+    readers hold it to (scripts/upduo/tables.py template_problems, one FAIL line per bound broken);
   - tech/<kit>.rules: layer areaid.sc = 81 4, difftap.2 = the minimum nfet W, poly.1a = L;
   - views/cdl/upduo.cdl: in every logic cell (spec/cells.tsv kind logic) only nfet_01v8 / pfet_01v8,
     nfet W >= 0.36 and L = 0.15, pfet L = 0.15;
@@ -109,6 +109,16 @@ def check_template(r, t):
         got = dec(t["tracks"]) * dec(t["track_pitch_y"])
         r.check(got == dec(t["height"]), "template tracks x track_pitch_y", txt(got),
                 f"template height {txt(dec(t['height']))}")
+
+
+def check_bounds(r, t, rules, rules_path):
+    """The bounds the template readers hold every key to (tables.template_problems): one FAIL line
+    per bound broken, else one OK line."""
+    problems = tables.template_problems(t, rules, rules_path)
+    for key, msg in problems:
+        r.fail(f"template {key} bound", msg)
+    if not problems:
+        r.check(True, "template bounds", "every key within the rule or definition that binds it", "")
 
 
 def check_rules(r, path):
@@ -279,9 +289,11 @@ def main():
     a = ap.parse_args()
     rules_path = a.rules or kit.rules_path()
     # read every input first: bad input stops before any result line
-    t = template.load(a.template)
+    # read as records: the definition's checks below report each damaged value by name, and
+    # check_bounds reports what the template reader (tables.read_template) would refuse
+    t = tables.read_records(a.template)
     lib = cells.read(a.cells)
-    tables.read_rules(rules_path)
+    _, rules = tables.read_rules(rules_path)
     cdl.read(a.cdl)
     template.read_tracks(a.tracks)
     for path in (a.lef, a.tlef):
@@ -296,6 +308,7 @@ def main():
 
     r = Report()
     check_template(r, t)
+    check_bounds(r, t, rules, rules_path)
     check_rules(r, rules_path)
     check_cdl(r, a.cdl, [c["name"] for c in lib if c["kind"] == "logic"])
     check_gds(r, a.gds_dir, [c["name"] for c in lib], rules_path)

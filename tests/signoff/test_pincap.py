@@ -9,7 +9,8 @@ Usage: test_pincap.py check CELL RUN_DIR          the report `make` wrote of pin
        test_pincap.py case_cell CELL RUN_DIR --bin CASE_CELLS
                                                   the case cell CELL generated into RUN_DIR
        test_pincap.py CASE - RUN_DIR [--bin CASE_CELLS]
-                                                  a case that needs no layout (UNIT_CASES)
+                                                  a case that needs no layout (UNIT_CASES), or one
+                                                  over every logic cell's R+C netlist (LOST_CASES)
 RUN_DIR is emptied first.  Prints PASS/FAIL and the reports.
 
 check: every input pin of the cell within [ratio_min, ratio_max] passes; a pin above ratio_max
@@ -24,6 +25,12 @@ pincap.py's own report still says FAIL for a listed pin (the gate is not loosene
 Case cells (tests/cases/signoff/pincap_cells.cdl, drawn by tests/signoff/case_cells.cpp):
 case_cell writes CELL and row_CELL into RUN_DIR and asserts the row Magic-DRC clean and the
 cell's pin ratios below both stub windows (the base the stub cases need; no library cell is).
+
+A lost element class (LOST_CASES, over every logic cell of spec/cells.tsv): `make`'s R+C netlist of
+each cell copied into RUN_DIR with every C card removed, every R card removed, or every C card
+zero-valued (tests/rc_damage.py); pincap.py must fail (exit 1) with the class lost as its first
+finding (report, stderr, and the check above: no stale row or lost gate said of such a report);
+and with only the last logic cell's capacitors removed, only that cell fails.
 
 Damaged copies: gate_contact_removed_fails_pincap (the floor: the first input pin, or --pin, no
 longer reaches its gates: damage.py pin_contact);
@@ -55,13 +62,16 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, REPO)
 
 import pincap  # noqa: E402
-from scripts.upduo import cdl as cdlmod, cells as cellsmod, gate, unmet  # noqa: E402
+from scripts.upduo import cdl as cdlmod, cells as cellsmod, gate, products, unmet  # noqa: E402
+sys.path.insert(0, os.path.join(REPO, "tests"))
+import rc_damage  # noqa: E402  (damaged copies of an extracted netlist)
 
 CORNER = "tt_025C_1v80"
 WINDOW = 0.05       # width of the "just" windows in ratio (issue 6: (1.25, 1.30] and [1.20, 1.25))
 J = 1e-3            # "just" for the gate's unit cases: a thousandth of the limit
 ISSUE = {"ratio_max": 1.25, "ratio_min": 0.99}   # issue 6 and the brief, held against the spec
-UNMET_TOL = 0.002   # a listed pin's ratio must equal spec/unmet.tsv's within this (absolute)
+UNMET_TOL = 0.002   # a listed pin's ratio must equal spec/unmet.tsv's within this (absolute;
+                    # below the smallest recorded ratio, 1.3985: tests/floors.py unmet)
 STEP = 1e-4         # the report's resolution (ratios with 4 decimals): "just" for the tolerance cases
 LIB_CDL = os.path.join(REPO, "views", "cdl", "upduo.cdl")
 CASE_CDL = os.path.join(REPO, "tests", "cases", "signoff", "pincap_cells.cdl")
@@ -70,10 +80,10 @@ CASE_CDL = os.path.join(REPO, "tests", "cases", "signoff", "pincap_cells.cdl")
 from test_signoff import need, read, sh  # noqa: E402  (the sign-off harness's helpers)
 
 
-def run_pincap(cell, run, tag, gds, cdl=LIB_CDL):
+def run_pincap(cell, run, tag, gds, cdl=LIB_CDL, rc_netlist=None):
     rpt = os.path.join(run, f"pincap_{tag}.rpt")
     rc, out = sh([PY, os.path.join(SO, "pincap.py"), cell, CORNER, "--gds", gds, "--cdl", cdl, "--report", rpt,
-                  "--run", os.path.join(run, f"pincap_{tag}")])
+                  "--run", os.path.join(run, f"pincap_{tag}")] + (["--rc", rc_netlist] if rc_netlist else []))
     return rc, out, rpt
 
 
@@ -127,37 +137,62 @@ def judge(cell, pin, ratio, verdict, limits, rows, corner=CORNER):
                   f"(within {UNMET_TOL:g}), limit {row.limit}; the gate's report says FAIL ({row.where})")
 
 
-def check(cell, run, _opts):
-    """The pin-capacitance report `make` wrote for CELL (build/signoff/CELL/pincap_<corner>.rpt),
-    each pin held to its limits or to its spec/unmet.tsv row."""
-    rpt = os.path.join(REPO, "build", "signoff", cell, f"pincap_{CORNER}.rpt")
-    need(os.path.isfile(rpt), f"no {os.path.relpath(rpt, REPO)} (`make` writes it)")
-    limits, rows = pincap.read_limits(), unmet.read()
-    _, inputs, _, _ = pincap.schematic_of(cell, LIB_CDL)
-    text = read(rpt)
-    print(text)
-    got = pin_results(text)
-    need(sorted(got) == sorted(inputs), f"{rpt}: report pins {sorted(got)}, inputs {sorted(inputs)}")
-    # the gate itself is not loosened: any pin outside the limits fails its report
-    last = text.rstrip().splitlines()[-1]
-    if all(v == "ok" for _, v in got.values()):
-        need(last == "result: PASS", f"{rpt}: every pin ok, yet '{last}'")
-    else:
-        need(last == "result: FAIL", f"{rpt}: a pin outside the limits, yet '{last}'")
+def judge_report(cell, text, limits, rows, cdl=LIB_CDL, corner=CORNER):
+    """The findings of a pincap.py report of CELL held to its limits and to spec/unmet.tsv (rows:
+    unmet.read()), printed in order; returns the failing ones.  The gate's own problem lines come
+    first (e.g. an extraction that lost its capacitors: scripts/upduo/spice.py), and a report
+    with a problem has no pin to judge: no pin is held to spec/unmet.tsv then (a figure of a
+    broken run is neither a stale row nor a lost gate)."""
+    _, inputs, _, _ = pincap.schematic_of(cell, cdl)
+    lines = text.rstrip().splitlines()
+    last = lines[-1] if lines else ""
     bad = []
-    for pin in inputs:
-        ok, line = judge(cell, pin, *got[pin], limits, rows)
+
+    def fail(line):
         print(line)
-        if not ok:
-            bad.append(line)
+        bad.append(line)
+
+    problems = [l[len("problem: "):] for l in lines if l.startswith("problem: ")]
+    if problems:
+        for p in problems:
+            fail(f"FAIL {cell}: {p}")
+        if last != "result: FAIL":
+            fail(f"FAIL {cell}: the report names a problem, yet '{last}'")
+        return bad
+    got = pin_results(text)
+    if sorted(got) != sorted(inputs):
+        fail(f"FAIL {cell}: report pins {sorted(got)}, inputs {sorted(inputs)}")
+        return bad
+    # the gate itself is not loosened: any pin outside the limits fails its report
+    if all(v == "ok" for _, v in got.values()):
+        if last != "result: PASS":
+            fail(f"FAIL {cell}: every pin ok, yet '{last}'")
+    elif last != "result: FAIL":
+        fail(f"FAIL {cell}: a pin outside the limits, yet '{last}'")
+    for pin in inputs:
+        ok, line = judge(cell, pin, *got[pin], limits, rows, corner)
+        if ok:
+            print(line)
+        else:
+            fail(line)
     # rows of this cell at this corner for pins it does not have
-    prefix = unmet.pincap_figure(cell, "", CORNER).split(" ")[:2]
+    prefix = unmet.pincap_figure(cell, "", corner).split(" ")[:2]
     for fig, row in rows.items():
         f = fig.split(" ")
-        if f[:2] == prefix and f[3:] == [CORNER] and f[2] not in inputs:
-            bad.append(f"FAIL {fig}: spec/unmet.tsv line {row.line} names pin {f[2]}, not an input of {cell}")
-            print(bad[-1])
-    need(not bad, f"{len(bad)} pin(s) of {cell} fail: " + "; ".join(bad))
+        if f[:2] == prefix and f[3:] == [corner] and f[2] not in inputs:
+            fail(f"FAIL {fig}: spec/unmet.tsv line {row.line} names pin {f[2]}, not an input of {cell}")
+    return bad
+
+
+def check(cell, run, _opts):
+    """The pin-capacitance report `make` wrote for CELL (build/signoff/CELL/pincap_<corner>.rpt),
+    each pin held to its limits or to its spec/unmet.tsv row (judge_report)."""
+    rpt = os.path.join(REPO, "build", "signoff", cell, f"pincap_{CORNER}.rpt")
+    need(os.path.isfile(rpt), f"no {os.path.relpath(rpt, REPO)} (`make` writes it)")
+    text = read(rpt)
+    print(text)
+    bad = judge_report(cell, text, pincap.read_limits(), unmet.read())
+    need(not bad, f"{len(bad)} finding(s) of {cell} fail: " + "; ".join(bad))
 
 
 # ----------------------------------------------------------------------------- damaged copies
@@ -256,6 +291,95 @@ def pin_stub_just_past_limit_fails_pincap(cell, run, opts):
 
 def pin_stub_just_inside_limit_passes_pincap(cell, run, opts):
     stub_case(cell, run, opts, past=False)
+
+
+# ----------------------------------------------------------------------------- a lost element class
+# The issue's case: an extraction that produced no parasitic capacitance gave pin ratios at the
+# devices' own capacitance, and the check said "stale row, remove it" for four pins and "lost
+# gate" for the fifth.  The gate now judges the netlist first (scripts/upduo/spice.py).
+LOST = {"no_capacitors": "without any capacitor (no C card): the extraction lost its parasitic capacitance; "
+                         "re-extract (flow/signoff/extract.sh)",
+        "no_resistors": "without any resistor (no R card): the extraction lost its parasitic resistance; "
+                        "re-extract (flow/signoff/extract.sh)",
+        "zero_capacitors": re.compile(r"without any capacitor \(its \d+ C card\(s\) all zero-valued\): "
+                                      r"the extraction lost its parasitic capacitance; re-extract")}
+
+
+def logic_cells():
+    cells = [c["name"] for c in cellsmod.read() if c["kind"] == "logic"]
+    need(cells, "spec/cells.tsv lists no logic cell")
+    return cells
+
+
+def names(want, line):
+    return bool(want.search(line)) if hasattr(want, "search") else want in line
+
+
+def pincap_on_damaged_copy(cell, run, kind):
+    """pincap.py CELL on a copy of `make`'s R+C netlist of CELL with one class of elements lost
+    (tests/rc_damage.py KIND, written in RUN): (exit, output, report text)."""
+    src = products.rc_netlist(cell)
+    need(os.path.isfile(src), f"no {os.path.relpath(src, REPO)} (`make` extracts it)")
+    dmg = os.path.join(run, f"{cell}.{kind}.rc.spice")
+    n = rc_damage.copy(src, dmg, kind)
+    print(f"{os.path.relpath(dmg, REPO) if dmg.startswith(REPO) else dmg}: {kind} ({n} card(s))")
+    rc, out, rpt = run_pincap(cell, run, f"{cell}_{kind}", os.path.join(GDS, f"{cell}.gds"), rc_netlist=dmg)
+    text = read(rpt)
+    print(text)
+    return rc, out, text
+
+
+def expect_lost_class_first(cell, kind, rc, out, text):
+    """The gate fails (exit 1, report "result: FAIL") and its first finding -- the report's first
+    line after the header, the first line on stderr, the check's first failing line -- names the
+    class lost and the extraction; no stale-row or lost-gate finding at all."""
+    want = LOST[kind]
+    body = [l for l in text.rstrip().splitlines() if not l.startswith("#")]
+    need(rc == 1 and body[-1:] == ["result: FAIL"], f"{cell} {kind}: pincap.py exit {rc}, '{body[-1:]}': {out}")
+    need(body and body[0].startswith("problem: ") and names(want, body[0]) and f" of {cell} " in body[0],
+         f"{cell} {kind}: the report's first finding does not name the class lost: '{body[:1]}'")
+    first = out.strip().splitlines()[:1]
+    need(first and names(want, first[0]), f"{cell} {kind}: the gate's first output line is '{first}'")
+    print(f"check of the report (spec/unmet.tsv rows of {cell} as committed):")
+    bad = judge_report(cell, text, pincap.read_limits(), unmet.read())
+    need(bad and names(want, bad[0]), f"{cell} {kind}: the check's first finding is {bad[:1]}")
+    mislead = [b for b in bad if "stale row" in b or "lost gate" in b or "never passes" in b]
+    need(not mislead, f"{cell} {kind}: the check still says {mislead}")
+    print(f"{cell} {kind}: FAIL, first finding: {bad[0]}")
+
+
+def lost_class_case(kind):
+    def case(_cell, run, _opts):
+        for cell in logic_cells():
+            expect_lost_class_first(cell, kind, *pincap_on_damaged_copy(cell, run, kind))
+    case.__name__ = {"no_capacitors": "pincap_names_rc_netlist_without_capacitors_first",
+                     "no_resistors": "pincap_names_rc_netlist_without_resistors_first",
+                     "zero_capacitors": "pincap_names_rc_netlist_with_zero_valued_capacitors_first"}[kind]
+    case.__doc__ = (f"Every logic cell's R+C netlist copied with {kind.replace('_', ' ')} (tests/rc_damage.py): "
+                    f"pincap.py fails naming the class lost first, and the check says nothing of stale rows or "
+                    f"lost gates.")
+    return case
+
+
+def pincap_fails_only_the_cell_whose_rc_netlist_lost_its_capacitors(_cell, run, _opts):
+    """The last logic cell's R+C netlist without its capacitors, the others' as `make` extracted
+    them: only that cell fails (naming the class lost first); every other cell's report passes
+    the check as the committed spec/unmet.tsv has it."""
+    cells = logic_cells()
+    need(len(cells) >= 2, f"one logic cell only ({cells}): no other cell to stay whole")
+    damaged = cells[-1]
+    for cell in cells:
+        if cell == damaged:
+            expect_lost_class_first(cell, "no_capacitors", *pincap_on_damaged_copy(cell, run, "no_capacitors"))
+            continue
+        rc, out, rpt = run_pincap(cell, run, f"{cell}_whole", os.path.join(GDS, f"{cell}.gds"),
+                                  rc_netlist=products.rc_netlist(cell))
+        text = read(rpt)
+        print(text)
+        need(rc in (0, 1) and "problem: " not in text, f"{cell} (whole netlist): pincap.py exit {rc}: {out}")
+        bad = judge_report(cell, text, pincap.read_limits(), unmet.read())
+        need(not bad, f"{cell} (whole netlist) fails the check: {bad}")
+        print(f"{cell} (whole netlist): passes the check")
 
 
 # ----------------------------------------------------------------------------- the gate itself
@@ -546,6 +670,8 @@ def unmet_pincap_rows_name_logic_cell_inputs(_cell, _run, _opts):
 
 STUB_CASES = {f.__name__: f for f in (pin_stub_just_past_limit_fails_pincap, pin_stub_just_inside_limit_passes_pincap,
                                        gate_contact_removed_fails_pincap)}
+LOST_CASES = {f.__name__: f for f in [lost_class_case(k) for k in LOST]
+              + [pincap_fails_only_the_cell_whose_rc_netlist_lost_its_capacitors]}
 UNIT_CASES = {f.__name__: f for f in (
     pincap_ratio_just_past_max_fails, pincap_ratio_just_inside_max_passes, pincap_ratio_just_below_min_fails,
     pincap_ratio_just_above_min_passes, pincap_ratio_at_limits_passes, pincap_no_schematic_capacitance_fails,
@@ -565,7 +691,7 @@ def main(argv):
             opts[a[2:]] = next(it, None)
         else:
             args.append(a)
-    cases = dict(STUB_CASES, **UNIT_CASES, check=check, case_cell=case_cell)
+    cases = dict(STUB_CASES, **UNIT_CASES, **LOST_CASES, check=check, case_cell=case_cell)
     if len(args) != 3 or args[0] not in cases or None in opts.values():
         sys.stderr.write(__doc__)
         return 2

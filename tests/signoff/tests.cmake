@@ -13,6 +13,7 @@ set(SIGNOFF_PY ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_signoff.py)
 set(SIGNOFF_RUN ${UPDUO_ROOT}/build/run/signoff/ctest)
 set(SIGNOFF_CHECKS drc_magic drc_klayout_mr drc_klayout_lydrc lvs function_tt function_ss)
 set(PINCAP_PY ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_pincap.py)
+set(LOST_PY ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_lost_elements.py)
 
 # Case cells of the sign-off tests (tests/cases/signoff/pincap_cells.cdl), drawn by the layout
 # engine in a program of their own: registered there only, never in upduo-gen.
@@ -67,6 +68,12 @@ foreach(_row ${_rows})
     signoff_test(${_cell}.pincap_tt ${_stage} ${PINCAP_PY} check ${_cell} ${SIGNOFF_RUN}/${_cell}.pincap_tt)
     signoff_test(${_cell}.damaged.gate_contact_removed_fails_pincap ${_stage} ${PINCAP_PY}
                  gate_contact_removed_fails_pincap ${_cell} ${SIGNOFF_RUN}/${_cell}.gate_contact_removed_fails_pincap)
+    # an extraction of the row that lost a whole class of elements (tests/rc_damage.py): the
+    # function test and the LVS decision name the class first, before anything else is judged
+    foreach(_case function_names_rc_netlist_without_capacitors_first function_names_rc_netlist_without_resistors_first
+            lvs_names_layout_netlist_without_devices_first)
+      signoff_test(${_top}.damaged.${_case} ${_stage} ${LOST_PY} ${_case} ${_top} ${SIGNOFF_RUN}/${_top}.${_case})
+    endforeach()
   endif()
 endforeach()
 
@@ -147,6 +154,29 @@ foreach(_case unmet_ratio_worse_just_past_tolerance_fails unmet_ratio_worse_just
   signoff_test(gate.${_case} 1 ${PINCAP_PY} ${_case} - ${SIGNOFF_RUN}/gate.${_case})
 endforeach()
 foreach(_case unmet_malformed_file_is_named unmet_pincap_rows_name_logic_cell_inputs)
+  signoff_test(${_case} 1 ${PINCAP_PY} ${_case} - ${SIGNOFF_RUN}/${_case})
+endforeach()
+
+# Floors below figures (tests/floors.py): the DC tie test's TIE_V and LEAK_A lie below the
+# smallest rail voltage and pull current they are applied to in the tie reports `make` wrote (a
+# figure at twice and at half fails; the substrate probe's zero rail fails at the smallest
+# non-zero one), and spec/unmet.tsv's tolerance below the smallest recorded pin-capacitance ratio.
+signoff_test(floors.ties_below_smallest_figure_twice_and_half_fail 1
+             ${UPDUO_PY} ${UPDUO_ROOT}/tests/floors.py ties)
+signoff_test(floors.unmet_tolerance_below_smallest_figure_twice_and_half_fail 1
+             ${UPDUO_PY} ${UPDUO_ROOT}/tests/floors.py unmet)
+
+# An extraction that lost a whole class of elements (scripts/upduo/spice.py): the judgement's own
+# cases at the edge of each class, every R+C netlist `make` extracted whole, and the pin-capacitance
+# gate on every logic cell's netlist without its capacitors, without its resistors, with its
+# capacitors zero-valued (issue 15: the class named first, no "stale row" or "lost gate"), and with
+# only the last logic cell's capacitors lost (only that cell fails)
+foreach(_case extraction_classes_lost_are_named every_rc_netlist_of_make_holds_its_element_classes)
+  signoff_test(${_case} 1 ${LOST_PY} ${_case} - ${SIGNOFF_RUN}/${_case})
+endforeach()
+foreach(_case pincap_names_rc_netlist_without_capacitors_first pincap_names_rc_netlist_without_resistors_first
+        pincap_names_rc_netlist_with_zero_valued_capacitors_first
+        pincap_fails_only_the_cell_whose_rc_netlist_lost_its_capacitors)
   signoff_test(${_case} 1 ${PINCAP_PY} ${_case} - ${SIGNOFF_RUN}/${_case})
 endforeach()
 

@@ -10,6 +10,34 @@ target_link_libraries(test_engine PRIVATE upduo_core)
 file(MAKE_DIRECTORY ${UNIT_TMP}/engine)
 add_test(NAME unit.engine COMMAND test_engine ${UPDUO_ROOT} ${UNIT_TMP}/engine)
 set_tests_properties(unit.engine PROPERTIES LABELS stage1)
+# the engine's edge keep-outs: each layer at each edge of the cell, one test a case (test_edges.cpp)
+add_executable(test_edges ${CMAKE_CURRENT_LIST_DIR}/test_edges.cpp $<TARGET_OBJECTS:upduo_cells>)
+target_link_libraries(test_edges PRIVATE upduo_core)
+file(MAKE_DIRECTORY ${UNIT_TMP}/edges)
+foreach(_case engine_keeps_npc_half_spacing_from_left_edge engine_keeps_npc_half_spacing_from_right_edge
+              engine_keeps_diff_half_spacing_from_left_edge engine_keeps_diff_half_spacing_from_right_edge
+              engine_keeps_tap_half_spacing_from_left_edge engine_keeps_tap_half_spacing_from_right_edge
+              engine_refuses_poly_closer_than_half_spacing_to_left_edge engine_keeps_poly_half_spacing_from_right_edge
+              engine_keeps_poly_half_spacing_from_bottom_edge engine_keeps_poly_half_spacing_from_top_edge
+              engine_refuses_li1_closer_than_half_spacing_to_left_edge engine_keeps_li1_half_spacing_from_right_edge
+              engine_keeps_li1_li3_clear_of_bottom_rail engine_keeps_li1_li3_clear_of_top_rail
+              engine_refuses_licon1_closer_than_half_spacing_to_left_edge engine_keeps_licon1_half_spacing_from_right_edge
+              engine_refuses_met1_closer_than_half_spacing_to_left_edge engine_keeps_met1_half_spacing_from_right_edge
+              engine_refuses_mcon_closer_than_half_spacing_to_left_edge engine_keeps_mcon_half_spacing_from_right_edge
+              library_cells_keep_every_layer_out_of_both_edges)
+  add_test(NAME unit.${_case} COMMAND test_edges ${UPDUO_ROOT} ${UNIT_TMP}/edges/${_case} ${_case})
+  set_tests_properties(unit.${_case} PROPERTIES LABELS stage1)
+  file(MAKE_DIRECTORY ${UNIT_TMP}/edges/${_case})
+endforeach()
+# ... and catch a damaged engine: a planted fault (tests/cases/unit/engine_*.patch) applied to a
+# copy of src/ in the run folder, test_edges built from it (two jobs), the named edge's test must
+# fail there and the other edge's pass.
+foreach(_case engine_npc_keepout_left_edge engine_npc_keepout_right_edge)
+  add_test(NAME unit.damaged_${_case}_fails_only_its_edge_test
+    COMMAND ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_planted_engine.py ${_case} ${UNIT_TMP}/planted_${_case}
+    WORKING_DIRECTORY ${UPDUO_ROOT})
+  set_tests_properties(unit.damaged_${_case}_fails_only_its_edge_test PROPERTIES LABELS stage1 PROCESSORS 2 COST 60)
+endforeach()
 
 set(GEN $<TARGET_FILE:upduo-gen>)
 set(CLI ${CMAKE_CURRENT_LIST_DIR}/cli.sh)

@@ -13,3 +13,10 @@ foreach(case lef_matches_layout lef_pin_moved_off_shape_is_caught lef_pin_one_gr
     WORKING_DIRECTORY ${UPDUO_ROOT})
   set_tests_properties(views.${case} PROPERTIES LABELS stage1)
 endforeach()
+# Floors below figures (tests/floors.py dbu): not_kit.py's database-unit check (1e-12 um) lies
+# below the unit of every GDS it reads (our cells', the kit's libraries); that unit at twice and
+# at half fails
+add_test(NAME views.floors.dbu_below_smallest_figure_twice_and_half_fail
+  COMMAND ${UPDUO_PY} ${UPDUO_ROOT}/tests/floors.py dbu ${PROJECT_BINARY_DIR}/run/views/floors_dbu
+  WORKING_DIRECTORY ${UPDUO_ROOT})
+set_tests_properties(views.floors.dbu_below_smallest_figure_twice_and_half_fail PROPERTIES LABELS stage1)

@@ -20,7 +20,11 @@ library ("upduo__ss_100C_1v60") {
        measured carries the same capacitor as the measured one; in the leakage benches each
        output carries the largest load.
        Area: placement boundary width x height.
-       max_transition = largest index_1, max_capacitance = largest index_2 (the characterized range). */
+       max_transition = largest index_1.  max_capacitance (per output pin, this corner): the load
+       at which the pin's slowest output transition (every arc, rise and fall, every index_1 row)
+       reaches max_transition, read from this file's own tables as STA tools read them (linear
+       in load between index_2 points along a row; at the largest index_1 that is the
+       bilinear value), written rounded down; the largest index_2 when no row reaches it. */
     technology ("cmos");
     delay_model : "table_lookup";
     bus_naming_style : "%s[%d]";
@@ -144,7 +148,7 @@ library ("upduo__ss_100C_1v60") {
                         "0.01011367, 0.01093235, 0.01315914, 0.0191953, 0.03527341, 0.07738099, 0.1861885");
                 }
             }
-            max_capacitance : 0.14;
+            max_capacitance : 0.109604;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -372,7 +376,7 @@ library ("upduo__ss_100C_1v60") {
                         "0.006718204, 0.007694588, 0.0102146, 0.01671534, 0.03341377, 0.07612376, 0.1852764");
                 }
             }
-            max_capacitance : 0.14;
+            max_capacitance : 0.1152294;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -540,7 +544,7 @@ library ("upduo__ss_100C_1v60") {
                         "0.008564518, 0.009536167, 0.01204783, 0.01853665, 0.03521719, 0.07791124, 0.1870642");
                 }
             }
-            max_capacitance : 0.14;
+            max_capacitance : 0.1153332;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

@@ -20,7 +20,11 @@ library ("upduo__tt_025C_1v80") {
        measured carries the same capacitor as the measured one; in the leakage benches each
        output carries the largest load.
        Area: placement boundary width x height.
-       max_transition = largest index_1, max_capacitance = largest index_2 (the characterized range). */
+       max_transition = largest index_1.  max_capacitance (per output pin, this corner): the load
+       at which the pin's slowest output transition (every arc, rise and fall, every index_1 row)
+       reaches max_transition, read from this file's own tables as STA tools read them (linear
+       in load between index_2 points along a row; at the largest index_1 that is the
+       bilinear value), written rounded down; the largest index_2 when no row reaches it. */
     technology ("cmos");
     delay_model : "table_lookup";
     bus_naming_style : "%s[%d]";

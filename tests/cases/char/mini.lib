@@ -81,7 +81,9 @@ library ("mini__tt_025C_1v80") {
                         "0.01062, 0.01224, 0.0171, 0.0252, 0.0414");
                 }
             }
-            max_capacitance : 0.02;
+            /* where the slowest edge (rise_transition at input transition 0.3) reaches
+               max_transition: 0.25 ns at 0.01 pF, 0.41 ns at 0.02 pF -> 0.013125 pF */
+            max_capacitance : 0.013125;
             max_transition : 0.3;
             timing () {
                 cell_fall ("del_4x5") {

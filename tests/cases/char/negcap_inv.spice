@@ -1,7 +1,10 @@
 * Hand-written netlist for tests/char/cli.sh: an inverter with a negative capacitor (the
-* artefact fo4.py must refuse).  Not extracted from any layout.
+* artefact fo4.py must refuse).  Not extracted from any layout.  Its R cards make it whole as an
+* R+C netlist (scripts/upduo/spice.py): the negative capacitor is its only fault.
 .subckt upd_inv_1 A Y VPWR VGND VPB VNB
-XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.90 l=0.15
+XMN0 Y.t0 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+XMP0 Y.t1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.90 l=0.15
+R0 Y Y.t0 150
+R1 Y Y.t1 500
 C0 A VNB -1f
 .ends

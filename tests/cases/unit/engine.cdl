@@ -43,3 +43,8 @@ XP1_T X_T A_T VPWR VPB sky130_fd_pr__pfet_01v8 w=0.90 l=0.15
 XN1_F X_F A_F VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
 XP1_F X_F A_F VGND VPB sky130_fd_pr__pfet_01v8 w=0.90 l=0.15
 .ENDS t_dual_bad
+
+* a tap cell: no devices, the bodies are the rails (the taps' edge keep-outs, tests/unit/test_edges.cpp)
+.SUBCKT t_tap VPWR VGND
+*.PININFO VPWR:P VGND:G
+.ENDS t_tap

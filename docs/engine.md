@@ -33,6 +33,16 @@ and the template, and refuses a cell that breaks its contracts (each has a unit 
   diffusion (within the narrower of two sharing diffusions) and an li1 strap; a shared node that
   goes nowhere else (inside a series stack) gets none. VGND terminals in the n row and VPWR in the
   p row are strapped into their rails.
+- **Edge keep-outs.** Every layer the engine draws keeps half its spacing rule from both the left
+  and the right edge, poly from the bottom and top edges too, li1 li.3 clear of the rails (the
+  template's "Edge keep-outs"; one table of the values, `Router::edge_keep`). At the left edge the
+  placement starts the first contact column (diffusion, licon, li1 strap) and the first gate
+  column (poly, licon, npc and li1 of its pad) that far from x = 0, and a shape the generator names
+  closer (a path, a cut, the tap's track) is refused naming the layer and the edge; at the right
+  edge the width is the fewest whole sites holding every shape plus its keep-out (a dual cell's
+  mirror must hold them too). Each layer and edge has its unit test
+  (`tests/unit/test_edges.cpp`), and a damaged engine that drops npc's keep-out at either edge
+  fails that edge's test only.
 - **Internal nets** that must cross pins run on met1: along a row inside the diffusions, up a
   track that carries no pin (e.g. the driven gate's own track), 0.14 um wide between 0.29 x 0.23
   mcon pads.

@@ -5,16 +5,32 @@ against the kit by `tests/rules/check_rules.py`). This page says where each numb
 Every generator reads both files; no number below is restated in code, except as the expected
 values of the check against the library's definition (below).
 
+## What binds each key
+
+Both readers of the template, the generators' (C++, `Template::load`) and the scripts'
+(`tables.read_template`, behind `template.load` and every script that reads the template), hold
+every key to the rule or definition that binds it, with the rule values read from the rule table,
+and refuse a template past any bound with one message naming file and line, the key, its value,
+the rule ids or definition and the bound (the same words from both). The last column of the
+tables below says, per key, what binds it and the bound; `tap_distance` is under "Tap pitch". A
+bound is refused where the layout depends on it for every cell the template allows; what the
+engine checks for one cell as it draws it (e.g. the taps' track rows) stays in the engine. Each
+bound has a copy just past it that both readers refuse and one just inside that both accept
+(`rules.template_reader_*`); the definition's own numbers (4.08, 12, 0.34, 0.17, 0.46, 0.23,
+0.48) are held by the check against the definition (below).
+
 ## Frame
 
-| key | value | why |
-|---|---|---|
-| height | 4.08 um | 12 horizontal tracks of 0.34 um |
-| site_width | 0.46 um | SITE `upduo_site` 0.46 x 4.08, CLASS CORE, SYMMETRY Y; cells are whole sites |
-| track_pitch_y / offset | 0.34 / 0.17 | met1 horizontal tracks; li1 pin rows at y = 0.17 + 0.34 j |
-| track_pitch_x / offset | 0.46 / 0.23 | li1 / met2 vertical tracks; li1 pin columns at x = 0.23 + 0.46 k |
-| rail_width | 0.48 um | met1 VGND centred on y = 0, VPWR on y = 4.08; a flipped row shares the rail. The rails cover the met1 tracks at 0.17 and 3.91, leaving 10 free met1 tracks |
-| li_rail_width | 0.17 um | li1 rail under each met1 rail (li.1), tied by one mcon per site at x = 0.23 + 0.46 k (ct.1; met1 encloses each mcon by 0.145 / 0.155, m1.4, m1.5) |
+| key | value | why | bound the readers hold it to |
+|---|---|---|---|
+| height | 4.08 um | 12 horizontal tracks of 0.34 um | definition: height = tracks x track_pitch_y |
+| tracks | 12 | horizontal met1 tracks in a row | definition: a whole number, tracks x track_pitch_y = height |
+| site_width | 0.46 um | SITE `upduo_site` 0.46 x 4.08, CLASS CORE, SYMMETRY Y; cells are whole sites | the one-site tap holds its tap, one licon wide, difftap.3 / 2 clear of either edge: site_width >= max(licon.1, difftap.1) + difftap.3 = 0.44 |
+| track_pitch_y / offset | 0.34 / 0.17 | met1 horizontal tracks; li1 pin rows at y = 0.17 + 0.34 j | minimum-width li1 (and met1) wires on neighbouring rows: track_pitch_y >= max(li.1 + li.3, m1.1 + m1.2) = 0.34; track_offset_y = track_pitch_y / 2: the rows are symmetric about the middle (the engine mirrors a dual half's rows j -> 11 - j) and keep their pitch across a rail a flipped row shares |
+| track_pitch_x / offset | 0.46 / 0.23 | li1 / met2 vertical tracks; li1 pin columns at x = 0.23 + 0.46 k | the layout engine's vertical tracks, one per site, mid-site in either orientation: track_pitch_x = site_width, track_offset_x = site_width / 2 |
+| rail_width | 0.48 um | met1 VGND centred on y = 0, VPWR on y = 4.08; a flipped row shares the rail. The rails cover the met1 tracks at 0.17 and 3.91, leaving 10 free met1 tracks | the rail covers a m1.1 wire on the edge track and keeps m1.2 from one on the next: 2 x track_offset_y + m1.1 = 0.48 <= rail_width <= 2 x (track_offset_y + track_pitch_y - m1.2) - m1.1 = 0.60; each edge, rail_width / 2 from the cell edge, on the grid |
+| li_rail_width | 0.17 um | li1 rail under each met1 rail (li.1), tied by one mcon per site at x = 0.23 + 0.46 k (ct.1; met1 encloses each mcon by 0.145 / 0.155, m1.4, m1.5) | li.1 wide, enclosing the mcons by ct.4, and li.3 from an li.1 landing on the first free track row (y = 0.51): max(li.1, ct.1 + 2 x ct.4) = 0.17 <= li_rail_width <= 2 x (track_offset_y + track_pitch_y - li.3) - li.1 = 0.51; edges on the grid |
+| rail_mcon_pitch | 0.46 um | the rail mcons, one per site at x = 0.23 + 0.46 k | two mcons of a rail keep ct.2: rail_mcon_pitch >= ct.1 + ct.2 = 0.36; and it divides site_width or is a whole multiple of it, so every cell, mirrored or not, puts its mcons on one lattice of the row and abutting cells' mcons keep ct.2 too |
 
 Every cell carries `areaid.standardc` (81/4) and `prBoundary` (235/4) over [0, W] x [0, 4.08].
 
@@ -54,21 +70,27 @@ the cell LEF's SITE and SIZE with the SITE):
 
 ## Wells and implants
 
-| key | value | rule it comes from |
-|---|---|---|
-| nwell_y | 2.04 um | n-well lower edge. The p side spans 2.04..4.08 and the n side 0..2.04: n diffusion stays difftap.9 = 0.34 below the edge (top <= 1.70), p diffusion difftap.8 = 0.18 above it (bottom >= 2.22) |
-| (n-well top) | 4.08 um | the cell edge; in a flipped row the two wells meet and merge over the shared VPWR rail |
-| nwell_ext_x | 0.19 um | the n-well reaches 0.19 past the left and right edges: the tap cell's n-tap, 0.145 um in from its edges, keeps difftap.10 = 0.18 of well even at a row end, and the one-site tap's well is 0.46 + 2 x 0.19 = 0.84 = nwell.1 wide on its own; abutting wells overlap and merge |
-| implant_y | 2.04 um | logic cells: nsdm over [0, W] x [0, 2.04], psdm over [0, W] x [2.04, 4.08]; they butt at the n-well edge. Diffusions keep nsd.5a / psd.5a = 0.125 inside them |
-| tap_implant_gap | 0.38 um | the tap cell's own psdm ends at 2.04 - 0.38 = 1.66 and its own nsdm starts at 2.04 + 0.38 = 2.42, so where a tap abuts a logic cell the same-type implants of the two meet corner to corner no closer than psd.2 / nsd.2 = 0.38 |
-| rail_implant_band | 0.58 um | every cell carries, at each rail, the implant the logic cells have there: nsdm over [0, W] x [0, 0.58] at VGND and psdm over [0, W] x [3.50, 4.08] at VPWR (logic cells do so by their halves; the tap by two bands). Where two rows share a rail and a pair of cells sits under its mirror (`tap \| inv` under a flipped `inv \| tap` at the same boundary x, which a placer builds whenever a tap or filler sits beside a logic cell), the four cells meeting at the rail corner then all carry the same implant there and it merges; without the bands the taps' nsdm and the logic cells' psdm each touch corner to corner across the rail (nsd.1 / nsd.2 / psd.1 / psd.2 in sky130A_mr.drc, nsdm.1 / psdm.1 in sky130A.lydrc; Magic reports nothing). A lone one-site tap's band is an implant of its own: 0.58 x 0.46 = 0.267 um2 meets nsd.10a / psd.10a = 0.265 um2 (0.575 would not), and 0.58 >= nsd.1 / psd.1 = 0.38. The template reader refuses a band that breaks either, or that leaves the tap's own implants (between the bands, tap_implant_gap from implant_y) narrower than nsd.1 / psd.1 |
+| key | value | rule it comes from | bound the readers hold it to |
+|---|---|---|---|
+| nwell_y | 2.04 um | n-well lower edge. The p side spans 2.04..4.08 and the n side 0..2.04: n diffusion stays difftap.9 = 0.34 below the edge (top <= 1.70), p diffusion difftap.8 = 0.18 above it (bottom >= 2.22) | with implant_y: implant_y - difftap.8 + psd.5a = 1.985 <= nwell_y <= implant_y + difftap.9 - nsd.5a = 2.255 (see implant_y). For every nwell_y the readers accept, the tap's n-tap keeps difftap.10 inside the well and its p-tap difftap.11 outside it (their implants start tap_implant_gap >= nsd.2 from implant_y), and the well, 1.5 um tall at least, meets nwell.1 |
+| (n-well top) | 4.08 um | the cell edge; in a flipped row the two wells meet and merge over the shared VPWR rail | (height) |
+| nwell_ext_x | 0.19 um | the n-well reaches 0.19 past the left and right edges: the tap cell's n-tap, 0.145 um in from its edges, keeps difftap.10 = 0.18 of well even at a row end, and the one-site tap's well is 0.46 + 2 x 0.19 = 0.84 = nwell.1 wide on its own; abutting wells overlap and merge | the lone one-site tap's well meets nwell.1: nwell_ext_x >= (nwell.1 - site_width) / 2 = 0.19; and an n-tap or p diffusion at its edge keep-out (difftap.3 / 2) keeps difftap.10 / difftap.8 of well at a row end: nwell_ext_x >= max(difftap.8, difftap.10) - difftap.3 / 2 = 0.045 |
+| implant_y | 2.04 um | logic cells: nsdm over [0, W] x [0, 2.04], psdm over [0, W] x [2.04, 4.08]; they butt at the n-well edge. Diffusions keep nsd.5a / psd.5a = 0.125 inside them | the engine keeps a diffusion only difftap.9 (n) / difftap.8 (p) from the n-well edge, so the implant edge encloses any diffusion it may draw: nwell_y - difftap.9 + nsd.5a = 1.825 <= implant_y <= nwell_y + difftap.8 - psd.5a = 2.095 |
+| tap_implant_gap | 0.38 um | the tap cell's own psdm ends at 2.04 - 0.38 = 1.66 and its own nsdm starts at 2.04 + 0.38 = 2.42, so where a tap abuts a logic cell the same-type implants of the two meet corner to corner no closer than psd.2 / nsd.2 = 0.38 | tap_implant_gap >= max(nsd.2, psd.2) = 0.38; and the tap's own psdm (implant_y - tap_implant_gap - rail_implant_band high) and nsdm (height - rail_implant_band - implant_y - tap_implant_gap) each hold its tap, one licon with licon.7 of tap past it, psd.5a / nsd.5a inside: each >= max(psd.1, 2 x psd.5a + licon.1 + 2 x licon.7) = 0.66, so tap_implant_gap <= 0.80 |
+| rail_implant_band | 0.58 um | every cell carries, at each rail, the implant the logic cells have there: nsdm over [0, W] x [0, 0.58] at VGND and psdm over [0, W] x [3.50, 4.08] at VPWR (logic cells do so by their halves; the tap by two bands). Where two rows share a rail and a pair of cells sits under its mirror (`tap \| inv` under a flipped `inv \| tap` at the same boundary x, which a placer builds whenever a tap or filler sits beside a logic cell), the four cells meeting at the rail corner then all carry the same implant there and it merges; without the bands the taps' nsdm and the logic cells' psdm each touch corner to corner across the rail (nsd.1 / nsd.2 / psd.1 / psd.2 in sky130A_mr.drc, nsdm.1 / psdm.1 in sky130A.lydrc; Magic reports nothing). A lone one-site tap's band is an implant of its own: 0.58 x 0.46 = 0.267 um2 meets nsd.10a / psd.10a = 0.265 um2 (0.575 would not), and 0.58 >= nsd.1 / psd.1 = 0.38 | rail_implant_band >= max(nsd.1, psd.1) = 0.38 and rail_implant_band x site_width >= max(nsd.10a, psd.10a) = 0.265 um2 (0.58 at site_width 0.46); and the tap's own implants between the bands hold its taps (see tap_implant_gap): rail_implant_band <= 1.00 |
 
 ## Edge keep-outs (so any two cells abut, also mirrored)
 
 Each layer stays half its spacing rule from an edge it may meet a neighbour's shape across:
 diff/tap 0.135 from left/right (difftap.3 = 0.27); poly 0.105 from every edge (poly.2 = 0.21),
 which with the endcap poly.8 = 0.13 bounds diffusion to 0.235 .. 3.845 um; npc 0.135 (npc.2);
-li1 other than the rails 0.085 from left/right (li.3) and 0.17 clear of the li1 rails; licon 0.085.
+li1 other than the rails 0.085 from left/right (li.3) and 0.17 clear of the li1 rails; licon 0.085;
+met1 other than the rails 0.07 (m1.2 = 0.14); mcon 0.095 (ct.2 = 0.19). A cell flipped in x meets
+its neighbour with the other edge, so each value holds at both edges, never by the accident of
+another rule: the layout engine places its own first shapes of each layer that far from the left
+edge, refuses a shape a generator names closer to it, and makes the width hold every shape that far
+from the right edge ("The layout engine", section "Geometry fixed by the engine"), with a unit test
+per layer and edge.
 
 ## Taps
 
@@ -112,3 +134,35 @@ rows get the 13.8 um pitch themselves. The worst diffusion-to-tap-contact distan
 13.8 + 0.145 (contact offset in the tap) - 0.335 (diffusion offset in upd_inv_1) = 13.61 um,
 inside LU.2 / LU.3 = 15 um. Measured with Magic drc(full) on the worst placement: distance 14 and 15
 clean, 16 gives LU.2 / LU.3 errors. In the block, upd_tap_1 is also the filler, so every gap adds taps.
+
+The template readers hold `tap_distance` to LU.2 / LU.3 with a bound for every cell the template
+allows, not only upd_inv_1: a tap contact anywhere in its site and a diffusion anywhere from the
+row end. Along the row a band has a tap every P/2, each on a site, so a diffusion is at most
+P/2 (rounded up to a whole site) + site_width from the band's nearest tap, at either row end too.
+Across the two rows of a band that tap may sit in the other row: dy = 2 x nwell_y - difftap.9 -
+difftap.11 = 3.61 um for an n diffusion and a p-tap (the p-well band, LU.2), and dy = 2 x (height -
+nwell_y) - difftap.8 - difftap.10 = 3.72 um for a p diffusion and an n-tap (the n-well band, LU.3),
+each only as far from the shared rail as the well rules let it be. The bound is
+sqrt((P/2 up to a site + site_width)^2 + dy^2) <= LU.2 (LU.3). At 14 um: P = 27.6 (60 sites),
+sqrt(14.26^2 + 3.72^2) = 14.74 um. The readers accept 14.025 (still 60 sites) and refuse 14.03
+(P = 28.06, 61 sites: P/2 up to a site is 14.26, so 15.16 / 15.18 um), and a tap_distance below
+site_width / 2 (a pitch that holds no tap). The bound is conservative for today's cells (at 14 the
+derivation above gives 13.61 um for upd_inv_1 at a row end, and the block gate below measures
+13.825 um taking diffusion from the row end; 15 is clean in Magic but refused): it holds whatever
+cells sit at the row end.
+
+The block gate measures the pitch on the routed block's placed rows (`make -f flow/block/block.mk
+block-taps`, flow/block/check_taps.py; report `build/block/signoff/taps.rpt`): from the block's DEF
+and the cells' GDS, the largest Euclidean distance from a diffusion's farthest point to the
+nearest tap contact of its well band, against LU.2 / LU.3 of the rule table, measured twice: the
+placed cells against every tap (as DRC sees the block), and the well taps alone (the tapcell
+step's, FIXED in the DEF) against every run of a row between them as if full of logic diffusion.
+The filler taps hide the pitch from DRC, not from the second measure. On the routed block
+(OpenROAD 26Q2, OR_SEED 42; the block `make` routes at the commit that adds this paragraph, whose
+parent is e9c3564), `python3 flow/block/check_taps.py
+build/block/results/upduo/upd_block/base/6_final.def build/gds taps.rpt spec/cells.tsv` gives, for
+the placed cells, 3.367 um (LU.2) and 5.902 um (LU.3); for the well taps alone, 13.825 um for both,
+in row ROW_1, whose own well tap is at its far end: from the run's start to the contact of the
+well tap in the row sharing the band (dx 13.63, dy 2.315). The same block routed with only
+tap_distance changed (the readers now refuse both): at 15, 14.733 um; at 16, 15.642 um, past LU.2 /
+LU.3 in every row, while Magic drc(full) of that block reports 0, every gap being a filler tap.

@@ -27,16 +27,26 @@ ending `result: PASS|FAIL` or `total: N`; `flow/signoff/verdict.py` decides (as 
 
 | target | check |
 |---|---|
-| `block-flow` | platform assembled (`build/platform/upduo/`), flow run from a clean work folder |
+| `block-netlist` | `check_netlist.py`, before routing (`build/block/netlist_check.rpt`; the flow starts only when its verdict is PASS, through the stamp `netlist_check.pass`): `upd_block.v` against the function `spec/block.spec` states (`function` records) with each cell's pins and functions from the typical Liberty the flow reads -- every net one driver (none undriven, none driven twice), every cell input connected, every top input read, every top output driven, every cell output read, no loop; every rail pair (dual-rail cell inputs, block outputs) from one dual-rail origin, one rail from each (a swap is an inversion), through mirror chains of single-rail cells, not inverted; only logic cells of `spec/cells.tsv`; the function over every code, the spacer, and every way from the spacer to each code (no rail falls, no pair at 1 1) |
+| `block-flow` | platform assembled (`build/platform/upduo/`), flow run from a clean work folder, after `block-netlist` |
 | `block-checks` | `check_flow.py`: no stage error; placement, fill, route DRC and antenna clean; every site filled; the netlist instances every logic cell of `spec/cells.tsv` and nothing else; `6_final.def`: every master a cell of the list, every tap cell placed, the other components exactly the netlist's, all placed; instance classes only those of the list's kinds (logic: inverter, multi_input_combinational_cell; tap: tap_cell), counting the netlist's instances and the DEF's taps; `6_final.v` = the given netlist (instances, cells, every pin's net, port bits and directions -- write_verilog orders ports its own way) |
 | `block-sdc` | `tests/block/check_sdc.py`: `constraint.sdc`, the flow's `6_final.sdc` and the corner config = `spec/block.spec` (clock period and waveform, IO delays, driving cell, load, derates, limits, corners); the driving cell a logic cell of `spec/cells.tsv` and its pin an output (`*.PININFO`); in each SDC every port bit of `upd_block.v` has exactly one input delay and driving cell (inputs) or output delay and load (outputs), objects resolved as OpenSTA does (`[all_inputs]`, `[get_ports a*]` ...) and one that names no port is a finding |
 | `block-sta` | `sta.tcl` (through ORFS `run`): each corner extracted with its own kit RC set; `check_sta.py`: setup and hold slack >= 0, every port bit of `upd_block.v` timed at every corner (`port_slack.txt`: a path from each input rail and to each output rail, slack >= 0; a cell missing an arc leaves a rail without a path, which `check_setup` does not report), no max slew/cap/fanout violator, `check_setup` clean |
+| `block-taps` | `check_taps.py`: LU.2 / LU.3 of the rule table on the placed rows, from `6_final.def` and the cells' GDS: the largest Euclidean distance from a diffusion's farthest point to the nearest tap contact of its well band (n diffusion outside nwell to a psdm tap's licon outside nwell; p diffusion to an nsdm tap's licon inside nwell), per row and for the block, twice: the placed cells against every tap, and the well taps alone (the tapcell step's, FIXED) against every run between them as if full of logic diffusion, which the filler taps do not hide; the worst diffusion, its tap contact and the distance named; a DEF or GDS it cannot read, an unknown cell or orientation (E, W, FE, FW), no tap is a FAIL |
 | `block-drc-magic`, `block-drc-mr`, `block-drc-lydrc`, `block-lvs` | `flow/signoff/` wrappers on `signoff/upd_block.gds` (the merged GDS with pin shapes also on drawing, `signoff_gds.py`) and `signoff/upd_block.spice` (`6_final.v` through `v2spice.py` with the CDL: cells in their CDL port order, supplies as pdn.tcl connects them, an output pin left open -- a dual-rail cell with one rail unused -- on a net of its own `<inst>/<pin>`, an open input an error) |
+
+Why the netlist is checked before routing: LVS compares the routed layout with the netlist that
+was routed, and `check_flow.py` compares the routed netlist with the given one, so a netlist
+damaged before routing (an output rail left undriven) passes both; its reference is the function
+the block states. `tests/block/test_check_netlist.py` (`block.check_netlist.*`) holds the check
+to damaged copies, and shows that the undriven output rail passes the LVS reference, the flow's
+checks and the constraints check, and that `block.mk` does not start the flow on it.
 
 The netlist's function is tested apart from the flow (`tests/block/test_block_function.py`,
 `block.netlist.*`): Icarus Verilog on `upd_block.v` with `views/verilog/upduo.v`, the spacer
 and then each of the 256 valid codes, 512 samples against x = &(a & b); damaged copies (a
-rail pair swapped, one inverter on a rail, a tree input read twice) must fail.
+rail pair swapped, one inverter on a rail, a tree input read twice, an output rail left
+undriven) must fail.
 
 ## Result (OpenROAD 26Q2, OR_SEED 42, NUM_CORES=2)
 

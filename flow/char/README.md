@@ -53,7 +53,11 @@ cycle.tsv row fails there).  No breakpoint grid here: ngspice shortens its step 
 breakpoint, which cost 7x; a 10 ps largest step agrees with 5 ps to 0.12 %, 5 ps with 2 ps to
 0.05 %.  About 1-2 minutes per corner.  A kit netlist with a negative capacitor is refused, as in fo4.py.
 `tests/char/cycle_independent.py` re-measures every printed figure with its own deck and its own
-crossings and integration (1 % or 0.5 ps, 1 % or 0.05 fJ, static part 5 % or 0.0005 fJ).
+crossings and integration (1 % or 0.5 ps, 1 % or 0.05 fJ, static part 5 % or 1e-6 fJ).  The
+static part is written to 1e-6 fJ: the kit pair's is 0.000174 fJ at tt (12 pA x 1.8 V x 8 ns),
+which the former 4 decimals gave as 0.0002, and the former floor of 0.0005 fJ passed anything
+from zero to twice it.  Every absolute floor of a comparison lies below the smallest figure it is
+applied to (tests/floors.py, the tests `*.floors.*`).
 
 ## Corners: the name is the spec
 
@@ -91,7 +95,23 @@ with them.
 - Internal power (pJ): supply energy over the edge (static current removed) minus 1/2 C_load V^2.
 - Leakage (nW): DC power per input state; `cell_leakage_power` = max over states.
 - Area: boundary width x height (height checked against spec/template.spec).
-- Pins: max_transition = 1.5 ns, max_capacitance = largest load (the characterized range).
+- Pins: max_transition = 1.5 ns (the largest input transition).  max_capacitance, per output
+  pin and corner: the load at which the pin's slowest output transition (every arc of the pin,
+  rise and fall, every input transition of the grid) reaches max_transition, so that an STA run
+  within the stated limits never sees a transition past the stated one; the kit's Liberty
+  lowers it at ss in the same way (its inv_1: 0.181 pF at tt_025C_1v80, 0.115 pF at
+  ss_100C_1v60).  It is read from the corner's own tables as written (7
+  digits) and interpolated as STA tools read an NLDM table: linear in load between index_2
+  points along each index_1 row (bilinear interpolation at an input transition between two
+  rows gives a value between theirs, so the worst row bounds it; at max_transition it is the
+  last row itself); the first load where a row reaches max_transition, rounded down in the 7th
+  digit (STA at that load gives max_transition less a few fs).  When no row reaches it within
+  the grid, max_capacitance is the largest load (the characterized range; never extrapolated).
+  The slowest edge is the rise at the largest input transition for both cells: at tt no row
+  reaches 1.5 ns (upd_inv_1 1.4994 ns at 0.14 pF), so 0.14 pF; at ss_100C_1v60 upd_inv_1 0.1096
+  pF, upd_wddl_and2_1 X_T 0.1152 / X_F 0.1153 pF (at 0.14 pF their tables give upd_inv_1
+  1.84 ns, upd_wddl_and2_1 1.82 ns).
+  `max_load` (cells.tsv) sets the grid's largest load only.
 - The deck: one DUT copy per (arc, transition, load) with its own supply and input source;
   a PWL source with breakpoints bounds the simulator's step after each edge (0.5 ps, growing
   1 % of the time since the edge, at most 20 ps). The points are split into sessions because
@@ -107,12 +127,27 @@ Delay 50-50 % at the DUT; energy from the DUT's own supply per output edge (mean
 fall, static current removed).  A netlist with negative capacitors is refused (a chain of such
 cells is unstable in ngspice).
 
+Every bench here (characterize.py, fo4.py, cycle.py) and every independent bench of tests/char
+judges each netlist first (`charlib.require_extraction`, `scripts/upduo/spice.py`): an R+C netlist
+without its capacitors (no C card, or every one zero-valued), with devices without its resistors,
+or of a logic cell without its devices stops the run (exit 2; the Liberty's independent bench
+exit 1, "FAIL: LostClass: ..."; nothing written, nothing simulated)
+with one line naming the netlist, the cell and the class lost
+(`char.lost_elements.*`: each bench, characterize.py at every corner, one cell's netlist damaged
+among whole ones).
+
 ## Checks (tests/char)
 
 committed vs fresh (1 % or floors), an independent bench (tests/char/independent.py, its own
 deck and Liberty reader, legal states and both outputs loaded like the characterizer: 5 % or
 2 ps at two table points (POINT, and FAR_POINT at the largest load, where rise and fall stay
-apart); pin capacitance 0.5 %), 14 kinds of damaged copies on every logic cell (and a leakage
+apart); pin capacitance 0.5 %; per timing arc one more copy at the pin's limits, input
+transition max_transition and load max_capacitance, whose slowest output edge must reach
+max_transition within 5 % or 2 ps, or stay below it where max_capacitance is the largest load),
+the limits against each pin's own tables (tests/char/maxcap.py: the slowest tabled transition at
+max_capacitance within 0.5 ps below max_transition, never above; damaged copies with one pin's
+max_capacitance put back to the largest load at ss, halved, missing, past the grid, garbled),
+14 kinds of damaged copies on every logic cell (and a leakage
 state with a pair at 1/1 on dual-rail cells) that both must reject, the gates just past / just inside their limits, OpenSTA timing a chain; corner
 truth (above): each label changed alone, each corners.tsv column changed alone, libraries and
 FO4 reports characterized at the wrong temperature under a right name.

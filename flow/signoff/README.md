@@ -161,6 +161,32 @@ Tests (tests/signoff/test_pincap.py):
   cell keeps about 8 um of free track beside its pin.  `signoff.case_cells_bad_input_is_named`.
 - Gate cases just past / just inside each limit (`signoff.gate.pincap_ratio_*`), the spec against
   the issue's figures, bad input.
+- An extraction that lost a class of elements (below): `signoff.pincap_names_rc_netlist_without_capacitors_first`,
+  `..._without_resistors_first`, `..._with_zero_valued_capacitors_first` (every logic cell's netlist
+  so damaged: the class lost is the report's first finding and the check's, with no stale row or
+  lost gate said of it) and `signoff.pincap_fails_only_the_cell_whose_rc_netlist_lost_its_capacitors`
+  (the last logic cell's capacitors removed, the others' netlists whole and passing).
+
+## An extraction that lost a class of elements
+
+Every gate that reads an extracted netlist judges it first, before any other finding: an R+C
+netlist holds its devices (a top with devices), its parasitic capacitance (a C card of non-zero
+value; a tap has its rails' capacitance) and, with devices, its parasitic resistance (an R card
+of non-zero value: extresist splits every device terminal off its net through one); an LVS
+netlist holds its devices.  The one judgement is `scripts/upduo/spice.py` (`lost_classes`, beside
+the one SPICE reader): a netlist without one of them fails with the class named, e.g.
+`build/extract/upd_inv_1.rc.spice: an R+C extraction of upd_inv_1 without any capacitor (no C card):
+the extraction lost its parasitic capacitance; re-extract (flow/signoff/extract.sh)`, as the
+report's first finding (pincap.py, function.py: `problem: ...`, `result: FAIL`; lvs_check.py: the
+first `problem:` line) and the first line on stderr; pincap.py and function.py then measure
+nothing.  A netlist whose C cards are all zero-valued has no capacitance either.  Before this
+judgement, a netlist without capacitors passed pincap.py on upd_inv_1 (ratio 0.9971) and the
+function test, and the pin check read the figures as four stale rows of spec/unmet.tsv and a lost
+gate.  Tests (tests/signoff/test_lost_elements.py): the judgement at the edge of each class
+(`signoff.extraction_classes_lost_are_named`), `make`'s netlists whole
+(`signoff.every_rc_netlist_of_make_holds_its_element_classes`), and per row of a logic cell
+`signoff.row_<cell>.damaged.function_names_rc_netlist_without_{capacitors,resistors}_first`,
+`signoff.row_<cell>.damaged.lvs_names_layout_netlist_without_devices_first`.
 
 ## make
 
