@@ -431,6 +431,8 @@ ACTIONS = {"fresh": (fresh, (2,)), "indep": (indep, (2,)), "sta": (sta, (4,)), "
 
 
 def main(argv):
+    from upduo import kit
+    kit.guard("floors.py")
     if len(argv) < 2 or argv[1] not in ACTIONS or len(argv) - 2 not in ACTIONS[argv[1]][1]:
         sys.stderr.write(__doc__)
         return 2
