@@ -9,6 +9,9 @@
 #                 writes tracked files; run it when a change of the views is meant).
 #   make check    runs `make`, then the tests (ctest by CI stage), which read make's products.
 #   make release  refuses while spec/unmet.tsv has a row.
+#   make bench    the CPU seconds and work done of each simulation bench, per stage, cell and corner
+#                 (runs them fresh into build/run/bench/; a benchmark that reports, never fails on
+#                 seconds; docs/working.md).
 # Each installs what it uses (scripts/install-deps.sh).  Both cores (or all that nproc gives) are
 # used: make runs its jobs side by side, ctest its tests.
 SHELL := bash
@@ -70,7 +73,7 @@ UPDUO_GDS_DIR  := $(B)/gds
 BLOCK_WORK     := $(B)/block
 BLOCK_PLATFORM := $(B)/platform/upduo
 
-.PHONY: all deps build cells views report check release clean
+.PHONY: all deps build cells views report check release clean bench
 all: report
 
 deps:
@@ -148,6 +151,52 @@ FIRST   := cells $(LEF_OUT) $(CHAR_NETS) $(CHAR_KIT_NET) $(CYCLE_REFS:%=$(RC_DIR
 LONGEST := $(RC_DIR)/array.rc.spice $(CHAR_LIBS) $(CHAR_REPORT) $(CYCLE_REPORT)
 report: deps $(FIRST) .WAIT $(LONGEST) $(B)/report/library.txt
 	@cat $(B)/report/library.txt
+
+# ---- bench: CPU seconds and work done of the simulation benches ---------------------------------
+# A benchmark that reports, not a timed test: nothing fails on seconds.  Each stage's script runs
+# fresh on make's R+C netlists into build/run/bench/ (never into the products) with
+# UPDUO_BENCH_LOG set; each session's CPU seconds (scripts/upduo/bench.py) become one line per
+# (stage, cell, corner), `bench <stage> <cell> <corner> cpu_s=<s> points=<n>`, printed sorted.
+# A stage that wrote no line fails the target.  The independent twins read make's reports and the
+# committed Liberty, as their tests do.  Stages run side by side (make -j).
+BENCH_RUN    := $(B)/run/bench
+BENCH_LOG    := $(BENCH_RUN)/bench.log
+BENCH_STAGES := char indep fo4 fo4_indep cycle cycle_indep
+BENCH_ENV     = UPDUO_BENCH_LOG=$(BENCH_LOG) OMP_NUM_THREADS=1
+.PHONY: bench bench-start $(BENCH_STAGES:%=bench-%)
+bench-start:
+	@rm -rf $(BENCH_RUN) && mkdir -p $(BENCH_RUN) && : > $(BENCH_LOG)
+bench-char: bench-start $(CHAR_NETS) $(CHAR_CELLS:%=$(B)/gds/%.gds) $(CHAR_DECK)
+	for c in $(CHAR_CORNERS); do \
+	  $(BENCH_ENV) $(CHAR_PY) $(CHAR_DIR)/characterize.py $$c $(BENCH_RUN)/char/upduo__$$c.lib --jobs 1 \
+	    $(foreach x,$(CHAR_CELLS),$(x)=$(CHAR_NETDIR)/$(x).rc.spice) --run $(BENCH_RUN)/char/$$c || exit 1; \
+	done
+bench-indep: bench-start $(CHAR_NETS) tests/char/independent.py
+	for c in $(CHAR_CORNERS); do \
+	  $(BENCH_ENV) $(CHAR_PY) tests/char/independent.py measure views/lib/upduo__$$c.lib \
+	    $(BENCH_RUN)/indep/$$c.json --corner $$c \
+	    $(foreach x,$(CHAR_CELLS),$(x)=$(CHAR_NETDIR)/$(x).rc.spice --area $(x)=views/lef/upduo.lef) \
+	    --run $(BENCH_RUN)/indep/$$c || exit 1; \
+	done
+bench-fo4: bench-start $(CHAR_LOGIC:%=$(CHAR_NETDIR)/%.rc.spice) $(CHAR_LOGIC:%=$(B)/gds/%.gds) $(CHAR_KIT_NET) $(CHAR_FO4_DECK)
+	$(BENCH_ENV) $(CHAR_PY) $(CHAR_DIR)/fo4.py $(BENCH_RUN)/fo4/fo4.tsv \
+	  $(foreach c,$(CHAR_LOGIC),$(c)=$(CHAR_NETDIR)/$(c).rc.spice) \
+	  $(CHAR_KIT_REF)=$(CHAR_KIT_NET) --describe $(CHAR_KIT_REF)=$(CHAR_KIT_AS) \
+	  --area $(CHAR_KIT_REF)=$(CHAR_KIT_LEF) --run $(BENCH_RUN)/fo4
+bench-fo4_indep: bench-start $(CHAR_REPORT) tests/char/fo4_independent.py
+	$(BENCH_ENV) $(CHAR_PY) tests/char/fo4_independent.py measure $(BENCH_RUN)/fo4_indep/figs.json \
+	  --report $(CHAR_REPORT) --run $(BENCH_RUN)/fo4_indep
+bench-cycle: bench-start $(CYCLE_CELLS:%=$(CHAR_NETDIR)/%.rc.spice) $(CYCLE_REFS:%=$(RC_DIR)/kit/%.rc.spice) \
+             $(LEF_OUT) $(CHAR_KIT_LEF) $(CYCLE_DECK)
+	$(BENCH_ENV) $(CHAR_PY) $(CHAR_DIR)/cycle.py $(BENCH_RUN)/cycle/cycle.tsv \
+	  $(foreach c,$(CYCLE_CELLS),$(c)=$(CHAR_NETDIR)/$(c).rc.spice) \
+	  $(foreach r,$(CYCLE_REFS),$(r)=$(RC_DIR)/kit/$(r).rc.spice --area $(r)=$(CHAR_KIT_LEF)) \
+	  --run $(BENCH_RUN)/cycle
+bench-cycle_indep: bench-start $(CYCLE_REPORT) tests/char/cycle_independent.py
+	$(BENCH_ENV) $(CHAR_PY) tests/char/cycle_independent.py measure $(BENCH_RUN)/cycle_indep/figs.json \
+	  --report $(CYCLE_REPORT) --run $(BENCH_RUN)/cycle_indep
+bench: deps $(BENCH_STAGES:%=bench-%)
+	@$(PYTHON) scripts/upduo/bench.py $(BENCH_LOG) $(BENCH_STAGES)
 
 # ---- tests, in CI order; a later stage runs only after the earlier ones pass ------------------
 # The tests read what `make` made (above); they run only their own work.  The cmake build first

@@ -159,7 +159,8 @@ $(BLOCK_SIGNOFF)/drc_%.rpt: $(BLOCK_SIGNOFF)/upd_block.gds $(UPDUO_SIGNOFF)/drc_
 	$(UPDUO_SIGNOFF)/drc_klayout.sh $< upd_block $* $@ $(BLOCK_SIGNOFF)/run/drc_$* || true
 
 $(BLOCK_SIGNOFF)/lvs.rpt: $(BLOCK_SIGNOFF)/upd_block.gds $(BLOCK_SIGNOFF)/upd_block.spice $(UPDUO_SIGNOFF)/lvs.sh \
-		$(UPDUO_SIGNOFF)/lvs_check.py $(UPDUO_SIGNOFF)/netgen_setup.py $(UPDUO_SIGNOFF)/extract.sh $(UPDUO_SIGNOFF)/extract.tcl
+		$(UPDUO_SIGNOFF)/lvs_check.py $(UPDUO_SIGNOFF)/netgen_setup.py $(UPDUO_SIGNOFF)/extract.sh $(UPDUO_SIGNOFF)/extract.tcl \
+		$(UPDUO_SIGNOFF)/canonical.py
 	$(UPDUO_SIGNOFF)/lvs.sh $< upd_block $(BLOCK_SIGNOFF)/upd_block.spice $@ $(BLOCK_SIGNOFF)/run/lvs || true
 
 block-checks: $(BLOCK_SIGNOFF)/flow_checks.rpt

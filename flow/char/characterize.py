@@ -16,12 +16,15 @@ usage: characterize.py CORNER OUT.lib CELL=NETLIST [CELL=NETLIST ...]
   --run DIR            run folder (default build/run/char/characterize_CORNER)
   --corners FILE       another corners table (the tests characterize a mislabelled copy)
 
-ngspice sessions (one thread each, --jobs at a time) simulate the table points: one
-device-under-test copy per (arc, input transition, load), each with its own supply and input
-source, an input ramp rising at T1 and falling at T2 (linear PWL, 20-80 % time = index_1); one
-session per (cell, arc, input transition) holds its seven loads, and one .op session the
-leakage of every input state of every cell.  See the header comment of the written file for
-the definitions of each figure.
+One ngspice session per cell (one thread each, --jobs cells at a time) loads the models once
+and runs, on one copy of the cell with its own supply, a source per input and a capacitor per
+output, every leakage state (.op) and then every table point in turn (one transient each: the
+sources and loads set by alter; the input ramps rising at T1 and falling at T2, linear, 20-80 %
+time = index_1; the side inputs at their sensitizing state).  Each edge's window must end
+settled (the output at its rail, the supply current steady: SETTLED, DRIFT), else no Liberty is
+written.  With UPDUO_BENCH_LOG set, one line per cell gives its session's CPU seconds and table
+points (`make bench`).  See the header comment of the written file for the definitions of each
+figure, and flow/char/README.md for the deck's settings and the measurements behind them.
 """
 import argparse
 import math
@@ -36,9 +39,16 @@ MIN_LOAD = 0.0005                                                  # pF
 CAP_POINT = (3, 3)        # table point (slew index, load index) of the pin capacitance figure
 LO, HI = 0.2, 0.8         # slew thresholds (fraction of the supply)
 T1 = 0.5                  # ns, first input edge (rising)
-SETTLE = 25.0             # ns after the slowest ramp before the next edge
-SETTLED = 0.002           # output must sit within this fraction of VDD of its rail at window end
-TMAX = "20p"              # largest simulator step; breakpoints refine it after each edge
+SETTLE = 25.0             # ns from the end of an input ramp to the end of its window (the next edge)
+SETTLED = 0.002           # output within this fraction of VDD of its rail at the window end
+STATIC = 1.0              # ns: the static current is the supply current's mean over the last STATIC
+DRIFT = 1e-5              # pJ: that mean taken one STATIC earlier moves the edge's energy at most this
+# ngspice's own step control, chosen by a measured comparison with a tighter run (flow/char/
+# README.md, "Where the time goes"): the truncation error of every charge within TRTOL x the
+# larger of RELTOL x charge and CHGTOL (1/8000 of the smallest load's swing; ngspice's default
+# 1e-14 C lies above it); TMAX the largest step (the quiet tails; at least two steps in STATIC)
+RELTOL, CHGTOL, TRTOL = 2.5e-5, 1e-19, 1
+TMAX = 0.5                # ns
 
 
 def loads(max_load):
@@ -65,143 +75,133 @@ class Target:
 
 # ---------------------------------------------------------------- deck
 
-def parts_of(targets):
-    """The sessions the table points are split into: the leakage states of every cell in one,
-    then one per (cell, arc, input transition) -- its seven loads.  One session of every point
-    makes the simulator step for the union of all outputs' edges (each copy's step count grows
-    with every other copy's edges): for upd_wddl_and2_1 that took 25 minutes per corner, split
-    it takes a few, the sky130 models loaded once per session."""
-    parts = ["leak"]
-    for ci, t in enumerate(targets):
-        for ai in range(len(t.row.arcs)):
-            parts += [(ci, ai, i) for i in range(len(SLEWS))]
-    return parts
+def window(i):
+    """ns from an edge of input transition SLEWS[i] to the end of its window (the next edge)."""
+    return SLEWS[i] / (HI - LO) + SETTLE
 
 
-def build_deck(corner, targets, part=None):
-    """The deck of one session (part from parts_of; None: every point in one deck)."""
+def pulse(v1, v2, r, th):
+    """An input source's value vector (ngspice PULSE: v1, v2, delay, rise, fall, width, period),
+    in s: from v1 it ramps to v2 at T1 (r ns, linear), back to v1 at T1 + th (r ns)."""
+    return f"[ {v1:g} {v2:g} {T1 * 1e-9:.9g} {r * 1e-9:.9g} {r * 1e-9:.9g} {(th - r) * 1e-9:.9g} 1 ]"
+
+
+def session_deck(corner, ci, t):
+    """The deck of cell t's session (index ci) at one corner: one copy of the cell with its own
+    supply, a source on every input and a capacitor on every output; the control part sets the
+    sources and loads (alter) and runs every leakage state (op) and every table point (one
+    transient each) in turn, the models loaded once.  Returns (deck, wanted, plan, leak)."""
     V = corner.vdd
-    ramp_max = max(SLEWS) / (HI - LO)
-    TH = ramp_max + SETTLE
-    T2, TEND = T1 + TH, T1 + 2 * TH
-    lines = [f"* characterize.py {corner.name}: every table point of every cell in one deck",
+    cell = t.row
+    nets = {"VPWR": "p", "VPB": "p", "VGND": "0", "VNB": "0"}
+    lines = [f"* characterize.py {corner.name}: {t.name}, one copy, every table point in turn",
              cl.models_line(corner), f".temp {corner.temp:g}",
-             ".option reltol=1e-4"]
-    incl = sorted({t.netlist for t in targets})
-    lines += [f".include {p}" for p in incl]
-    lines.append(f"Vhi hi 0 {V:g}")
-    grid = cl.breakpoint_grid([T1, T2], TH)
-    lines.append("* breakpoints bound the time step after each edge (no effect on the circuit)")
-    lines.append("Vbrk brk 0 PWL(" + " ".join(f"{p:g}n 0" for p in grid) + ")")
-    lines.append("Rbrk brk 0 1k")
-    meas, wanted, plan, leak = [], [], [], []
-    ctrl_leak = []
-    for ci, t in enumerate(targets):
-        cell = t.row
-        # leakage: one copy per legal input state (no dual-rail pair at 1/1), every source
-        # separate; every output carries the largest load (no effect on the DC point)
-        for si, st in enumerate(cl.legal_states(cell.inputs) if part in (None, "leak") else []):
-            d = f"l{ci}s{si}"
-            nets = {"VPWR": f"p{d}", "VPB": f"p{d}", "VGND": "0", "VNB": "0"}
-            lines.append(f"Vp{d} p{d} 0 {V:g}")
-            terms = [f"{V:g}*i(vp{d})"]
-            for pin in cell.inputs:
-                nets[pin] = f"i{d}{pin.lower()}"
-                lines.append(f"Vi{d}{pin.lower()} i{d}{pin.lower()} 0 {V * st[pin]:g}")
-                if st[pin]:
-                    terms.append(f"{V:g}*i(vi{d}{pin.lower()})")
-            for pin in cell.outputs:
-                nets[pin] = f"o{d}{pin.lower()}"
-                lines.append(f"Cl{d}{pin.lower()} o{d}{pin.lower()} 0 {cell.max_load:g}p")
-            ports, _ = cl.bind_ports(t.netlist, t.name, cell, nets)
-            lines.append(f"X{d} {' '.join(ports)} {t.name}")
-            ctrl_leak.append(f"let lk{d} = -({' + '.join(terms)})")
-            ctrl_leak.append(f"let vo{d} = " + " + ".join(
-                f"{4 ** k}*v(o{d}{o.lower()})" for k, o in enumerate(cell.outputs)) if cell.outputs
-                else f"let vo{d} = 0")
-            wanted += [f"lk{d}", f"vo{d}"]
-            leak.append((ci, st, d))
-        # timing: one copy per arc and table point; the side inputs at the first legal
-        # sensitizing state (charlib.side_states), every output loaded alike
-        for ai, (pin, out, sense) in enumerate(cell.arcs):
-            side = cl.sensitizing(cell.functions[out], cell.inputs, pin)
-            for i, s in enumerate(SLEWS):
-                if part not in (None, (ci, ai, i)):
-                    continue
-                r = s / (HI - LO)
-                for j, c in enumerate(loads(cell.max_load)):
-                    d = f"c{ci}a{ai}x{i}{j}"
-                    nets = {"VPWR": f"p{d}", "VPB": f"p{d}", "VGND": "0", "VNB": "0"}
-                    for p in cell.inputs:
-                        nets[p] = f"a{d}" if p == pin else ("hi" if side[p] else "0")
-                    for o in cell.outputs:
-                        nets[o] = f"y{d}" if o == out else f"n{d}{o.lower()}"
-                    ports, _ = cl.bind_ports(t.netlist, t.name, cell, nets)
-                    lines.append(f"Vp{d} p{d} 0 {V:g}")
-                    lines.append(f"Vi{d} a{d} 0 PWL(0 0 {T1:g}n 0 {T1 + r:.7g}n {V:g} "
-                                 f"{T2:g}n {V:g} {T2 + r:.7g}n 0)")
-                    lines.append(f"X{d} {' '.join(ports)} {t.name}")
-                    lines.append(f"Cl{d} y{d} 0 {c:g}p")
-                    for o in cell.outputs:
-                        if o != out:           # the output not measured: the same load
-                            lines.append(f"Cl{d}{o.lower()} n{d}{o.lower()} 0 {c:g}p")
-                    up = sense == "positive_unate"     # output edge after the input rises
-                    e1, e0 = ("rise", "fall") if up else ("fall", "rise")
-                    hv = V / 2
-                    lo_v, hi_v = LO * V, HI * V
-                    for edge, oe, a, b in (("1", e1, T1, T2), ("0", e0, T2, TEND)):
-                        ie = "rise" if edge == "1" else "fall"
-                        meas.append(f"meas tran d{edge}{d} trig v(a{d}) val={hv:g} {ie}=1 "
-                                    f"targ v(y{d}) val={hv:g} {oe}=1")
-                        va, vb = (lo_v, hi_v) if oe == "rise" else (hi_v, lo_v)
-                        meas.append(f"meas tran s{edge}{d} trig v(y{d}) val={va:g} {oe}=1 "
-                                    f"targ v(y{d}) val={vb:g} {oe}=1")
-                        meas.append(f"meas tran e{edge}{d} integ i(vp{d}) from={a:g}n to={b:g}n")
-                        meas.append(f"meas tran k{edge}{d} find i(vp{d}) at={b:g}n")
-                        meas.append(f"meas tran v{edge}{d} find v(y{d}) at={b:g}n")
-                        wanted += [f"{k}{edge}{d}" for k in "dsekv"]
-                        if (i, j) == CAP_POINT:
-                            meas.append(f"meas tran q{edge}{d} integ i(vi{d}) "
-                                        f"from={a:g}n to={a + r:.7g}n")
-                            wanted.append(f"q{edge}{d}")
-                    plan.append((ci, ai, i, j, c, d))
-    lines.append(".control")
-    if leak:
-        lines.append("op")
-        lines += ctrl_leak
-        lines += [f"print {w}" for w in wanted if w.startswith(("lk", "vo"))]
-    if meas:
-        lines.append(f"tran 1p {TEND + 0.01:g}n 0 {TMAX}")   # a little past the last window
-        lines += meas
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", wanted, plan, leak, TH
+             f".option reltol={RELTOL:g} chgtol={CHGTOL:g} trtol={TRTOL:g}",
+             f".include {t.netlist}", f"Vp p 0 {V:g}"]
+    for pin in cell.inputs:
+        nets[pin] = f"i_{pin.lower()}"
+        lines.append(f"Vi_{pin.lower()} i_{pin.lower()} 0 PULSE(0 0 0 1e-12 1e-12 1e-9 1)")
+    for o in cell.outputs:
+        nets[o] = f"o_{o.lower()}"
+        lines.append(f"Cl_{o.lower()} o_{o.lower()} 0 {cell.max_load:g}p")
+    ports, _ = cl.bind_ports(t.netlist, t.name, cell, nets)
+    lines.append(f"X1 {' '.join(ports)} {t.name}")
+    # only what the measurements read is kept
+    lines.append(".save i(vp) " + " ".join([f"v(i_{p.lower()}) i(vi_{p.lower()})" for p in cell.inputs]
+                                          + [f"v(o_{o.lower()})" for o in cell.outputs]))
+    ctrl, wanted, plan, leak = [], [], [], []
+
+    def inputs_at(levels, switching=None, r=1e-3, th=1.0):
+        # every source with the same corners, so that the static ones add no breakpoint
+        for pin in cell.inputs:
+            lv = V * levels.get(pin, 0)
+            vec = pulse(0, V, r, th) if pin == switching else pulse(lv, lv, r, th)
+            ctrl.append(f"alter @vi_{pin.lower()}[pulse] = {vec}")
+
+    def loads_at(c):
+        for o in cell.outputs:
+            ctrl.append(f"alter cl_{o.lower()} = {c * 1e-12:.9g}")
+
+    # leakage: every legal input state (no dual-rail pair at 1/1), DC; every output carries the
+    # largest load (no effect on the DC point)
+    loads_at(cell.max_load)
+    for si, st in enumerate(cl.legal_states(cell.inputs)):
+        d = f"l{ci}s{si}"
+        inputs_at(st)
+        terms = [f"{V:g}*i(vp)"] + [f"{V:g}*i(vi_{p.lower()})" for p in cell.inputs if st[p]]
+        ctrl += ["op", f"let lk{d} = -({' + '.join(terms)})"]
+        ctrl.append(f"let vo{d} = " + (" + ".join(f"{4 ** k}*v(o_{o.lower()})"
+                                                  for k, o in enumerate(cell.outputs)) or "0"))
+        ctrl += [f"print lk{d}", f"print vo{d}", "destroy all"]
+        wanted += [f"lk{d}", f"vo{d}"]
+        leak.append((ci, st, d))
+    # timing: one transient per arc and table point; the side inputs at the first legal
+    # sensitizing state (charlib.side_states), every output loaded alike
+    hv, lo_v, hi_v = V / 2, LO * V, HI * V
+    for ai, (pin, out, sense) in enumerate(cell.arcs):
+        side = cl.sensitizing(cell.functions[out], cell.inputs, pin)
+        a_n, y_n = f"i_{pin.lower()}", f"o_{out.lower()}"
+        up = sense == "positive_unate"     # output edge after the input rises
+        e1, e0 = ("rise", "fall") if up else ("fall", "rise")
+        for i, s in enumerate(SLEWS):
+            r, th = s / (HI - LO), window(i)
+            T2, TEND = T1 + th, T1 + 2 * th
+            for j, c in enumerate(loads(cell.max_load)):
+                d = f"c{ci}a{ai}x{i}{j}"
+                inputs_at(side, pin, r, th)
+                loads_at(c)
+                ctrl.append(f"tran {TMAX / 10:g}n {TEND + 0.01:.9g}n 0 {TMAX:g}n")
+                for edge, oe, a, b in (("1", e1, T1, T2), ("0", e0, T2, TEND)):
+                    ie = "rise" if edge == "1" else "fall"
+                    ctrl.append(f"meas tran d{edge}{d} trig v({a_n}) val={hv:g} {ie}=1 "
+                                f"targ v({y_n}) val={hv:g} {oe}=1")
+                    va, vb = (lo_v, hi_v) if oe == "rise" else (hi_v, lo_v)
+                    ctrl.append(f"meas tran s{edge}{d} trig v({y_n}) val={va:g} {oe}=1 "
+                                f"targ v({y_n}) val={vb:g} {oe}=1")
+                    ctrl.append(f"meas tran e{edge}{d} integ i(vp) from={a:.9g}n to={b:.9g}n")
+                    # the static current (k) and the same mean one STATIC earlier (m)
+                    ctrl.append(f"meas tran k{edge}{d} avg i(vp) from={b - STATIC:.9g}n to={b:.9g}n")
+                    ctrl.append(f"meas tran m{edge}{d} avg i(vp) from={b - 2 * STATIC:.9g}n "
+                                f"to={b - STATIC:.9g}n")
+                    ctrl.append(f"meas tran v{edge}{d} find v({y_n}) at={b:.9g}n")
+                    wanted += [f"{k}{edge}{d}" for k in "dsekmv"]
+                    if (i, j) == CAP_POINT:
+                        ctrl.append(f"meas tran q{edge}{d} integ i(vi_{pin.lower()}) "
+                                    f"from={a:.9g}n to={a + r:.9g}n")
+                        wanted.append(f"q{edge}{d}")
+                ctrl.append("destroy all")
+                plan.append((ci, ai, i, j, c, d, th))
+    lines += [".control"] + ctrl + ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", wanted, plan, leak
 
 
 def simulate(corner, targets, run, jobs):
-    """Every session of parts_of, each its own one-thread ngspice run in RUN/pNN, at most JOBS at
-    a time; their measurements merged (names are unique per copy)."""
+    """One ngspice session per cell (session_deck), each its own one-thread run in RUN/<cell>, at
+    most JOBS at a time; their measurements merged (names are unique per cell).  Returns
+    (vals, plan, leak, {cell: (CPU seconds of its session, table points)})."""
     from concurrent.futures import ThreadPoolExecutor
     decks = []
-    for k, part in enumerate(parts_of(targets)):
-        deck, wanted, plan, leak, TH = build_deck(corner, targets, part)
-        if wanted:
-            decks.append((os.path.join(run, f"p{k:03d}"), deck, wanted, plan, leak))
+    for ci, t in enumerate(targets):
+        deck, wanted, plan, leak = session_deck(corner, ci, t)
+        decks.append((t.name, os.path.join(run, t.name), deck, wanted, plan, leak))
+
     def one(job):
-        folder, deck, wanted, _, _ = job
+        _, folder, deck, wanted, _, _ = job
         os.makedirs(folder, exist_ok=True)
-        return cl.run_ngspice(folder, f"char_{corner.name}.sp", deck, wanted)
-    vals, plan, leak = {}, [], []
+        return cl.run_session(folder, f"char_{corner.name}.sp", deck, wanted)
+    vals, plan, leak, cpu = {}, [], [], {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for job, got in zip(decks, pool.map(one, decks)):
+        for job, (got, cpu_s) in zip(decks, pool.map(one, decks)):
             vals.update(got)
-            plan += job[3]
-            leak += job[4]
-    return vals, plan, leak, TH
+            plan += job[4]
+            leak += job[5]
+            cpu[job[0]] = (cpu_s, len(job[4]))
+    return vals, plan, leak, cpu
 
 
 # ---------------------------------------------------------------- figures
 
-def figures(corner, targets, vals, plan, leak, TH):
+def figures(corner, targets, vals, plan, leak):
     V = corner.vdd
     res = []
     for ci, t in enumerate(targets):
@@ -223,7 +223,7 @@ def figures(corner, targets, vals, plan, leak, TH):
                    ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                     "rise_power", "fall_power")}
             caps = {}
-            for pci, pai, i, j, c, d in plan:
+            for pci, pai, i, j, c, d, th in plan:
                 if (pci, pai) != (ci, ai):
                     continue
                 for edge in ("1", "0"):
@@ -239,7 +239,14 @@ def figures(corner, targets, vals, plan, leak, TH):
                     tab[f"{kind}_transition"][i][j] = vals[f"s{edge}{d}"] * 1e9
                     # supply energy in the window, static current removed, minus the load's
                     # 1/2 C V^2 (switching power is the tool's), in pJ
-                    q = -(vals[f"e{edge}{d}"] - vals[f"k{edge}{d}"] * TH * 1e-9)
+                    q = -(vals[f"e{edge}{d}"] - vals[f"k{edge}{d}"] * th * 1e-9)
+                    drift = abs(vals[f"k{edge}{d}"] - vals[f"m{edge}{d}"]) * th * 1e-9 * V * 1e12
+                    if drift > DRIFT:
+                        raise RuntimeError(
+                            f"{t.name} {pin}>{out} point ({i},{j}): supply current not settled at the "
+                            f"window end (its mean over the last {STATIC:g} ns and the {STATIC:g} ns "
+                            f"before differ by {drift * 1e3:.3g} fJ over the window, more than "
+                            f"{DRIFT * 1e3:g} fJ)")
                     tab[f"{kind}_power"][i][j] = (q * V - 0.5 * c * 1e-12 * V * V) * 1e12
                     if (i, j) == CAP_POINT:
                         caps["rise" if edge == "1" else "fall"] = abs(vals[f"q{edge}{d}"]) / V * 1e12
@@ -344,7 +351,8 @@ def liberty(corner, libname, res):
        (0-based); rise_capacitance on the rising edge, fall_capacitance on the falling edge,
        capacitance = max(rise_capacitance, fall_capacitance).
        Internal power (pJ per output transition): energy from VPWR+VPB over the edge's window,
-       static current removed, minus 1/2 C_load V^2 (the load's share is switching power).
+       static current (the mean over the window's last {STATIC:g} ns) removed, minus 1/2 C_load V^2
+       (the load's share is switching power).
        Leakage (nW): DC power of all sources per input state; cell_leakage_power = max over states.
        Dual-rail cells (pins BASE_T / BASE_F, docs/conventions.md): legal states only, never
        both rails of a pair at 1.  A timing arc's side inputs hold a valid code (exactly one rail
@@ -532,8 +540,8 @@ def main():
             raise ValueError(f"option names cell '{k}' that is not characterized")
     run = a.run or cl.runs.run_dir("char", f"characterize_{corner.name}")
     os.makedirs(run, exist_ok=True)
-    vals, plan, leak, TH = simulate(corner, targets, run, a.jobs)
-    res = figures(corner, targets, vals, plan, leak, TH)
+    vals, plan, leak, cpu = simulate(corner, targets, run, a.jobs)
+    res = figures(corner, targets, vals, plan, leak)
     text = liberty(corner, a.library or f"upduo__{corner.name}", res)
     out = os.path.abspath(a.out)
     os.makedirs(os.path.dirname(out), exist_ok=True)
@@ -541,6 +549,8 @@ def main():
     with open(tmp, "w") as f:
         f.write(text)
     os.replace(tmp, out)
+    for t in targets:      # `make bench`: one line per cell (scripts/upduo/bench.py)
+        cl.bench.record("char", t.name, corner.name, *cpu[t.name])
     print(f"characterize: {corner.name}: {len(targets)} cell(s), {len(plan)} table points -> {a.out}")
 
 

@@ -14,7 +14,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, "..", ".."))
 if REPO not in sys.path:
     sys.path.insert(0, REPO)
-from scripts.upduo import kit, products, runs, spice, tables  # noqa: E402
+from scripts.upduo import bench, kit, products, runs, spice, tables  # noqa: E402
 
 CELLS_TSV = os.path.join(HERE, "cells.tsv")
 CORNERS_TSV = os.path.join(HERE, "corners.tsv")
@@ -418,14 +418,20 @@ def run_ngspice(folder, deck_name, deck_text, wanted, required=None):
     """Write deck, run one batch ngspice session in folder, return {name: value} for wanted.
     Every name of `required` (default: all of wanted) must have a value; the others are returned
     when ngspice gave one (a caller checks what it needs first, e.g. the output levels)."""
+    return run_session(folder, deck_name, deck_text, wanted, required)[0]
+
+
+def run_session(folder, deck_name, deck_text, wanted, required=None):
+    """run_ngspice, and the session's CPU seconds: ({name: value}, user + system CPU seconds of
+    the ngspice process, scripts/upduo/bench.py) for the bench lines of `make bench`."""
     runs.write_spiceinit(folder)
     deck = os.path.join(folder, deck_name)
     with open(deck, "w") as f:
         f.write(deck_text)
     log = deck + ".log"
     with open(log, "w") as lf:
-        subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=lf,
-                       stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        _, cpu = bench.run(["ngspice", "-b", deck_name], cwd=folder, stdout=lf,
+                           stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
     vals = {}
     with open(log) as f:
         for line in f:
@@ -434,7 +440,7 @@ def run_ngspice(folder, deck_name, deck_text, wanted, required=None):
                 vals[m.group(1).lower()] = float(m.group(2))
     got = {w: vals[w.lower()] for w in wanted if w.lower() in vals}
     require_measured(got, wanted if required is None else required, log)
-    return got
+    return got, cpu
 
 
 def require_measured(vals, names, log):

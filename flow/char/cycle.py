@@ -27,6 +27,11 @@ sky130_fd_sc_hd__or2_1 on A_F, B_F).  A "copy" below is one copy of the implemen
             each load copy loaded by 4 more, no delay or energy moved by 0.01 %, at 2.8 times
             the simulation time).  Side pairs of all copies sit at the through code, so the loads
             switch too.  The DUT has its own supply (VPWR and VPB); every other copy shares another.
+            The identical load copies on one pair (3 on a shaper's, 4 on the DUT's) are one copy
+            in the deck standing for all of them: each rail of the pair reaches it through a 0 V
+            sense source, and a current-controlled source draws count - 1 times the sensed
+            current from the rail, so the pair carries the load of every copy (identical copies
+            switch alike: the same figures as every copy written out, flow/char/README.md).
   Cycles    spacer -> valid code -> spacer for every code of the input pairs, once for every
             order of arrival (each pair arriving last once): in a cycle the pairs' rails rise
             one at a time STEP ns apart, then fall in the same order, STEP ns apart; the next
@@ -49,7 +54,9 @@ sky130_fd_sc_hd__or2_1 on A_F, B_F).  A "copy" below is one copy of the implemen
             static part is about 0.0002 fJ (12 pA x 1.8 V x 8 ns at tt), which 4 decimals
             would give to one digit (15 % off).
             area_um2: the placement boundary, a reference implementation's the sum of its cells.
-One ngspice session (one thread) per corner holds both implementations of every cell.
+One ngspice session (one thread) per cell and corner holds both implementations of the cell; its
+CPU seconds go to $UPDUO_BENCH_LOG as `bench cycle CELL CORNER cpu_s=.. points=N` (N = the cycles
+simulated, both implementations, scripts/upduo/bench.py).
 """
 import argparse
 import itertools
@@ -57,6 +64,7 @@ import os
 import sys
 
 import charlib as cl
+from scripts.upduo import bench as benchlog  # noqa: E402  (charlib puts the repository on the path)
 
 RAMP_2080 = 0.05          # ns, 20-80 % time of the ideal ramps into the shapers
 T0 = 1.0                  # ns, start of the first cycle (spacer before it)
@@ -64,10 +72,15 @@ STEP = 2.0                # ns between two input steps
 FANOUT = 4
 LEVEL = 0.02              # output level check at each step's end, fraction of VDD
 STATIC_AVG = 0.5          # ns: spacer leakage averaged over this before the first cycle
-TMAX = "10p"              # largest simulator step (no breakpoint grid:
-                          # ngspice shortens its step after every breakpoint, so a dense grid
-                          # costs 7x; the ramps' corners are breakpoints of their own).  Against
-                          # 5 ps: delays and energies within 0.12 %, in half the time
+TMAX = "100p"             # largest simulator step, and ngspice's truncation-error factor: no
+TRTOL = 0.5               # breakpoint grid (ngspice shortens its step after every breakpoint,
+                          # so a dense grid costs 7x; the ramps' corners are breakpoints of their
+                          # own); the step follows the truncation error, 14 times tighter than
+                          # ngspice's default (trtol 0.5 for 7), so the edges get short steps and
+                          # the quiet part of each 2 ns step long ones.  Against a run at 1 ps
+                          # (reltol 1e-5, trtol 1): every figure within 0.09 % at both corners (the
+                          # former 10 ps at trtol 7 within 0.10 %, at 1.7 times the iterations);
+                          # 50 ps / trtol 7 is 2 % off (flow/char/README.md, Cycle bench)
 PAIRS_TSV = os.path.join(cl.HERE, "cycle.tsv")
 OUR_LEF = cl.products.lef()
 
@@ -248,9 +261,14 @@ def bench(b, impl, cell, V, cycles, steps, events):
         n[0] += 1
 
     def fanout(src, count):
-        """count copies on the pair src, outputs open."""
-        for j in range(count):
-            copy(src, None, f"{b}q")
+        """count copies on the pair src, outputs open: one copy standing for them all (each rail
+        through a 0 V sense source, an F source drawing count - 1 times its current)."""
+        sense = (f"{b}m{n[0]}t", f"{b}m{n[0]}f")
+        for node, sn in zip(src, sense):
+            lines.append(f"V{sn} {node} {sn} 0")
+            if count > 1:
+                lines.append(f"F{sn} {node} 0 V{sn} {count - 1}")
+        copy(sense, None, f"{b}q")
 
     lines.append(f"V{b}q {b}q 0 {V:g}")
     lines.append(f"V{b}p {b}p 0 {V:g}")
@@ -299,7 +317,8 @@ def run_corner(c, cell, impls, run):
     V = c.vdd
     cycles, steps, events = schedule(cell)
     lines = [f"* cycle.py {c.name}: {cell.name} cycle bench", cl.models_line(c),
-             f".temp {c.temp:g}", ".option reltol=1e-4"]
+             f".temp {c.temp:g}", f".option reltol=1e-4 trtol={TRTOL:g}",
+             ".option klu"]         # KLU: the same figures as the default sparse solver, faster
     incl = sorted({p[1] for im in impls for p in im.parts})
     lines += [f".include {p}" for p in incl]
     lines.append(f"Vhi hi 0 {V:g}")
@@ -317,7 +336,8 @@ def run_corner(c, cell, impls, run):
                        + [names["static"]]]
     # the levels first: a bench that does not compute the function leaves edges unmeasured
     deck = f"cycle_{cell.name}_{c.name}.sp"
-    vals = cl.run_ngspice(run, deck, "\n".join(lines) + "\n", wanted, required=levels)
+    vals, cpu = cl.run_session(run, deck, "\n".join(lines) + "\n", wanted, required=levels)
+    benchlog.record("cycle", cell.name, c.name, cpu, len(cycles) * len(impls))
     for im, names in zip(impls, plan):
         for nm, o, want, s in names["level"]:
             if abs(vals[nm] - want * V) > LEVEL * V:

@@ -12,18 +12,28 @@ copies whose own outputs are loaded alike.  The DUT has its own supply.  A dual-
 pairs travel together: each driver's output pair (the measured output and its partner rail)
 drives the input pair of its loads (the switching pin and its partner), so both outputs of
 every copy carry the same fan-out, and the ramp's partner rail stays 0 (spacer <-> code).
+Identical copies on one node (the fan-out of 4, and of 3 beside the DUT) are one copy in the
+deck standing for all of them: a 0 V source senses the current into its input pin (and the
+partner rail's), and a current-controlled source draws n-1 times that current from the node, so
+the node carries the load of n copies; their own loads likewise (one copy for 4).  Each node
+sees the same currents as with every copy written out (identical copies switch alike), so the
+figures are the same (measured: every figure of both corners to 0.0001 ps and 0.0001 fJ of the
+37-copy deck, flow/char/README.md, FO4 bench) with 6 copies per bench instead of 37.
   delay    50 % DUT input to 50 % DUT output; fo4_rise = output rising (tpLH),
            fo4_fall = output falling (tpHL)
   energy   energy drawn from the DUT's supply (VPWR+VPB) over each output edge, static current
            removed, averaged over the rising and the falling edge (it includes charging the
            four loads: the full CV^2 per rise, ~0 per fall)
-One ngspice session (one thread) per corner holds the benches of all cells.
+One ngspice session (one thread) per corner holds the benches of all cells; its CPU seconds go
+to $UPDUO_BENCH_LOG as `bench fo4 CELL+CELL.. CORNER cpu_s=.. points=N` (N = 2 transitions per
+cell, scripts/upduo/bench.py).
 """
 import argparse
 import os
 import sys
 
 import charlib as cl
+from scripts.upduo import bench as benchlog  # noqa: E402  (charlib puts the repository on the path)
 
 RAMP_2080 = 0.05          # ns, 20-80 % time of the ramp into the shaper
 T1, TH = 0.5, 6.0         # ns: first edge, time between edges
@@ -50,13 +60,23 @@ def bench(ci, t, V):
     b = f"b{ci}"
     lines, n = [], [0]
 
-    def copy(inp, outp, supply):
+    def copy(inp, outp, supply, count=1):
         """A copy whose switching pin (and its partner rail) sits on node inp (inp + 'p') and
-        whose measured output (and its partner) drives node outp (outp + 'p')."""
+        whose measured output (and its partner) drives node outp (outp + 'p'); with count > 1 it
+        stands for count identical copies on inp: each input rail reaches it through a 0 V
+        sense source, and an F source draws count - 1 times the sensed current from the node."""
         nets = {"VPWR": supply, "VPB": supply, "VGND": "0", "VNB": "0"}
+        ins = {pin: inp, pin_mate: inp + "p"}
+        if count > 1:
+            for p, node in list(ins.items()):
+                if p is None:
+                    continue
+                sense = f"{b}s{n[0]}{'m' if p == pin_mate else 't'}"
+                lines.append(f"V{sense} {node} {sense} 0")
+                lines.append(f"F{sense} {node} 0 V{sense} {count - 1}")
+                ins[p] = sense
         for p in cell.inputs:
-            nets[p] = inp if p == pin else inp + "p" if p == pin_mate else \
-                ("hi" if side[p] else "0")
+            nets[p] = ins[p] if p in (pin, pin_mate) else ("hi" if side[p] else "0")
         for o in cell.outputs:
             nets[o] = outp if o == out else outp + "p" if o == out_mate else \
                 f"{b}nc{n[0]}{o.lower()}"
@@ -65,12 +85,11 @@ def bench(ci, t, V):
         n[0] += 1
 
     def fanout(node, skip=0):
-        """FANOUT copies on node (minus skip), each loaded by FANOUT open copies."""
-        for k in range(FANOUT - skip):
-            mid = f"{node}f{k}"
-            copy(node, mid, f"{b}q")
-            for m in range(FANOUT):
-                copy(mid, f"{mid}o{m}", f"{b}q")
+        """FANOUT copies on node (minus skip), each loaded by FANOUT open copies: one copy
+        standing for the FANOUT - skip, loaded by one standing for its FANOUT."""
+        mid = f"{node}f"
+        copy(node, mid, f"{b}q", FANOUT - skip)
+        copy(mid, f"{mid}o", f"{b}q", FANOUT)
 
     r = RAMP_2080 / 0.6
     lines.append(f"V{b}q {b}q 0 {V:g}")
@@ -103,8 +122,9 @@ def bench(ci, t, V):
 
 def run_corner(c, targets, run):
     V = c.vdd
+    # KLU: the same figures as ngspice's default sparse solver, in 0.6 of its time (README)
     lines = [f"* fo4.py {c.name}: FO4 benches", cl.models_line(c), f".temp {c.temp:g}",
-             ".option reltol=1e-4"]
+             ".option reltol=1e-4", ".option klu"]
     lines += [f".include {p}" for p in sorted({t.netlist for t in targets})]
     lines.append(f"Vhi hi 0 {V:g}")
     grid = cl.breakpoint_grid([T1, T1 + TH], TH)
@@ -118,7 +138,8 @@ def run_corner(c, targets, run):
         plan.append(names)
     lines += [".control", f"tran 1p {T1 + 2 * TH + 0.01:g}n 0 20p"] + meas + ["quit", ".endc", ".end"]
     wanted = [w for names in plan for trio in names.values() for w in trio]
-    vals = cl.run_ngspice(run, f"fo4_{c.name}.sp", "\n".join(lines) + "\n", wanted)
+    vals, cpu = cl.run_session(run, f"fo4_{c.name}.sp", "\n".join(lines) + "\n", wanted)
+    benchlog.record("fo4", "+".join(t.name for t in targets), c.name, cpu, 2 * len(targets))
     out = []
     for names in plan:
         r = {}

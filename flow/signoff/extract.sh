@@ -5,7 +5,9 @@
 #   (for DC continuity checks of probe labels; see extract.tcl).
 # Runs Magic in RUN_DIR (created, must be the caller's own); fails if Magic fails or writes nothing.
 # OUT_SPICE is written only once the netlist is accepted: a refused one never stays behind as
-# OUT_SPICE (it is kept in RUN_DIR as refused.spice to be looked at).
+# OUT_SPICE (it is kept in RUN_DIR as refused.spice to be looked at).  OUT_SPICE holds the netlist
+# in canonical order (canonical.py), the same file for every run on one GDS; Magic's own stays in
+# RUN_DIR as netlist_MODE.spice.
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 source "$here/common.sh"
@@ -36,4 +38,12 @@ if [ "$mode" = rc ]; then
     mv "$new" "$run/refused.spice"
     echo "extract.sh: $top R+C netlist refused: $why (kept as $run/refused.spice)" >&2; exit 1; }
 fi
-mv "$new" "$out"
+# Every netlist is written in one canonical order (canonical.py; scripts/upduo/spice.py,
+# canonical_text): Magic writes the same elements in another order on each run, and ngspice's
+# figures follow the order in their last digits.  Magic's own netlist stays in RUN_DIR.
+canon="$(realpath -m "$run")/canonical_$mode.spice"
+rm -f "$canon"
+why=$("${PYTHON_EXE:-python3}" "$here/canonical.py" "$new" "$canon" 2>&1) || {
+    rm -f "$canon"; mv "$new" "$run/refused.spice"
+    echo "extract.sh: $top netlist ($mode) refused: $why (kept as $run/refused.spice)" >&2; exit 1; }
+mv "$canon" "$out"

@@ -15,7 +15,8 @@ SO_RUN      := $(B)/run/signoff/make
 SO_TOPS     := $(CELLS:%=row_%) array
 SO_KIT      := $(PDK_ROOT)/$(PDK)/libs.tech
 SO_MAGICRC  := $(SO_KIT)/magic/$(PDK).magicrc
-SO_EXTRACT  := $(SO)/extract.sh $(SO)/extract.tcl $(SO)/load_top.tcl $(SO)/pin_cover.py $(SO)/common.sh $(SO_MAGICRC) $(RULES)
+SO_EXTRACT  := $(SO)/extract.sh $(SO)/extract.tcl $(SO)/load_top.tcl $(SO)/pin_cover.py $(SO)/common.sh $(SO_MAGICRC) $(RULES) \
+               $(SO)/canonical.py scripts/upduo/spice.py
 SO_CORNERS  := tt_025C_1v80 ss_100C_1v60
 SO_REPORTS  := $(foreach t,$(SO_TOPS),$(addprefix $(B)/signoff/$(t)/,drc_magic.rpt drc_mr.rpt drc_lydrc.rpt \
                  lvs.rpt $(SO_CORNERS:%=function_%.rpt)))

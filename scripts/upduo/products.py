@@ -50,3 +50,12 @@ def rc_netlist(top):
 def kit_rc_netlist(cell):
     """The R+C netlist of a kit reference cell, extracted at run time from the kit's GDS."""
     return os.path.join(KIT_EXTRACT, f"{cell}.rc.spice")
+
+
+EXTRACT_RUN = os.path.join(BUILD, "run", "extract")   # extract.sh's run folders of those extractions
+
+
+def magic_rc_netlist(top, kit=False):
+    """The netlist as Magic wrote it, before extract.sh put it in canonical order into
+    rc_netlist(top) (kit: kit_rc_netlist(top)); kept in the extraction's run folder."""
+    return os.path.join(EXTRACT_RUN, *(["kit"] if kit else []), top, "netlist_rc.spice")

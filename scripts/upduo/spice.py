@@ -13,6 +13,12 @@ of the schematics and the netlists the tests write.
                         the element classes an extraction of that mode must hold
   lost_classes(path, mode, devices, top) / require_classes(...)
                         the line naming the classes the extraction lost (None: whole) / raised
+  canonical(text) / canonical_text(text) / canonicalize(src, dst)
+                        an extraction in one canonical form (extract.sh writes every netlist so):
+                        the nodes extresist split off a net (NET.tK, NET.nK) renumbered from the
+                        circuit, devices sorted, then R and C cards with their nodes sorted,
+                        sorted and renamed R0.., C0.. in that order; Unreadable for a netlist it
+                        cannot read
 
 The classes an extraction must hold, by extract.sh's mode (EXTRACTIONS):
   rc   an R+C extraction (flow/signoff/extract.tcl: extract do capacitance, coupling and
@@ -210,3 +216,206 @@ def require_classes(path, mode, devices, top=None):
     lost = lost_classes(path, mode, devices, top)
     if lost:
         raise LostClass(lost)
+
+
+# ----------------------------------------------------------------------------- canonical order
+# Magic writes one extraction differently on each run: the order of its elements (the coupling
+# capacitors come out of a hash table: upd_inv_1's ten coupling capacitors C0-C9 in two orders in
+# two runs), the two nodes of a capacitor in either order, and, in a large layout, the numbers
+# extresist gives the nodes it splits a net into (the array's VGND.t1961 one run is VGND.t4500
+# the next).  ngspice numbers the nodes as it meets them, so one circuit written two ways
+# simulates to other last digits.  canonical() writes an extraction in one form that depends on
+# its circuit alone.
+DEVICE_LETTERS = "XMDQJ"        # device and subcircuit cards: written first, names kept
+PARASITIC_LETTERS = "RC"        # two-terminal parasitic cards: renamed R0.., C0.. in their order
+# a node extresist split off a net: NET.tK (a device terminal) or NET.nK (inside the net's
+# resistor network); K is the number Magic happened to give it
+SPLIT_NODE = re.compile(r"^(.+)\.([tn])(\d+)$")
+
+
+class Unreadable(ValueError):
+    """A netlist the canonicalizer cannot read (the message names the file and line)."""
+
+
+def _records(text, where):
+    """[(line number, [raw lines], fields)] of TEXT: a card with its '+' continuation lines; a
+    comment or blank line is a record without fields."""
+    recs = []
+    for n, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+"):
+            if not recs or not recs[-1][2]:
+                raise Unreadable(f"{where}:{n}: continuation line with no card before it")
+            recs[-1][1].append(raw)
+            recs[-1][2].extend(raw[1:].split())
+        else:
+            f_ = raw.split()
+            recs.append((n, [raw], f_ if f_ and not f_[0].startswith("*") else []))
+    return recs
+
+
+def _refine(nodes, color, nbr):
+    """Colour refinement: split the nodes' colours (canonical ranks) by the multiset of what
+    each node touches (device terminals, R and C cards with their values and the colour or name
+    of the node at the other end) until no colour splits further."""
+    while True:
+        def other(y):
+            return (0, color[y]) if y in color else (1, y)
+        sig = {n: (color[n], tuple(sorted((k, a, b, other(y)) for k, a, b, y in nbr[n]))) for n in nodes}
+        keys = sorted(set(sig.values()))
+        if len(keys) == len(set(color.values())):
+            return color
+        rank = {k: i for i, k in enumerate(keys)}
+        color = {n: rank[sig[n]] for n in nodes}
+
+
+def _canonical_nodes(ports, devices, parasitics):
+    """{old: new} names of the split nodes (SPLIT_NODE, not a port) of one .subckt: NET.tK and
+    NET.nK renumbered, per NET and letter, in the order of a colour refinement of the circuit
+    seeded with NET and letter and anchored on the nodes that keep their names and on the
+    devices (by name); a colour still shared by several nodes once refinement stops is split by
+    taking one of them apart (they are interchangeable: any choice writes the same netlist)."""
+    fixed = set(ports)
+    nbr = {}
+
+    def touch(node, what):
+        if node in ports or not SPLIT_NODE.match(node):
+            fixed.add(node)
+        else:
+            nbr.setdefault(node, []).append(what)
+    for name, pos in devices:
+        for i, t in enumerate(pos):
+            touch(t, ("D", name, i, None))
+    for letter, a, b, v, rest in parasitics:
+        touch(a, (letter, v, rest, b))
+        touch(b, (letter, v, rest, a))
+    for n in nbr:       # None stands for "no node at the other end" (a device terminal)
+        nbr[n] = [(k, x, y, z) if z is not None else (k, x, y, "") for k, x, y, z in nbr[n]]
+    nodes = sorted(nbr)
+    seeds = sorted({SPLIT_NODE.match(n).groups()[:2] for n in nodes})
+    seed = {s: i for i, s in enumerate(seeds)}
+    color = _refine(nodes, {n: seed[SPLIT_NODE.match(n).groups()[:2]] for n in nodes}, nbr)
+    while True:
+        classes = {}
+        for n in nodes:
+            classes.setdefault(color[n], []).append(n)
+        tied = [c for c, members in classes.items() if len(members) > 1]
+        if not tied:
+            break
+        apart = min(classes[min(tied)])
+        color = _refine(nodes, {n: 2 * c + (n != apart) for n, c in color.items()}, nbr)
+    renames, count = {}, {}
+    for n in sorted(nodes, key=lambda n: color[n]):
+        base, letter = SPLIT_NODE.match(n).groups()[:2]
+        while True:
+            k = count.get((base, letter), 0)
+            count[(base, letter)] = k + 1
+            new = f"{base}.{letter}{k}"
+            if new not in fixed:
+                break
+        renames[n] = new
+    return renames
+
+
+def _canonical_body(ports, body, where):
+    """(cards, renames) of one .subckt: its split nodes renamed (_canonical_nodes); devices and
+    subcircuit calls (X, M, D, Q, J; names kept) sorted by (letter, callee, nodes, parameters,
+    name); then resistors, then capacitors, each with its two nodes in sorted order, sorted by
+    (nodes, value, rest) and renamed R0.., C0.. in that order."""
+    devices, parasitics, names = [], [], {}
+    for n, f_ in body:
+        letter = f_[0][0].upper()
+        key = f_[0].lower()
+        if key in names:
+            raise Unreadable(f"{where}:{n}: element {f_[0]} named twice (line {names[key]} too)")
+        names[key] = n
+        if letter in PARASITIC_LETTERS:
+            if len(f_) < 4:
+                raise Unreadable(f"{where}:{n}: {f_[0]}: a two-terminal card needs two nodes and a value: "
+                                 f"{' '.join(f_)}")
+            try:
+                v = number(f_[3])
+            except ValueError:
+                raise Unreadable(f"{where}:{n}: {f_[0]}: value '{f_[3]}' is not a number") from None
+            parasitics.append((letter, f_[1], f_[2], v, tuple(f_[4:]), f_[3]))
+        elif letter in DEVICE_LETTERS:
+            pos = [t for t in f_[1:] if "=" not in t]
+            if len(pos) < 2:
+                raise Unreadable(f"{where}:{n}: {f_[0]}: a device card needs nodes and a model: {' '.join(f_)}")
+            devices.append(f_)
+        else:
+            raise Unreadable(f"{where}:{n}: element {f_[0]}: kind '{letter}' is not one an extraction "
+                             f"writes ({DEVICE_LETTERS + PARASITIC_LETTERS})")
+    renames = _canonical_nodes(ports, [(f_[0], [t for t in f_[1:] if "=" not in t]) for f_ in devices],
+                               [p[:5] for p in parasitics])
+    keyed = []
+    for f_ in devices:
+        f_ = [f_[0]] + [renames.get(t, t) if "=" not in t else t for t in f_[1:]]
+        pos = [t for t in f_[1:] if "=" not in t]
+        keyed.append(((f_[0][0].upper(), pos[-1] if f_[0][0] in "Xx" else "", tuple(pos),
+                       tuple(t for t in f_[1:] if "=" in t), f_[0]), " ".join(f_)))
+    out = [line for _, line in sorted(keyed)]
+    for letter in PARASITIC_LETTERS:
+        cards = []
+        for l_, a, b, v, rest, tok in parasitics:
+            if l_ == letter:
+                a, b = sorted((renames.get(a, a), renames.get(b, b)))
+                cards.append(((a, b, v, tok, rest), [a, b, tok] + list(rest)))
+        out += [f"{letter}{k} " + " ".join(f_) for k, (_, f_) in enumerate(sorted(cards, key=lambda c: c[0]))]
+    return out, renames
+
+
+def canonical(text, where="netlist"):
+    """(TEXT in canonical form, {subckt: {old node name: new}}) of an extracted netlist: each
+    .subckt's body by _canonical_body; the .subckt and .ends lines, their '+' lines, and the
+    comment and blank lines outside a .subckt as written; comment and blank lines inside one
+    dropped; each element on one line, its fields one space apart.  Unreadable (naming WHERE and
+    the line) for a card outside a .subckt, a nested or unclosed .subckt, a dot card other than
+    .subckt/.ends, an element of another kind, a parasitic card without two nodes and a numeric
+    value, or a name used twice in a .subckt."""
+    out, body, head, renames = [], None, None, {}
+    for n, raws, f_ in _records(text, where):
+        key = f_[0].lower() if f_ else ""
+        if body is None:
+            if not f_:
+                out += raws
+            elif key == ".subckt" and len(f_) >= 2:
+                out += raws
+                body, head = [], (n, f_)
+            elif key == ".subckt":
+                raise Unreadable(f"{where}:{n}: .subckt without a name")
+            else:
+                raise Unreadable(f"{where}:{n}: '{f_[0]}' outside a .subckt")
+        elif not f_:
+            continue
+        elif key == ".ends":
+            lines, renames[head[1][1]] = _canonical_body({t for t in head[1][2:] if "=" not in t}, body, where)
+            out += lines + raws
+            body = None
+        elif key.startswith("."):
+            raise Unreadable(f"{where}:{n}: '{f_[0]}' inside the .subckt of line {head[0]}"
+                             f"{' (no .ends before it)' if key == '.subckt' else ''}")
+        else:
+            body.append((n, f_))
+    if body is not None:
+        raise Unreadable(f"{where}:{head[0]}: .subckt without .ends")
+    return "\n".join(out) + "\n", renames
+
+
+def canonical_text(text, where="netlist"):
+    """TEXT, an extracted netlist, in canonical form (canonical)."""
+    return canonical(text, where)[0]
+
+
+def canonicalize(src, dst):
+    """Write the netlist SRC in canonical order (canonical_text) to DST (may be SRC)."""
+    if not os.path.isfile(src):
+        raise FileNotFoundError(f"no netlist '{src}'")
+    try:
+        with open(src, encoding="utf-8") as f:
+            text = f.read()
+    except UnicodeDecodeError as e:
+        raise Unreadable(f"{shown(src)}: not text ({e})") from None
+    out = canonical_text(text, shown(src))
+    with open(dst, "w") as f:
+        f.write(out)
+    return out

@@ -24,14 +24,22 @@ The corners are the ones the report's rows name (<corner>_eval_rise_ps ...), eac
 the model section, temperature and supply parsed from that NAME (scripts/upduo/corner.py).
 It shares no code with flow/char: the cells are described here (pins, function, the through
 pair and its code; the kit pair's pin maps from the issue: sky130_fd_sc_hd__and2_1 computes
-X_T from A_T, B_T, sky130_fd_sc_hd__or2_1 X_F from A_F, B_F), the deck is its own (ngspice's
-own step control with a 10 ps largest step, breakpoints only at the ramps' corners), and the
+X_T from A_T, B_T, sky130_fd_sc_hd__or2_1 X_F from A_F, B_F), the deck is its own (the
+identical open copies on a pair as one instance of the cell's .subckt with every element card
+multiplied, tests/char/parallel_copies.py; ngspice's own step control on the truncation error,
+trtol 0.5, largest step 200 ps, breakpoints only at the ramps' corners; KLU), and the
 figures are computed here from the waveforms (wrdata): 50 % crossings by linear interpolation,
 the supply energy by the trapezoid rule over each cycle, the spacer leakage as the mean current
-over the 0.5 ns before the first cycle (the bench's DC solution).
+over the 0.5 ns before the first cycle (the bench's DC solution).  One ngspice session per cell
+and corner; its CPU seconds go to $UPDUO_BENCH_LOG as `bench cycle_indep CELL CORNER cpu_s=..
+points=N` (N = the cycles simulated, every column).
 Limits (whichever larger): delays 1 % or 0.5 ps, energy 1 % or 0.05 fJ, static part 5 % or
-1e-6 fJ, area 1e-4 um2.  The bench measured 0.05 % apart at 5 ps and 2 ps steps, its
-delays and energies 0.12 % apart at 10 ps and 5 ps.  Each floor lies below half the smallest
+1e-6 fJ, area 1e-4 um2.  Against this bench at a 1 ps largest step (trtol 1), on the working
+tree on 986f568 at both corners, every worst delay, mean energy and static part lay within
+0.081 % (a single event within 0.20 %); the former deck (every copy written out, 10 ps, trtol
+7) within 0.095 % (0.15 %), at 5 to 7 times the CPU seconds (flow/char/README.md, Cycle
+bench).
+Each floor lies below half the smallest
 figure it is applied to (tests/floors.py cycle, on the report and these figures): delays from
 170 ps, energies from 32 fJ, areas from 12.5 um2 (the floor: the report's 4 decimals), and the
 static part from 0.000174 fJ (the kit pair at tt: 12 pA x 1.8 V x 8 ns); its floor is the
@@ -51,8 +59,9 @@ import sys
 REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "scripts"))
 from upduo import corner as cn  # noqa: E402
-from upduo import kit, products, spice  # noqa: E402
+from upduo import bench, kit, products, spice  # noqa: E402
 from upduo.gate import within  # noqa: E402
+import parallel_copies  # noqa: E402  (tests/char: n copies as one instance)
 
 REPORT = os.path.join(products.REPORT, "cycle.tsv")
 NET = products.EXTRACT
@@ -73,8 +82,10 @@ CELLS = {
                       ("sky130_fd_sc_hd__or2_1", {"A": "A_F", "B": "B_F", "X": "X_F"})]}},
 }
 T0, STEP, RAMP = 1.0, 2.0, 0.05 / 0.6      # ns: first cycle, step spacing, 0-100 % ramp
-TMAX_PS = 10         # largest simulator step (5 ps took 2 times as long; the bench's own
-                     # edges are breakpoints, and its step control follows them)
+TMAX_PS = 200        # largest simulator step and ngspice's truncation-error factor: the
+TRTOL = 0.5          # step follows the waveforms' truncation error, 14 times tighter than
+                     # ngspice's default (trtol 7), short on the edges, long in between; the
+                     # ramps' corners are breakpoints (measured: the module docstring)
 METRIC = re.compile(r"(.+)_(eval_rise_ps|eval_rise_worst|spacer_fall_ps|spacer_fall_worst|"
                     r"energy_fJ|static_fJ)")
 LIMITS = {"ps": (0.01, 0.5), "fJ": (0.01, 0.05), "static": (0.05, 1e-6), "um2": (0.0, 1e-4)}
@@ -168,9 +179,12 @@ def deck(corner, cell, impls):
     d = CELLS[cell]
     pdk = kit.require()[1]
     L = [f"* independent cycle bench {name}", f".lib {pdk}/libs.tech/combined/sky130.lib.spice {section}",
-         f".temp {temp}", ".option reltol=1e-4", f"VHI vhi 0 {vdd}"]
+         f".temp {temp}", f".option reltol=1e-4 trtol={TRTOL:g} klu", f"VHI vhi 0 {vdd}"]
     subs = sorted({s for im in impls for s, _ in d["parts"][im]})
     L += [f".include {netlist_of(s)}" for s in subs]
+    # the 3 open copies on a shaper's pair and the 4 on the DUT's: one instance each, every
+    # element card multiplied (tests/char/parallel_copies.py)
+    L += [parallel_copies.multiplied(netlist_of(s), s, n) for s in subs for n in (3, 4)]
     rail = {p[0]: (p[1], p[2]) for p in d["pairs"]}
     thru_t, thru_f = rail[d["through"]]
     ncyc = cycles_of(d)
@@ -179,8 +193,9 @@ def deck(corner, cell, impls):
     for k, im in enumerate(impls):
         n = [0]
 
-        def inst(pins, sup):
-            """One copy of implementation im: pins maps our pin names to nodes."""
+        def inst(pins, sup, copies=1):
+            """One copy of implementation im (copies > 1: that many, nodes merged): pins maps
+            our pin names to nodes."""
             for sub, pm in d["parts"][im]:
                 n[0] += 1
                 conn = []
@@ -194,14 +209,14 @@ def deck(corner, cell, impls):
                         conn.append(pins[ours])
                     else:
                         conn.append(f"nc{k}_{n[0]}_{p}")
-                L.append(f"X{k}_{n[0]} {' '.join(conn)} {sub}")
+                L.append(f"X{k}_{n[0]} {' '.join(conn)} {parallel_copies.name(sub, copies)}")
 
-        def thru(src, dst, sup):
+        def thru(src, dst, sup, copies=1):
             pins = {p: ("vhi" if v else "0") for p, v in d["side"].items()}
             pins[thru_t], pins[thru_f] = src
             if dst:
                 pins["X_T"], pins["X_F"] = dst
-            inst(pins, sup)
+            inst(pins, sup, copies)
 
         sup, dut = f"s{k}", f"d{k}"
         L += [f"V{sup} {sup} 0 {vdd}", f"V{dut} {dut} 0 {vdd}"]
@@ -222,12 +237,10 @@ def deck(corner, cell, impls):
                             f"{down + RAMP:.4f}n 0"]
                 L.append(f"V{src} {src} 0 PWL({' '.join(pts)})")
             thru(ideal, node, sup)                       # shaper
-            for j in range(3):                           # its 3 other loads, outputs open
-                thru(node, None, sup)
+            thru(node, None, sup, 3)                     # its 3 other loads, outputs open
         y = (f"y{k}t", f"y{k}f")
         inst(dict(dutpins, X_T=y[0], X_F=y[1]), dut)     # the cell under test
-        for j in range(4):                               # 4 loads, outputs open
-            thru(y, None, sup)
+        thru(y, None, sup, 4)                            # 4 loads, outputs open
         vecs += [f"v({v})" for v in list(dutpins.values()) + list(y)] + [f"i(V{dut})"]
     tend = T0 + len(ncyc) * clen
     L += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {tend}n 0 {TMAX_PS:g}p",
@@ -248,8 +261,9 @@ def simulate(corner, cell, impls, run):
     if os.path.exists(waves):
         os.remove(waves)
     with open(path + ".log", "w") as lf:
-        subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=run, stdout=lf,
-                       stderr=subprocess.STDOUT)
+        _, cpu = bench.run(["ngspice", "-b", os.path.basename(path)], cwd=run, stdout=lf,
+                           stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    bench.record("cycle_indep", cell, corner[0], cpu, len(cycles_of(CELLS[cell])) * len(impls))
     if not os.path.isfile(waves):
         raise RuntimeError(f"ngspice wrote no waveforms ({path}.log)")
     rows = [l.split() for l in open(waves)]

@@ -30,7 +30,13 @@ a PWL ramp (20-80 % in 50 ps) drives a shaping copy of the cell; the shaper driv
 test and 3 more copies; the cell under test, on its own supply, drives 4 copies; every copy driven
 by the shaper or the cell under test drives 4 open copies.  Delays 50 %-50 % (fo4_rise = output
 rising); energy = supply energy over each output edge (6 ns window, static current removed),
-mean of both edges; the static current is the mean over each window's last ns.  Area: our cells from the GDS placement boundary, the kit's from its LEF SIZE.
+mean of both edges; the static current is the mean over each window's last ns.
+The n identical copies on one node are one instance of a copy of the cell's .subckt with every
+element card multiplied by n (tests/char/parallel_copies.py; the copies' alike nodes merged): 6
+instances per cell instead of 37, the same figures as the 37 copies (flow/char/README.md, FO4
+bench).  One ngspice session (one thread, KLU) per corner; its CPU seconds go to $UPDUO_BENCH_LOG
+as `bench fo4_indep CELL+CELL.. CORNER cpu_s=.. points=N` (N = 2 transitions per cell).
+Area: our cells from the GDS placement boundary, the kit's from its LEF SIZE.
 Limits: delays 1 % or 0.5 ps, energy 1 % or 0.05 fJ, area 1e-4 um2 (whichever larger).  A rise /
 fall pair closer than its limit could not show a swap: that fails too.  Each floor lies below half
 the smallest figure it is applied to (tests/floors.py fo4): delays from 91 ps, energies from
@@ -47,8 +53,9 @@ import sys
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "scripts"))
 from upduo import corner as cn  # noqa: E402
-from upduo import kit, products, spice  # noqa: E402
+from upduo import bench, kit, products, spice  # noqa: E402
 from upduo.gate import within  # noqa: E402
+import parallel_copies  # noqa: E402  (tests/char: n copies as one instance)
 
 REPORT = os.path.join(products.REPORT, "fo4.tsv")
 NETS = {"upd_inv_1": products.rc_netlist("upd_inv_1"),
@@ -100,15 +107,17 @@ def deck(corner, cells):
     name, section, temp, vdd = corner
     pdk = kit.require()[1]
     out = [f"* independent FO4 bench {name}", f".lib {pdk}/libs.tech/combined/sky130.lib.spice {section}",
-           f".temp {temp}", ".option reltol=1e-4"]
+           f".temp {temp}", ".option reltol=1e-4 klu"]
     for c in cells:
         out.append(f".include {NETS[c]}")
+        for n in (3, 4, 12, 16):
+            out.append(parallel_copies.multiplied(NETS[c], c, n))
     out.append(f"VHI vhi 0 {vdd}")
     inst = [0]
 
-    def x(cell, a, y, sup):
+    def x(cell, a, y, sup, n=1):
         """A copy with its driven input (pair) on a (a + '_m') and its measured output (pair)
-        on y (y + '_m'); other outputs open."""
+        on y (y + '_m'); other outputs open; n > 1: n copies, nodes merged (CELL__xN)."""
         d = BENCH[cell]
         conn = {"VPWR": sup, "VPB": sup, "VGND": "0", "VNB": "0"}
         conn.update({p: ("vhi" if v else "0") for p, v in d["ties"].items()})
@@ -121,7 +130,8 @@ def deck(corner, cells):
         for p in names:
             if p not in conn:
                 conn[p] = f"open{inst[0]}_{p}"
-        out.append(f"X{inst[0]} {' '.join(conn[p] for p in names)} {cell}")
+        out.append(f"X{inst[0]} {' '.join(conn[p] for p in names)} "
+                   f"{parallel_copies.name(cell, n)}")
 
     meas = []
     for k, c in enumerate(cells):
@@ -132,12 +142,9 @@ def deck(corner, cells):
             out.append(f"V{i}_m {i}_m 0 0")             # the ramp's partner rail: 0
         x(c, i, a, s)                                   # shaper
         x(c, a, y, d)                                   # cell under test
-        for node, n in ((a, 3), (y, 4)):                # fan-out of 4 on both switching nodes
-            for j in range(n):
-                mid = f"{node}_{j}"
-                x(c, node, mid, s)
-                for m in range(4):
-                    x(c, mid, f"{mid}_{m}", s)
+        for node, n in ((a, 3), (y, 4)):                # fan-out of 4 on both switching nodes:
+            x(c, node, f"{node}_0", s, n)               # the n copies on node, merged, and the
+            x(c, f"{node}_0", f"{node}_0_0", s, 4 * n)  # 4 open copies on each of them
         # an inverting shaper: a falls on the first ramp edge, so y rises; else both rise
         a1, a2 = ("fall", "rise") if BENCH[c]["invert"] else ("rise", "fall")
         for tag, ain, yout, t0 in (("r", a1, "rise", T1), ("f", a2, "fall", T1 + TH)):
@@ -157,8 +164,13 @@ def simulate(corner, cells, run):
     path = os.path.join(run, f"fo4_{corner[0]}.sp")
     with open(path, "w") as f:
         f.write(deck(corner, cells))
-    p = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=run, capture_output=True, text=True)
-    vals = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
+    with open(path + ".log", "w") as lf:
+        _, cpu = bench.run(["ngspice", "-b", os.path.basename(path)], cwd=run, stdout=lf,
+                           stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    bench.record("fo4_indep", "+".join(cells), corner[0], cpu, 2 * len(cells))
+    with open(path + ".log") as lf:
+        log = lf.read()
+    vals = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
     res = {}
     vdd = corner[3]
     for k, c in enumerate(cells):

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Independent bench for a Liberty file: a separate, plainly written transient deck per corner
-re-measures every kind of Liberty entry and compares (limits.INDEP).  It shares no code with
-flow/char/ (it reads the Liberty with libparse.py and the netlist .subckt line itself).
+"""Independent bench for a Liberty file: separate, plainly written ngspice sessions (one per cell
+and corner) re-measure every kind of Liberty entry at a fixed set of grid points and compare
+(limits.INDEP).  It shares no code with flow/char/ (its own deck, stimulus, crossings and
+integration; it reads the Liberty with libparse.py and the netlist .subckt line itself).
 
 usage:
   independent.py measure LIB FIGURES.json --corner NAME CELL=NETLIST ... [--area CELL=GDS|LEF]
@@ -16,24 +17,46 @@ then holds the Liberty's own labels (library name <lib>__NAME, default_operating
 operating_conditions name / temperature / voltage / process, nom_process / nom_temperature /
 nom_voltage, voltage_map; tests/char/corners.py lib_labels) to that name, exactly, as numbers.
 
+The grid points (grid_points): every table entry type (cell_rise, cell_fall, rise_transition,
+fall_transition, rise_power, fall_power) of every timing arc of every cell is checked at a fixed
+set of table positions, both edges (input rise and fall) at each: the four corners of the table
+((0,0), (0,n2-1), (n1-1,0), (n1-1,n2-1); 7 x 7 tables: fastest and slowest input transition x
+smallest and largest load, where the tables run to their extremes and rise and fall lie apart),
+POINT (2,4), an inner point, asymmetric so a transposed table fails, where the damaged copies
+of tests/char/damage.py halve cell_rise and rise_power, and CAP_POINT (3,3), where the library
+states its pin capacitance is measured: 6 points per arc, not all 49.  Every damaged copy
+(tests/char/damage.py: the 14 kinds and the illegal leakage state) changes an entry at one of
+these points or an entry checked apart from the tables (sense, capacitance, leakage, area,
+limits): a halved point is POINT; a swapped pair of tables differs at one of the points, which
+check proves on every arc (rise and fall apart beyond twice the limit at one of them).  The
+Liberty's value at a grid point is its table entry, read as written (no interpolation).
+
 measure: each netlist first holds every element class of an R+C extraction (its capacitors, with
   devices its resistors, a cell with pins its devices: scripts/upduo/spice.py; else FAIL naming
-  the class lost, nothing simulated); then for each cell of LIB given a netlist, one deck with
-  - a DUT at table points POINT and FAR_POINT of every timing arc: PWL ramp up then down on the arc's input
-    (the ramp's threshold-to-threshold time = index_1 x slew_derate), the other inputs at a
-    state where the Liberty function says the input matters, a capacitor of index_2 on every
-    output (the one measured and the others alike); .meas of 50 % delays, slews between the library's thresholds, the supply charge per
-    edge (energy), the output level at the end of each edge (-> timing_sense);
-  - a DUT at CAP_POINT whose input charge during the ramp gives the pin capacitance;
-  - one DC copy per input state: supply and input currents (-> leakage) and output level (->
-    the function), read in the transient at t = 0.2 ns;
+  the class lost, nothing simulated); then one ngspice session per cell of LIB given a netlist
+  (RUN/<cell>/indep.sp; the device models loaded once; a cell without devices, a tap, without
+  them): one DUT with a PWL source on every input and a capacitor on every output (the one
+  measured and the others alike); a .control script sets the sources and capacitors (alter)
+  before each analysis:
+  - one operating point per input state: supply and input currents (-> leakage) and output
+    levels (-> the function);
+  - per timing arc, one transient per grid point: a ramp up then down on the arc's input (the
+    ramp's threshold-to-threshold time = index_1 x slew_derate), the other inputs at a state
+    where the Liberty function says the input matters, index_2 on every output; meas of 50 %
+    delays, slews between the library's thresholds, the supply charge per edge (energy, its
+    static part removed), the output level at both ends of each edge (rail to rail, ->
+    timing_sense); at CAP_POINT also the input's charge during its ramps (-> pin capacitance);
+  - per timing arc, one transient at input transition = the input pin's max_transition and
+    load = the output pin's max_capacitance on every output (both edges' output transitions);
   and the area from the GDS prBoundary (235/4) or the LEF SIZE.
   Dual-rail cells (pins BASE_T / BASE_F): legal states only, never both rails of a pair at 1:
   leakage at every state without a pair at 1/1 (spacer included); an arc's other pairs at a
   valid code (exactly one rail 1) and its input's partner rail at 0.
-  - per timing arc, a DUT at input transition = the input pin's max_transition and load = the
-    output pin's max_capacitance on every output (both edges' output transitions);
-check: every entry of LIB against FIGURES (also max_transition = largest index_1,
+  Each session's CPU seconds go to $UPDUO_BENCH_LOG (scripts/upduo/bench.py) as
+  `bench indep <cell> <corner> cpu_s=<s> points=<n>`, n the (arc, grid point) pairs simulated.
+check: every entry of LIB against FIGURES, each table at every grid point (a grid point the
+  figures lack fails; so does a table point whose index is not the one simulated), timing_sense
+  at every grid point (also max_transition = largest index_1,
   capacitance = max(rise, fall), cell_leakage_power = max over states, and per output pin the
   slowest output transition at max_capacitance: = max_transition, or at most it where
   max_capacitance is the largest index_2; limit_checks).
@@ -49,18 +72,45 @@ import libparse as lp
 import limits
 
 sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")))
-from scripts.upduo import kit, spice  # noqa: E402
+from scripts.upduo import bench, kit, spice  # noqa: E402
 
-POINT = (2, 4)        # (index_1, index_2) position checked; asymmetric so a transposed table fails
-FAR_POINT = (2, 6)    # also checked: at the largest load the output edge dominates, so rise and
-                      # fall stay apart where they cross near POINT (upd_wddl_and2_1: within 10 %)
+POINT = (2, 4)        # the inner point of the grid (index_1, index_2); asymmetric so a transposed
+                      # table fails (damage.py halves cell_rise and rise_power here)
 CAP_POINT = (3, 3)    # where the library states its pin capacitance is measured
-TMAX_PS = 5           # largest simulator step; 1 ps took 9 minutes a corner once upd_wddl_and2_1
-                      # joined, and changed no delay, slew, energy or charge by more than 0.2 %
+# The transient's accuracy, chosen by a measured comparison with a tighter run (the same deck at
+# a 1 ps largest step, upd_wddl_and2_1 and upd_inv_1, both corners; flow/char/README.md,
+# "Independent bench: grid points and cost"): ngspice's own step control with its charge
+# tolerance below the smallest load's swing (chgtol 1e-17 C; the default 1e-14 C lies above the
+# 0.9 fC of 0.5 fF at 1.8 V, so the step control did not see a small load's edge) and trtol 1
+# (default 7), the step at most 20 ps in the quiet parts; KLU (the same figures as SPARSE, 0.7x
+# the CPU).
+TMAX_PS = 20          # largest simulator step (ps)
+OPTIONS = "reltol=1e-4 chgtol=1e-17 trtol=1 klu"
 ZAVG = 1.0            # ns: the static current is averaged over the last ns of each edge window
+# each edge's window: ns + input ramps + ns per pF of load (settles 0.2 pF; a fall edge of
+# upd_wddl_and2_1 at (0,0) returns its supply current to the static level only after about 5 ns,
+# and windows of 4 ns + 3 ramps + 120 ns/pF moved small-load energies by up to 0.7 %)
+SETTLE = (12.0, 4, 200)
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 PG = ("VPWR", "VGND", "VPB", "VNB")
 cn = corners.cn          # scripts/upduo/corner.py: the one parser of corner names
+
+
+def grid_points(n1, n2):
+    """The table positions (index_1, index_2) checked in every table of every timing arc, for an
+    n1 x n2 table: its four corners, POINT and CAP_POINT, in that order, each once."""
+    out = []
+    for p in ((0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1), POINT, CAP_POINT):
+        if not (0 <= p[0] < n1 and 0 <= p[1] < n2):
+            raise ValueError(f"a {n1} x {n2} table has no point {p} (the bench's grid points)")
+        if p not in out:
+            out.append(p)
+    return out
+
+
+def at_key(p):
+    """A grid point as the figures' key: 'i,j'."""
+    return f"{p[0]},{p[1]}"
 
 
 # ------------------------------------------------------------------ helpers
@@ -180,9 +230,7 @@ def inputs_of(cell):
 
 # ------------------------------------------------------------------ measure
 
-def deck_for(lib, cond, cells, nets, run):
-    """cond: (section, temp_C, vdd_V) parsed from the corner name."""
-    section, temp, V = cond
+def models_path():
     pdk = os.environ.get("PDK_ROOT", "")
     kitname = os.environ.get("PDK", "sky130A")
     if kitname != "sky130A":
@@ -190,134 +238,151 @@ def deck_for(lib, cond, cells, nets, run):
     models = os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     if not os.path.isfile(models):
         raise ValueError(f"kit 'sky130A' models not found under PDK_ROOT={pdk}")
-    L = [f"* independent bench for {os.path.basename(lib.path)}",
-         f".lib {models} {section}", f".temp {temp:g}"]
-    for n in sorted(set(nets.values())):
-        L.append(f".include {os.path.abspath(n)}")
-    L.append(f"VHIGH vhigh 0 {V}")
-    meas, plan, tend = [], [], 1.0
-    for cname, cell in cells.items():
-        ins, nl = inputs_of(cell), nets[cname]
-        ports = ports_of(nl, cname)
+    return models
 
-        def inst(name, conn, supply):
-            conn = dict(conn, VPWR=supply, VPB=supply, VGND="0", VNB="0")
-            bad = [p for p in ports if p not in conn]
-            if bad:
-                raise ValueError(f"{cname}: port(s) {bad} of {nl} not bound")
-            L.append(f"X{name} " + " ".join(conn[p] for p in ports) + f" {cname}")
 
-        outs = [p.name() for p in cell.find("pin") if p.attrs.get("direction") == "output"]
-        # DC copies, one per legal input state (no dual-rail pair at 1/1)
-        for k, st in enumerate(legal_states(ins)):
-            tag = f"{cname}_L{k}"
-            L.append(f"VDD_{tag} sup_{tag} 0 {V}")
-            conn = {}
-            for p in ins:
-                L.append(f"VIN_{tag}_{p} in_{tag}_{p} 0 {V if st[p] else 0}")
-                conn[p] = f"in_{tag}_{p}"
-            for o in outs:
-                conn[o] = f"out_{tag}_{o}"
-            inst(tag, conn, f"sup_{tag}")
-            names = {"i": f"li_{tag}", "in": {}, "out": {}}
-            meas.append(f".meas tran li_{tag} FIND i(VDD_{tag}) AT=0.2n")
-            for p in ins:
-                if st[p]:
-                    meas.append(f".meas tran lii_{tag}_{p} FIND i(VIN_{tag}_{p}) AT=0.2n")
-                    names["in"][p] = f"lii_{tag}_{p}"
-            for o in outs:
-                meas.append(f".meas tran lo_{tag}_{o} FIND v(out_{tag}_{o}) AT=0.2n")
-                names["out"][o] = f"lo_{tag}_{o}"
-            plan.append(("leak", cname, when_of(st), st, names))
-        # timing DUTs
-        for a, (rel, out, func, tg) in enumerate(arcs_of(cell)):
-            func = func.strip('"')
-            side = None
-            for st in arc_side_states(ins, rel):
-                if func_value(func, dict(st, **{rel: 0})) != func_value(func, dict(st, **{rel: 1})):
-                    side = st
-                    break
-            if side is None:
-                raise ValueError(f"{cname}: {rel} never changes {out} = {func}")
-            i1, i2, _ = lp.table(tg.one("cell_rise"))
-            points = [(what, i1[pi], i2[pj]) for what, (pi, pj) in
-                      (("arc", POINT), ("far", FAR_POINT), ("cap", CAP_POINT))]
-            # the pin's limits: input transition at the input pin's max_transition, load at the
-            # output pin's max_capacitance (where the slowest output edge must reach the
-            # output's max_transition); a Liberty without them cannot be checked (ValueError)
-            points.append(("lim", cell.one("pin", rel).num("max_transition"),
-                           cell.one("pin", out).num("max_capacitance")))
-            for what, slew, load in points:
-                tag = f"{cname}_{what}{a}"
-                ramp_r = slew * lib.derate / (lib.shi["rise"] - lib.slo["rise"])
-                ramp_f = slew * lib.derate / (lib.shi["fall"] - lib.slo["fall"])
-                t1 = 1.0
-                th = 12.0 + 4 * max(ramp_r, ramp_f) + 200 * load     # ns, settles 0.2 pF
-                t2, t3 = t1 + th, t1 + 2 * th
-                tend = max(tend, t3 + 0.1)
-                L.append(f"VDD_{tag} sup_{tag} 0 {V}")
-                L.append(f"VIN_{tag} in_{tag} 0 PWL(0 0 {t1}n 0 {t1 + ramp_r:.9g}n {V} "
-                         f"{t2}n {V} {t2 + ramp_f:.9g}n 0)")
-                conn = {p: ("vhigh" if side[p] else "0") for p in side}
-                conn[rel] = f"in_{tag}"
-                for o in outs:
-                    conn[o] = f"out_{tag}_{o}"
-                inst(tag, conn, f"sup_{tag}")
-                for o in outs:           # every output loaded alike, measured or not
-                    L.append(f"CLOAD_{tag}_{o} out_{tag}_{o} 0 {load}p")
-                y = f"v(out_{tag}_{out})"
-                n = {"slew": slew, "load": load, "t": (t1, t2, t3), "ramp": (ramp_r, ramp_f)}
-                if what in ("arc", "far", "lim"):
-                    for k, (ie, lo_, hi_) in enumerate((("RISE", t1, t2), ("FALL", t2, t3))):
-                        e = ie.lower()
-                        # output edge direction is found by measuring both; only one exists
-                        for oe in ("rise", "fall"):
-                            meas.append(f".meas tran d{k}{oe[0]}_{tag} TRIG v(in_{tag}) "
-                                        f"VAL={lib.vin[e] * V} {ie}=1 TARG {y} "
-                                        f"VAL={lib.vout[oe] * V} {oe.upper()}=1")
-                            a_, b_ = ((lib.slo[oe], lib.shi[oe]) if oe == "rise"
-                                      else (lib.shi[oe], lib.slo[oe]))
-                            meas.append(f".meas tran s{k}{oe[0]}_{tag} TRIG {y} VAL={a_ * V} "
-                                        f"{oe.upper()}=1 TARG {y} VAL={b_ * V} {oe.upper()}=1")
-                        meas.append(f".meas tran q{k}_{tag} INTEG i(VDD_{tag}) "
-                                    f"FROM={lo_}n TO={hi_}n")
-                        # the static current: its mean over the window's last ns (the output has
-                        # settled), not one sample, which the simulator's step makes noisy
-                        meas.append(f".meas tran z{k}_{tag} AVG i(VDD_{tag}) FROM={hi_ - ZAVG:.9g}n TO={hi_}n")
-                        meas.append(f".meas tran y{k}_{tag} FIND {y} AT={hi_}n")
-                        meas.append(f".meas tran y{k}s_{tag} FIND {y} AT={lo_}n")
-                    plan.append((what, cname, (rel, out), tag, n))
-                else:
-                    meas.append(f".meas tran c0_{tag} INTEG i(VIN_{tag}) FROM={t1}n "
-                                f"TO={t1 + ramp_r:.9g}n")
-                    meas.append(f".meas tran c1_{tag} INTEG i(VIN_{tag}) FROM={t2}n "
-                                f"TO={t2 + ramp_f:.9g}n")
-                    plan.append(("cap", cname, rel, tag, n))
-    L.append(".options reltol=1e-4")
-    L.append(f".tran 0.1p {tend}n 0 {TMAX_PS:g}p")
-    L += meas
-    L.append(".end")
-    return "\n".join(L) + "\n", plan
+def side_state(cname, ins, rel, out, func):
+    """The first state of the other inputs (arc_side_states' order) where rel changes out."""
+    for st in arc_side_states(ins, rel):
+        if func_value(func, dict(st, **{rel: 0})) != func_value(func, dict(st, **{rel: 1})):
+            return st
+    raise ValueError(f"{cname}: {rel} never changes {out} = {func}")
+
+
+def cell_deck(lib, cond, cname, cell, netlist, models):
+    """One ngspice session for one cell (cond: (section, temp_C, vdd_V) parsed from the corner
+    name): one DUT, a PWL source on every input, a capacitor on every output; a .control script
+    sets the sources and loads (alter) and runs an op per legal input state, then one transient
+    per timing arc and point (grid_points, the pin's limits).  Returns (deck text, plan, points):
+    plan lists what each measurement is, points the (arc, grid point) pairs simulated."""
+    section, temp, V = cond
+    ins = inputs_of(cell)
+    outs = [p.name() for p in cell.find("pin") if p.attrs.get("direction") == "output"]
+    ports = ports_of(netlist, cname)
+    conn = {p: f"in_{p}" for p in ins}
+    conn.update({o: f"out_{o}" for o in outs})
+    conn.update(VPWR="sup", VPB="sup", VGND="0", VNB="0")
+    bad = [p for p in ports if p not in conn]
+    if bad:
+        raise ValueError(f"{cname}: port(s) {bad} of {netlist} not bound")
+    L = [f"* independent bench for {os.path.basename(lib.path)}: {cname}"]
+    # a netlist without devices (a tap) needs no device models (their loading is most of a
+    # session's cost)
+    if spice.element_classes(netlist, cname)["devices"]:
+        L.append(f".lib {models} {section}")
+    L += [f".temp {temp:g}", f".include {os.path.abspath(netlist)}", f"VDD sup 0 {V}"]
+    L += [f"VIN_{p} in_{p} 0 PWL(0 0 1n 0)" for p in ins]
+    L.append(f"XDUT " + " ".join(conn[p] for p in ports) + f" {cname}")
+    L += [f"CLOAD_{o} out_{o} 0 1f" for o in outs]
+    L.append(".save i(VDD) " + " ".join(f"v(in_{p}) i(VIN_{p})" for p in ins) + " "
+             + " ".join(f"v(out_{o})" for o in outs))
+    L.append(f".options {OPTIONS}")
+    C = [".control"]       # the script: every source and load set before every analysis
+    plan = []
+
+    def hold(st):
+        for p in ins:
+            v = V if st[p] else 0
+            C.append(f"alter @VIN_{p}[pwl] = [ 0 {v} 1n {v} ]")
+
+    # DC: one operating point per legal input state (no dual-rail pair at 1/1)
+    for k, st in enumerate(legal_states(ins)):
+        hold(st)
+        C.append("op")
+        names = {"i": f"li_L{k}", "in": {}, "out": {}}
+        C.append(f"let li_L{k} = vdd#branch")
+        for p in ins:
+            if st[p]:
+                C.append(f"let lii_L{k}_{p} = vin_{p.lower()}#branch")
+                names["in"][p] = f"lii_L{k}_{p}"
+        for o in outs:
+            C.append(f"let lo_L{k}_{o} = v(out_{o})")
+            names["out"][o] = f"lo_L{k}_{o}"
+        C.append("print " + " ".join([names["i"]] + list(names["in"].values())
+                                     + list(names["out"].values())))
+        C.append("destroy all")
+        plan.append(("leak", when_of(st), None, names))
+    # timing: per arc, a transient at each grid point and one at the pin's limits
+    points, capped = 0, set()
+    for a, (rel, out, func, tg) in enumerate(arcs_of(cell)):
+        side = side_state(cname, ins, rel, out, func.strip('"'))
+        i1, i2, _ = lp.table(tg.one("cell_rise"))
+        runs = [((pi, pj), i1[pi], i2[pj]) for pi, pj in grid_points(len(i1), len(i2))]
+        points += len(runs)
+        # the pin's limits: input transition at the input pin's max_transition, load at the
+        # output pin's max_capacitance (where the slowest output edge must reach the output's
+        # max_transition); a Liberty without them cannot be checked (ValueError)
+        runs.append(("lim", cell.one("pin", rel).num("max_transition"),
+                     cell.one("pin", out).num("max_capacitance")))
+        for at, slew, load in runs:
+            tag = f"a{a}_" + ("lim" if at == "lim" else f"p{at[0]}{at[1]}")
+            ramp_r = slew * lib.derate / (lib.shi["rise"] - lib.slo["rise"])
+            ramp_f = slew * lib.derate / (lib.shi["fall"] - lib.slo["fall"])
+            t1 = 1.0
+            th = SETTLE[0] + SETTLE[1] * max(ramp_r, ramp_f) + SETTLE[2] * load   # ns
+            t2, t3 = t1 + th, t1 + 2 * th
+            hold(dict(side, **{rel: 0}))
+            C.append(f"alter @VIN_{rel}[pwl] = [ 0 0 {t1}n 0 {t1 + ramp_r:.9g}n {V} "
+                     f"{t2:.9g}n {V} {t2 + ramp_f:.9g}n 0 ]")
+            for o in outs:           # every output loaded alike, measured or not
+                C.append(f"alter @CLOAD_{o}[capacitance] = {load:.9g}p")
+            C.append(f"tran 0.1p {t3 + 0.1:.9g}n 0 {TMAX_PS:g}p")
+            x, y = f"v(in_{rel})", f"v(out_{out})"
+            for k, (ie, lo_, hi_) in enumerate((("RISE", t1, t2), ("FALL", t2, t3))):
+                e = ie.lower()
+                # output edge direction is found by measuring both; only one exists
+                for oe in ("rise", "fall"):
+                    C.append(f"meas tran d{k}{oe[0]}_{tag} TRIG {x} VAL={lib.vin[e] * V:.9g} "
+                             f"{ie}=1 TARG {y} VAL={lib.vout[oe] * V:.9g} {oe.upper()}=1")
+                    a_, b_ = ((lib.slo[oe], lib.shi[oe]) if oe == "rise"
+                              else (lib.shi[oe], lib.slo[oe]))
+                    C.append(f"meas tran s{k}{oe[0]}_{tag} TRIG {y} VAL={a_ * V:.9g} "
+                             f"{oe.upper()}=1 TARG {y} VAL={b_ * V:.9g} {oe.upper()}=1")
+                C.append(f"meas tran q{k}_{tag} INTEG i(VDD) FROM={lo_:.9g}n TO={hi_:.9g}n")
+                # the static current: its mean over the window's last ns (the output has
+                # settled), not one sample, which the simulator's step makes noisy
+                C.append(f"meas tran z{k}_{tag} AVG i(VDD) FROM={hi_ - ZAVG:.9g}n TO={hi_:.9g}n")
+                C.append(f"meas tran y{k}_{tag} FIND {y} AT={hi_:.9g}n")
+                C.append(f"meas tran y{k}s_{tag} FIND {y} AT={lo_:.9g}n")
+            n = {"slew": slew, "load": load, "t": (t1, t2, t3), "at": at}
+            plan.append(("timing", (rel, out), tag, n))
+            if at == CAP_POINT and rel not in capped:
+                # the input pin's charge during its ramps gives its capacitance (first arc of
+                # the pin)
+                capped.add(rel)
+                C.append(f"meas tran c0_{tag} INTEG i(VIN_{rel}) FROM={t1}n "
+                         f"TO={t1 + ramp_r:.9g}n")
+                C.append(f"meas tran c1_{tag} INTEG i(VIN_{rel}) FROM={t2:.9g}n "
+                         f"TO={t2 + ramp_f:.9g}n")
+                plan.append(("cap", rel, tag, n))
+            C.append("destroy all")
+    C.append(".endc")
+    return "\n".join(L + C + [".end"]) + "\n", plan, points
 
 
 def run_deck(run, text):
+    """One ngspice session (one thread) in RUN; ({measure name: value}, CPU seconds)."""
     os.makedirs(run, exist_ok=True)
     with open(os.path.join(run, ".spiceinit"), "w") as f:
         f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     with open(os.path.join(run, "indep.sp"), "w") as f:
         f.write(text)
     with open(os.path.join(run, "indep.log"), "w") as lf:
-        subprocess.run(["ngspice", "-b", "indep.sp"], cwd=run, stdout=lf, stderr=subprocess.STDOUT)
+        rc, cpu = bench.run(["ngspice", "-b", "indep.sp"], cwd=run, stdout=lf,
+                            stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if rc:
+        raise RuntimeError(f"ngspice exited {rc}; see {run}/indep.log")
     vals = {}
     for line in open(os.path.join(run, "indep.log")):
         m = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line.strip())
         if m:
             vals[m.group(1).lower()] = float(m.group(2))
-    return vals
+    return vals, cpu
 
 
 def measure(lib_path, corner, cellnets, areas, run):
-    """Figures of the cells of LIB at the corner NAME's section, temperature and supply."""
+    """Figures of the cells of LIB at the corner NAME's section, temperature and supply: one
+    ngspice session per cell (run/<cell>/)."""
     cond = cn.parse(corner)
     V = cond[2]
     lib = Lib(lib_path)
@@ -329,50 +394,55 @@ def measure(lib_path, corner, cellnets, areas, run):
     # resistors, a cell with pins its devices) is named before anything is measured on it
     for c, nl in cellnets.items():
         spice.require_classes(nl, "rc", bool(inputs_of(cells[c])), c)
-    sel = {c: cells[c] for c in cellnets}
-    text, plan = deck_for(lib, cond, sel, cellnets, run)
-    vals = run_deck(run, text)
-
-    def get(name):
-        if name.lower() not in vals:
-            raise RuntimeError(f"ngspice gave no {name}; see {run}/indep.log")
-        return vals[name.lower()]
-
+    models = models_path()
     fig = {"corner": corner, "section": cond[0], "temp": cond[1], "V": V, "cells": {}}
-    for c in sel:
-        fig["cells"][c] = {"area": placement_box(areas[c], c), "leak": {}, "out": {},
-                           "arcs": {}, "far": {}, "lim": {}, "cap": {}}
-    for kind, c, key, tag, n in plan:
-        F = fig["cells"][c]
-        if kind == "leak":
-            p = -V * get(n["i"]) - sum(V * get(x) for x in n["in"].values())
-            F["leak"][key] = p * 1e9                                   # nW
-            F["out"][key] = {o: get(x) / V for o, x in n["out"].items()}
-        elif kind in ("arc", "far", "lim"):
-            rel, out = key
-            t1, t2, t3 = n["t"]
-            r = {"slew": n["slew"], "load": n["load"]}
-            for k, ie in ((0, "rise"), (1, "fall")):
-                start, end = get(f"y{k}s_{tag}") / V, get(f"y{k}_{tag}") / V
-                if not ((start < 0.01 and end > 0.99) or (start > 0.99 and end < 0.01)):
-                    raise RuntimeError(f"{c}: output did not switch rail to rail on input "
-                                       f"{ie} ({start:.3f} -> {end:.3f} of VDD)")
-                oe = "rise" if end > start else "fall"
-                r[f"in_{ie}_out"] = oe
-                r[f"cell_{oe}"] = get(f"d{k}{oe[0]}_{tag}") * 1e9
-                r[f"{oe}_transition"] = get(f"s{k}{oe[0]}_{tag}") * 1e9
-                w = (t2 - t1) if k == 0 else (t3 - t2)
-                e = -(get(f"q{k}_{tag}") - get(f"z{k}_{tag}") * w * 1e-9) * V     # J
-                r[f"{oe}_power"] = (e - 0.5 * n["load"] * 1e-12 * V * V) * 1e12  # pJ
-            if r["in_rise_out"] == r["in_fall_out"]:
-                raise RuntimeError(f"{c}: output moved the same way on both input edges")
-            r["timing_sense"] = ("positive_unate" if r["in_rise_out"] == "rise"
-                                 else "negative_unate")
-            F[{"arc": "arcs", "far": "far", "lim": "lim"}[kind]][f"{rel}>{out}"] = r
-        else:
-            F["cap"][key] = {"rise": abs(get(f"c0_{tag}")) / V * 1e12,
-                             "fall": abs(get(f"c1_{tag}")) / V * 1e12,
-                             "slew": n["slew"], "load": n["load"]}
+    for c, nl in cellnets.items():
+        text, plan, points = cell_deck(lib, cond, c, cells[c], nl, models)
+        crun = os.path.join(run, c)
+        vals, cpu = run_deck(crun, text)
+        print(bench.record("indep", c, corner, cpu, points))
+
+        def get(name):
+            if name.lower() not in vals:
+                raise RuntimeError(f"ngspice gave no {name}; see {crun}/indep.log")
+            return vals[name.lower()]
+
+        F = fig["cells"][c] = {"area": placement_box(areas[c], c), "leak": {}, "out": {},
+                               "grid": {}, "lim": {}, "cap": {}}
+        for kind, key, tag, n in plan:
+            if kind == "leak":
+                p = -V * get(n["i"]) - sum(V * get(x) for x in n["in"].values())
+                F["leak"][key] = p * 1e9                                   # nW
+                F["out"][key] = {o: get(x) / V for o, x in n["out"].items()}
+            elif kind == "timing":
+                rel, out = key
+                t1, t2, t3 = n["t"]
+                r = {"slew": n["slew"], "load": n["load"]}
+                for k, ie in ((0, "rise"), (1, "fall")):
+                    start, end = get(f"y{k}s_{tag}") / V, get(f"y{k}_{tag}") / V
+                    if not ((start < 0.01 and end > 0.99) or (start > 0.99 and end < 0.01)):
+                        raise RuntimeError(f"{c} {rel}>{out} at {n['at']}: output did not switch "
+                                           f"rail to rail on input {ie} ({start:.3f} -> "
+                                           f"{end:.3f} of VDD)")
+                    oe = "rise" if end > start else "fall"
+                    r[f"in_{ie}_out"] = oe
+                    r[f"cell_{oe}"] = get(f"d{k}{oe[0]}_{tag}") * 1e9
+                    r[f"{oe}_transition"] = get(f"s{k}{oe[0]}_{tag}") * 1e9
+                    w = (t2 - t1) if k == 0 else (t3 - t2)
+                    e = -(get(f"q{k}_{tag}") - get(f"z{k}_{tag}") * w * 1e-9) * V     # J
+                    r[f"{oe}_power"] = (e - 0.5 * n["load"] * 1e-12 * V * V) * 1e12  # pJ
+                if r["in_rise_out"] == r["in_fall_out"]:
+                    raise RuntimeError(f"{c}: output moved the same way on both input edges")
+                r["timing_sense"] = ("positive_unate" if r["in_rise_out"] == "rise"
+                                     else "negative_unate")
+                if n["at"] == "lim":
+                    F["lim"][f"{rel}>{out}"] = r
+                else:
+                    F["grid"].setdefault(f"{rel}>{out}", {})[at_key(n["at"])] = r
+            else:
+                F["cap"][key] = {"rise": abs(get(f"c0_{tag}")) / V * 1e12,
+                                 "fall": abs(get(f"c1_{tag}")) / V * 1e12,
+                                 "slew": n["slew"], "load": n["load"]}
     return fig
 
 
@@ -466,50 +536,55 @@ def check(lib_path, fig):
                 same(f"{c} {name} max_transition = largest index_1",
                      pin.num("max_transition"), max(idx1))
                 res += limit_checks(c, cell, pin, F.get("lim", {}), max(idx2))
-        # arcs
+        # arcs: every table entry type at every point of the grid (grid_points)
         for rel, out, func, tg in arcs_of(cell):
             key = f"{rel}>{out}"
-            r = F["arcs"].get(key)
-            if r is None:
-                res.append((False, f"{c} arc {key}: not measured"))
+            n1, n2 = (len(x) for x in lp.table(tg.one("cell_rise"))[:2])
+            want = grid_points(n1, n2)
+            got = F.get("grid", {}).get(key, {})
+            miss = [p for p in want if at_key(p) not in got]
+            if miss:
+                res.append((False, f"{c} arc {key}: not measured at table point(s) "
+                                   f"{', '.join(at_key(p) for p in miss)}"))
                 continue
-            res.append((tg.attrs.get("timing_sense") == r["timing_sense"],
+            senses = sorted({got[at_key(p)]["timing_sense"] for p in want})
+            res.append((senses == [tg.attrs.get("timing_sense")],
                         f"{c} {key} timing_sense: Liberty {tg.attrs.get('timing_sense')} vs "
-                        f"bench {r['timing_sense']}"))
+                        f"bench {' / '.join(senses)} (at {len(want)} table points)"))
             ip = [g for g in cell.one("pin", out).find("internal_power")
                   if g.attrs.get("related_pin") == rel]
             if len(ip) != 1:
                 res.append((False, f"{c} {key}: want one internal_power, found {len(ip)}"))
                 continue
-            # every table entry type at POINT, and at FAR_POINT where it was measured
-            for (pi, pj), rr in ((POINT, r), (FAR_POINT, F.get("far", {}).get(key))):
-                if rr is None:
-                    continue
+            for pi, pj in want:
+                rr = got[at_key((pi, pj))]
                 for tname, unit, parent in (("cell_rise", "time", tg), ("cell_fall", "time", tg),
                                             ("rise_transition", "time", tg),
                                             ("fall_transition", "time", tg),
                                             ("rise_power", "energy", ip[0]),
                                             ("fall_power", "energy", ip[0])):
                     i1, i2, vals = lp.table(parent.one(tname))
-                    if not (limits.equal(i1[pi], rr["slew"]) and limits.equal(i2[pj], rr["load"])):
-                        res.append((False, f"{c} {key} {tname}: table point ({pi},{pj}) is "
-                                           f"({i1[pi]}, {i2[pj]}), bench measured at "
-                                           f"({rr['slew']}, {rr['load']})"))
+                    if not (pi < len(i1) and pj < len(i2) and limits.equal(i1[pi], rr["slew"])
+                            and limits.equal(i2[pj], rr["load"])):
+                        res.append((False, f"{c} {key} {tname}: table point ({pi},{pj}) is not "
+                                           f"the bench's ({rr['slew']}, {rr['load']})"))
                         continue
                     gate(unit, f"{c} {key} {tname}[{pi}][{pj}]", vals[pi][pj], rr[tname])
-        # the checks can tell rise from fall only where they differ: at one of the points
-        # measured, they must lie apart by more than twice the limit
-        for key, r in F["arcs"].items():
-            pts = [(POINT, r)] + ([(FAR_POINT, F["far"][key])] if key in F.get("far", {}) else [])
+            # the checks can tell rise from fall only where they differ: at one of the points
+            # measured, they must lie apart by more than twice the limit
             for a, b, unit in (("cell_rise", "cell_fall", "time"),
                                ("rise_transition", "fall_transition", "time"),
                                ("rise_power", "fall_power", "energy")):
-                seps = [(abs(rr[a] - rr[b]) > 2 * limits.bound("indep", unit,
-                                                                max(abs(rr[a]), abs(rr[b]))),
-                         f"[{pi}][{pj}] {rr[a]:.5g} / {rr[b]:.5g}") for (pi, pj), rr in pts]
-                res.append((any(ok for ok, _ in seps),
-                            f"{c} {key} {a} and {b} differ beyond twice the limit at one point "
-                            f"({'; '.join(t for _, t in seps)}): a swap is caught"))
+                seps = []
+                for p in want:
+                    rr = got[at_key(p)]
+                    seps.append((abs(rr[a] - rr[b]) > 2 * limits.bound(
+                        "indep", unit, max(abs(rr[a]), abs(rr[b]))), p, rr[a], rr[b]))
+                sep = [s for s in seps if s[0]]
+                shown = sep[0] if sep else max(seps, key=lambda s: abs(s[2] - s[3]))
+                res.append((bool(sep), f"{c} {key} {a} and {b} differ beyond twice the limit at "
+                                       f"one point ([{shown[1][0]}][{shown[1][1]}] "
+                                       f"{shown[2]:.5g} / {shown[3]:.5g}): a swap is caught"))
         for name, m in F["cap"].items():
             sep = abs(m["rise"] - m["fall"]) > 2 * limits.bound("indep", "cap", max(m["rise"], m["fall"]))
             res.append((sep, f"{c} {name} rise/fall capacitance differ beyond twice the limit "

@@ -14,13 +14,14 @@ resolution in its unit (0.5 ps given; the others about 1 % of the smallest figur
 when they were set).  Smallest figures (the committed and the fresh libraries, both corners;
 INDEP: the entries the bench checks):
   time     0.5 ps (FRESH, given) against the 10 ps of index_1 and STA arrivals from 150 ps;
-           2 ps (INDEP) against delays from 114 ps at the bench's table points;
+           2 ps (INDEP) against delays from 17.4 ps and transitions from 11.1 ps at the
+           bench's grid points (upd_inv_1 at the table corner (0,0), tt);
   cap      0.01 fF against the 0.5 fF of index_2 (FRESH) and pin capacitances from 2.35 fF;
   energy   0.01 fJ (FRESH): internal energy is signed and crosses zero inside a table (the
            supply energy less the load's share): its smallest magnitude is 0.070 fJ (upd_inv_1
-           fall_power at tt, 0.65 ns / 0.5 fF; 0.22 fJ at ss).  0.5 fJ (INDEP) against 13.6 fJ,
-           the smallest at the two points per table the bench checks (upd_wddl_and2_1 B_T
-           fall_power at ss, POINT);
+           fall_power at tt, 0.65 ns / 0.5 fF; 0.22 fJ at ss).  0.5 fJ (INDEP) against 1.03 fJ,
+           the smallest at the bench's grid points (upd_inv_1 fall_power at ss, (6,0);
+           upd_wddl_and2_1 A_F fall_power at tt, (3,3): 1.16 fJ);
   leakage  0.01 pW against 3.4 pW (upd_inv_1, A = 0, tt);
   area     1e-6 um2 against 1.88 um2 (upd_tap_1).
 A figure that is exactly zero (upd_tap_1's leakage: no device, no current path) cannot be

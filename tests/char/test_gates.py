@@ -61,14 +61,17 @@ def mini_figures(lib):
     c = lib.one("cell", "mini_inv")
     tg = c.one("pin", "Y").one("timing")
     ip = c.one("pin", "Y").one("internal_power")
-    pi, pj = independent.POINT
-    arc = {"timing_sense": "negative_unate", "in_rise_out": "fall", "in_fall_out": "rise"}
-    for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        i1, i2, v = lp.table(tg.one(t))
-        arc[t] = v[pi][pj]
-        arc["slew"], arc["load"] = i1[pi], i2[pj]
-    for t in ("rise_power", "fall_power"):
-        arc[t] = lp.table(ip.one(t))[2][pi][pj]
+    # the bench's figures at each of its grid points (independent.grid_points)
+    i1, i2, _ = lp.table(tg.one("cell_rise"))
+    grid = {}
+    for pi, pj in independent.grid_points(len(i1), len(i2)):
+        arc = {"timing_sense": "negative_unate", "in_rise_out": "fall", "in_fall_out": "rise",
+               "slew": i1[pi], "load": i2[pj]}
+        for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            arc[t] = lp.table(tg.one(t))[2][pi][pj]
+        for t in ("rise_power", "fall_power"):
+            arc[t] = lp.table(ip.one(t))[2][pi][pj]
+        grid[independent.at_key((pi, pj))] = arc
     a = c.one("pin", "A")
     # at the pin's limits (input transition max_transition, load max_capacitance): the slowest
     # edge (rise) at max_transition, as the mini library states
@@ -80,8 +83,8 @@ def mini_figures(lib):
                      "out": {"!A": {"Y": 1.0}, "A": {"Y": 0.0}},
                      "cap": {"A": {"rise": a.num("rise_capacitance"),
                                    "fall": a.num("fall_capacitance"), "slew": 0.1, "load": 0.01}},
-                     "arcs": {"A>Y": arc}, "lim": {"A>Y": lim}},
-        "mini_tap": {"area": 0.46, "leak": {"": 0.0}, "out": {}, "cap": {}, "arcs": {},
+                     "grid": {"A>Y": grid}, "lim": {"A>Y": lim}},
+        "mini_tap": {"area": 0.46, "leak": {"": 0.0}, "out": {}, "cap": {}, "grid": {},
                      "lim": {}}}}
 
 
@@ -145,7 +148,7 @@ def main():
     expect("independent control (mini.lib vs its own figures)", all(ok for ok, _ in res), True)
     for kind, ref in (("relative 5 %", 0.28), ("absolute 2 ps", 0.02)):
         fig = copy.deepcopy(base)
-        fig["cells"]["mini_inv"]["arcs"]["A>Y"]["cell_rise"] = ref
+        fig["cells"]["mini_inv"]["grid"]["A>Y"][independent.at_key((pi, pj))]["cell_rise"] = ref
         lim = limits.bound("indep", "time", ref)
         assert (kind.startswith("relative")) == (lim > limits.INDEP["time"][1])
         for m, (label, val, must) in enumerate(cases(ref, lim)):

@@ -54,6 +54,11 @@ endmacro()
 char_test(char.gates.just_past_fails_just_inside_passes
   COMMAND ${UPDUO_PY} test_gates.py ${CHAR_RUN}/gates)
 
+# `make bench`'s report (scripts/upduo/bench.py): a stage that wrote no line, an empty or missing
+# log, an unreadable line fail; a whole log passes, printed sorted
+char_test(char.bench_report_fails_on_a_stage_without_line
+  COMMAND ${UPDUO_PY} test_bench.py ${CHAR_RUN}/bench_report)
+
 # command line: bad input stops with one line naming it and touches nothing
 foreach(case nokit nokit_fo4 nokit_independent unknown_corner unknown_cell missing_netlist
              malformed_sense malformed_columns missing_body_ports fo4_negative_cap
@@ -205,6 +210,10 @@ char_test(char.fo4_report_damaged_copies_fail
 set_tests_properties(char.fo4_report_agrees_with_independent_bench char.fo4_report_damaged_copies_fail
   PROPERTIES FIXTURES_REQUIRED char_fo4_indep)
 char_test(char.fo4_gate_just_past_fails_just_inside_passes COMMAND ${UPDUO_PY} fo4_independent.py gate)
+# the independent benches write n identical load copies as one instance of the cell's .subckt
+# with every element card multiplied (tests/char/parallel_copies.py): its own cases
+char_test(char.parallel_copies.every_card_multiplied_nested_or_multiplied_netlist_refused
+  COMMAND ${UPDUO_PY} parallel_copies.py ${CHAR_RUN}/parallel_copies)
 # issue 6: upd_inv_1's FO4 no worse than before the layout engine redrew it (spec/fo4_baseline.spec)
 char_test(char.fo4_upd_inv_1_not_worse_than_before_the_redraw COMMAND ${UPDUO_PY} fo4_baseline.py check)
 char_test(char.fo4_baseline_gate_just_past_fails_just_inside_passes COMMAND ${UPDUO_PY} fo4_baseline.py gate)

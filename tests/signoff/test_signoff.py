@@ -441,6 +441,7 @@ SCRIPTS_NOKIT = [
     [PY, "flow/signoff/function.py", "upd_inv_1", "tt", "--run", "{run}"],
     [PY, "flow/signoff/pincap.py", "upd_inv_1", "tt", "--run", "{run}"],
     [PY, "flow/signoff/pin_cover.py", "x.gds", "t"],
+    [PY, "flow/signoff/canonical.py", "x.spice", "{run}/y.spice"],
     [PY, "tests/signoff/damage.py", "spacing", "x.gds", "t", "{run}/x.gds"],
 ]
 

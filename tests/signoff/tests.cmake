@@ -14,6 +14,7 @@ set(SIGNOFF_RUN ${UPDUO_ROOT}/build/run/signoff/ctest)
 set(SIGNOFF_CHECKS drc_magic drc_klayout_mr drc_klayout_lydrc lvs function_tt function_ss)
 set(PINCAP_PY ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_pincap.py)
 set(LOST_PY ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_lost_elements.py)
+set(CANON_PY ${UPDUO_PY} ${CMAKE_CURRENT_LIST_DIR}/test_canonical.py)
 
 # Case cells of the sign-off tests (tests/cases/signoff/pincap_cells.cdl), drawn by the layout
 # engine in a program of their own: registered there only, never in upduo-gen.
@@ -178,6 +179,23 @@ foreach(_case pincap_names_rc_netlist_without_capacitors_first pincap_names_rc_n
         pincap_names_rc_netlist_with_zero_valued_capacitors_first
         pincap_fails_only_the_cell_whose_rc_netlist_lost_its_capacitors)
   signoff_test(${_case} 1 ${PINCAP_PY} ${_case} - ${SIGNOFF_RUN}/${_case})
+endforeach()
+
+# Extracted netlists in one canonical form (scripts/upduo/spice.py, canonical; extract.sh writes
+# every netlist so; flow/signoff/README.md trap 13): a cell extracted twice into two run folders
+# gives byte-identical netlists (rc and lvs), the rc one also `make`'s; copies written as Magic
+# would (elements shuffled, nodes of R/C swapped, split nodes renumbered; fixed seeds) give one
+# canonical text; the canonical text is a fixed point; unreadable netlists are refused (also by
+# extract.sh, a planted fault); every R+C netlist of `make` is the canonical text of Magic's own
+# and the same circuit
+foreach(_cell upd_inv_1 upd_wddl_and2_1)
+  signoff_test(${_cell}.extraction_twice_is_byte_identical 1 ${CANON_PY} extraction_twice_is_byte_identical ${_cell}
+               ${SIGNOFF_RUN}/${_cell}.extraction_twice_is_byte_identical)
+endforeach()
+foreach(_case canonical_netlist_ignores_element_order canonical_netlist_is_a_fixed_point
+        canonical_netlist_refuses_unreadable_netlist extract_refuses_netlist_it_cannot_canonicalize
+        every_netlist_of_make_is_canonical_and_the_same_circuit)
+  signoff_test(${_case} 1 ${CANON_PY} ${_case} - ${SIGNOFF_RUN}/${_case})
 endforeach()
 
 set(EXPECT ${UPDUO_PY} ${UPDUO_ROOT}/tests/expect_exit.py)

@@ -9,6 +9,17 @@
   never a product of `make` again. `make views` takes the regenerated views into `views/`;
   `make release` refuses while spec/unmet.tsv has a row. A recipe that fails leaves no target
   (`.DELETE_ON_ERROR`, nothing `.PRECIOUS`), so the next `make` runs it again.
+- `make bench` reports what the simulation benches cost: it runs each one fresh on make's R+C
+  netlists into `build/run/bench/` (never into the products) -- the characterization at every
+  corner (stage `char`), the Liberty's independent bench (`indep`), the FO4 table and its
+  independent twin (`fo4`, `fo4_indep`), the cycle table and its twin (`cycle`, `cycle_indep`) --
+  and prints one line per stage, cell and corner, sorted: `bench <stage> <cell> <corner>
+  cpu_s=<s> points=<n>` (the CPU seconds of the stage's ngspice sessions, scripts/upduo/bench.py;
+  the work done: table points, simulated cycles or transitions, checked points; a bench that
+  shares one session between cells names them joined by `+`).  A benchmark that reports, not a
+  test: nothing fails on seconds, but a stage that wrote no line fails the target.  CPU seconds
+  vary with the machine's load (about 20 % on a shared machine): compare runs made side by side.
+  Figures: flow/char/README.md, "Where the time goes".
 - One generator source per cell: `src/cells/upd_<name>.cpp`, registered with
   `UPD_REGISTER_CELL`, drawn on the layout engine (`docs/engine.md`): the schematic's devices in
   columns, paths through grid points and device terminals, pins; no coordinate in the generator

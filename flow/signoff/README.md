@@ -14,7 +14,7 @@ missing report is a failure). Reports: DRC ends `total: N`; LVS and function end
 | `netgen_setup.py` | `KIT_SETUP OUT` | writes the tightened run-time setup (run by lvs.sh); exit 2 unless the MOSFET blocks holding nfet_01v8 and pfet_01v8 each had both circuits' tolerance lines changed and nothing else differs |
 | `function.py` | `NAME CORNER [--gds --place --cdl --verilog --report --run]` | see below |
 | `pincap.py` | `CELL CORNER [--gds --rc --cdl --report --run --schematic-only]` | see "Pin capacitance" below: every input pin's C_extracted / C_schematic within spec/pincap.spec |
-| `extract.sh` | `GDS TOP lvs\|rc\|dc OUT RUN_DIR` | Magic extraction; `dc` keeps touching ports apart with 0-ohm resistors (`ext2spice short resistor`) for the tap DC test; `rc` is extracted from a flat copy of TOP (Magic `flatten`, renamed back to TOP: one `.subckt`, refused otherwise) and passes `rc_sane.py` (no capacitor below -0.01 fF) before OUT is written |
+| `extract.sh` | `GDS TOP lvs\|rc\|dc OUT RUN_DIR` | Magic extraction; `dc` keeps touching ports apart with 0-ohm resistors (`ext2spice short resistor`) for the tap DC test; `rc` is extracted from a flat copy of TOP (Magic `flatten`, renamed back to TOP: one `.subckt`, refused otherwise) and passes `rc_sane.py` (no capacitor below -0.01 fF) before OUT is written; OUT holds the netlist in canonical form (`canonical.py`, trap 13), Magic's own stays in RUN_DIR as `netlist_<mode>.spice` |
 | `place.py` | `spice PLACE CDL OUT` / `verilog PLACE CDL OUT` | arrangement wrappers (below) |
 | `pin_cover.py` | `GDS TOP` | every `<layer>.pin` of the rule table lies on `<layer>` (run by extract.sh) |
 | `verdict.py` | `REPORT...` | every report exists and passes (used by `make signoff`) |
@@ -261,3 +261,23 @@ the top Makefile has `.DELETE_ON_ERROR` and no `.PRECIOUS`), so the next `make` 
     under its port labels): in the flat geometry that copy bridges an open inside a cell under a
     pin, which only the hierarchical LVS sees; damage.py's drain cut cuts the copy too, so that
     the function test sees the open.
+13. Magic (8.3.629) writes one extraction differently from run to run (extract.sh rc on the GDS
+    `make` built at 986f568, 15 runs of each lone cell, 2 of the array, the working tree on
+    986f568): the order of the C cards (upd_inv_1's in 6 orders, upd_wddl_and2_1's in 12), the
+    order of a C card's two nodes (the kit's sky130_fd_sc_hd__and2_1: 2 ways, or2_1: 3), and
+    in the array the numbers extresist gives the nodes it splits a net into (`VGND.t1961` in one
+    run is `VGND.t4500` in the other) and the last printed digit of 3 of its 37939 capacitors
+    (`0.21802f` / `0.21803f`: Magic sums them in another order).  ngspice numbers the nodes as it
+    meets them and adds the cards in their order, so one layout gave other last digits: `make`'s
+    cycle deck (tt, `ngspice -b` with its `.spiceinit`) run with the netlists of four other
+    extractions moved 5 to 10 of its 178 measurements, all of the kit pair, by up to 7.9e-7
+    (relative), while one deck and one set of netlists repeat exactly.  With address randomization off (`setarch -R`) Magic repeats itself,
+    but only in the same folder and environment: not a cure for two clones.  extract.sh therefore
+    writes every netlist it accepts in one canonical form (`canonical.py`; scripts/upduo/spice.py,
+    `canonical`): in each .subckt the split nodes (`NET.tK`, `NET.nK`) renumbered from the circuit
+    (colour refinement seeded with NET and letter, anchored on the names kept and the devices),
+    devices sorted (names kept), then R and C cards with their two nodes sorted, sorted and renamed
+    R0.., C0.. in that order; the .subckt lines and the lines outside a .subckt as written; a card
+    it cannot read (another element kind, a dot card, no value) refuses the netlist.  Two
+    extractions of a cell or row are then the same file; the array's two differ in those 3
+    capacitors alone, which no rewriting can settle.  Tests: tests/signoff/test_canonical.py.
