@@ -87,4 +87,6 @@ def main(argv):
 
 if __name__ == "__main__":
     import sys
+    import kit  # run as a script, scripts/upduo is the first folder on the path
+    kit.guard("bench.py")  # as every entry point: stop on a kit it cannot use
     sys.exit(main(sys.argv[1:]))

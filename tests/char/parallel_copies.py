@@ -84,6 +84,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    from upduo import kit
+    kit.guard("parallel_copies.py")
     if len(sys.argv) != 2:
         sys.stderr.write("usage: parallel_copies.py RUN_DIR\n")
         sys.exit(2)
