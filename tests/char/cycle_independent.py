@@ -178,7 +178,11 @@ def deck(corner, cell, impls):
     name, section, temp, vdd = corner
     d = CELLS[cell]
     pdk = kit.require()[1]
-    L = [f"* independent cycle bench {name}", f".lib {pdk}/libs.tech/combined/sky130.lib.spice {section}",
+    # The kit's continuous model set (its FET, diode, resistor and capacitor models, without the
+    # legacy discrete models the combined library's corner sections add): every device of these
+    # netlists is a sky130_fd_pr FET, and it loads in 1.2-1.6 CPU s instead of 4.5-5.4
+    # (flow/char/README.md, "Cost of the cycle bench and its independent twin").
+    L = [f"* independent cycle bench {name}", f".lib {pdk}/libs.tech/combined/continuous/sky130.lib.spice {section}",
          f".temp {temp}", f".option reltol=1e-4 trtol={TRTOL:g} klu", f"VHI vhi 0 {vdd}"]
     subs = sorted({s for im in impls for s, _ in d["parts"][im]})
     L += [f".include {netlist_of(s)}" for s in subs]

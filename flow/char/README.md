@@ -113,7 +113,13 @@ as one instance of the cell's .subckt with every element card multiplied (m, wri
 by tests/char/parallel_copies.py: ngspice passes an instance's m one .subckt level down only,
 so an m on the cell's instance left the kit's transistors at 1), KLU, a 200 ps largest step at
 trtol 0.5.  Against itself at a 1 ps step (trtol 1): every worst delay, mean energy and static
-part within 0.081 % (one event within 0.20 %); the former deck within 0.095 % (0.15 %).
+part within 0.081 % (one event within 0.20 %); the former deck within 0.095 % (0.15 %).  The twin
+loads the kit's continuous model set (`combined/continuous/sky130.lib.spice <section>`, the
+kit's own FET models without the combined library's legacy discrete ones; every device of its
+netlists is a sky130_fd_pr FET): the measure step of both corners took 15.4 CPU s instead of
+28.6 s with the combined library, with every figure of its output identical to all digits
+(`cycle_independent.py measure` under `taskset -c 2,3`, the working tree on 986f568 + issue 16;
+compared with the fixture of the clean-clone CI run of e6c2cd1).
 
 After (each new deck run 9 times beside the old decks, median and range, CPU s):
 
