@@ -63,6 +63,7 @@ import klayout.db as db  # noqa: E402
 
 from upduo import cells as cell_list  # noqa: E402
 from upduo import deffile, kit  # noqa: E402
+from upduo.gds import CellGds  # noqa: E402
 from upduo.tables import read_rules  # noqa: E402
 
 LAYERS = ("diff", "tap", "licon1", "nwell", "nsdm", "psdm", "prBoundary")
@@ -84,22 +85,20 @@ class InputError(Exception):
     pass
 
 
-def cell_geometry(gds, name, layers):
-    """{layer: Region} of cell NAME in GDS (flat, merged); InputError when unreadable."""
+def cell_geometry(gds, name, rules_path):
+    """{layer: Region} of cell NAME in GDS (flat, merged; upduo.gds.CellGds, layers named by the
+    rule table at rules_path); InputError when unreadable."""
     if not os.path.isfile(gds):
         raise InputError(f"cell {name}: no GDS {gds}")
-    lay = db.Layout()
     try:
-        lay.read(gds)
+        g = CellGds(gds, name, rules_path)
     except RuntimeError as e:
         raise InputError(f"cell {name}: unreadable GDS {gds}: {str(e).splitlines()[0]}")
-    cell = lay.cell(name)
-    if cell is None:
+    except ValueError:
         raise InputError(f"cell {name}: not in {gds}")
-    out = {"dbu": lay.dbu}
+    out = {"dbu": g.dbu}
     for key in LAYERS:
-        li = lay.find_layer(*layers[key])
-        out[key] = db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+        out[key] = g.region(key)
     if out["prBoundary"].is_empty():
         raise InputError(f"cell {name}: no prBoundary in {gds} (its placement box)")
     # tap contacts by implant: an n-tap is nsdm tap, a p-tap psdm tap (the well is the block's)
@@ -283,7 +282,7 @@ def measure(def_path, gds_dir, lib, check):
     geo, errors = {}, []
     for m in sorted({c.master for c in comps} | set(logic_cells)):
         try:
-            geo[m] = cell_geometry(os.path.join(gds_dir, m + ".gds"), m, layers)
+            geo[m] = cell_geometry(os.path.join(gds_dir, m + ".gds"), m, rules_path)
         except InputError as e:
             errors.append(str(e))
     if errors:

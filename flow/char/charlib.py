@@ -414,16 +414,12 @@ def breakpoint_grid(edges, span, h0=0.0005, growth=0.01):
 _MEAS = re.compile(r"^([a-z]\w*)\s+=\s+([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.I)
 
 
-def run_ngspice(folder, deck_name, deck_text, wanted, required=None):
-    """Write deck, run one batch ngspice session in folder, return {name: value} for wanted.
-    Every name of `required` (default: all of wanted) must have a value; the others are returned
-    when ngspice gave one (a caller checks what it needs first, e.g. the output levels)."""
-    return run_session(folder, deck_name, deck_text, wanted, required)[0]
-
-
 def run_session(folder, deck_name, deck_text, wanted, required=None):
-    """run_ngspice, and the session's CPU seconds: ({name: value}, user + system CPU seconds of
-    the ngspice process, scripts/upduo/bench.py) for the bench lines of `make bench`."""
+    """Write deck, run one batch ngspice session in folder; return ({name: value} for wanted,
+    user + system CPU seconds of the ngspice process, scripts/upduo/bench.py, for the bench
+    lines of `make bench`).  Every name of `required` (default: all of wanted) must have a
+    value; the others are returned when ngspice gave one (a caller checks what it needs first,
+    e.g. the output levels)."""
     runs.write_spiceinit(folder)
     deck = os.path.join(folder, deck_name)
     with open(deck, "w") as f:
